@@ -1,0 +1,5 @@
+"""busk entry point."""
+
+from busk.cli import main
+
+raise SystemExit(main())

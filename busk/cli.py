@@ -1,0 +1,258 @@
+"""busk command line."""
+
+import argparse
+import datetime
+import os
+import shutil
+import sys
+import tempfile
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from busk import cdl, circuits, layout, lef, verilog
+from busk.sticks import generate as generate_sticks
+from busk.sticks import to_svg
+from busk.template import load as load_template
+
+# Stamp every GDS with one fixed time, because gdstk writes the current time
+# by default and a rebuild must give the same bytes
+GDS_TIMESTAMP = datetime.datetime(2000, 1, 1, 0, 0, 0)
+
+COMMITTED_FOLDERS = ("cdl", "sticks", "lef", "verilog")
+CDL_FILE = "cdl/busk.cdl"
+
+
+class UsageError(ValueError):
+    pass
+
+
+class LibraryError(ValueError):
+    pass
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise UsageError(message)
+
+
+@dataclass
+class Cell:
+    kind: str
+    drive: int | None
+    name: str
+    module: object = None
+    sticks: object = None
+    layout: object = None
+    files: dict = field(default_factory=dict)
+
+
+def main(argv=None) -> int:
+    try:
+        return run(argv)
+    except OSError as error:
+        print(f"busk: {error}", file=sys.stderr, flush=True)
+        return 1
+    except Exception as error:
+        # Report the project's own errors in one line and let anything else
+        # show its traceback, because that is a bug rather than bad input
+        if type(error).__module__.partition(".")[0] != "busk":
+            raise
+        message = " ".join(str(error).split())
+        print(f"busk: {message}", file=sys.stderr, flush=True)
+        return 2
+
+
+def run(argv=None) -> int:
+    arguments = _parser().parse_args(argv)
+    out = Path(arguments.out)
+    if out.exists() and not out.is_dir():
+        raise UsageError(f"{out}: not a folder")
+    if arguments.views and arguments.slice is not None:
+        raise UsageError("--views copies the whole library, so it cannot be used with --slice")
+
+    # Load the inputs
+    template = _load_template(Path(arguments.template))
+    library = load_library(Path(arguments.library))
+    requested = _requested(arguments, library)
+
+    # Build every view in memory before the first file is written
+    cells = [Cell(kind, drive, circuits.cell_name(kind, drive)) for kind, drive in requested]
+    for cell in cells:
+        _build(cell, template)
+    _say(f"library: cdl of {len(cells)} cells")
+    netlist = cdl.write([cell.module for cell in cells])
+
+    # Write the views
+    written = []
+    for cell in cells:
+        _say(f"{cell.name}: write")
+        for relative, text in cell.files.items():
+            written.append(_write_text(out / relative, text))
+        written.append(_write_gds(out / "gds" / f"{cell.name}.gds", cell.layout))
+    written.append(_write_text(out / CDL_FILE, netlist))
+    _say(f"busk: {len(written)} files in {out}")
+
+    # Copy the committed views into the repository
+    if arguments.views:
+        copied = 0
+        for path in written:
+            relative = path.relative_to(out)
+            if relative.parts[0] in COMMITTED_FOLDERS:
+                _replace(relative, lambda name, source=path: shutil.copyfile(source, name))
+                copied += 1
+        _say(f"busk: {copied} views copied into {', '.join(f'{folder}/' for folder in COMMITTED_FOLDERS)}")
+    return 0
+
+
+def _parser() -> argparse.ArgumentParser:
+    parser = _Parser(prog="busk", description="Generate busk bit slices for sky130A.")
+    parser.add_argument("--template", default="spec/template.toml", help="slice template (default %(default)s)")
+    parser.add_argument("--library", default="spec/library.toml", help="library cell list (default %(default)s)")
+    parser.add_argument("--out", default="build", help="output folder (default %(default)s)")
+    parser.add_argument("--slice", metavar="KIND", help="build this slice only")
+    parser.add_argument("--drive", metavar="N", help="drive of --slice, such as 1 or X1 (default: every drive)")
+    parser.add_argument("--views", action="store_true", help="copy cdl, sticks, lef and verilog views into the repository")
+    return parser
+
+
+def _load_template(path: Path):
+    try:
+        return load_template(path)
+    except OSError as error:
+        raise UsageError(f"{path}: cannot read: {error.strerror or error}") from error
+    except (ValueError, KeyError, TypeError) as error:
+        message = str(error)
+        if not message.startswith(str(path)):
+            message = f"{path}: {message}"
+        raise UsageError(message) from error
+
+
+def load_library(path: Path) -> list:
+    try:
+        with open(path, "rb") as file:
+            data = tomllib.load(file)
+    except OSError as error:
+        raise LibraryError(f"{path}: cannot read: {error.strerror or error}") from error
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise LibraryError(f"{path}: not valid TOML: {error}") from error
+
+    # Check the top level
+    unknown = sorted(set(data) - {"cell"})
+    if unknown:
+        raise LibraryError(f"{path}: unknown key '{unknown[0]}'")
+    entries = data.get("cell")
+    if not isinstance(entries, list) or not entries:
+        raise LibraryError(f"{path}: no [[cell]] tables")
+
+    # Check each cell
+    cells = []
+    for number, entry in enumerate(entries, 1):
+        where = f"{path}: cell {number}"
+        if not isinstance(entry, dict):
+            raise LibraryError(f"{where}: expected a table, got {entry!r}")
+        unknown = sorted(set(entry) - {"kind", "drive"})
+        if unknown:
+            raise LibraryError(f"{where}: unknown key '{unknown[0]}'")
+        kind = entry.get("kind")
+        drive = entry.get("drive")
+        if not isinstance(kind, str):
+            raise LibraryError(f"{where}: kind must be a string")
+        if drive is not None and (isinstance(drive, bool) or not isinstance(drive, int)):
+            raise LibraryError(f"{where}: drive must be a whole number")
+        try:
+            check_cell(kind, drive)
+        except circuits.CircuitError as error:
+            raise LibraryError(f"{where}: {error}") from error
+        if (kind, drive) in cells:
+            raise LibraryError(f"{where}: {circuits.cell_name(kind, drive)} is listed twice")
+        cells.append((kind, drive))
+    return cells
+
+
+def check_cell(kind: str, drive) -> None:
+    slice_ = circuits.SLICES.get(kind)
+    if slice_ is None:
+        raise circuits.CircuitError(f"unknown slice '{kind}'")
+    if drive not in slice_.drives:
+        if drive is None:
+            drives = ", ".join(f"X{value}" for value in slice_.drives)
+            raise circuits.CircuitError(f"{kind} needs a drive ({drives})")
+        raise circuits.CircuitError(f"{kind} has no drive X{drive}")
+
+
+def _requested(arguments, library: list) -> list:
+    if arguments.slice is None:
+        if arguments.drive is not None:
+            raise UsageError("--drive needs --slice")
+        return library
+    kind = arguments.slice
+    if kind not in circuits.SLICES:
+        raise circuits.CircuitError(f"unknown slice '{kind}'")
+    if arguments.drive is None:
+        return [(kind, drive) for drive in circuits.SLICES[kind].drives]
+    drive = _drive(arguments.drive)
+    check_cell(kind, drive)
+    return [(kind, drive)]
+
+
+def _drive(text: str) -> int:
+    digits = text[1:] if text[:1] in ("X", "x") else text
+    if not digits.isdigit():
+        raise UsageError(f"bad drive '{text}', give a number such as 1 or X1")
+    return int(digits)
+
+
+def _build(cell: Cell, template) -> None:
+    _say(f"{cell.name}: netlist")
+    cell.module = circuits.build(cell.kind, cell.drive)
+
+    _say(f"{cell.name}: sticks")
+    cell.sticks = generate_sticks(cell.module, template)
+
+    _say(f"{cell.name}: layout")
+    cell.layout = layout.draw(cell.sticks, template)
+    top = [candidate for candidate in cell.layout.cells if candidate.name == cell.name]
+    if len(top) != 1:
+        raise BuildError(f"layout of {cell.name} has {len(top)} cells named {cell.name}, expected 1")
+
+    _say(f"{cell.name}: views")
+    ports = circuits.SLICES[cell.kind].ports
+    cell.files = {
+        f"sticks/{cell.name}.sticks": cell.sticks.to_text(),
+        f"svg/{cell.name}.svg": to_svg(cell.sticks, template),
+        f"lef/{cell.name}.lef": lef.write(top[0], template, ports),
+        f"verilog/{cell.name}.v": verilog.write(cell.kind, cell.drive),
+    }
+
+
+def _write_text(path: Path, text: str) -> Path:
+    data = text.encode("utf-8")
+    return _replace(path, lambda name: Path(name).write_bytes(data))
+
+
+def _write_gds(path: Path, library) -> Path:
+    return _replace(path, lambda name: library.write_gds(name, timestamp=GDS_TIMESTAMP))
+
+
+def _replace(path: Path, write) -> Path:
+    # Write beside the target and rename, so a failure leaves the old file whole
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+    os.close(handle)
+    try:
+        write(temporary)
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+    return path
+
+
+def _say(line: str) -> None:
+    print(line, flush=True)

@@ -1,0 +1,4 @@
+# The site table without its height
+[site]
+name = "unithd"
+width = 0.46

@@ -1,0 +1,75 @@
+"""Rebuild determinism tests."""
+
+import struct
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from busk.circuits import cell_name
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+BGNLIB = 0x0102
+
+
+def library_cells():
+    with open(REPOSITORY / "spec" / "library.toml", "rb") as file:
+        cells = tomllib.load(file)["cell"]
+    return [cell_name(cell["kind"], cell.get("drive")) for cell in cells]
+
+
+def built_files(out):
+    return {str(path.relative_to(out)): path.read_bytes() for path in sorted(out.rglob("*")) if path.is_file()}
+
+
+def gds_times(data):
+    # Read the modification and access times from the BGNLIB record
+    offset = 0
+    while offset + 4 <= len(data):
+        length, record = struct.unpack(">HH", data[offset : offset + 4])
+        if length < 4:
+            break
+        if record == BGNLIB:
+            return struct.unpack(">12h", data[offset + 4 : offset + 28])
+        offset += length
+    raise AssertionError("no BGNLIB record in GDS")
+
+
+def test_rebuild_is_identical(busk, tmp_path):
+    first, second = tmp_path / "first", tmp_path / "second"
+    for out in (first, second):
+        result = busk("--out", out)
+        assert result.returncode == 0, result.stderr
+    files = built_files(first)
+
+    # Expect every view of every library cell
+    expected = {"cdl/busk.cdl"}
+    for name in library_cells():
+        expected |= {f"sticks/{name}.sticks", f"svg/{name}.svg", f"gds/{name}.gds", f"lef/{name}.lef", f"verilog/{name}.v"}
+    assert set(files) == expected
+
+    # Compare byte for byte
+    again = built_files(second)
+    assert set(again) == set(files)
+    for name, data in files.items():
+        print("compare", name)
+        assert again[name] == data, f"{name} differs between two builds"
+
+
+def test_gds_time_is_fixed(busk, tmp_path):
+    out = tmp_path / "out"
+    result = busk("--slice", "clkdrv", "--out", out)
+    assert result.returncode == 0, result.stderr
+    times = gds_times((out / "gds" / "busk_clkdrv.gds").read_bytes())
+    # GDS counts years from 1900
+    assert times == (100, 1, 1, 0, 0, 0) * 2
+
+
+def test_gds_time_reader():
+    header = struct.pack(">HHh", 6, 0x0002, 600)
+    bgnlib = struct.pack(">HH12h", 28, BGNLIB, 2000, 1, 1, 0, 0, 0, 2001, 2, 3, 4, 5, 6)
+    assert gds_times(header + bgnlib) == (2000, 1, 1, 0, 0, 0, 2001, 2, 3, 4, 5, 6)
+    with pytest.raises(AssertionError, match="no BGNLIB"):
+        gds_times(header)
+    with pytest.raises(AssertionError, match="no BGNLIB"):
+        gds_times(b"")
