@@ -131,8 +131,9 @@ def clkdrv(drive=None) -> h.Module:
     _inverter(m, "clkb_pre", m.ckb, m.clkb_pre, fingers=2, **wide)
     _inverter(m, "clkb", m.clkb_pre, m.CLKB, fingers=4, **wide)
 
-    # Always-on pass gate matches one inverter delay on the CLK branch
-    _transmission_gate(m, "clk_pass", m.ckb, m.clk_pre, ngate=m.VPWR, pgate=m.VGND, fingers=2, **wide)
+    # Always-on pass gate matches one inverter delay on the CLK branch. Its
+    # fingers stay narrow because their gates are split between VPWR and VGND.
+    _transmission_gate(m, "clk_pass", m.ckb, m.clk_pre, ngate=m.VPWR, pgate=m.VGND, fingers=2)
     _inverter(m, "clk", m.clk_pre, m.CLK, fingers=4, **wide)
     return module
 

@@ -54,7 +54,7 @@ def test_clkdrv_subckt():
     devices = lines[1:-1]
     assert len(devices) == 28
     assert all(DEVICE_LINE.match(line) for line in devices), devices
-    assert "Mmn_clk_pass0 clk_pre VPWR ckb VGND sky130_fd_pr__nfet_01v8 W=0.65 L=0.15" in devices
+    assert "Mmn_clk_pass0 clk_pre VPWR ckb VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15" in devices
 
 
 def test_header_and_no_global():

@@ -1,0 +1,49 @@
+# busk build
+
+PYTHON ?= python3.11
+SIGNOFF ?= signoff
+
+VENV := .venv
+VENV_STAMP := $(VENV)/installed
+BUILD_STAMP := build/built
+SOURCES := $(wildcard busk/*.py) $(wildcard spec/*.toml)
+
+.DELETE_ON_ERROR:
+.PHONY: all venv check views clean
+
+all: $(BUILD_STAMP)
+
+venv: $(VENV_STAMP)
+
+# Create the venv from scratch whenever the pins change, so no package of an
+# older pin set stays behind
+$(VENV_STAMP): requirements.txt pyproject.toml
+	@echo "venv: create $(VENV) with $(PYTHON)"
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --disable-pip-version-check -r requirements.txt
+	$(VENV)/bin/pip install --disable-pip-version-check --no-deps -e .
+	@touch $@
+	@echo "venv: ready"
+
+# Build every cell of spec/library.toml
+$(BUILD_STAMP): $(VENV_STAMP) $(SOURCES)
+	$(VENV)/bin/busk --out build
+	@touch $@
+
+# Run the tests, then sign-off, and fail if either failed
+check: $(BUILD_STAMP)
+	@status=0; \
+	echo "check: pytest"; \
+	$(VENV)/bin/pytest -q || status=1; \
+	echo "check: $(SIGNOFF) run signoff/busk.toml"; \
+	$(SIGNOFF) run signoff/busk.toml || status=1; \
+	if [ $$status -ne 0 ]; then echo "check: failed"; fi; \
+	exit $$status
+
+# Copy the committed views into the repository
+views: $(VENV_STAMP)
+	$(VENV)/bin/busk --out build --views
+
+clean:
+	rm -rf build $(VENV) busk.egg-info

@@ -1,0 +1,320 @@
+"""Slice layout from sticks."""
+
+import gdstk
+
+from busk import sticks as sticks_module
+from busk.sticks import (
+    CONTACT_HALF,
+    LI_HALF,
+    LICON_ENCLOSURE,
+    LICON_HALF,
+    MCON_PAD,
+    ROW_SUPPLY,
+    SUPPLIES,
+    VIA_PAD,
+    Sticks,
+)
+
+POLY_HALF = 75
+POLY_ENDCAP = 130
+POLY_PAD = (135, 165)
+NPC_ENCLOSURE = 100
+NPC_SPACE = 270
+WIRE_HALF = 70
+VIA_HALF = 75
+MET2_PAD = (130, 160)
+SPINE_HALF = 70
+MCON_HALF = 85
+PSDM_ENCLOSURE = 130
+PSDM_SPACE = 380
+TAP_LICON_INSET = 120
+RAIL_MCON_PITCH = 460
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def draw(sticks: Sticks, template) -> gdstk.Library:
+    library = gdstk.Library("busk", unit=1e-6, precision=1e-9)
+    cell = library.new_cell(sticks.cell)
+    _Drawing(sticks, template, cell).run()
+    return library
+
+
+class _Drawing:
+    def __init__(self, sticks, template, cell):
+        self.sticks = sticks
+        self.template = template
+        self.cell = cell
+        self.geometry = sticks_module._Geometry(sticks, template)
+        self.width = sticks.width
+        self.height = sticks.height
+        self.shapes = {}
+
+    def rect(self, layer, x0, y0, x1, y1):
+        if x1 <= x0 or y1 <= y0:
+            raise LayoutError(f"{self.sticks.cell}: empty {layer} rectangle at ({x0}, {y0})")
+        self.shapes.setdefault(layer, []).append((x0, y0, x1, y1))
+
+    def run(self):
+        self.boundary()
+        self.wells()
+        self.rails()
+        self.tap()
+        self.diffusion()
+        self.gates()
+        self.contacts()
+        self.ties()
+        self.pins()
+        self.wires()
+        self.spines()
+        self.implants()
+        self.emit()
+        self.labels()
+
+    # Frame
+    def boundary(self):
+        self.rect("boundary", 0, 0, self.width, self.height)
+
+    def wells(self):
+        wells = self.template.wells
+        overhang = nm(wells.nwell_overhang)
+        self.rect("nwell", -overhang, nm(wells.nwell[0]), self.width + overhang, nm(wells.nwell[1]))
+        self.rect("hvtp", 0, nm(wells.hvtp[0]), self.width, nm(wells.hvtp[1]))
+
+    def rails(self):
+        half_li = nm(self.template.rails.li1_width) // 2
+        half_met1 = nm(self.template.rails.met1_width) // 2
+        for y in (0, self.height):
+            self.rect("li1", 0, y - half_li, self.width, y + half_li)
+            self.rect("met1", 0, y - half_met1, self.width, y + half_met1)
+            x = RAIL_MCON_PITCH // 2
+            while x + MCON_HALF <= self.width:
+                self.rect("mcon", x - MCON_HALF, y - MCON_HALF, x + MCON_HALF, y + MCON_HALF)
+                x += RAIL_MCON_PITCH
+
+    def tap(self):
+        tap = self.template.tap
+        x = nm(tap.x)
+        half = nm(tap.width) // 2
+        ptap = [nm(v) for v in tap.ptap_y]
+        ntap = [nm(v) for v in tap.ntap_y]
+        self.rect("tap", x - half, ptap[0], x + half, ptap[1])
+        self.rect("tap", x - half, ntap[0], x + half, ntap[1])
+        low, high = self.geometry.ptap_licon()
+        self.rect("licon", x - LICON_HALF, low, x + LICON_HALF, high)
+        self.rect("li1", x - LI_HALF, 0, x + LI_HALF, high + LICON_ENCLOSURE)
+        low, high = self.geometry.ntap_licon()
+        self.rect("licon", x - LICON_HALF, low, x + LICON_HALF, high)
+        self.rect("li1", x - LI_HALF, low - LICON_ENCLOSURE, x + LI_HALF, self.height)
+
+        # Implants of the tap column meet those of a neighbour on the same edges
+        site = nm(self.template.site.width)
+        nsdm_top = nm(self.template.wells.nsdm[0])
+        self.rect("nsdm", 0, nsdm_top, site, -nsdm_top)
+        self.rect("psdm", 0, -nsdm_top, site, ptap[1] + PSDM_ENCLOSURE)
+        self.rect("nsdm", 0, ntap[0] - PSDM_ENCLOSURE, site, ntap[1] + PSDM_ENCLOSURE)
+        self.rect("psdm", 0, ntap[1] + PSDM_ENCLOSURE, site, nm(self.template.wells.psdm[1]))
+
+    # Devices
+    def diffusion(self):
+        for diff in self.sticks.diffs:
+            low, high = self.geometry.band(diff.row, diff.width)
+            self.rect("diff", diff.x0, low, diff.x1, high)
+
+    def gates(self):
+        geometry = self.geometry
+        for gate in self.sticks.gates:
+            x = gate.x
+            low_end = geometry.n_bottom - POLY_ENDCAP
+            high_end = geometry.p_top + POLY_ENDCAP
+            n_top = geometry.n_bottom + (gate.n.width if gate.n else 0)
+            p_bottom = geometry.p_top - (gate.p.width if gate.p else 0)
+            if gate.split:
+                pads = [("n", gate.n_track), ("p", gate.p_track)]
+            else:
+                track = gate.p_track if gate.p else gate.n_track
+                pads = [("both" if gate.p and gate.n else (gate.p or gate.n).row, track)]
+            centres = {}
+            for row, track in pads:
+                centre = geometry.pad_centre(gate, row, track)
+                if centre is None:
+                    raise LayoutError(f"{self.sticks.cell}: gate at {x} has no room for its contact")
+                centres[row] = centre
+                self.gate_pad(x, centre, track)
+
+            # Run the poly over the diffusion it gates and into its pads
+            if gate.split:
+                self.rect("poly", x - POLY_HALF, low_end, x + POLY_HALF, centres["n"] + POLY_PAD[1])
+                self.rect("poly", x - POLY_HALF, centres["p"] - POLY_PAD[1], x + POLY_HALF, high_end)
+            else:
+                centre = next(iter(centres.values()))
+                bottom = low_end if gate.n else min(p_bottom - POLY_ENDCAP, centre - POLY_PAD[1])
+                top = high_end if gate.p else max(n_top + POLY_ENDCAP, centre + POLY_PAD[1])
+                self.rect("poly", x - POLY_HALF, bottom, x + POLY_HALF, top)
+
+    def gate_pad(self, x, centre, track):
+        y = self.geometry.track_y(track)
+        self.rect("poly", x - POLY_PAD[0], centre - POLY_PAD[1], x + POLY_PAD[0], centre + POLY_PAD[1])
+        self.rect("licon", x - LICON_HALF, centre - LICON_HALF, x + LICON_HALF, centre + LICON_HALF)
+        self.rect("npc", x - LICON_HALF - NPC_ENCLOSURE, centre - LICON_HALF - NPC_ENCLOSURE,
+                  x + LICON_HALF + NPC_ENCLOSURE, centre + LICON_HALF + NPC_ENCLOSURE)
+        low = min(centre - LICON_HALF - LICON_ENCLOSURE, y - LI_HALF)
+        high = max(centre + LICON_HALF + LICON_ENCLOSURE, y + LI_HALF)
+        self.rect("li1", x - LI_HALF, low, x + LI_HALF, high)
+        self.mcon(x, y)
+
+    def contacts(self):
+        geometry = self.geometry
+        by_place = {}
+        for contact in self.sticks.contacts:
+            by_place.setdefault((contact.x, contact.net), []).append(contact)
+        for (x, net), contacts in sorted(by_place.items()):
+            spans = []
+            for contact in contacts:
+                for licon in geometry.contact_licons(contact):
+                    self.rect("licon", x - LICON_HALF, licon, x + LICON_HALF, licon + 2 * LICON_HALF)
+                low, high = geometry.contact_li1(contact)
+                if net in SUPPLIES and ROW_SUPPLY[contact.row] == net:
+                    low, high = (0, high) if contact.row == "n" else (low, self.height)
+                spans.append((low, high))
+            low = min(span[0] for span in spans)
+            high = max(span[1] for span in spans)
+            tracks = {contact.track for contact in contacts if contact.track}
+            for track in tracks:
+                y = geometry.track_y(track)
+                low, high = min(low, y - LI_HALF), max(high, y + LI_HALF)
+                self.mcon(x, y)
+            self.rect("li1", x - LI_HALF, low, x + LI_HALF, high)
+
+    def ties(self):
+        for tie in self.sticks.ties:
+            y = self.geometry.track_y(tie.track)
+            if tie.net == "VPWR":
+                self.rect("li1", tie.x - LI_HALF, y - LI_HALF, tie.x + LI_HALF, self.height)
+            else:
+                self.rect("li1", tie.x - LI_HALF, 0, tie.x + LI_HALF, y + LI_HALF)
+            self.mcon(tie.x, y)
+
+    def pins(self):
+        for pin in self.sticks.pins:
+            x0, y0, x1, y1 = pin.rect
+            if pin.track:
+                y = self.geometry.track_y(pin.track)
+                self.mcon((x0 + x1) // 2, y)
+                y0, y1 = min(y0, y - LI_HALF), max(y1, y + LI_HALF)
+            self.rect("li1", x0, y0, x1, y1)
+
+    # Metal
+    def mcon(self, x, y):
+        self.rect("mcon", x - MCON_HALF, y - MCON_HALF, x + MCON_HALF, y + MCON_HALF)
+        self.rect("met1", x - MCON_PAD[0], y - MCON_PAD[1], x + MCON_PAD[0], y + MCON_PAD[1])
+
+    def wires(self):
+        for wire in self.sticks.wires:
+            y = self.geometry.track_y(wire.track)
+            if wire.x1 > wire.x0:
+                self.rect("met1", wire.x0, y - WIRE_HALF, wire.x1, y + WIRE_HALF)
+
+        for via in self.sticks.vias:
+            y = self.geometry.track_y(via.track)
+            self.rect("via", via.x - VIA_HALF, y - VIA_HALF, via.x + VIA_HALF, y + VIA_HALF)
+            self.rect("met1", via.x - VIA_PAD[0], y - VIA_PAD[1], via.x + VIA_PAD[0], y + VIA_PAD[1])
+            self.rect("met2", via.x - MET2_PAD[0], y - MET2_PAD[1], via.x + MET2_PAD[0], y + MET2_PAD[1])
+
+        # Fill the notch between two pads of one track that sit closer than the met1 spacing
+        pads = [rect for rect in self.shapes["met1"] if rect[3] - rect[1] in (2 * MCON_PAD[1], 2 * VIA_PAD[1])]
+        pads.sort(key=lambda rect: (rect[1] + rect[3], rect[0]))
+        for first, second in zip(pads, pads[1:]):
+            if first[1] + first[3] != second[1] + second[3]:
+                continue
+            if 0 < second[0] - first[2] < sticks_module.MET1_SPACE:
+                half = min(first[3] - first[1], second[3] - second[1]) // 2
+                y = (first[1] + first[3]) // 2
+                self.rect("met1", first[2] - 5, y - half, second[0] + 5, y + half)
+
+    def spines(self):
+        for spine in self.sticks.spines:
+            self.rect("met2", spine.x - SPINE_HALF, spine.y0, spine.x + SPINE_HALF, spine.y1)
+
+    # Implants
+    def implants(self):
+        site = nm(self.template.site.width)
+        nsdm = [nm(v) for v in self.template.wells.nsdm]
+        psdm_top = nm(self.template.wells.psdm[1])
+        self.rect("nsdm", site, nsdm[0], self.width, nsdm[1])
+
+        # Cover each pfet diffusion, then close gaps narrower than the psdm spacing
+        p_diffs = []
+        for diff in self.sticks.diffs:
+            if diff.row == "p":
+                low, high = self.geometry.band("p", diff.width)
+                p_diffs.append((diff.x0 - PSDM_ENCLOSURE, low - PSDM_ENCLOSURE, diff.x1 + PSDM_ENCLOSURE, psdm_top))
+        region = _region(p_diffs)
+        region = gdstk.offset(region, PSDM_SPACE / 2 / 1000, join="miter", use_union=True)
+        region = gdstk.offset(region, -PSDM_SPACE / 2 / 1000, join="miter", use_union=True)
+        frame = gdstk.rectangle((site / 1000, 0), (self.width / 1000, psdm_top / 1000))
+        region = gdstk.boolean(region, frame, "and")
+        self.polygons = getattr(self, "polygons", {})
+        self.polygons.setdefault("psdm", []).extend(region)
+
+        # Stretch the psdm to the right edge, so an abutting cell meets it
+        last = max((d for d in p_diffs), key=lambda rect: rect[2], default=None)
+        if last is not None and last[2] < self.width:
+            self.rect("psdm", last[2] - PSDM_ENCLOSURE, last[1], self.width, psdm_top)
+
+        # Merge the npc of gate contacts closer than its spacing into one box
+        boxes = list(self.shapes.pop("npc", []))
+        merged = True
+        while merged:
+            merged = False
+            for first in range(len(boxes)):
+                for second in range(first + 1, len(boxes)):
+                    a, b = boxes[first], boxes[second]
+                    dx = max(a[0] - b[2], b[0] - a[2], 0)
+                    dy = max(a[1] - b[3], b[1] - a[3], 0)
+                    if dx * dx + dy * dy < NPC_SPACE * NPC_SPACE:
+                        boxes[first] = (min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
+                        del boxes[second]
+                        merged = True
+                        break
+                if merged:
+                    break
+        self.shapes["npc"] = boxes
+
+    def emit(self):
+        layer = self.template.layer
+        polygons = getattr(self, "polygons", {})
+        for name in sorted(set(self.shapes) | set(polygons)):
+            number, datatype = layer(name)
+            merged = gdstk.boolean(_region(self.shapes.get(name, [])), polygons.get(name, []), "or")
+            for polygon in merged:
+                polygon.layer = number
+                polygon.datatype = datatype
+                self.cell.add(polygon)
+
+    def labels(self):
+        layer = self.template.layer
+        pins = []
+        for pin in self.sticks.pins:
+            pins.append(("li1", pin.name, pin.rect))
+        for spine in self.sticks.spines:
+            if spine.net:
+                pins.append(("met2", spine.net, (spine.x - SPINE_HALF, spine.y0, spine.x + SPINE_HALF, spine.y1)))
+        half = nm(self.template.rails.met1_width) // 2
+        pins.append(("met1", "VGND", (0, -half, self.width, half)))
+        pins.append(("met1", "VPWR", (0, self.height - half, self.width, self.height + half)))
+        for metal, name, (x0, y0, x1, y1) in pins:
+            number, datatype = layer(metal, "pin")
+            self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=number, datatype=datatype))
+            number, datatype = layer(metal, "label")
+            self.cell.add(gdstk.Label(name, ((x0 + x1) / 2000, (y0 + y1) / 2000), layer=number, texttype=datatype))
+
+
+def nm(value: float) -> int:
+    return int(round(value * 1000))
+
+
+def _region(rects):
+    return [gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000)) for x0, y0, x1, y1 in rects]

@@ -1,0 +1,86 @@
+# busk
+
+busk generates scan flip-flop bit slices for register columns on the sky130A PDK. A slice is a row cell on the PDK's `unithd` site, one bit pitch (2.72 um) high, so a column of slices can sit beside a hand-drawn datapath of the same pitch. CLK, CLKB, SE, DE and RESET_B run through every slice on vertical met2 spines. One clock driver per column produces CLK and CLKB, and no bit has a clock inverter of its own.
+
+For each cell, busk writes a transistor netlist in Hdl21 with sky130-hdl21, a stick diagram of that netlist, and the layout drawn from the stick diagram with gdstk. The CDL, LEF and Verilog views are derived from these.
+
+## Cells
+
+The cells that a full build writes are listed in `spec/library.toml`.
+
+| Cell | Function | Pins |
+|---|---|---|
+| `busk_sdff_1` | Mux-scan flip-flop at X1 drive. On the rising edge of CLK it captures Q+ = SE ? SI : D. It is clocked by the complementary pair CLK and CLKB from the spines. | D, SI, SE, CLK, CLKB, Q, VPWR, VGND |
+| `busk_clkdrv` | Column clock driver. It takes CK and drives CLK and CLKB onto the column's spines. | CK, CLK, CLKB, VPWR, VGND |
+
+## What you need
+
+| Tool | Notes |
+|---|---|
+| Python 3.11 | Must be on your PATH as `python3.11`, with its `venv` module |
+| `signoff` | The sign-off command installed on the machine. Run `signoff help` to read what it checks. |
+| Magic, Netgen, KLayout, ngspice | Layout, LVS and simulation tools, on your PATH |
+| sky130A PDK | At `$PDK_ROOT/sky130A` |
+
+The Python packages are pinned in `requirements.txt`. The first `make` installs them from PyPI, so it needs network access.
+
+## Building and checking
+
+On a fresh machine you need two commands, run from the repository root:
+
+```sh
+make
+make check
+```
+
+`make` creates the venv in `.venv` with `python3.11 -m venv`, installs `requirements.txt` and then busk itself (editable, without dependencies), and builds every cell into `build/` with `.venv/bin/busk --out build`. `make check` runs the tests with `.venv/bin/pytest -q` and then `signoff run signoff/busk.toml`. It fails if either of them fails, and it runs sign-off even after a failed test.
+
+The venv is created again from scratch whenever `requirements.txt` or `pyproject.toml` changes. The build runs again whenever a file in `busk/` or `spec/` changes.
+
+| Target | Action |
+|---|---|
+| `make` | Create the venv if needed and build every cell into `build/` |
+| `make check` | Build, then run the tests and sign-off |
+| `make views` | Build, and copy the committed views into the repository |
+| `make clean` | Remove `build/` and `.venv` |
+
+### Sign-off verdict
+
+The last line that sign-off prints is its verdict. Only `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, one row per item with its reason. Those items are still run and printed, and sign-off exits with 0, so `make check` passes. `SIGNOFF FAIL` and `SIGNOFF ERROR` make `make check` fail. The report of the last run (`report.json`, and the script and log of each tool) is written to `build/signoff/busk/`.
+
+## Folders
+
+| Folder or file | Contents |
+|---|---|
+| `spec/template.toml` | Slice template: site, tracks, rails, wells, devices and spines |
+| `spec/library.toml` | Cells of the library |
+| `busk/` | The generator, a Python 3.11 package with the `busk` command |
+| `sticks/` | Stick diagrams, committed |
+| `cdl/`, `lef/`, `verilog/` | CDL, LEF and Verilog views, committed |
+| `build/` | Generated and never committed: GDS, SVG of the stick diagrams, a copy of every view, and sign-off reports |
+| `signoff/busk.toml` | Sign-off configuration |
+| `signoff/pending` | Open items of sign-off |
+| `doc/design_review.rst` | Findings of the design review and the test or run that covers each |
+| `tests/` | pytest tests. Inputs written for them are in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`, and fault patches in `tests/faults/`. |
+
+## Committed views
+
+The views in `cdl/`, `sticks/`, `lef/` and `verilog/` are committed, and every one of them must equal the view that a rebuild writes. When you change the generator, the template or the library, regenerate them with:
+
+```sh
+make views
+```
+
+This runs `busk --out build --views`, which builds the whole library and copies those four folders into the repository. Commit them together with your change.
+
+Generation is deterministic. `tests/test_rebuild.py` builds the library twice and requires every file of the two builds to be byte-identical, GDS included, because the GDS timestamp is fixed. Sign-off's `rebuilt` check compares each committed view that `signoff/busk.toml` names with the one just built.
+
+## CI
+
+CI runs `.ci/run` from a fresh clone. The script first checks that `python3.11`, `make`, Magic, Netgen, KLayout, ngspice and `signoff` are on the PATH and that `$PDK_ROOT/sky130A` exists, and stops with one line that names whatever is missing. It then runs `make` and `make check`, prints `signoff/pending`, and prints the time of each step and the total. CI is stopped with an error if it runs past 60 minutes.
+
+Caches are kept in a temporary folder, so the script works with an empty HOME. You can run it the way CI does:
+
+```sh
+env -i HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT bash .ci/run
+```
