@@ -251,6 +251,9 @@ class _Drawing:
             if diff.row == "p":
                 low, high = self.geometry.band("p", diff.width)
                 p_diffs.append((diff.x0 - PSDM_ENCLOSURE, low - PSDM_ENCLOSURE, diff.x1 + PSDM_ENCLOSURE, psdm_top))
+        # Run a full-width strip along the top, clear of every gate contact
+        strip = self.geometry.p_top - nm(self.template.devices.min_width) - PSDM_ENCLOSURE
+        p_diffs.append((site, strip, self.width, psdm_top))
         region = _region(p_diffs)
         region = gdstk.offset(region, PSDM_SPACE / 2 / 1000, join="miter", use_union=True)
         region = gdstk.offset(region, -PSDM_SPACE / 2 / 1000, join="miter", use_union=True)
