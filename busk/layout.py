@@ -263,7 +263,7 @@ class _Drawing:
         self.polygons.setdefault("psdm", []).extend(region)
 
         # Stretch the psdm to the right edge, so an abutting cell meets it
-        last = max((d for d in p_diffs), key=lambda rect: rect[2], default=None)
+        last = max(p_diffs[:-1], key=lambda rect: rect[2], default=None)
         if last is not None and last[2] < self.width:
             self.rect("psdm", last[2] - PSDM_ENCLOSURE, last[1], self.width, psdm_top)
 

@@ -12,6 +12,8 @@ from busk.circuits import NFET, PFET
 NM = 1000
 
 GATE_TO_CONTACT = 430
+GAP_CHOICES = (260, 345, 430)
+TIE_SPACE = 345
 STACK_PITCH = 480
 CONTACT_HALF = 125
 DIFF_SPACE = 270
@@ -22,6 +24,9 @@ LI_HALF = 85
 MCON_PAD = (145, 115)
 VIA_PAD = (160, 130)
 MET1_SPACE = 140
+MCON_PITCH = 360
+NEAR_DIFF = 325
+OVERHANG = 325
 PAD_LICON_LOW = 275
 PAD_LICON_HIGH = 325
 SPLIT_PAD_SPACE = 540
@@ -240,12 +245,31 @@ def generate(module: h.Module, template) -> Sticks:
     if missing or unknown:
         raise SticksError(f"{module.name}: floorplan and netlist differ (unplaced {missing}, unknown {unknown})")
 
-    sticks = Sticks(module.name, 0, nm(template.site.height))
     ports = {port.name for port in module.ports.values()}
-    _place(sticks, plan, found, template, ports)
-    _route(sticks, kind, found, template)
-    _check_connections(sticks, found)
-    return sticks
+    columns = sum(1 for entry in plan if isinstance(entry, tuple))
+
+    def attempt(gaps):
+        sticks = Sticks(module.name, 0, nm(template.site.height))
+        _place(sticks, plan, found, template, ports, gaps)
+        _route(sticks, kind, found, template)
+        _check_connections(sticks, found)
+        return sticks
+
+    # Start from the widest contact gaps, then narrow each one that still routes
+    gaps = [max(GAP_CHOICES)] * (columns + 1)
+    best = attempt(gaps)
+    for index in range(len(gaps)):
+        for gap in sorted(GAP_CHOICES):
+            if gap >= gaps[index]:
+                break
+            trial = gaps[:index] + [gap] + gaps[index + 1 :]
+            try:
+                best = attempt(trial)
+            except SticksError:
+                continue
+            gaps = trial
+            break
+    return best
 
 
 def _kind(cell: str) -> str:
@@ -269,7 +293,7 @@ def _orient(device: Device, previous: str | None, following: Device | None) -> t
     return ends
 
 
-def _place(sticks: Sticks, plan: list, found: dict, template, ports: set) -> None:
+def _place(sticks: Sticks, plan: list, found: dict, template, ports: set, gaps: list) -> None:
     # Count the places where each net meets a device, to find internal nodes
     uses = {}
     for device in found.values():
@@ -311,6 +335,7 @@ def _place(sticks: Sticks, plan: list, found: dict, template, ports: set) -> Non
     last_right = {"p": None, "n": None}
     last_contact_x = {"p": None, "n": None}
     for position, (markers, entry) in enumerate(columns):
+        gap = gaps[position]
         gate = Gate(0, *(found[name] if name else None for name in entry))
         ends = {"p": oriented[0][position], "n": oriented[1][position]}
 
@@ -337,25 +362,25 @@ def _place(sticks: Sticks, plan: list, found: dict, template, ports: set) -> Non
         if x is None:
             if "align" in markers:
                 lefts = {end[0] for end in ends.values() if end}
-                x = nm(template.stitch.B) + (GATE_TO_CONTACT if "Q" in lefts else -GATE_TO_CONTACT)
+                x = nm(template.stitch.B) + (gap if "Q" in lefts else -gap)
             else:
-                x = FIRST_DIFF + CONTACT_HALF + GATE_TO_CONTACT
-            if x - GATE_TO_CONTACT < FIRST_DIFF + CONTACT_HALF:
+                x = FIRST_DIFF + CONTACT_HALF + gap
+            if x - gap < FIRST_DIFF + CONTACT_HALF:
                 raise SticksError(f"{sticks.cell}: stitch line B at {template.stitch.B} leaves no room after the tap")
             contact_positions = {}
         else:
             ties = [marker for marker in markers if marker.startswith("tie ")]
             if breaks:
-                step = max(2 * GATE_TO_CONTACT + 2 * CONTACT_HALF + DIFF_SPACE, (len(ties) + 3) * GATE_TO_CONTACT)
+                step = 2 * gap + max(2 * CONTACT_HALF + DIFF_SPACE, (len(ties) + 1) * TIE_SPACE)
             elif any(need in ("contact", "start", "end") for need in needs.values()):
-                step = 2 * GATE_TO_CONTACT
+                step = 2 * gap
             else:
                 step = STACK_PITCH
             previous_x = x
             x += step
-            contact_positions = {"left": previous_x + GATE_TO_CONTACT}
+            contact_positions = {"left": previous_x + gap}
             for number, marker in enumerate(ties, 1):
-                sticks.ties.append(Tie(previous_x + GATE_TO_CONTACT + number * GATE_TO_CONTACT, marker.split()[1]))
+                sticks.ties.append(Tie(previous_x + gap + number * TIE_SPACE, marker.split()[1]))
 
         gate.x = x
         for row in ("p", "n"):
@@ -364,14 +389,14 @@ def _place(sticks: Sticks, plan: list, found: dict, template, ports: set) -> Non
             before = last_right[row]
             device = gate.p if row == "p" else gate.n
             if need in ("contact",):
-                _contact(sticks, row, x - GATE_TO_CONTACT, before, device, last_right, last_contact_x)
+                _contact(sticks, row, x - gap, before, device, last_right, last_contact_x)
             elif need == "end":
                 _contact(sticks, row, contact_positions["left"], before, None, last_right, last_contact_x)
             elif need == "start":
-                _contact(sticks, row, x - GATE_TO_CONTACT, here[0], device, last_right, last_contact_x)
+                _contact(sticks, row, x - gap, here[0], device, last_right, last_contact_x)
             elif need == "break":
                 _contact(sticks, row, contact_positions["left"], before, None, last_right, last_contact_x)
-                _contact(sticks, row, x - GATE_TO_CONTACT, here[0], device, last_right, last_contact_x)
+                _contact(sticks, row, x - gap, here[0], device, last_right, last_contact_x)
             if need in ("none", "end"):
                 last_contact_x[row] = None
         for row in ("p", "n"):
@@ -387,10 +412,11 @@ def _place(sticks: Sticks, plan: list, found: dict, template, ports: set) -> Non
     # Close each row with a contact
     for row in ("p", "n"):
         if last_right[row] is not None:
-            _contact(sticks, row, x + GATE_TO_CONTACT, last_right[row], None, last_right, last_contact_x)
+            _contact(sticks, row, x + gaps[-1], last_right[row], None, last_right, last_contact_x)
 
     # Fix the widths of shared contacts from both neighbours
     _contact_widths(sticks)
+    _check_overhang(sticks)
     _diffusion(sticks)
 
     # Close the cell on the site grid
@@ -428,6 +454,21 @@ def _contact_widths(sticks):
         contact.width = min(widths)
 
 
+def neighbours_mid(gate, other):
+    return set() if other is None else {(other + gate.x) // 2}
+
+
+def _check_overhang(sticks):
+    # A wider device next to a narrower one needs its full overhang before the contact
+    for contact in sticks.contacts:
+        for gate in sticks.gates:
+            device = gate.p if contact.row == "p" else gate.n
+            if device is None or abs(gate.x - contact.x) >= OVERHANG:
+                continue
+            if device.width > contact.width:
+                raise SticksError(f"{sticks.cell}: {device.name} is too close to its contact at {um(contact.x)}")
+
+
 def _diffusion(sticks):
     # Draw each row as rectangles from boundary to boundary, one width each
     for row in ("p", "n"):
@@ -446,6 +487,10 @@ def _diffusion(sticks):
                 right = (after + gate.x) // 2
             if left is None or right is None:
                 raise SticksError(f"{sticks.cell}: {device.name} has an open diffusion end")
+
+            # Carry a wider device past its gate by the overhang rule, where its contact is near
+            left = min(left, gate.x - OVERHANG) if left not in neighbours_mid(gate, before) else left
+            right = max(right, gate.x + OVERHANG) if right not in neighbours_mid(gate, after) else right
             sticks.diffs.append(Diff(row, left, right, device.width))
         for contact in contacts:
             sticks.diffs.append(Diff(row, contact.x - CONTACT_HALF, contact.x + CONTACT_HALF, contact.width))
@@ -525,6 +570,16 @@ def _route(sticks: Sticks, kind: str, found: dict, template) -> None:
         if len(items) < 2:
             raise SticksError(f"{sticks.cell}: net {net} has a single terminal")
         routed[net] = items
+    for net, items in terminals.items():
+        if net in routed:
+            continue
+        for terminal in items:
+            if terminal.kind == "strap":
+                spans = [geometry.contact_li1(contact) for contact in terminal.owner]
+                low, high = min(s[0] for s in spans), max(s[1] for s in spans)
+                geometry.static.append((net, (terminal.x - LI_HALF, low, terminal.x + LI_HALF, high)))
+            elif terminal.kind == "pin":
+                geometry.static.append((net, terminal.owner.rect))
 
     # Find each net's choices and the shapes of each choice
     options = {}
@@ -700,13 +755,14 @@ class _Geometry:
         return licons[0] - LICON_ENCLOSURE, licons[-1] + 2 * LICON_HALF + LICON_ENCLOSURE
 
     def pad_range(self, gate):
-        n_top = self.n_bottom + (gate.n.width if gate.n else 0)
-        p_bottom = self.p_top - (gate.p.width if gate.p else 0)
-        if gate.n is None:
-            n_top = self.n_bottom + nm(self.template.devices.min_width)
-        if gate.p is None:
-            p_bottom = self.p_top - nm(self.template.devices.min_width)
-        return n_top + PAD_LICON_LOW, p_bottom - PAD_LICON_HIGH
+        # Keep the gate contact clear of every diffusion near it, not only its own
+        minimum = nm(self.template.devices.min_width)
+        n_width = max([gate.n.width if gate.n else minimum] + self.near_widths(gate.x, "n"))
+        p_width = max([gate.p.width if gate.p else minimum] + self.near_widths(gate.x, "p"))
+        return self.n_bottom + n_width + PAD_LICON_LOW, self.p_top - p_width - PAD_LICON_HIGH
+
+    def near_widths(self, x, row):
+        return [d.width for d in self.sticks.diffs if d.row == row and d.x0 - NEAR_DIFF < x < d.x1 + NEAR_DIFF]
 
     def pad_centre(self, gate, row, track):
         low, high = self.pad_range(gate)
@@ -758,6 +814,15 @@ class _Geometry:
                 pads.append((x, "mcon"))
             elif terminal.kind == "via":
                 pads.append((x, "via"))
+        # Keep this net's own li1 strips and mcons apart, since they are not merged
+        for first, second in itertools.combinations(li1, 2):
+            if _too_close(first, second, LI_SPACE) and not _touch(first, second):
+                return None
+        mcons = sorted(x for x, kind in pads if kind == "mcon")
+        for first, second in zip(mcons, mcons[1:]):
+            if 0 < second - first < MCON_PITCH:
+                return None
+
         # Pads closer than the met1 spacing are drawn as one
         spans = sorted((x - (MCON_PAD if kind == "mcon" else VIA_PAD)[0], x + (MCON_PAD if kind == "mcon" else VIA_PAD)[0]) for x, kind in pads)
         merged = [list(spans[0])]
@@ -801,6 +866,10 @@ class _Geometry:
                 if _too_close(shape, other_shape, LI_SPACE):
                     return False
         return True
+
+
+def _touch(a, b):
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
 
 
 def _too_close(a, b, space):
