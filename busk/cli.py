@@ -12,6 +12,7 @@ from pathlib import Path
 
 from busk import cdl, circuits, layout, lef, verilog
 from busk.sticks import generate as generate_sticks
+from busk.sticks import read_text as read_sticks
 from busk.sticks import to_svg
 from busk.template import load as load_template
 
@@ -214,8 +215,9 @@ def _build(cell: Cell, template) -> None:
     _say(f"{cell.name}: sticks")
     cell.sticks = generate_sticks(cell.module, template)
 
+    # Draw the layout from the written stick diagram, not from the generator's objects
     _say(f"{cell.name}: layout")
-    cell.layout = layout.draw(cell.sticks, template)
+    cell.layout = layout.draw(read_sticks(cell.sticks.to_text(), f"sticks/{cell.name}.sticks"), template)
     top = [candidate for candidate in cell.layout.cells if candidate.name == cell.name]
     if len(top) != 1:
         raise BuildError(f"layout of {cell.name} has {len(top)} cells named {cell.name}, expected 1")

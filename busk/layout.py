@@ -291,7 +291,7 @@ class _Drawing:
         polygons = getattr(self, "polygons", {})
         for name in sorted(set(self.shapes) | set(polygons)):
             number, datatype = layer(name)
-            merged = gdstk.boolean(_region(self.shapes.get(name, [])), polygons.get(name, []), "or")
+            merged = gdstk.boolean(_region(sorted(self.shapes.get(name, []))), polygons.get(name, []), "or")
             for polygon in merged:
                 polygon.layer = number
                 polygon.datatype = datatype

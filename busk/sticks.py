@@ -932,6 +932,72 @@ def write_text(sticks: Sticks) -> str:
     return "\n".join(lines) + "\n"
 
 
+def read_text(text: str, source: str = "sticks") -> Sticks:
+    sticks = None
+    for number, line in enumerate(text.splitlines(), 1):
+        fields_ = line.split()
+        if not fields_ or fields_[0].startswith("#"):
+            continue
+        where = f"{source}:{number}"
+        try:
+            record, values = fields_[0], fields_[1:]
+            if record == "cell":
+                if sticks is not None or len(values) != 5 or values[1] != "width" or values[3] != "height":
+                    raise ValueError("expected one 'cell NAME width W height H'")
+                sticks = Sticks(values[0], nm(float(values[2])), nm(float(values[4])))
+                continue
+            if sticks is None:
+                raise ValueError(f"'{record}' before the cell line")
+            _read_record(sticks, record, values)
+        except (ValueError, IndexError) as error:
+            raise SticksError(f"{where}: {error}") from None
+    if sticks is None:
+        raise SticksError(f"{source}: no cell line")
+    return sticks
+
+
+def _track(text):
+    return 0 if text == "-" else int(text)
+
+
+def _read_record(sticks, record, values):
+    counts = {"gate": 9, "contact": 5, "diff": 4, "tie": 3, "pin": 6, "wire": 4, "via": 4, "spine": 5}
+    if record not in counts:
+        raise ValueError(f"unknown record '{record}'")
+    if len(values) != counts[record]:
+        raise ValueError(f"{record} needs {counts[record]} fields, got {len(values)}")
+    if record == "gate":
+        devices_ = []
+        for row, (name, gate, width, track) in (("p", values[1:5]), ("n", values[5:9])):
+            if name == "-":
+                devices_.append((None, 0))
+            else:
+                devices_.append((Device(name, row, gate, "", "", nm(float(width))), _track(track)))
+        (p, p_track), (n, n_track) = devices_
+        if p is None and n is None:
+            raise ValueError("gate without a device")
+        sticks.gates.append(Gate(nm(float(values[0])), p, n, p_track, n_track))
+    elif record == "contact":
+        if values[1] not in ("p", "n"):
+            raise ValueError(f"row must be p or n, not '{values[1]}'")
+        sticks.contacts.append(Contact(nm(float(values[0])), values[1], values[2], nm(float(values[3])), _track(values[4])))
+    elif record == "diff":
+        if values[0] not in ("p", "n"):
+            raise ValueError(f"row must be p or n, not '{values[0]}'")
+        sticks.diffs.append(Diff(values[0], *(nm(float(v)) for v in values[1:])))
+    elif record == "tie":
+        sticks.ties.append(Tie(nm(float(values[0])), values[1], _track(values[2])))
+    elif record == "pin":
+        sticks.pins.append(Pin(values[0], tuple(nm(float(v)) for v in values[1:5]), _track(values[5])))
+    elif record == "wire":
+        sticks.wires.append(Wire(values[0], _track(values[1]), nm(float(values[2])), nm(float(values[3]))))
+    elif record == "via":
+        sticks.vias.append(Via(values[0], values[1], nm(float(values[2])), _track(values[3])))
+    elif record == "spine":
+        net = "" if values[1] == "-" else values[1]
+        sticks.spines.append(Spine(values[0], net, *(nm(float(v)) for v in values[2:])))
+
+
 # Drawing
 
 SVG_SCALE = 60
