@@ -12,9 +12,8 @@ from busk.circuits import NFET, PFET
 NM = 1000
 
 GATE_TO_CONTACT = 430
-GAP_CHOICES = (260, 345, 430)
+WIDE_GAPS = (345, 430)
 TIE_SPACE = 345
-STACK_PITCH = 480
 CONTACT_HALF = 125
 DIFF_SPACE = 270
 FIRST_DIFF = 585
@@ -219,6 +218,17 @@ def devices(module: h.Module) -> dict:
     return found
 
 
+def _check_bands(cell, found, template):
+    bands = template.devices
+    room = {
+        "n": nm(bands.nfet_band_max) - nm(bands.nfet_band_bottom),
+        "p": nm(bands.pfet_band_top) - nm(bands.pfet_band_min),
+    }
+    for device in found.values():
+        if device.width > room[device.row]:
+            raise SticksError(f"{cell}: {device.name} is {um(device.width)} um wide, more than its {device.row} band")
+
+
 def _net_name(connection) -> str:
     name = getattr(connection, "name", None)
     if not isinstance(name, str):
@@ -239,6 +249,7 @@ def generate(module: h.Module, template) -> Sticks:
     kind = _kind(module.name)
     plan = PLANS[kind]
     found = devices(module)
+    _check_bands(module.name, found, template)
     planned = [name for entry in plan if isinstance(entry, tuple) for name in entry if name]
     missing = sorted(set(found) - set(planned))
     unknown = sorted(set(planned) - set(found))
@@ -256,10 +267,11 @@ def generate(module: h.Module, template) -> Sticks:
         return sticks
 
     # Start from the widest contact gaps, then narrow each one that still routes
-    gaps = [max(GAP_CHOICES)] * (columns + 1)
+    choices = sorted({nm(template.devices.gate_pitch) // 2, *WIDE_GAPS})
+    gaps = [max(choices)] * (columns + 1)
     best = attempt(gaps)
     for index in range(len(gaps)):
-        for gap in sorted(GAP_CHOICES):
+        for gap in choices:
             if gap >= gaps[index]:
                 break
             trial = gaps[:index] + [gap] + gaps[index + 1 :]
@@ -375,7 +387,7 @@ def _place(sticks: Sticks, plan: list, found: dict, template, ports: set, gaps: 
             elif any(need in ("contact", "start", "end") for need in needs.values()):
                 step = 2 * gap
             else:
-                step = STACK_PITCH
+                step = nm(template.devices.stack_pitch)
             previous_x = x
             x += step
             contact_positions = {"left": previous_x + gap}
@@ -445,7 +457,7 @@ def _contact_widths(sticks):
         widths = []
         for gate in sticks.gates:
             device = gate.p if contact.row == "p" else gate.n
-            if device is None or abs(gate.x - contact.x) > STACK_PITCH:
+            if device is None or abs(gate.x - contact.x) > 2 * max(WIDE_GAPS):
                 continue
             if contact.net in (device.source, device.drain):
                 widths.append(device.width)
