@@ -26,11 +26,12 @@ class Slice:
     drives: tuple
     ports: tuple
     function: str
+    outputs: tuple
 
 
 SLICES = {
-    "sdff": Slice("sdff", (1,), ("D", "SI", "SE", "CLK", "CLKB", "Q", "VPWR", "VGND"), "SE ? SI : D"),
-    "clkdrv": Slice("clkdrv", (None,), ("CK", "CLK", "CLKB", "VPWR", "VGND"), "CLK = CK, CLKB = !CK"),
+    "sdff": Slice("sdff", (1,), ("D", "SI", "SE", "CLK", "CLKB", "Q", "VPWR", "VGND"), "SE ? SI : D", ("Q",)),
+    "clkdrv": Slice("clkdrv", (None,), ("CK", "CLK", "CLKB", "VPWR", "VGND"), "CLK = CK, CLKB = !CK", ("CLK", "CLKB")),
 }
 
 

@@ -223,11 +223,13 @@ def _build(cell: Cell, template) -> None:
         raise BuildError(f"layout of {cell.name} has {len(top)} cells named {cell.name}, expected 1")
 
     _say(f"{cell.name}: views")
-    ports = circuits.SLICES[cell.kind].ports
+    slice_ = circuits.SLICES[cell.kind]
+    ports = slice_.ports
+    directions = {port: "OUTPUT" for port in slice_.outputs}
     cell.files = {
         f"sticks/{cell.name}.sticks": cell.sticks.to_text(),
         f"svg/{cell.name}.svg": to_svg(cell.sticks, template),
-        f"lef/{cell.name}.lef": lef.write(top[0], template, ports),
+        f"lef/{cell.name}.lef": lef.write(top[0], template, ports, directions),
         f"verilog/{cell.name}.v": verilog.write(cell.kind, cell.drive),
     }
 
