@@ -555,14 +555,23 @@ def _route(sticks: Sticks, kind: str, found: dict, template) -> None:
 
     # Split a net whose split gates face both ways into two wires, joined by
     # its strap or its spine
-    for net in sorted(terminals):
-        items = terminals[net]
-        rows = {t.row for t in items if t.kind == "gate" and t.owner.split}
-        if not {"p", "n"} <= rows:
-            continue
-        joins = [t for t in items if t.kind in ("strap", "via")]
-        if not joins:
+    def both_ways(net):
+        return {"p", "n"} <= {t.row for t in terminals[net] if t.kind == "gate" and t.owner.split}
+
+    def partners(net):
+        found = set()
+        for t in terminals[net]:
+            if t.kind == "gate" and t.owner.split:
+                found.add(t.owner.n.gate if t.row == "p" else t.owner.p.gate)
+        return found
+
+    facing = [net for net in sorted(terminals) if both_ways(net)]
+    joined = [net for net in facing if any(t.kind in ("strap", "via") for t in terminals[net])]
+    for net in facing:
+        if net not in joined and not partners(net) <= set(joined):
             raise SticksError(f"{sticks.cell}: net {net} has split gates facing both ways and no strap or spine to join them")
+    for net in joined:
+        items = terminals[net]
         del terminals[net]
         for row in ("p", "n"):
             half = [t for t in items if t.kind == "gate" and t.owner.split and t.row == row]
