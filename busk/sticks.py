@@ -1,6 +1,7 @@
 """Stick diagrams."""
 
 import itertools
+import math
 from dataclasses import dataclass, field
 
 import hdl21 as h
@@ -73,10 +74,10 @@ PLANS = {
         ("mp_clk2", "mn_clk2"),
         ("mp_clk3", "mn_clk3"),
         "tie VGND",
-        ("mp_clk_pass0", "mn_clk_pass0"),
         ("mp_in0", "mn_in0"),
-        ("mp_in1", "mn_in1"),
+        ("mp_clk_pass0", "mn_clk_pass0"),
         ("mp_clk_pass1", "mn_clk_pass1"),
+        ("mp_in1", "mn_in1"),
         "tie VPWR",
         ("mp_clkb_pre0", "mn_clkb_pre0"),
         ("mp_clkb_pre1", "mn_clkb_pre1"),
@@ -291,18 +292,29 @@ def _kind(cell: str) -> str:
     raise SticksError(f"{cell}: no floorplan")
 
 
-def _orient(device: Device, previous: str | None, following: Device | None) -> tuple:
-    ends = (device.source, device.drain)
-    if following is not None:
-        for shared in ends:
-            if shared in (following.source, following.drain):
-                other = ends[1] if shared == ends[0] else ends[0]
-                if previous is not None and other != previous and shared == previous:
-                    return shared, other
-                return other, shared
-    if previous in ends:
-        return previous, ends[1] if previous == ends[0] else ends[0]
-    return ends
+def _orient_row(devices_: list) -> list:
+    # Choose each device's left and right nets so the row breaks its diffusion
+    # as seldom as possible, preferring the netlist's own order on a tie
+    options = [((d.source, d.drain), (d.drain, d.source)) for d in devices_]
+    costs = [(0, 1)]
+    choices = []
+    for index in range(1, len(devices_)):
+        row_costs, row_choices = [], []
+        for current in options[index]:
+            candidates = [
+                (costs[-1][number] + 2 * (previous[1] != current[0]), number)
+                for number, previous in enumerate(options[index - 1])
+            ]
+            best = min(candidates)
+            row_costs.append(best[0] + (current is options[index][1]))
+            row_choices.append(best[1])
+        costs.append(tuple(row_costs))
+        choices.append(row_choices)
+    picked = [min(range(2), key=lambda number: costs[-1][number])] if devices_ else []
+    for row_choices in reversed(choices):
+        picked.append(row_choices[picked[-1]])
+    picked.reverse()
+    return [options[index][number] for index, number in enumerate(picked)]
 
 
 def _place(sticks: Sticks, plan: list, found: dict, template, ports: set, gaps: list) -> None:
@@ -329,18 +341,9 @@ def _place(sticks: Sticks, plan: list, found: dict, template, ports: set, gaps: 
 
     oriented = []
     for row, index in (("p", 0), ("n", 1)):
-        previous = None
         names = [entry[index] for _, entry in columns]
-        ends = []
-        for position, name in enumerate(names):
-            if name is None:
-                ends.append(None)
-                continue
-            following = next((found[other] for other in names[position + 1 :] if other), None)
-            left, right = _orient(found[name], previous, following)
-            ends.append((left, right))
-            previous = right
-        oriented.append(ends)
+        chosen = iter(_orient_row([found[name] for name in names if name]))
+        oriented.append([next(chosen) if name else None for name in names])
 
     # Walk the columns and place gates and contacts
     x = None
@@ -370,7 +373,7 @@ def _place(sticks: Sticks, plan: list, found: dict, template, ports: set, gaps: 
                 needs[row] = "break"
 
         # Pick the pitch from the gate before
-        breaks = any(need == "break" for need in needs.values()) or bool(markers)
+        breaks = any(need == "break" for need in needs.values())
         if x is None:
             if "align" in markers:
                 lefts = {end[0] for end in ends.values() if end}
@@ -391,8 +394,16 @@ def _place(sticks: Sticks, plan: list, found: dict, template, ports: set, gaps: 
             previous_x = x
             x += step
             contact_positions = {"left": previous_x + gap}
-            for number, marker in enumerate(ties, 1):
-                sticks.ties.append(Tie(previous_x + gap + number * TIE_SPACE, marker.split()[1]))
+
+            # Put a tie into a diffusion break, or onto the shared rail contact
+            if ties and not breaks:
+                nets = {ends[row][0] for row in ("p", "n") if ends[row]}
+                if len(ties) != 1 or ties[0].split()[1] not in nets or needs["p"] != "contact" or needs["n"] != "contact":
+                    raise SticksError(f"{sticks.cell}: {ties} needs a diffusion break or a shared rail contact")
+                sticks.ties.append(Tie(x - gap, ties[0].split()[1]))
+            elif ties:
+                for number, marker in enumerate(ties, 1):
+                    sticks.ties.append(Tie(previous_x + gap + number * TIE_SPACE, marker.split()[1]))
 
         gate.x = x
         for row in ("p", "n"):
@@ -940,7 +951,7 @@ def write_text(sticks: Sticks) -> str:
     if sticks.pins:
         lines += ["", "# pin name x0 y0 x1 y1 track"]
         for pin in sticks.pins:
-            lines.append(f"pin {pin.name} {' '.join(um(v) for v in pin.rect)} {pin.track}")
+            lines.append(f"pin {pin.name} {' '.join(um(v) for v in pin.rect)} {pin.track or '-'}")
     lines += ["", "# wire net track x0 x1"]
     for wire in sticks.wires:
         lines.append(f"wire {wire.net} {wire.track} {um(wire.x0)} {um(wire.x1)}")
@@ -965,7 +976,7 @@ def read_text(text: str, source: str = "sticks") -> Sticks:
             if record == "cell":
                 if sticks is not None or len(values) != 5 or values[1] != "width" or values[3] != "height":
                     raise ValueError("expected one 'cell NAME width W height H'")
-                sticks = Sticks(values[0], nm(float(values[2])), nm(float(values[4])))
+                sticks = Sticks(values[0], _length(values[2]), _length(values[4]))
                 continue
             if sticks is None:
                 raise ValueError(f"'{record}' before the cell line")
@@ -978,7 +989,19 @@ def read_text(text: str, source: str = "sticks") -> Sticks:
 
 
 def _track(text):
-    return 0 if text == "-" else int(text)
+    if text == "-":
+        return 0
+    track = int(text)
+    if track not in ROUTING_TRACKS:
+        raise ValueError(f"track {track} is not one of {ROUTING_TRACKS.start} to {ROUTING_TRACKS.stop - 1}")
+    return track
+
+
+def _length(text):
+    value = float(text)
+    if not math.isfinite(value) or "_" in text:
+        raise ValueError(f"'{text}' is not a length")
+    return nm(value)
 
 
 def _read_record(sticks, record, values):
@@ -993,30 +1016,30 @@ def _read_record(sticks, record, values):
             if name == "-":
                 devices_.append((None, 0))
             else:
-                devices_.append((Device(name, row, gate, "", "", nm(float(width))), _track(track)))
+                devices_.append((Device(name, row, gate, "", "", _length(width)), _track(track)))
         (p, p_track), (n, n_track) = devices_
         if p is None and n is None:
             raise ValueError("gate without a device")
-        sticks.gates.append(Gate(nm(float(values[0])), p, n, p_track, n_track))
+        sticks.gates.append(Gate(_length(values[0]), p, n, p_track, n_track))
     elif record == "contact":
         if values[1] not in ("p", "n"):
             raise ValueError(f"row must be p or n, not '{values[1]}'")
-        sticks.contacts.append(Contact(nm(float(values[0])), values[1], values[2], nm(float(values[3])), _track(values[4])))
+        sticks.contacts.append(Contact(_length(values[0]), values[1], values[2], _length(values[3]), _track(values[4])))
     elif record == "diff":
         if values[0] not in ("p", "n"):
             raise ValueError(f"row must be p or n, not '{values[0]}'")
-        sticks.diffs.append(Diff(values[0], *(nm(float(v)) for v in values[1:])))
+        sticks.diffs.append(Diff(values[0], *(_length(v) for v in values[1:])))
     elif record == "tie":
-        sticks.ties.append(Tie(nm(float(values[0])), values[1], _track(values[2])))
+        sticks.ties.append(Tie(_length(values[0]), values[1], _track(values[2])))
     elif record == "pin":
-        sticks.pins.append(Pin(values[0], tuple(nm(float(v)) for v in values[1:5]), _track(values[5])))
+        sticks.pins.append(Pin(values[0], tuple(_length(v) for v in values[1:5]), _track(values[5])))
     elif record == "wire":
-        sticks.wires.append(Wire(values[0], _track(values[1]), nm(float(values[2])), nm(float(values[3]))))
+        sticks.wires.append(Wire(values[0], _track(values[1]), _length(values[2]), _length(values[3])))
     elif record == "via":
-        sticks.vias.append(Via(values[0], values[1], nm(float(values[2])), _track(values[3])))
+        sticks.vias.append(Via(values[0], values[1], _length(values[2]), _track(values[3])))
     elif record == "spine":
         net = "" if values[1] == "-" else values[1]
-        sticks.spines.append(Spine(values[0], net, *(nm(float(v)) for v in values[2:])))
+        sticks.spines.append(Spine(values[0], net, *(_length(v) for v in values[2:])))
 
 
 # Drawing
