@@ -66,6 +66,7 @@ class _Drawing:
         self.gates()
         self.contacts()
         self.ties()
+        self.jumpers()
         self.pins()
         self.wires()
         self.spines()
@@ -188,6 +189,10 @@ class _Drawing:
                 self.mcon(x, y)
             self.rect("li1", x - LI_HALF, low, x + LI_HALF, high)
 
+    def jumpers(self):
+        for jumper in self.sticks.jumpers:
+            self.rect("li1", jumper.x0, jumper.y0, jumper.x1, jumper.y1)
+
     def ties(self):
         for tie in self.sticks.ties:
             y = self.geometry.track_y(tie.track)
@@ -208,6 +213,10 @@ class _Drawing:
 
     # Metal
     def mcon(self, x, y):
+        # Leave out the mcons that a jumper already serves
+        for jumper in self.sticks.jumpers:
+            if self.geometry.track_y(jumper.track) == y and jumper.x0 + LI_HALF < x < jumper.x1 - LI_HALF + 1:
+                return
         self.rect("mcon", x - MCON_HALF, y - MCON_HALF, x + MCON_HALF, y + MCON_HALF)
         self.rect("met1", x - MCON_PAD[0], y - MCON_PAD[1], x + MCON_PAD[0], y + MCON_PAD[1])
 

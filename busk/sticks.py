@@ -2,6 +2,7 @@
 
 import itertools
 import math
+import random
 from dataclasses import dataclass, field
 
 import hdl21 as h
@@ -14,6 +15,8 @@ NM = 1000
 
 GATE_TO_CONTACT = 430
 WIDE_GAPS = (345, 430)
+GAP_ORDERS = 8
+GAP_SEED = 1
 TIE_SPACE = 345
 CONTACT_HALF = 125
 DIFF_SPACE = 270
@@ -25,6 +28,7 @@ MCON_PAD = (145, 115)
 VIA_PAD = (160, 130)
 MET1_SPACE = 140
 MCON_PITCH = 360
+LI_WIDTH = 170
 NEAR_DIFF = 325
 OVERHANG = 325
 PAD_LICON_LOW = 275
@@ -162,6 +166,16 @@ class Wire:
 
 
 @dataclass
+class Jumper:
+    net: str
+    track: int
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+
+@dataclass
 class Via:
     net: str
     spine: str
@@ -189,6 +203,7 @@ class Sticks:
     ties: list = field(default_factory=list)
     pins: list = field(default_factory=list)
     wires: list = field(default_factory=list)
+    jumpers: list = field(default_factory=list)
     vias: list = field(default_factory=list)
     spines: list = field(default_factory=list)
 
@@ -267,22 +282,35 @@ def generate(module: h.Module, template) -> Sticks:
         _check_connections(sticks, found)
         return sticks
 
-    # Start from the widest contact gaps, then narrow each one that still routes
+    # Start from the widest contact gaps and narrow each one that still
+    # routes. The result depends on the order, so try a fixed set of orders
+    # and keep the narrowest cell.
     choices = sorted({nm(template.devices.gate_pitch) // 2, *WIDE_GAPS})
-    gaps = [max(choices)] * (columns + 1)
-    best = attempt(gaps)
-    for index in range(len(gaps)):
-        for gap in choices:
-            if gap >= gaps[index]:
+    shuffler = random.Random(GAP_SEED)
+    orders = [list(range(columns + 1)), list(range(columns, -1, -1))]
+    for _ in range(GAP_ORDERS - len(orders)):
+        order = list(range(columns + 1))
+        shuffler.shuffle(order)
+        orders.append(order)
+    best = None
+    for order in orders:
+        gaps = [max(choices)] * (columns + 1)
+        sticks = attempt(gaps)
+        for index in order:
+            for gap in choices:
+                if gap >= gaps[index]:
+                    break
+                trial = gaps[:index] + [gap] + gaps[index + 1 :]
+                try:
+                    sticks = attempt(trial)
+                except SticksError:
+                    continue
+                gaps = trial
                 break
-            trial = gaps[:index] + [gap] + gaps[index + 1 :]
-            try:
-                best = attempt(trial)
-            except SticksError:
-                continue
-            gaps = trial
-            break
-    return best
+        key = (sticks.width, max(contact.x for contact in sticks.contacts))
+        if best is None or key < best[0]:
+            best = (key, sticks)
+    return best[1]
 
 
 def _kind(cell: str) -> str:
@@ -639,6 +667,8 @@ def _route(sticks: Sticks, kind: str, found: dict, template) -> None:
         net = name.partition("@")[0]
         xs = [t.x for t in routed[name]]
         sticks.wires.append(Wire(net, track, min(xs), max(xs)))
+        for x0, y0, x1, y1 in shapes["jumpers"]:
+            sticks.jumpers.append(Jumper(net, track, x0, y0, x1, y1))
         for terminal in routed[name]:
             if terminal.kind == "gate":
                 if terminal.row in ("p", "both"):
@@ -655,6 +685,7 @@ def _route(sticks: Sticks, kind: str, found: dict, template) -> None:
             elif terminal.kind == "via":
                 sticks.vias.append(Via(net, terminal.owner[0], terminal.x, track))
     sticks.wires.sort(key=lambda w: (w.track, w.x0))
+    sticks.jumpers.sort(key=lambda j: (j.x0, j.y0))
     sticks.vias.sort(key=lambda v: (v.x, v.track))
     sticks.pins.sort(key=lambda p: p.name)
 
@@ -846,14 +877,34 @@ class _Geometry:
                 pads.append((x, "mcon"))
             elif terminal.kind == "via":
                 pads.append((x, "via"))
-        # Keep this net's own li1 strips and mcons apart, since they are not merged
+        # Join this net's strips that stand closer than one mcon pitch with an
+        # li1 jumper over their common height, and keep one mcon for the group
+        strips = sorted((rect for rect in li1 if rect[2] - rect[0] == LI_WIDTH), key=lambda rect: rect[0])
+        jumpers = []
+        group = []
+        for strip in strips + [None]:
+            if group and (strip is None or strip[0] - group[-1][0] >= MCON_PITCH):
+                if len(group) > 1:
+                    low = max(rect[1] for rect in group)
+                    high = min(rect[3] for rect in group)
+                    if high - low < LI_WIDTH:
+                        return None
+                    jumpers.append((group[0][0], low, group[-1][2], high))
+                group = []
+            if strip is not None:
+                group.append(strip)
+        skipped = {
+            x for x, kind in pads
+            if kind == "mcon" and any(j[0] + LI_HALF < x < j[2] - LI_HALF + 1 for j in jumpers)
+        }
+        pads = [(x, kind) for x, kind in pads if not (kind == "mcon" and x in skipped)]
+
+        # Keep the rest of this net's li1 apart, since it is not merged
         for first, second in itertools.combinations(li1, 2):
-            if _too_close(first, second, LI_SPACE) and not _touch(first, second):
+            joined = any(_touch(first, j) and _touch(second, j) for j in jumpers)
+            if _too_close(first, second, LI_SPACE) and not _touch(first, second) and not joined:
                 return None
-        mcons = sorted(x for x, kind in pads if kind == "mcon")
-        for first, second in zip(mcons, mcons[1:]):
-            if 0 < second - first < MCON_PITCH:
-                return None
+        li1 = li1 + jumpers
 
         # Pads closer than the met1 spacing are drawn as one
         spans = sorted((x - (MCON_PAD if kind == "mcon" else VIA_PAD)[0], x + (MCON_PAD if kind == "mcon" else VIA_PAD)[0]) for x, kind in pads)
@@ -863,7 +914,7 @@ class _Geometry:
                 merged[-1][1] = max(merged[-1][1], high)
             else:
                 merged.append([low, high])
-        return {"track": track, "li1": li1, "met1": (spans[0][0], max(s[1] for s in spans)), "pads": merged}
+        return {"track": track, "li1": li1, "met1": (spans[0][0], max(s[1] for s in spans)), "pads": merged, "jumpers": jumpers}
 
     def blocked(self, net, shapes):
         for owner, rect in self.static:
@@ -955,6 +1006,10 @@ def write_text(sticks: Sticks) -> str:
     lines += ["", "# wire net track x0 x1"]
     for wire in sticks.wires:
         lines.append(f"wire {wire.net} {wire.track} {um(wire.x0)} {um(wire.x1)}")
+    if sticks.jumpers:
+        lines += ["", "# jumper net track x0 y0 x1 y1"]
+        for jumper in sticks.jumpers:
+            lines.append(f"jumper {jumper.net} {jumper.track} {um(jumper.x0)} {um(jumper.y0)} {um(jumper.x1)} {um(jumper.y1)}")
     lines += ["", "# via net spine x track"]
     for via in sticks.vias:
         lines.append(f"via {via.net} {via.spine} {um(via.x)} {via.track}")
@@ -1005,7 +1060,7 @@ def _length(text):
 
 
 def _read_record(sticks, record, values):
-    counts = {"gate": 9, "contact": 5, "diff": 4, "tie": 3, "pin": 6, "wire": 4, "via": 4, "spine": 5}
+    counts = {"gate": 9, "contact": 5, "diff": 4, "tie": 3, "pin": 6, "wire": 4, "jumper": 6, "via": 4, "spine": 5}
     if record not in counts:
         raise ValueError(f"unknown record '{record}'")
     if len(values) != counts[record]:
@@ -1035,6 +1090,8 @@ def _read_record(sticks, record, values):
         sticks.pins.append(Pin(values[0], tuple(_length(v) for v in values[1:5]), _track(values[5])))
     elif record == "wire":
         sticks.wires.append(Wire(values[0], _track(values[1]), _length(values[2]), _length(values[3])))
+    elif record == "jumper":
+        sticks.jumpers.append(Jumper(values[0], _track(values[1]), *(_length(v) for v in values[2:])))
     elif record == "via":
         sticks.vias.append(Via(values[0], values[1], _length(values[2]), _track(values[3])))
     elif record == "spine":
