@@ -111,7 +111,7 @@ class _Drawing:
         self.rect("li1", x - LI_HALF, low - LICON_ENCLOSURE, x + LI_HALF, self.height)
 
         # Implants of the tap column meet those of a neighbour on the same edges
-        site = nm(self.template.site.width)
+        site = sticks_module.implant_edge(self.template)
         nsdm_top = nm(self.template.wells.nsdm[0])
         self.rect("nsdm", 0, nsdm_top, site, -nsdm_top)
         self.rect("psdm", 0, -nsdm_top, site, ptap[1] + PSDM_ENCLOSURE)
@@ -249,7 +249,7 @@ class _Drawing:
 
     # Implants
     def implants(self):
-        site = nm(self.template.site.width)
+        site = sticks_module.implant_edge(self.template)
         nsdm = [nm(v) for v in self.template.wells.nsdm]
         psdm_top = nm(self.template.wells.psdm[1])
         self.rect("nsdm", site, nsdm[0], self.width, nsdm[1])

@@ -20,7 +20,8 @@ GAP_SEED = 1
 TIE_SPACE = 345
 CONTACT_HALF = 125
 DIFF_SPACE = 270
-FIRST_DIFF = 585
+IMPLANT_ENCLOSURE = 125
+TAP_LICON_INSET = 120
 LI_WIDTH = 170
 LI_SPACE = 170
 LI_HALF = 85
@@ -234,6 +235,17 @@ def devices(module: h.Module) -> dict:
     return found
 
 
+def implant_edge(template) -> int:
+    # The tap's implants end one enclosure past its diffusion; the devices' begin there
+    return nm(template.tap.x) + nm(template.tap.width) // 2 + IMPLANT_ENCLOSURE
+
+
+def first_diff(template) -> int:
+    # Keep the first diffusion inside its implant and clear of the tap
+    tap_right = nm(template.tap.x) + nm(template.tap.width) // 2
+    return max(implant_edge(template) + IMPLANT_ENCLOSURE, tap_right + DIFF_SPACE)
+
+
 def _check_bands(cell, found, template):
     bands = template.devices
     room = {
@@ -407,8 +419,8 @@ def _place(sticks: Sticks, plan: list, found: dict, template, ports: set, gaps: 
                 lefts = {end[0] for end in ends.values() if end}
                 x = nm(template.stitch.B) + (gap if "Q" in lefts else -gap)
             else:
-                x = FIRST_DIFF + CONTACT_HALF + gap
-            if x - gap < FIRST_DIFF + CONTACT_HALF:
+                x = first_diff(template) + CONTACT_HALF + gap
+            if x - gap < first_diff(template) + CONTACT_HALF:
                 raise SticksError(f"{sticks.cell}: stitch line B at {template.stitch.B} leaves no room after the tap")
             contact_positions = {}
         else:
@@ -784,11 +796,11 @@ class _Geometry:
         return shapes
 
     def ptap_licon(self):
-        top = nm(self.template.tap.ptap_y[1]) - 120
-        return top - 2 * LICON_HALF, top
+        bottom = nm(self.template.tap.ptap_y[0]) + TAP_LICON_INSET
+        return bottom, bottom + 2 * LICON_HALF
 
     def ntap_licon(self):
-        bottom = nm(self.template.tap.ntap_y[1]) - 120 - 2 * LICON_HALF
+        bottom = nm(self.template.tap.ntap_y[1]) - TAP_LICON_INSET - 2 * LICON_HALF
         return bottom, bottom + 2 * LICON_HALF
 
     def band(self, row, width):
