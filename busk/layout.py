@@ -143,7 +143,7 @@ class _Drawing:
                 if centre is None:
                     raise LayoutError(f"{self.sticks.cell}: gate at {x} has no room for its contact")
                 centres[row] = centre
-                self.gate_pad(x, centre, track)
+                self.gate_pad(x + gate.shift, centre, track)
 
             # Run the poly over the diffusion it gates and into its pads
             if gate.split:

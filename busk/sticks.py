@@ -16,6 +16,10 @@ NM = 1000
 GATE_TO_CONTACT = 430
 WIDE_GAPS = (345, 430)
 GAP_ORDERS = 8
+PAD_SHIFT = 85
+SHIFT_ROOM = 520
+POLY_PAD = (135, 165)
+POLY_SPACE = 210
 GAP_SEED = 1
 TIE_SPACE = 345
 CONTACT_HALF = 125
@@ -121,6 +125,7 @@ class Gate:
     n: Device | None
     p_track: int = 0
     n_track: int = 0
+    shift: int = 0
 
     @property
     def split(self):
@@ -570,7 +575,27 @@ class _Terminal:
     row: str = ""
 
 
+def _shift_pads(sticks: Sticks) -> None:
+    # Move a gate contact half a pitch away from a strap that stands closer
+    # than the li1 spacing allows, when the other side has room
+    places = {}
+    for contact in sticks.contacts:
+        places.setdefault((contact.x, contact.net), []).append(contact)
+    signal = [x for (x, net), contacts in places.items() if len(contacts) == 2 and net not in SUPPLIES]
+    xs = [gate.x for gate in sticks.gates]
+    for index, gate in enumerate(sticks.gates):
+        left_contact = any(0 < gate.x - x < WIDE_GAPS[0] for x in signal)
+        right_contact = any(0 < x - gate.x < WIDE_GAPS[0] for x in signal)
+        left_room = index == 0 or gate.x - xs[index - 1] >= SHIFT_ROOM
+        right_room = index == len(xs) - 1 or xs[index + 1] - gate.x >= SHIFT_ROOM
+        if right_contact and not left_contact and left_room:
+            gate.shift = -PAD_SHIFT
+        elif left_contact and not right_contact and right_room:
+            gate.shift = PAD_SHIFT
+
+
 def _route(sticks: Sticks, kind: str, found: dict, template) -> None:
+    _shift_pads(sticks)
     geometry = _Geometry(sticks, template)
     terminals = {}
 
@@ -832,8 +857,9 @@ class _Geometry:
     def pad_range(self, gate):
         # Keep the gate contact clear of every diffusion near it, not only its own
         minimum = nm(self.template.devices.min_width)
-        n_width = max([gate.n.width if gate.n else minimum] + self.near_widths(gate.x, "n"))
-        p_width = max([gate.p.width if gate.p else minimum] + self.near_widths(gate.x, "p"))
+        x = gate.x + gate.shift
+        n_width = max([gate.n.width if gate.n else minimum] + self.near_widths(x, "n"))
+        p_width = max([gate.p.width if gate.p else minimum] + self.near_widths(x, "p"))
         return self.n_bottom + n_width + PAD_LICON_LOW, self.p_top - p_width - PAD_LICON_HIGH
 
     def near_widths(self, x, row):
@@ -855,6 +881,7 @@ class _Geometry:
     def shapes(self, net, items, track):
         y = self.track_y(track)
         li1 = []
+        poly = []
         pads = []
         for terminal in items:
             x = terminal.x
@@ -863,9 +890,11 @@ class _Geometry:
                 centre = self.pad_centre(terminal.owner, rows[0] if len(rows) == 1 else "both", track)
                 if centre is None:
                     return None
+                x += terminal.owner.shift
                 low = min(centre - LICON_HALF - LICON_ENCLOSURE, y - LI_HALF)
                 high = max(centre + LICON_HALF + LICON_ENCLOSURE, y + LI_HALF)
                 li1.append((x - LI_HALF, low, x + LI_HALF, high))
+                poly.append((x - POLY_PAD[0], centre - POLY_PAD[1], x + POLY_PAD[0], centre + POLY_PAD[1]))
                 pads.append((x, "mcon"))
             elif terminal.kind in ("strap", "contact"):
                 spans = [self.contact_li1(contact) for contact in terminal.owner]
@@ -917,6 +946,9 @@ class _Geometry:
             if _too_close(first, second, LI_SPACE) and not _touch(first, second) and not joined:
                 return None
         li1 = li1 + jumpers
+        for first, second in itertools.combinations(poly, 2):
+            if _too_close(first, second, POLY_SPACE) and not _touch(first, second):
+                return None
 
         # Pads closer than the met1 spacing are drawn as one
         spans = sorted((x - (MCON_PAD if kind == "mcon" else VIA_PAD)[0], x + (MCON_PAD if kind == "mcon" else VIA_PAD)[0]) for x, kind in pads)
@@ -926,7 +958,7 @@ class _Geometry:
                 merged[-1][1] = max(merged[-1][1], high)
             else:
                 merged.append([low, high])
-        return {"track": track, "li1": li1, "met1": (spans[0][0], max(s[1] for s in spans)), "pads": merged, "jumpers": jumpers}
+        return {"track": track, "li1": li1, "met1": (spans[0][0], max(s[1] for s in spans)), "pads": merged, "jumpers": jumpers, "poly": poly}
 
     def blocked(self, net, shapes):
         for owner, rect in self.static:
@@ -956,6 +988,10 @@ class _Geometry:
                         return False
         if same:
             return True
+        for shape in shapes.get("poly", ()):
+            for other_shape in other_shapes.get("poly", ()):
+                if _too_close(shape, other_shape, POLY_SPACE):
+                    return False
         for shape in shapes["li1"]:
             for other_shape in other_shapes["li1"]:
                 if _too_close(shape, other_shape, LI_SPACE):
@@ -991,7 +1027,7 @@ def write_text(sticks: Sticks) -> str:
         "# Lengths in um. Rows: p and n. Tracks count met1 pitches up from VGND.",
         f"cell {sticks.cell} width {um(sticks.width)} height {um(sticks.height)}",
         "",
-        "# gate x pfet pnet pwidth ptrack nfet nnet nwidth ntrack",
+        "# gate x pfet pnet pwidth ptrack nfet nnet nwidth ntrack padshift",
     ]
     for gate in sticks.gates:
         fields_ = [um(gate.x)]
@@ -1000,6 +1036,7 @@ def write_text(sticks: Sticks) -> str:
                 fields_ += ["-", "-", "-", "-"]
             else:
                 fields_ += [device.name, device.gate, um(device.width), str(track)]
+        fields_.append(um(gate.shift))
         lines.append("gate " + " ".join(fields_))
     lines += ["", "# contact x row net width track"]
     for contact in sorted(sticks.contacts, key=lambda c: (c.x, c.row)):
@@ -1072,7 +1109,7 @@ def _length(text):
 
 
 def _read_record(sticks, record, values):
-    counts = {"gate": 9, "contact": 5, "diff": 4, "tie": 3, "pin": 6, "wire": 4, "jumper": 6, "via": 4, "spine": 5}
+    counts = {"gate": 10, "contact": 5, "diff": 4, "tie": 3, "pin": 6, "wire": 4, "jumper": 6, "via": 4, "spine": 5}
     if record not in counts:
         raise ValueError(f"unknown record '{record}'")
     if len(values) != counts[record]:
@@ -1087,7 +1124,10 @@ def _read_record(sticks, record, values):
         (p, p_track), (n, n_track) = devices_
         if p is None and n is None:
             raise ValueError("gate without a device")
-        sticks.gates.append(Gate(_length(values[0]), p, n, p_track, n_track))
+        shift = int(round(float(values[9]) * NM))
+        if shift not in (-PAD_SHIFT, 0, PAD_SHIFT):
+            raise ValueError(f"pad shift must be 0 or {um(PAD_SHIFT)} either way, not {values[9]}")
+        sticks.gates.append(Gate(_length(values[0]), p, n, p_track, n_track, shift))
     elif record == "contact":
         if values[1] not in ("p", "n"):
             raise ValueError(f"row must be p or n, not '{values[1]}'")

@@ -378,6 +378,10 @@ def n_device(name, gate, source, drain, width):
     return Device(name, "n", gate, source, drain, width)
 
 
+def p_device(name, gate, source, drain, width):
+    return Device(name, "p", gate, source, drain, width)
+
+
 @pytest.mark.parametrize("left, right", [(650, 420), (420, 650)])
 def test_contact_takes_narrower_device(kit_template, left, right):
     gates = [Gate(1000, None, n_device("mn_a", "g", "x", "y", left)), Gate(1520, None, n_device("mn_b", "g", "y", "z", right))]
@@ -496,4 +500,67 @@ def test_track_out_of_range_named(value):
     number = replace_field(lines, "wire ", 2, value)
     print(f"wire track {value} at line {number}")
     with pytest.raises(SticksError, match=rf"^case\.sticks:{number}: track"):
+        sticks.read_text("\n".join(lines) + "\n", "case.sticks")
+
+
+# Gate contact shift and poly pads
+
+@pytest.mark.parametrize("gap, fits", [(205, False), (210, True)])
+def test_poly_pad_spacing_between_nets(geometry, gap, fits):
+    first = option(2, 1000, 1290)
+    second = option(5, 3000, 3290)
+    first[1]["poly"] = [(1000, 900, 1270, 1230)]
+    second[1]["poly"] = [(1270 + gap, 900, 1540 + gap, 1230)]
+    print(f"poly pad gap {gap} nm between two nets")
+    assert geometry.compatible("a", first, "b", second) is fits
+    assert geometry.compatible("b", second, "a", first) is fits
+
+
+def strap(x, net):
+    return [Contact(x, "p", net, 420), Contact(x, "n", net, 420)]
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_pad_moves_away_from_near_strap(kit_template, side):
+    gate = Gate(2000, p_device("mp_a", "g", "VPWR", "y", 420), n_device("mn_a", "g", "VGND", "y", 420))
+    x = 2000 + (260 if side == "right" else -260)
+    diagram = empty_sticks(kit_template, [gate], strap(x, "y"))
+    print(f"strap on the {side}")
+    sticks._shift_pads(diagram)
+    assert gate.shift == (-sticks.PAD_SHIFT if side == "right" else sticks.PAD_SHIFT)
+
+
+@pytest.mark.parametrize("distance, moved", [(340, True), (345, False)])
+def test_pad_shift_limit(kit_template, distance, moved):
+    gate = Gate(2000, p_device("mp_a", "g", "VPWR", "y", 420), n_device("mn_a", "g", "VGND", "y", 420))
+    diagram = empty_sticks(kit_template, [gate], strap(2000 + distance, "y"))
+    print(f"strap {distance} nm away")
+    sticks._shift_pads(diagram)
+    assert (gate.shift != 0) is moved
+
+
+@pytest.mark.parametrize("neighbour, moved", [(515, False), (520, True)])
+def test_pad_shift_needs_room(kit_template, neighbour, moved):
+    gate = Gate(2000, p_device("mp_a", "g", "VPWR", "y", 420), n_device("mn_a", "g", "VGND", "y", 420))
+    other = Gate(2000 - neighbour, p_device("mp_b", "h", "VPWR", "z", 420), n_device("mn_b", "h", "VGND", "z", 420))
+    diagram = empty_sticks(kit_template, [other, gate], strap(2260, "y"))
+    print(f"neighbour gate {neighbour} nm to the left")
+    sticks._shift_pads(diagram)
+    assert (gate.shift == -sticks.PAD_SHIFT) is moved
+
+
+def test_pad_stays_between_two_straps(kit_template):
+    gate = Gate(2000, p_device("mp_a", "g", "VPWR", "y", 420), n_device("mn_a", "g", "VGND", "y", 420))
+    diagram = empty_sticks(kit_template, [gate], strap(1740, "w") + strap(2260, "y"))
+    print("straps on both sides")
+    sticks._shift_pads(diagram)
+    assert gate.shift == 0
+
+
+@pytest.mark.parametrize("value", ["0.040", "0.170"])
+def test_bad_pad_shift_named(value):
+    lines = committed_lines()
+    number = replace_field(lines, "gate ", 10, value)
+    print(f"pad shift {value} at line {number}")
+    with pytest.raises(SticksError, match=rf"^case\.sticks:{number}: pad shift"):
         sticks.read_text("\n".join(lines) + "\n", "case.sticks")
