@@ -44,8 +44,6 @@ LICON_HALF = 85
 SUPPLIES = ("VPWR", "VGND")
 ROW_SUPPLY = {"p": "VPWR", "n": "VGND"}
 ROUTING_TRACKS = range(1, 7)
-ROUTING_Y = None
-DEBUG = False
 
 
 class SticksError(ValueError):
@@ -126,6 +124,7 @@ class Gate:
     p_track: int = 0
     n_track: int = 0
     shift: int = 0
+    ends: dict = field(default=None, compare=False, repr=False)
 
     @property
     def split(self):
@@ -271,13 +270,6 @@ def _net_name(connection) -> str:
 
 # Placement
 
-@dataclass
-class _Slot:
-    gate: Gate
-    left: dict
-    right: dict
-
-
 def generate(module: h.Module, template) -> Sticks:
     kind = _kind(module.name)
     plan = PLANS[kind]
@@ -393,7 +385,6 @@ def _place(sticks: Sticks, plan: list, found: dict, template, ports: set, gaps: 
     # Walk the columns and place gates and contacts
     x = None
     last_right = {"p": None, "n": None}
-    last_contact_x = {"p": None, "n": None}
     for position, (markers, entry) in enumerate(columns):
         gap = gaps[position]
         gate = Gate(0, *(found[name] if name else None for name in entry))
@@ -413,7 +404,7 @@ def _place(sticks: Sticks, plan: list, found: dict, template, ports: set, gaps: 
             elif before is None:
                 needs[row] = "start"
             elif before == here[0]:
-                needs[row] = "plain" if internal(here[0]) and last_contact_x[row] is None else "contact"
+                needs[row] = "plain" if internal(here[0]) else "contact"
             else:
                 needs[row] = "break"
 
@@ -427,7 +418,7 @@ def _place(sticks: Sticks, plan: list, found: dict, template, ports: set, gaps: 
                 x = first_diff(template) + CONTACT_HALF + gap
             if x - gap < first_diff(template) + CONTACT_HALF:
                 raise SticksError(f"{sticks.cell}: stitch line B at {template.stitch.B} leaves no room after the tap")
-            contact_positions = {}
+            left_contact = None
         else:
             ties = [marker for marker in markers if marker.startswith("tie ")]
             if breaks:
@@ -438,7 +429,7 @@ def _place(sticks: Sticks, plan: list, found: dict, template, ports: set, gaps: 
                 step = nm(template.devices.stack_pitch)
             previous_x = x
             x += step
-            contact_positions = {"left": previous_x + gap}
+            left_contact = previous_x + gap
 
             # Put a tie into a diffusion break, or onto the shared rail contact
             if ties and not breaks:
@@ -453,34 +444,22 @@ def _place(sticks: Sticks, plan: list, found: dict, template, ports: set, gaps: 
         gate.x = x
         for row in ("p", "n"):
             need = needs[row]
-            here = ends[row]
-            before = last_right[row]
-            device = gate.p if row == "p" else gate.n
-            if need in ("contact",):
-                _contact(sticks, row, x - gap, before, device, last_right, last_contact_x)
-            elif need == "end":
-                _contact(sticks, row, contact_positions["left"], before, None, last_right, last_contact_x)
-            elif need == "start":
-                _contact(sticks, row, x - gap, here[0], device, last_right, last_contact_x)
-            elif need == "break":
-                _contact(sticks, row, contact_positions["left"], before, None, last_right, last_contact_x)
-                _contact(sticks, row, x - gap, here[0], device, last_right, last_contact_x)
-            if need in ("none", "end"):
-                last_contact_x[row] = None
+            if need in ("end", "break"):
+                sticks.contacts.append(Contact(left_contact, row, last_right[row], 0))
+            if need in ("contact", "start", "break"):
+                sticks.contacts.append(Contact(x - gap, row, ends[row][0], 0))
         for row in ("p", "n"):
             if ends[row] is not None:
                 last_right[row] = ends[row][1]
-                last_contact_x[row] = None
             elif needs[row] in ("none", "end"):
                 last_right[row] = None
         gate.ends = ends
-        gate.needs = needs
         sticks.gates.append(gate)
 
     # Close each row with a contact
     for row in ("p", "n"):
         if last_right[row] is not None:
-            _contact(sticks, row, x + gaps[-1], last_right[row], None, last_right, last_contact_x)
+            sticks.contacts.append(Contact(x + gaps[-1], row, last_right[row], 0))
 
     # Fix the widths of shared contacts from both neighbours
     _contact_widths(sticks)
@@ -502,11 +481,6 @@ def _next_left(oriented, row, position, columns):
     return None
 
 
-def _contact(sticks, row, x, net, device, last_right, last_contact_x):
-    sticks.contacts.append(Contact(x, row, net, device.width if device else 0))
-    last_contact_x[row] = x
-
-
 def _contact_widths(sticks):
     # A contact takes the narrower of the devices on its two sides
     for contact in sticks.contacts:
@@ -522,7 +496,7 @@ def _contact_widths(sticks):
         contact.width = min(widths)
 
 
-def neighbours_mid(gate, other):
+def _midpoint(gate, other):
     return set() if other is None else {(other + gate.x) // 2}
 
 
@@ -557,8 +531,8 @@ def _diffusion(sticks):
                 raise SticksError(f"{sticks.cell}: {device.name} has an open diffusion end")
 
             # Carry a wider device past its gate by the overhang rule, where its contact is near
-            left = min(left, gate.x - OVERHANG) if left not in neighbours_mid(gate, before) else left
-            right = max(right, gate.x + OVERHANG) if right not in neighbours_mid(gate, after) else right
+            left = min(left, gate.x - OVERHANG) if left not in _midpoint(gate, before) else left
+            right = max(right, gate.x + OVERHANG) if right not in _midpoint(gate, after) else right
             sticks.diffs.append(Diff(row, left, right, device.width))
         for contact in contacts:
             sticks.diffs.append(Diff(row, contact.x - CONTACT_HALF, contact.x + CONTACT_HALF, contact.width))
@@ -691,9 +665,6 @@ def _route(sticks: Sticks, kind: str, found: dict, template) -> None:
         options[net] = choices
 
     # Spine nets sharing one spine take tracks in the order of their ends
-    if DEBUG:
-        for net, items in sorted(routed.items()):
-            print(net, [(t.kind, um(t.x), t.row) for t in items])
     order = sorted(options, key=lambda net: (len(options[net]), -_span(routed[net]), net))
     chosen = _search(order, options, geometry, spine_ends)
     if chosen is None:
@@ -800,8 +771,6 @@ class _Geometry:
         self.static = self._static_li1()
 
     def track_y(self, track):
-        if ROUTING_Y:
-            return ROUTING_Y[track - 1]
         return nm(self.template.met1_track_y(track))
 
     # Fixed shapes
