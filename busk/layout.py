@@ -314,6 +314,12 @@ class _Drawing:
         for spine in self.sticks.spines:
             if spine.net:
                 pins.append(("met2", spine.net, (spine.x - SPINE_HALF, spine.y0, spine.x + SPINE_HALF, spine.y1)))
+
+        # Offer each stitch landing as a met2 pin too
+        for via in self.sticks.vias:
+            if via.spine.startswith("stitch"):
+                y = self.geometry.track_y(via.track)
+                pins.append(("met2", via.net, (via.x - MET2_PAD[0], y - MET2_PAD[1], via.x + MET2_PAD[0], y + MET2_PAD[1])))
         half = nm(self.template.rails.met1_width) // 2
         pins.append(("met1", "VGND", (0, -half, self.width, half)))
         pins.append(("met1", "VPWR", (0, self.height - half, self.width, self.height + half)))

@@ -105,6 +105,9 @@ SPINE_NETS = {
 # Nets that leave on a template pin
 PIN_NETS = {"sdff": {"D": "D", "SI": "SI", "Q": "Q"}, "clkdrv": {}}
 
+# Nets that the column stitches from slice to slice, and their stitch lines
+STITCH_NETS = {"sdff": {"SI": "A", "Q": "B"}, "clkdrv": {}}
+
 
 @dataclass(frozen=True)
 class Device:
@@ -596,6 +599,9 @@ def _route(sticks: Sticks, kind: str, found: dict, template) -> None:
         pin = Pin(name, tuple(nm(v) for v in getattr(template.pins, name).rect))
         sticks.pins.append(pin)
         add(net, _Terminal("pin", (pin.rect[0] + pin.rect[2]) // 2, pin))
+    # Land the column's scan stitch on met2 over SI and Q
+    for net, line in STITCH_NETS[kind].items():
+        add(net, _Terminal("via", nm(getattr(template.stitch, line)), (f"stitch{line}", "full")))
     spine_ends = {}
     for net, (spine, end) in SPINE_NETS[kind].items():
         if net not in terminals:
@@ -636,7 +642,7 @@ def _route(sticks: Sticks, kind: str, found: dict, template) -> None:
     routed = {}
     for net, items in terminals.items():
         places = {(t.x, t.row if t.kind == "gate" else "") for t in items}
-        if len(places) == 1 and any(t.kind == "strap" for t in items):
+        if len(places) == 1 and any(t.kind == "strap" for t in items) and not any(t.kind == "via" for t in items):
             continue
         if len(items) < 2:
             raise SticksError(f"{sticks.cell}: net {net} has a single terminal")

@@ -33,12 +33,12 @@ under ``release`` are the project's own list of parts that are not built yet.
      - An sdff in row r and an sedff in row r+1, offset by one site, put CLKB of one on CLK of the other at the shared edge. DRC stays clean because the shapes merge, and routed LVS fails.
      - high
      - Spines end 0.07 um inside the top and bottom edges, and the column draws a met2 bridge over each junction.
-     - The template loader refuses an end inset under 0.07 um (``tests/test_template.py``). Because DRC stays clean, the shifted rows are covered by LVS of the routed block (``busk:routed``). The bridges come with the column (``release:columns:busk_sdff_1_col16``).
+     - The template loader refuses an end inset under 0.07 um (``tests/test_template.py``), and ``tests/test_sticks.py`` requires every drawn spine to end at least that far inside the cell. Because DRC stays clean, the shifted rows must be caught by LVS of the routed block, which is not built yet (``busk:routed``). The bridges come with the column (``release:columns:busk_sdff_1_col16``).
    * - 4
      - The only met2 ends at the column's bottom edge are the five spines, so CK would land on the CLK track. CK and CLK become one net, the driver's CLK branch becomes a latch, and flat LVS fails on every column.
      - high
      - Below the driver the CLK track carries CK from the bottom end cap to the driver's input. No bridge joins it to the driver's CLK output, and the CLKB track is not bridged there.
-     - Flat LVS of each column in sign-off, which comes with the column (``release:columns:busk_sdff_1_col16``).
+     - In ``busk_clkdrv`` the CLK spine line is cut into a CK part (y 0.07 to 0.78 um) and a CLK part (y 0.92 to 2.65 um), and sign-off's lvs check matched its five ports in ``signoff run signoff/busk.toml`` of 2026-12-19. Flat LVS of each column in sign-off comes with the column (``release:columns:busk_sdff_1_col16``).
    * - 5
      - netgen matches pins by name, so a slice whose ``.subckt`` line swaps D and SI still matches. Only the column's positional instance lines expose the swap.
      - medium
@@ -58,7 +58,7 @@ under ``release`` are the project's own list of parts that are not built yet.
      - A column is 19 rows (2 end caps, the driver and 16 bits), so its area per bit is 1.19 times the slice. At the kit's densest packing sdff needs 20 sites, or 29.7 um2 per bit in a column, against 27.1 um2 for the kit flop with its tap share.
      - medium
      - Area is budgeted per slice against the kit flop plus its share of tap cells. The column overhead is a separate reported figure.
-     - Sign-off's lvs check reports ``busk_sdff_1.area_um2``. The floorplan estimate of about 23 sites misses the 27.1 um2 target (``release:area:busk_sdff_1``). The column overhead is reported with the column (``release:columns:busk_sdff_1_col16``).
+     - Sign-off's lvs check reports ``busk_sdff_1.area_um2``, which was 35.03 um2 in 28 sites in ``signoff run signoff/busk.toml`` of 2026-12-19. That misses the 27.1 um2 target, so ``release:area:busk_sdff_1`` stays open. The column overhead will be reported with the column (``release:columns:busk_sdff_1_col16``).
    * - 9
      - The kit's CLK to Q is 211 ps, 64 ps of it to its internal clock. A 16-bit column with a 2 to 3 finger driver gave 295 to 341 ps from CK, and 16 fingers still gave 225 ps.
      - medium

@@ -77,8 +77,11 @@ def test_pin_labels(drawn):
     cell = top_cell(library)
     labels = {label.text: label for label in cell.labels}
     print(f"{diagram.cell}: labels {sorted(labels)}")
-    assert len(cell.labels) == len(labels)
     assert set(labels) == set(ports)
+
+    # Allow one label of a port on each metal, such as SI and Q on li1 and on their stitch landing
+    placed = [(label.text, label.layer) for label in cell.labels]
+    assert len(placed) == len(set(placed))
 
     # Check that each label sits on a pin shape of its metal
     purposes = {metal: (template.layer(metal, "label"), template.layer(metal, "pin")) for metal in ("li1", "met1", "met2")}

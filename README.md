@@ -13,6 +13,20 @@ The cells that a full build writes are listed in `spec/library.toml`.
 | `busk_sdff_1` | Mux-scan flip-flop at X1 drive. On the rising edge of CLK it captures Q+ = SE ? SI : D. It is clocked by the complementary pair CLK and CLKB from the spines. | D, SI, SE, CLK, CLKB, Q, VPWR, VGND |
 | `busk_clkdrv` | Column clock driver. It takes CK and drives CLK and CLKB onto the column's spines. | CK, CLK, CLKB, VPWR, VGND |
 
+## Slices
+
+Both cells are drawn and pass the drc, abutment, lvs, pex, lef, original, logic and rebuilt checks of sign-off. The routed, liberty and arcs checks stay open until the routed block and the Liberty files exist. The areas are from `signoff run signoff/busk.toml` of 2026-12-19, and the kit flop's figures from the PDK's LEF and SPICE netlist.
+
+| Cell | Sites | Area (um2) | Transistors |
+|---|---|---|---|
+| `busk_sdff_1` | 28 | 35.03 | 28 |
+| `busk_clkdrv` | 24 | 30.03 | 28 |
+| `sky130_fd_sc_hd__sdfxtp_1` | 21 | 26.28 | 32 |
+
+`busk_sdff_1` misses the plan's slice target of 27.1 um2, and that row stays open in `signoff/pending`. The kit flop's count includes the two clock inverters that a busk slice leaves to the column's driver. `doc/slices.rst` describes the template, the ports of each cell, the full results and the stick diagram format.
+
+busk checks its inputs before it writes anything. A bad option, an unknown slice, a drive that the slice does not have, or a template or library file that does not load makes `busk` exit with status 2 and print one line that starts with `busk:`, and nothing is written.
+
 ## What you need
 
 | Tool | Notes |
@@ -60,6 +74,7 @@ The last line that sign-off prints is its verdict. Only `SIGNOFF PASS` means tha
 | `build/` | Generated and never committed: GDS, SVG of the stick diagrams, a copy of every view, and sign-off reports |
 | `signoff/busk.toml` | Sign-off configuration |
 | `signoff/pending` | Open items of sign-off |
+| `doc/slices.rst` | User guide to the slice template, the cells, their results and the stick diagrams |
 | `doc/design_review.rst` | Findings of the design review and the test or run that covers each |
 | `tests/` | pytest tests. Inputs written for them are in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`, and fault patches in `tests/faults/`. |
 
@@ -77,7 +92,7 @@ Generation is deterministic. `tests/test_rebuild.py` builds the library twice an
 
 ## CI
 
-CI runs `.ci/run` from a fresh clone. The script first checks that `python3.11`, `make`, Magic, Netgen, KLayout, ngspice and `signoff` are on the PATH and that `$PDK_ROOT/sky130A` exists, and stops with one line that names whatever is missing. It then runs `make` and `make check`, prints `signoff/pending`, and prints the time of each step and the total. CI is stopped with an error if it runs past 60 minutes.
+CI runs `.ci/run` from a fresh clone. The script first checks that `python3.11`, `make`, `timeout`, Magic, Netgen, KLayout, ngspice and `signoff` are on the PATH and that `$PDK_ROOT/sky130A` exists, and stops with one line that names whatever is missing. It then runs `make` and `make check`, prints `signoff/pending`, and prints the time of each step and the total. CI is stopped with an error if it runs past 60 minutes.
 
 Caches are kept in a temporary folder, so the script works with an empty HOME. You can run it the way CI does:
 
