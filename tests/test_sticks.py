@@ -286,12 +286,24 @@ def test_cell_line_missing_from_committed():
         sticks.read_text("\n".join(lines) + "\n", "case.sticks")
 
 
-@pytest.mark.parametrize("value", ["inf", "1e400", "1_0"])
-def test_bad_length_named(value):
+@pytest.mark.parametrize(
+    "record, position, value, message",
+    [
+        ("contact ", 4, "inf", "is not a length"),
+        ("contact ", 4, "1e400", "is not a length"),
+        ("contact ", 4, "1_0", "is not a length"),
+        ("wire ", 2, "0", "track 0"),
+        ("wire ", 2, "7", "track 7"),
+        ("wire ", 2, "-1", "track -1"),
+        ("gate ", 10, "0.040", "pad shift"),
+        ("gate ", 10, "0.170", "pad shift"),
+    ],
+)
+def test_garbled_field_named(record, position, value, message):
     lines = committed_lines()
-    number = replace_field(lines, "contact ", 4, value)
-    print(f"contact width {value} at line {number}")
-    with pytest.raises(SticksError, match=rf"^case\.sticks:{number}: "):
+    number = replace_field(lines, record, position, value)
+    print(f"{record.strip()} field {position} set to {value} at line {number}")
+    with pytest.raises(SticksError, match=rf"^case\.sticks:{number}: .*{message}"):
         sticks.read_text("\n".join(lines) + "\n", "case.sticks")
 
 
@@ -494,15 +506,6 @@ def test_search_shared_spine_ends(geometry, order):
     assert {net: choice[0] for net, choice in chosen.items()} == {"CK": 2, "CLK": 4}
 
 
-@pytest.mark.parametrize("value", ["0", "7", "-1"])
-def test_track_out_of_range_named(value):
-    lines = committed_lines()
-    number = replace_field(lines, "wire ", 2, value)
-    print(f"wire track {value} at line {number}")
-    with pytest.raises(SticksError, match=rf"^case\.sticks:{number}: track"):
-        sticks.read_text("\n".join(lines) + "\n", "case.sticks")
-
-
 # Gate contact shift and poly pads
 
 @pytest.mark.parametrize("gap, fits", [(205, False), (210, True)])
@@ -555,12 +558,3 @@ def test_pad_stays_between_two_straps(kit_template):
     print("straps on both sides")
     sticks._shift_pads(diagram)
     assert gate.shift == 0
-
-
-@pytest.mark.parametrize("value", ["0.040", "0.170"])
-def test_bad_pad_shift_named(value):
-    lines = committed_lines()
-    number = replace_field(lines, "gate ", 10, value)
-    print(f"pad shift {value} at line {number}")
-    with pytest.raises(SticksError, match=rf"^case\.sticks:{number}: pad shift"):
-        sticks.read_text("\n".join(lines) + "\n", "case.sticks")
