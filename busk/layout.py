@@ -3,21 +3,10 @@
 import gdstk
 
 from busk import sticks as sticks_module
-from busk.sticks import (
-    CONTACT_HALF,
-    LI_HALF,
-    LICON_ENCLOSURE,
-    LICON_HALF,
-    MCON_PAD,
-    ROW_SUPPLY,
-    SUPPLIES,
-    VIA_PAD,
-    Sticks,
-)
+from busk.sticks import LICON_HALF, MCON_PAD, POLY_PAD, VIA_PAD, Sticks, nm, served_by_jumper
 
 POLY_HALF = 75
 POLY_ENDCAP = 130
-POLY_PAD = (135, 165)
 NPC_ENCLOSURE = 100
 NPC_SPACE = 270
 WIRE_HALF = 70
@@ -27,7 +16,6 @@ SPINE_HALF = 70
 MCON_HALF = 85
 PSDM_ENCLOSURE = 130
 PSDM_SPACE = 380
-TAP_LICON_INSET = 120
 RAIL_MCON_PITCH = 460
 
 
@@ -51,6 +39,7 @@ class _Drawing:
         self.width = sticks.width
         self.height = sticks.height
         self.shapes = {}
+        self.polygons = {}
 
     def rect(self, layer, x0, y0, x1, y1):
         if x1 <= x0 or y1 <= y0:
@@ -103,12 +92,10 @@ class _Drawing:
         ntap = [nm(v) for v in tap.ntap_y]
         self.rect("tap", x - half, ptap[0], x + half, ptap[1])
         self.rect("tap", x - half, ntap[0], x + half, ntap[1])
-        low, high = self.geometry.ptap_licon()
-        self.rect("licon", x - LICON_HALF, low, x + LICON_HALF, high)
-        self.rect("li1", x - LI_HALF, 0, x + LI_HALF, high + LICON_ENCLOSURE)
-        low, high = self.geometry.ntap_licon()
-        self.rect("licon", x - LICON_HALF, low, x + LICON_HALF, high)
-        self.rect("li1", x - LI_HALF, low - LICON_ENCLOSURE, x + LI_HALF, self.height)
+        for licon in (self.geometry.ptap_licon(), self.geometry.ntap_licon()):
+            self.rect("licon", x - LICON_HALF, licon[0], x + LICON_HALF, licon[1])
+        for _, rect in self.geometry.tap_li1():
+            self.rect("li1", *rect)
 
         # Implants of the tap column meet those of a neighbour on the same edges
         site = sticks_module.implant_edge(self.template)
@@ -157,13 +144,11 @@ class _Drawing:
 
     def gate_pad(self, x, centre, track):
         y = self.geometry.track_y(track)
-        self.rect("poly", x - POLY_PAD[0], centre - POLY_PAD[1], x + POLY_PAD[0], centre + POLY_PAD[1])
+        self.rect("poly", *self.geometry.gate_poly(x, centre))
         self.rect("licon", x - LICON_HALF, centre - LICON_HALF, x + LICON_HALF, centre + LICON_HALF)
         self.rect("npc", x - LICON_HALF - NPC_ENCLOSURE, centre - LICON_HALF - NPC_ENCLOSURE,
                   x + LICON_HALF + NPC_ENCLOSURE, centre + LICON_HALF + NPC_ENCLOSURE)
-        low = min(centre - LICON_HALF - LICON_ENCLOSURE, y - LI_HALF)
-        high = max(centre + LICON_HALF + LICON_ENCLOSURE, y + LI_HALF)
-        self.rect("li1", x - LI_HALF, low, x + LI_HALF, high)
+        self.rect("li1", *self.geometry.gate_li1(x, centre, y))
         self.mcon(x, y)
 
     def contacts(self):
@@ -172,22 +157,16 @@ class _Drawing:
         for contact in self.sticks.contacts:
             by_place.setdefault((contact.x, contact.net), []).append(contact)
         for (x, net), contacts in sorted(by_place.items()):
-            spans = []
             for contact in contacts:
                 for licon in geometry.contact_licons(contact):
                     self.rect("licon", x - LICON_HALF, licon, x + LICON_HALF, licon + 2 * LICON_HALF)
-                low, high = geometry.contact_li1(contact)
-                if net in SUPPLIES and ROW_SUPPLY[contact.row] == net:
-                    low, high = (0, high) if contact.row == "n" else (low, self.height)
-                spans.append((low, high))
-            low = min(span[0] for span in spans)
-            high = max(span[1] for span in spans)
             tracks = {contact.track for contact in contacts if contact.track}
-            for track in tracks:
-                y = geometry.track_y(track)
-                low, high = min(low, y - LI_HALF), max(high, y + LI_HALF)
+            if len(tracks) > 1:
+                raise LayoutError(f"{self.sticks.cell}: contacts of {net} at {x} name tracks {sorted(tracks)}")
+            y = geometry.track_y(tracks.pop()) if tracks else None
+            if y is not None:
                 self.mcon(x, y)
-            self.rect("li1", x - LI_HALF, low, x + LI_HALF, high)
+            self.rect("li1", *geometry.column_li1(x, contacts, y))
 
     def jumpers(self):
         for jumper in self.sticks.jumpers:
@@ -196,26 +175,21 @@ class _Drawing:
     def ties(self):
         for tie in self.sticks.ties:
             y = self.geometry.track_y(tie.track)
-            if tie.net == "VPWR":
-                self.rect("li1", tie.x - LI_HALF, y - LI_HALF, tie.x + LI_HALF, self.height)
-            else:
-                self.rect("li1", tie.x - LI_HALF, 0, tie.x + LI_HALF, y + LI_HALF)
+            self.rect("li1", *self.geometry.tie_li1(tie.x, tie.net, y))
             self.mcon(tie.x, y)
 
     def pins(self):
         for pin in self.sticks.pins:
-            x0, y0, x1, y1 = pin.rect
-            if pin.track:
-                y = self.geometry.track_y(pin.track)
-                self.mcon((x0 + x1) // 2, y)
-                y0, y1 = min(y0, y - LI_HALF), max(y1, y + LI_HALF)
-            self.rect("li1", x0, y0, x1, y1)
+            y = self.geometry.track_y(pin.track) if pin.track else None
+            if y is not None:
+                self.mcon((pin.rect[0] + pin.rect[2]) // 2, y)
+            self.rect("li1", *self.geometry.pin_li1(pin.rect, y))
 
     # Metal
     def mcon(self, x, y):
         # Leave out the mcons that a jumper already serves
         for jumper in self.sticks.jumpers:
-            if self.geometry.track_y(jumper.track) == y and jumper.x0 + LI_HALF < x < jumper.x1 - LI_HALF + 1:
+            if self.geometry.track_y(jumper.track) == y and served_by_jumper(x, jumper.x0, jumper.x1):
                 return
         self.rect("mcon", x - MCON_HALF, y - MCON_HALF, x + MCON_HALF, y + MCON_HALF)
         self.rect("met1", x - MCON_PAD[0], y - MCON_PAD[1], x + MCON_PAD[0], y + MCON_PAD[1])
@@ -268,7 +242,6 @@ class _Drawing:
         region = gdstk.offset(region, -PSDM_SPACE / 2 / 1000, join="miter", use_union=True)
         frame = gdstk.rectangle((site / 1000, 0), (self.width / 1000, psdm_top / 1000))
         region = gdstk.boolean(region, frame, "and")
-        self.polygons = getattr(self, "polygons", {})
         self.polygons.setdefault("psdm", []).extend(region)
 
         # Stretch the psdm to the right edge, so an abutting cell meets it
@@ -297,7 +270,7 @@ class _Drawing:
 
     def emit(self):
         layer = self.template.layer
-        polygons = getattr(self, "polygons", {})
+        polygons = self.polygons
         for name in sorted(set(self.shapes) | set(polygons)):
             number, datatype = layer(name)
             merged = gdstk.boolean(_region(sorted(self.shapes.get(name, []))), polygons.get(name, []), "or")
@@ -328,10 +301,6 @@ class _Drawing:
             self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=number, datatype=datatype))
             number, datatype = layer(metal, "label")
             self.cell.add(gdstk.Label(name, ((x0 + x1) / 2000, (y0 + y1) / 2000), layer=number, texttype=datatype))
-
-
-def nm(value: float) -> int:
-    return int(round(value * 1000))
 
 
 def _region(rects):

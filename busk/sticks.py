@@ -13,7 +13,6 @@ from busk.circuits import NFET, PFET
 # Lengths are whole nanometres, so every coordinate stays on the 5 nm grid
 NM = 1000
 
-GATE_TO_CONTACT = 430
 WIDE_GAPS = (345, 430)
 GAP_ORDERS = 8
 PAD_SHIFT = 85
@@ -33,7 +32,6 @@ MCON_PAD = (145, 115)
 VIA_PAD = (160, 130)
 MET1_SPACE = 140
 MCON_PITCH = 360
-LI_WIDTH = 170
 NEAR_DIFF = 325
 OVERHANG = 325
 PAD_LICON_LOW = 275
@@ -51,8 +49,9 @@ class SticksError(ValueError):
 
 
 # Floorplans: gate columns left to right as (pfet, nfet) instance names.
-# "tie NET" puts an li1 tie from the NET rail into a diffusion break, and
-# "align" places the first gate so that its Q contact lands on stitch line B.
+# "tie NET" runs an li1 tie from the NET rail, on the shared rail contact
+# before the next gate or else in the diffusion break there, and "align"
+# places the first gate so that its Q contact lands on stitch line B.
 PLANS = {
     "sdff": [
         "align",
@@ -402,7 +401,7 @@ def _place(sticks: Sticks, plan: list, found: dict, template, ports: set, gaps: 
                 needs[row] = "none"
             elif here is None:
                 # Carry on past a gate of the other row when the next device shares the net
-                following = _next_left(oriented, row, position, columns)
+                following = _next_left(oriented, row, position)
                 needs[row] = "through" if following == before else "end"
             elif before is None:
                 needs[row] = "start"
@@ -476,7 +475,7 @@ def _place(sticks: Sticks, plan: list, found: dict, template, ports: set, gaps: 
     sticks.width = -(-right // site) * site
 
 
-def _next_left(oriented, row, position, columns):
+def _next_left(oriented, row, position):
     index = 0 if row == "p" else 1
     for ends in oriented[index][position + 1 :]:
         if ends is not None:
@@ -652,9 +651,7 @@ def _route(sticks: Sticks, kind: str, found: dict, template) -> None:
             continue
         for terminal in items:
             if terminal.kind == "strap":
-                spans = [geometry.contact_li1(contact) for contact in terminal.owner]
-                low, high = min(s[0] for s in spans), max(s[1] for s in spans)
-                geometry.static.append((net, (terminal.x - LI_HALF, low, terminal.x + LI_HALF, high)))
+                geometry.static.append((net, geometry.column_li1(terminal.x, terminal.owner)))
             elif terminal.kind == "pin":
                 geometry.static.append((net, terminal.owner.rect))
 
@@ -784,16 +781,16 @@ class _Geometry:
         shapes = []
         for contact in self.sticks.contacts:
             if contact.net in SUPPLIES and ROW_SUPPLY[contact.row] == contact.net:
-                low, high = self.contact_li1(contact)
-                if contact.row == "n":
-                    low = 0
-                else:
-                    high = self.height
-                shapes.append((contact.net, (contact.x - LI_HALF, low, contact.x + LI_HALF, high)))
-        tap = nm(self.template.tap.x)
-        shapes.append(("VGND", (tap - LI_HALF, 0, tap + LI_HALF, self.ptap_licon()[1] + LICON_ENCLOSURE)))
-        shapes.append(("VPWR", (tap - LI_HALF, self.ntap_licon()[0] - LICON_ENCLOSURE, tap + LI_HALF, self.height)))
+                shapes.append((contact.net, self.column_li1(contact.x, [contact])))
+        shapes.extend(self.tap_li1())
         return shapes
+
+    def tap_li1(self):
+        tap = nm(self.template.tap.x)
+        return [
+            ("VGND", (tap - LI_HALF, 0, tap + LI_HALF, self.ptap_licon()[1] + LICON_ENCLOSURE)),
+            ("VPWR", (tap - LI_HALF, self.ntap_licon()[0] - LICON_ENCLOSURE, tap + LI_HALF, self.height)),
+        ]
 
     def ptap_licon(self):
         bottom = nm(self.template.tap.ptap_y[0]) + TAP_LICON_INSET
@@ -828,6 +825,39 @@ class _Geometry:
     def contact_li1(self, contact):
         licons = self.contact_licons(contact)
         return licons[0] - LICON_ENCLOSURE, licons[-1] + 2 * LICON_HALF + LICON_ENCLOSURE
+
+    # li1 and poly of each kind of terminal, for the track search and the drawing alike
+    def column_li1(self, x, contacts, y=None):
+        spans = []
+        for contact in contacts:
+            low, high = self.contact_li1(contact)
+            if contact.net in SUPPLIES and ROW_SUPPLY[contact.row] == contact.net:
+                low, high = (0, high) if contact.row == "n" else (low, self.height)
+            spans.append((low, high))
+        low = min(span[0] for span in spans)
+        high = max(span[1] for span in spans)
+        if y is not None:
+            low, high = min(low, y - LI_HALF), max(high, y + LI_HALF)
+        return x - LI_HALF, low, x + LI_HALF, high
+
+    def gate_li1(self, x, centre, y):
+        low = min(centre - LICON_HALF - LICON_ENCLOSURE, y - LI_HALF)
+        high = max(centre + LICON_HALF + LICON_ENCLOSURE, y + LI_HALF)
+        return x - LI_HALF, low, x + LI_HALF, high
+
+    def gate_poly(self, x, centre):
+        return x - POLY_PAD[0], centre - POLY_PAD[1], x + POLY_PAD[0], centre + POLY_PAD[1]
+
+    def tie_li1(self, x, net, y):
+        if net == "VPWR":
+            return x - LI_HALF, y - LI_HALF, x + LI_HALF, self.height
+        return x - LI_HALF, 0, x + LI_HALF, y + LI_HALF
+
+    def pin_li1(self, rect, y=None):
+        x0, y0, x1, y1 = rect
+        if y is None:
+            return rect
+        return x0, min(y0, y - LI_HALF), x1, max(y1, y + LI_HALF)
 
     def pad_range(self, gate):
         # Keep the gate contact clear of every diffusion near it, not only its own
@@ -866,30 +896,17 @@ class _Geometry:
                 if centre is None:
                     return None
                 x += terminal.owner.shift
-                low = min(centre - LICON_HALF - LICON_ENCLOSURE, y - LI_HALF)
-                high = max(centre + LICON_HALF + LICON_ENCLOSURE, y + LI_HALF)
-                li1.append((x - LI_HALF, low, x + LI_HALF, high))
-                poly.append((x - POLY_PAD[0], centre - POLY_PAD[1], x + POLY_PAD[0], centre + POLY_PAD[1]))
+                li1.append(self.gate_li1(x, centre, y))
+                poly.append(self.gate_poly(x, centre))
                 pads.append((x, "mcon"))
             elif terminal.kind in ("strap", "contact"):
-                spans = [self.contact_li1(contact) for contact in terminal.owner]
-                low = min(s[0] for s in spans)
-                high = max(s[1] for s in spans)
-                if terminal.kind == "strap":
-                    low, high = min(low, y - LI_HALF), max(high, y + LI_HALF)
-                else:
-                    low, high = min(low, y - LI_HALF), max(high, y + LI_HALF)
-                li1.append((x - LI_HALF, low, x + LI_HALF, high))
+                li1.append(self.column_li1(x, terminal.owner, y))
                 pads.append((x, "mcon"))
             elif terminal.kind == "tie":
-                if net == "VPWR":
-                    li1.append((x - LI_HALF, y - LI_HALF, x + LI_HALF, self.height))
-                else:
-                    li1.append((x - LI_HALF, 0, x + LI_HALF, y + LI_HALF))
+                li1.append(self.tie_li1(x, net, y))
                 pads.append((x, "mcon"))
             elif terminal.kind == "pin":
-                x0, y0, x1, y1 = terminal.owner.rect
-                li1.append((x0, min(y0, y - LI_HALF), x1, max(y1, y + LI_HALF)))
+                li1.append(self.pin_li1(terminal.owner.rect, y))
                 pads.append((x, "mcon"))
             elif terminal.kind == "via":
                 pads.append((x, "via"))
@@ -909,10 +926,7 @@ class _Geometry:
                 group = []
             if strip is not None:
                 group.append(strip)
-        skipped = {
-            x for x, kind in pads
-            if kind == "mcon" and any(j[0] + LI_HALF < x < j[2] - LI_HALF + 1 for j in jumpers)
-        }
+        skipped = {x for x, kind in pads if kind == "mcon" and any(served_by_jumper(x, j[0], j[2]) for j in jumpers)}
         pads = [(x, kind) for x, kind in pads if not (kind == "mcon" and x in skipped)]
 
         # Keep the rest of this net's li1 apart, since it is not merged
@@ -942,7 +956,6 @@ class _Geometry:
             for shape in shapes["li1"]:
                 if _too_close(shape, rect, LI_SPACE):
                     return True
-        # Keep tracks 1 and 6 off the rail li1 and met1 by their own pitch
         return False
 
     def compatible(self, net, option, other, other_option):
@@ -972,6 +985,11 @@ class _Geometry:
                 if _too_close(shape, other_shape, LI_SPACE):
                     return False
         return True
+
+
+def served_by_jumper(x, x0, x1):
+    # A jumper keeps the mcon of its leftmost strip only
+    return x0 + LI_HALF < x <= x1 - LI_HALF
 
 
 def _touch(a, b):
