@@ -9,7 +9,7 @@ BUILD_STAMP := build/built
 SOURCES := $(wildcard busk/*.py) $(wildcard spec/*.toml)
 
 .DELETE_ON_ERROR:
-.PHONY: all venv check views clean
+.PHONY: all venv check views lvs clean
 
 all: $(BUILD_STAMP)
 
@@ -28,22 +28,28 @@ $(VENV_STAMP): requirements.txt pyproject.toml
 
 # Build every cell of spec/library.toml
 $(BUILD_STAMP): $(VENV_STAMP) $(SOURCES)
-	$(VENV)/bin/busk --out build
+	$(VENV)/bin/python -m busk --out build
 	@touch $@
 
-# Run the tests, then sign-off, and fail if either failed
+# Run the tests, the per-slice LVS, then sign-off, and fail if any failed
 check: $(BUILD_STAMP)
 	@status=0; \
 	echo "check: pytest"; \
 	$(VENV)/bin/pytest -q || status=1; \
+	echo "check: per-slice lvs"; \
+	$(VENV)/bin/python -m busk.lvs --build build --out build/lvs || status=1; \
 	echo "check: $(SIGNOFF) run signoff/busk.toml"; \
 	$(SIGNOFF) run signoff/busk.toml || status=1; \
 	if [ $$status -ne 0 ]; then echo "check: failed"; fi; \
 	exit $$status
 
+# Run LVS on every slice of the build
+lvs: $(BUILD_STAMP)
+	$(VENV)/bin/python -m busk.lvs --build build --out build/lvs
+
 # Copy the committed views into the repository
 views: $(VENV_STAMP)
-	$(VENV)/bin/busk --out build --views
+	$(VENV)/bin/python -m busk --out build --views
 
 clean:
 	rm -rf build $(VENV) busk.egg-info

@@ -32,6 +32,7 @@ class Slice:
 SLICES = {
     "sdff": Slice("sdff", (1,), ("D", "SI", "SE", "CLK", "CLKB", "Q", "VPWR", "VGND"), "SE ? SI : D", ("Q",)),
     "clkdrv": Slice("clkdrv", (None,), ("CK", "CLK", "CLKB", "VPWR", "VGND"), "CLK = CK, CLKB = !CK", ("CLK", "CLKB")),
+    "endcap": Slice("endcap", (None,), ("VPWR", "VGND"), "", ()),
 }
 
 
@@ -139,7 +140,16 @@ def clkdrv(drive=None) -> h.Module:
     return module
 
 
-BUILDERS = {"sdff": sdff, "clkdrv": clkdrv}
+def endcap(drive=None) -> h.Module:
+    """Column end: taps, rails and spines, and no device."""
+    if drive is not None:
+        raise CircuitError(f"endcap has no drive X{drive}")
+    module = h.Module(name=cell_name("endcap", None))
+    _ports(module, SLICES["endcap"].ports)
+    return module
+
+
+BUILDERS = {"sdff": sdff, "clkdrv": clkdrv, "endcap": endcap}
 
 
 def build(kind: str, drive=None) -> h.Module:

@@ -10,7 +10,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from busk import cdl, circuits, layout, lef, verilog
+from busk import cdl, circuits, column as columns_module, layout, lef, verilog
 from busk.sticks import generate as generate_sticks
 from busk.sticks import read_text as read_sticks
 from busk.sticks import to_svg
@@ -48,6 +48,15 @@ class Cell:
     name: str
     module: object = None
     sticks: object = None
+    drawn: object = None
+    layout: object = None
+    files: dict = field(default_factory=dict)
+
+
+@dataclass
+class ColumnBuild:
+    column: object
+    module: object = None
     layout: object = None
     files: dict = field(default_factory=dict)
 
@@ -79,22 +88,27 @@ def run(argv=None) -> int:
     # Load the inputs
     template = _load_template(Path(arguments.template))
     library = load_library(Path(arguments.library))
+    columns = load_columns(Path(arguments.library)) if arguments.slice is None else []
     requested = _requested(arguments, library)
 
     # Build every view in memory before the first file is written
     cells = [Cell(kind, drive, circuits.cell_name(kind, drive)) for kind, drive in requested]
     for cell in cells:
         _build(cell, template)
-    _say(f"library: cdl of {len(cells)} cells")
-    netlist = cdl.write([cell.module for cell in cells])
+    built = [ColumnBuild(column) for column in columns]
+    for column in built:
+        _build_column(column, {cell.name: cell for cell in cells}, template)
+    _say(f"library: cdl of {len(cells)} cells and {len(built)} columns")
+    netlist = cdl.write([cell.module for cell in cells] + [column.module for column in built])
 
     # Write the views
     written = []
-    for cell in cells:
-        _say(f"{cell.name}: write")
-        for relative, text in cell.files.items():
+    for item in cells + built:
+        name = item.column.name if isinstance(item, ColumnBuild) else item.name
+        _say(f"{name}: write")
+        for relative, text in item.files.items():
             written.append(_write_text(out / relative, text))
-        written.append(_write_gds(out / "gds" / f"{cell.name}.gds", cell.layout))
+        written.append(_write_gds(out / "gds" / f"{name}.gds", item.layout))
     written.append(_write_text(out / CDL_FILE, netlist))
     _say(f"busk: {len(written)} files in {out}")
 
@@ -133,7 +147,7 @@ def _load_template(path: Path):
         raise UsageError(message) from error
 
 
-def load_library(path: Path) -> list:
+def _read_library(path: Path) -> dict:
     try:
         with open(path, "rb") as file:
             data = tomllib.load(file)
@@ -141,11 +155,14 @@ def load_library(path: Path) -> list:
         raise LibraryError(f"{path}: cannot read: {error.strerror or error}") from error
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise LibraryError(f"{path}: not valid TOML: {error}") from error
-
-    # Check the top level
-    unknown = sorted(set(data) - {"cell"})
+    unknown = sorted(set(data) - {"cell", "column"})
     if unknown:
         raise LibraryError(f"{path}: unknown key '{unknown[0]}'")
+    return data
+
+
+def load_library(path: Path) -> list:
+    data = _read_library(path)
     entries = data.get("cell")
     if not isinstance(entries, list) or not entries:
         raise LibraryError(f"{path}: no [[cell]] tables")
@@ -173,6 +190,39 @@ def load_library(path: Path) -> list:
             raise LibraryError(f"{where}: {circuits.cell_name(kind, drive)} is listed twice")
         cells.append((kind, drive))
     return cells
+
+
+def load_columns(path: Path) -> list:
+    data = _read_library(path)
+    cells = {circuits.cell_name(kind, drive) for kind, drive in load_library(path)}
+    entries = data.get("column", [])
+    if not isinstance(entries, list):
+        raise LibraryError(f"{path}: column must be a list of tables")
+
+    # Check each column and the cells it is tiled from
+    columns = []
+    for number, entry in enumerate(entries, 1):
+        where = f"{path}: column {number}"
+        if not isinstance(entry, dict):
+            raise LibraryError(f"{where}: expected a table, got {entry!r}")
+        unknown = sorted(set(entry) - {"kind", "drive", "bits"})
+        if unknown:
+            raise LibraryError(f"{where}: unknown key '{unknown[0]}'")
+        missing = [key for key in ("kind", "drive", "bits") if key not in entry]
+        if missing:
+            raise LibraryError(f"{where}: {missing[0]} is missing")
+        column = columns_module.Column(entry["kind"], entry["drive"], entry["bits"])
+        try:
+            columns_module.check(column)
+        except columns_module.ColumnError as error:
+            raise LibraryError(f"{where}: {error}") from error
+        for needed in (column.slice_name, circuits.cell_name("clkdrv", None), circuits.cell_name("endcap", None)):
+            if needed not in cells:
+                raise LibraryError(f"{where}: {column.name} needs {needed}, which is not a [[cell]] of the library")
+        if column in columns:
+            raise LibraryError(f"{where}: {column.name} is listed twice")
+        columns.append(column)
+    return columns
 
 
 def check_cell(kind: str, drive) -> None:
@@ -217,7 +267,8 @@ def _build(cell: Cell, template) -> None:
 
     # Draw the layout from the written stick diagram, not from the generator's objects
     _say(f"{cell.name}: layout")
-    cell.layout = layout.draw(read_sticks(cell.sticks.to_text(), f"sticks/{cell.name}.sticks"), template)
+    cell.drawn = read_sticks(cell.sticks.to_text(), f"sticks/{cell.name}.sticks")
+    cell.layout = layout.draw(cell.drawn, template)
     top = [candidate for candidate in cell.layout.cells if candidate.name == cell.name]
     if len(top) != 1:
         raise BuildError(f"layout of {cell.name} has {len(top)} cells named {cell.name}, expected 1")
@@ -232,6 +283,36 @@ def _build(cell: Cell, template) -> None:
         f"lef/{cell.name}.lef": lef.write(top[0], template, ports, directions),
         f"verilog/{cell.name}.v": verilog.write(cell.kind, cell.drive),
     }
+
+
+def _build_column(build: ColumnBuild, cells: dict, template) -> None:
+    column = build.column
+    layout_column(build, cells, template)
+
+    _say(f"{column.name}: views")
+    top = [candidate for candidate in build.layout.cells if candidate.name == column.name]
+    directions = {port: "OUTPUT" for port in column.ports() if port.startswith("Q[")}
+    build.files = {
+        f"lef/{column.name}.lef": lef.write(top[0], template, column.ports(), directions, row=False),
+        f"verilog/{column.name}.v": verilog.write_column(column),
+    }
+
+
+def layout_column(build: ColumnBuild, cells: dict, template) -> None:
+    column = build.column
+    roles = {"slice": column.slice_name, "driver": circuits.cell_name("clkdrv", None), "endcap": circuits.cell_name("endcap", None)}
+    parts = {role: cells[name] for role, name in roles.items()}
+
+    _say(f"{column.name}: netlist")
+    build.module = columns_module.schematic(column, parts["slice"].module, parts["driver"].module, parts["endcap"].module)
+
+    _say(f"{column.name}: layout")
+    tops = {role: _top(part) for role, part in parts.items()}
+    build.layout = columns_module.layout(column, tops, {role: part.drawn for role, part in parts.items()}, template)
+
+
+def _top(cell: Cell):
+    return next(candidate for candidate in cell.layout.cells if candidate.name == cell.name)
 
 
 def _write_text(path: Path, text: str) -> Path:

@@ -94,11 +94,15 @@ PLANS = {
     ],
 }
 
+# Cells with no device: only rails, the tap and the spines
+EMPTY = ("endcap",)
+
 # Nets that leave on a spine: the spine name and, for a spine shared by two
-# nets, which end of it the net takes
+# nets, which end of it the net takes. The column flips the driver, so its
+# CK part sits at the top of the cell and faces the bottom end cap.
 SPINE_NETS = {
     "sdff": {"SE": ("SE", "full"), "CLK": ("CLK", "full"), "CLKB": ("CLKB", "full")},
-    "clkdrv": {"CK": ("CLK", "low"), "CLK": ("CLK", "high"), "CLKB": ("CLKB", "full")},
+    "clkdrv": {"CK": ("CLK", "high"), "CLK": ("CLK", "low"), "CLKB": ("CLKB", "full")},
 }
 
 # Nets that leave on a template pin
@@ -106,6 +110,9 @@ PIN_NETS = {"sdff": {"D": "D", "SI": "SI", "Q": "Q"}, "clkdrv": {}}
 
 # Nets that the column stitches from slice to slice, and their stitch lines
 STITCH_NETS = {"sdff": {"SI": "A", "Q": "B"}, "clkdrv": {}}
+
+# Clearance of the last spine from the right edge of an empty cell
+SPINE_EDGE_SPACE = 140
 
 
 @dataclass(frozen=True)
@@ -274,6 +281,8 @@ def _net_name(connection) -> str:
 
 def generate(module: h.Module, template) -> Sticks:
     kind = _kind(module.name)
+    if kind in EMPTY:
+        return _empty(module, template)
     plan = PLANS[kind]
     found = devices(module)
     _check_bands(module.name, found, template)
@@ -324,8 +333,25 @@ def generate(module: h.Module, template) -> Sticks:
     return best[1]
 
 
+def _empty(module: h.Module, template) -> Sticks:
+    if module.instances:
+        raise SticksError(f"{module.name}: an empty cell must have no device, found {len(module.instances)}")
+
+    # Take the fewest sites that keep every spine clear of the right edge
+    site = nm(template.site.width)
+    half = nm(template.spines.width) // 2
+    reach = max(nm(template.spine_x(name)) for name in template.spine_names) + half + SPINE_EDGE_SPACE
+    sticks = Sticks(module.name, -(-reach // site) * site, nm(template.site.height))
+
+    # Run every spine with no net, so the column decides what each carries
+    inset = nm(template.spines.end_inset)
+    for name in template.spine_names:
+        sticks.spines.append(Spine(name, "", nm(template.spine_x(name)), inset, sticks.height - inset))
+    return sticks
+
+
 def _kind(cell: str) -> str:
-    for kind in PLANS:
+    for kind in (*PLANS, *EMPTY):
         if cell == f"busk_{kind}" or cell.startswith(f"busk_{kind}_"):
             return kind
     raise SticksError(f"{cell}: no floorplan")

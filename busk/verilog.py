@@ -9,6 +9,7 @@ SUPPLIES = ("VPWR", "VGND")
 MODELS = {
     "sdff": (("Q",), ["always @(posedge CLK) Q <= SE ? SI : D;"]),
     "clkdrv": (("CLK", "CLKB"), ["assign CLK = CK;", "assign CLKB = ~CK;"]),
+    "endcap": ((), []),
 }
 REGISTERED = {"sdff": ("Q",)}
 NOTES = {
@@ -44,7 +45,11 @@ def write(kind: str, drive=None) -> str:
         declarations.append(f"    {direction} {port}{separator}")
 
     # Keep the supplies behind USE_POWER_PINS, as the kit's models do
-    supplies = [f"  , inout wire {port}" for port in SLICES[kind].ports if port in SUPPLIES]
+    supplies = [port for port in SLICES[kind].ports if port in SUPPLIES]
+    if signals:
+        supplies = [f"  , inout wire {port}" for port in supplies]
+    else:
+        supplies = [f"    inout wire {port}{',' if port != supplies[-1] else ''}" for port in supplies]
 
     lines = [
         HEADER,
@@ -59,9 +64,58 @@ def write(kind: str, drive=None) -> str:
         ");",
         "",
         *(f"    {line}" for line in body),
-        "",
+        *([""] if body else []),
         "endmodule",
         "`endcelldefine",
         "`default_nettype wire",
     ]
+    return "\n".join(lines) + "\n"
+
+
+def write_column(column) -> str:
+    """Structural model of a column, built from the slice and driver models."""
+    bits = column.bits
+    slice_ = column.slice_name
+    driver = cell_name("clkdrv", None)
+    power = ["`ifdef USE_POWER_PINS", "        , .VPWR(VPWR), .VGND(VGND)", "`endif"]
+
+    lines = [
+        HEADER,
+        "`timescale 1ns/1ps",
+        "`default_nettype none",
+        f"module {column.name} (",
+        "    input wire CK,",
+        "    input wire SE,",
+        "    // DE and RESET_B run through the column for slices that use them",
+        "    input wire DE,",
+        "    input wire RESET_B,",
+        "    input wire SI,",
+        f"    input wire [{bits - 1}:0] D,",
+        f"    // Q[{bits - 1}] is also the scan output",
+        f"    output wire [{bits - 1}:0] Q",
+        "`ifdef USE_POWER_PINS",
+        "  , inout wire VPWR",
+        "  , inout wire VGND",
+        "`endif",
+        ");",
+        "",
+        "    wire CLK, CLKB;",
+        "",
+        f"    {driver} driver (",
+        "        .CK(CK), .CLK(CLK), .CLKB(CLKB)",
+        *power,
+        "    );",
+    ]
+
+    # Chain the bits through SI
+    for bit in range(bits):
+        scan_in = "SI" if bit == 0 else f"Q[{bit - 1}]"
+        lines += [
+            "",
+            f"    {slice_} bit{bit} (",
+            f"        .D(D[{bit}]), .SI({scan_in}), .SE(SE), .CLK(CLK), .CLKB(CLKB), .Q(Q[{bit}])",
+            *power,
+            "    );",
+        ]
+    lines += ["", "endmodule", "`default_nettype wire"]
     return "\n".join(lines) + "\n"

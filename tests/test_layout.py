@@ -13,6 +13,7 @@ from busk.sticks import Diff, Spine
 SLICES = {
     "sdff": (("sdff", 1), ("D", "SI", "SE", "CLK", "CLKB", "Q", "VPWR", "VGND")),
     "clkdrv": (("clkdrv", None), ("CK", "CLK", "CLKB", "VPWR", "VGND")),
+    "endcap": (("endcap", None), ("VPWR", "VGND")),
 }
 GRID = 0.005
 EDGE = 0.19
@@ -150,8 +151,10 @@ def test_empty_spine(drawn, kit_template):
         layout.draw(broken, kit_template)
 
 
-def test_gate_without_pad_room(drawn, kit_template):
-    diagram, _, _ = drawn
+@pytest.mark.parametrize("kind", ["sdff", "clkdrv"])
+def test_gate_without_pad_room(kind, kit_template):
+    (_, drive), _ = SLICES[kind]
+    diagram = sticks.generate(circuits.build(kind, drive), kit_template)
     broken = copy.deepcopy(diagram)
     gate = next(gate for gate in broken.gates if gate.p and gate.n)
     gate.p = dataclasses.replace(gate.p, width=1000)

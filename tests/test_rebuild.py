@@ -14,8 +14,10 @@ BGNLIB = 0x0102
 
 def library_cells():
     with open(REPOSITORY / "spec" / "library.toml", "rb") as file:
-        cells = tomllib.load(file)["cell"]
-    return [cell_name(cell["kind"], cell.get("drive")) for cell in cells]
+        library = tomllib.load(file)
+    cells = [cell_name(cell["kind"], cell.get("drive")) for cell in library["cell"]]
+    columns = [f"{cell_name(column['kind'], column['drive'])}_col{column['bits']}" for column in library.get("column", [])]
+    return cells, columns
 
 
 def built_files(out):
@@ -44,8 +46,12 @@ def test_rebuild_is_identical(busk, tmp_path):
 
     # Expect every view of every library cell
     expected = {"cdl/busk.cdl"}
-    for name in library_cells():
+    cells, columns = library_cells()
+    assert columns, "the library lists no column"
+    for name in cells:
         expected |= {f"sticks/{name}.sticks", f"svg/{name}.svg", f"gds/{name}.gds", f"lef/{name}.lef", f"verilog/{name}.v"}
+    for name in columns:
+        expected |= {f"gds/{name}.gds", f"lef/{name}.lef", f"verilog/{name}.v"}
     assert set(files) == expected
 
     # Compare byte for byte
