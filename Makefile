@@ -34,12 +34,15 @@ $(BUILD_STAMP): $(VENV_STAMP) $(SOURCES)
 # Run the tests, the per-slice LVS, then sign-off, and fail if any failed
 check: $(BUILD_STAMP)
 	@status=0; \
-	echo "check: pytest"; \
+	start=$$(date +%s); echo "check: pytest"; \
 	$(VENV)/bin/pytest -q || status=1; \
-	echo "check: per-slice lvs"; \
+	echo "check: pytest took $$(($$(date +%s) - start)) s"; \
+	start=$$(date +%s); echo "check: per-slice lvs"; \
 	$(VENV)/bin/python -m busk.lvs --build build --out build/lvs || status=1; \
-	echo "check: $(SIGNOFF) run signoff/busk.toml"; \
+	echo "check: per-slice lvs took $$(($$(date +%s) - start)) s"; \
+	start=$$(date +%s); echo "check: $(SIGNOFF) run signoff/busk.toml"; \
 	$(SIGNOFF) run signoff/busk.toml || status=1; \
+	echo "check: sign-off took $$(($$(date +%s) - start)) s"; \
 	if [ $$status -ne 0 ]; then echo "check: failed"; fi; \
 	exit $$status
 

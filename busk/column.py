@@ -50,7 +50,9 @@ class Column:
 
 def check(column: Column) -> None:
     slice_ = circuits.SLICES.get(column.kind)
-    if slice_ is None or not {"D", "SI", "Q"} <= set(slice_.ports):
+    if slice_ is None:
+        raise ColumnError(f"column of unknown slice '{column.kind}'")
+    if not {"D", "SI", "Q"} <= set(slice_.ports):
         raise ColumnError(f"column of '{column.kind}': only a scan slice with D, SI and Q can be stitched")
     if column.drive not in slice_.drives:
         raise ColumnError(f"column of {column.kind} has no drive X{column.drive}")
@@ -102,11 +104,7 @@ class _Row:
 
 
 def layout(column: Column, cells: dict, sticks: dict, template) -> gdstk.Library:
-    """Tile the column from the drawn cells and their stick diagrams.
-
-    cells and sticks map "slice", "driver" and "endcap" to a gdstk cell and its
-    stick diagram.
-    """
+    # cells and sticks map "slice", "driver" and "endcap" to a drawn cell and its sticks
     check(column)
     height = nm(template.site.height)
     for role in ("slice", "driver", "endcap"):
@@ -154,7 +152,7 @@ def layout(column: Column, cells: dict, sticks: dict, template) -> gdstk.Library
     # Label data pins, the scan input and the scan output
     for bit, row in enumerate(bits):
         for pin in row.sticks.pins:
-            if pin.name == "D" or pin.name == "Q" or (pin.name == "SI" and bit == 0):
+            if pin.name in ("D", "Q") or (pin.name == "SI" and bit == 0):
                 name = "SI" if pin.name == "SI" else f"{pin.name}[{bit}]"
                 labels.append(("li1", name, row.rect(*pin.rect)))
     labels.append(("met2", "SI", _landing(bits[0], "SI", template)))

@@ -33,17 +33,17 @@ under ``release`` are the project's own list of parts that are not built yet.
      - An sdff in row r and an sedff in row r+1, offset by one site, put CLKB of one on CLK of the other at the shared edge. DRC stays clean because the shapes merge, and routed LVS fails.
      - high
      - Spines end 0.07 um inside the top and bottom edges, and the column draws a met2 bridge over each junction.
-     - The template loader refuses an end inset under 0.07 um (``tests/test_template.py``), and ``tests/test_sticks.py`` requires every drawn spine to end at least that far inside the cell. Because DRC stays clean, the shifted rows must be caught by LVS of the routed block, which is not built yet (``busk:routed``). The bridges come with the column (``release:columns:busk_sdff_1_col16``).
+     - The template loader refuses an end inset under 0.07 um (``tests/test_template.py``), and ``tests/test_sticks.py`` requires every drawn spine to end at least that far inside the cell. ``busk_sdff_1_col16`` bridges every junction: ``tests/test_column.py`` finds a bridge on each spine at each of the 18 junctions but CLKB below the driver, and finds SE, DE and RESET_B each one met2 shape from end cap to end cap. Sign-off's flat lvs of the column matched its 476 devices and 39 ports in ``signoff run signoff/busk.toml`` of 2026-12-19. Because DRC stays clean, the shifted rows must be caught by LVS of the routed block, which is not built yet (``busk:routed``).
    * - 4
      - The only met2 ends at the column's bottom edge are the five spines, so CK would land on the CLK track. CK and CLK become one net, the driver's CLK branch becomes a latch, and flat LVS fails on every column.
      - high
      - Below the driver the CLK track carries CK from the bottom end cap to the driver's input. No bridge joins it to the driver's CLK output, and the CLKB track is not bridged there.
-     - In ``busk_clkdrv`` the CLK spine line is cut into a CK part (y 0.07 to 0.78 um) and a CLK part (y 0.92 to 2.65 um), and sign-off's lvs check matched its five ports in ``signoff run signoff/busk.toml`` of 2026-12-19. Flat LVS of each column in sign-off comes with the column (``release:columns:busk_sdff_1_col16``).
+     - In ``busk_clkdrv`` the CLK spine line is cut into a CLK part (y 0.07 to 0.78 um) and a CK part (y 0.92 to 2.65 um), and the column mirrors the driver so that the CK part faces the bottom end cap. ``tests/test_column.py`` finds CK one met2 shape from the bottom end cap to the driver's input and apart from CLK, and the CLKB piece of the bottom end cap unbridged, and the generator refuses a bridge that would join CK and CLK. Sign-off's flat lvs of ``busk_sdff_1_col16`` matched CK, CLK and CLKB as separate nets in ``signoff run signoff/busk.toml`` of 2026-12-19.
    * - 5
      - netgen matches pins by name, so a slice whose ``.subckt`` line swaps D and SI still matches. Only the column's positional instance lines expose the swap.
      - medium
      - The fault patches only the ``.subckt`` line of the written CDL. It is added with the column, whose flat LVS must fail.
-     - The fault ``release:faults:d_si_swap``, with the column ``release:columns:busk_sdff_1_col16``.
+     - The fault ``d_si_swap`` of ``signoff/busk.toml`` (``tests/faults/d_si_swap.patch``) was caught by sign-off's lvs of ``busk_sdff_1_col16`` in ``signoff run signoff/busk.toml`` of 2026-12-19. The lone slice cannot catch it, because netgen matches the slice's pins by name, so no check of busk_sdff_1 alone is listed for it.
    * - 6
      - Seven halvings to 2 ps cover 256 ps, while the kit's sdfxtp_1 setup at ss_100C_1v60 spans -0.59 to 2.05 ns over the grid. A missed bracket returns its edge as the result.
      - medium
@@ -58,7 +58,7 @@ under ``release`` are the project's own list of parts that are not built yet.
      - A column is 19 rows (2 end caps, the driver and 16 bits), so its area per bit is 1.19 times the slice. At the kit's densest packing sdff needs 20 sites, or 29.7 um2 per bit in a column, against 27.1 um2 for the kit flop with its tap share.
      - medium
      - Area is budgeted per slice against the kit flop plus its share of tap cells. The column overhead is a separate reported figure.
-     - Sign-off's lvs check reports ``busk_sdff_1.area_um2``, which was 35.03 um2 in 28 sites in ``signoff run signoff/busk.toml`` of 2026-12-19. That misses the 27.1 um2 target, so ``release:area:busk_sdff_1`` stays open. The column overhead will be reported with the column (``release:columns:busk_sdff_1_col16``).
+     - Sign-off's lvs check reports ``busk_sdff_1.area_um2``, which was 35.03 um2 in 28 sites in ``signoff run signoff/busk.toml`` of 2026-12-19. That misses the 27.1 um2 target, so ``release:area:busk_sdff_1`` stays open. The column overhead of ``busk_sdff_1_col16`` (12.88 x 51.68 um) is 6.57 um2 per bit, or 41.60 um2 per bit with the slice, as ``doc/columns.rst`` reports.
    * - 9
      - The kit's CLK to Q is 211 ps, 64 ps of it to its internal clock. A 16-bit column with a 2 to 3 finger driver gave 295 to 341 ps from CK, and 16 fingers still gave 225 ps.
      - medium

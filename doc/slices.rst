@@ -12,11 +12,14 @@ the same x, whether the slice uses them or not, so slices of different kinds
 can be stacked in one column. The spines stop 0.07 um inside the top and
 bottom edges to avoid shorts between cells of neighbouring rows that are
 offset by the distance between two spines. A column joins them with a met2
-bridge over each junction, once the column generator is built. CLK and CLKB are produced once per column by the
-clock driver, and no slice has a clock inverter of its own.
+bridge over each junction (see ``doc/columns.rst``). CLK and CLKB are
+produced once per column by the clock driver, and no slice has a clock
+inverter of its own.
 
-Two cells are built so far: the mux-scan flip-flop ``busk_sdff_1`` and the
-column clock driver ``busk_clkdrv``.
+Three row cells are built so far: the mux-scan flip-flop ``busk_sdff_1``, the
+column clock driver ``busk_clkdrv`` and the end cap ``busk_endcap``. They are
+tiled into the column ``busk_sdff_1_col16``, which ``doc/columns.rst``
+describes.
 
 Template
 --------
@@ -155,8 +158,9 @@ tied to VPWR and its pfet gates to VGND, through li1 ties placed on rail
 contacts. Every other device is wide (nfet 0.65, pfet 1.0).
 
 The cell has 28 transistors in 24 sites (11.04 um). The CLK spine line is cut
-in two. Its lower part carries CK into the driver, and its upper part carries
-the driver's CLK output up the column.
+in two. Its upper part carries CK into the driver, and its lower part carries
+the driver's CLK output. A column mirrors the driver, so the CK part faces the
+bottom end cap and the CLK part faces bit 0.
 
 .. list-table:: busk_clkdrv ports
    :header-rows: 1
@@ -169,11 +173,11 @@ the driver's CLK output up the column.
    * - CK
      - input
      - met2
-     - Column clock, on the lower part of the CLK spine line (y 0.07 to 0.78)
+     - Column clock, on the upper part of the CLK spine line (y 0.92 to 2.65)
    * - CLK
      - output
      - met2
-     - Clock to the slices, on the upper part of the CLK spine line (y 0.92 to 2.65)
+     - Clock to the slices, on the lower part of the CLK spine line (y 0.07 to 0.78)
    * - CLKB
      - output
      - met2
@@ -189,13 +193,33 @@ the driver's CLK output up the column.
 
 The SE, DE and RESET_B spines pass through the driver unconnected.
 
+busk_endcap
+-----------
+
+The end cap closes a column at each end. It has the rails, one tap column (a
+ptap to VGND and an ntap to VPWR), the nwell and the five spines, and no
+device. Its spines carry no net of their own, so the column decides what each
+one carries. In ``busk_sdff_1_col16`` the bottom end cap holds the CK, SE, DE
+and RESET_B pins. The cell is 8.74 um wide (19 sites), the fewest sites that
+keep the CLKB spine 0.14 um clear of the right edge. Its only ports are VPWR
+and VGND.
+
+Sign-off's original check does not compare a cell without devices, so the
+project checks the end cap itself. ``python -m busk.original GDS CELL``
+compares the cell with every cell of the kit's standard-cell GDS in diffusion
+(diff and tap), poly and met1, in all eight orientations, and exits with 1 if
+it equals one of them::
+
+   busk_endcap: differs from all 446 kit cells in diffusion, poly and met1
+
 Results
 -------
 
 The areas below are the figures printed by ``signoff run signoff/busk.toml``
-of 2026-12-19 (``busk_sdff_1.area_um2=35.034 busk_clkdrv.area_um2=30.029``).
-The kit flop's size and transistor count are read from the PDK's LEF and SPICE
-netlist under ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd``.
+of 2026-12-19 (``busk_sdff_1.area_um2=35.034 busk_clkdrv.area_um2=30.029
+busk_endcap.area_um2=23.773``), in a CI run on a clean clone. The kit flop's
+size and transistor count are read from the PDK's LEF and SPICE netlist under
+``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd``.
 
 .. list-table:: Cell size
    :header-rows: 1
@@ -216,6 +240,11 @@ netlist under ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd``.
      - 24
      - 30.03
      - 28
+   * - busk_endcap
+     - 8.74 x 2.72
+     - 19
+     - 23.77
+     - 0
    * - sky130_fd_sc_hd__sdfxtp_1
      - 9.66 x 2.72
      - 21
@@ -237,65 +266,77 @@ of the slice is set by:
   different orders.
 
 The verdict of the same run was
-``SIGNOFF OPEN busk (not signed off): 8 passed; open: routed, liberty, arcs;
-not applicable: lock, spec, goals, faults``.
+``SIGNOFF OPEN busk (not signed off): 9 passed; open: routed, liberty, arcs;
+not applicable: lock, spec, goals``. ``doc/columns.rst`` gives the column's
+own results.
 
-.. list-table:: Sign-off checks, run of 2026-12-19
+.. list-table:: Sign-off checks of the row cells, run of 2026-12-19
    :header-rows: 1
-   :widths: 14 16 16 54
+   :widths: 14 13 13 13 47
 
    * - Check
      - busk_sdff_1
      - busk_clkdrv
+     - busk_endcap
      - Notes
    * - drc
+     - pass
      - pass
      - pass
      - Density and antenna rules were not run.
    * - abutment
      - pass
      - pass
-     - 34 side-by-side junctions in 10 rows, and each cell above and below itself and a sample of the others
+     - pass
+     - 57 side-by-side junctions in 12 rows, and each cell above and below itself and a sample of the others
    * - lvs
      - pass
      - pass
-     - 28 devices and 8 ports (sdff), 28 devices and 5 ports (clkdrv), port order as configured
+     - pass
+     - 28 devices and 8 ports (sdff), 28 devices and 5 ports (clkdrv), 0 devices and 2 ports (endcap), port order as configured
    * - pex
+     - pass
      - pass
      - pass
      - Wiring capacitance only, because wire resistance is extracted only where ``parasitics = "rc"``
    * - lef
      - pass
      - pass
+     - pass
      - Size, pins, and every piece of metal under a PIN or OBS
    * - original
      - pass
      - pass
-     - Each cell differs from every kit cell.
+     - not judged
+     - Sign-off does not compare a cell without devices. ``python -m busk.original`` found busk_endcap different from all 446 kit cells, and ``release:original:busk_endcap`` stays in ``signoff/pending``.
    * - logic
      - pass
      - pass
-     - Extracted netlist against the Verilog model at tt and ss, with CLK and CLKB driven as a pair for the flop
+     - no logic
+     - Extracted netlist against the Verilog model at tt and ss, with CLK and CLKB driven as a pair for the flop. The end cap has no output.
    * - rebuilt
+     - pass
      - pass
      - pass
      - Committed CDL, LEF, Verilog and sticks equal the rebuilt ones.
    * - routed
      - open
      - open
+     - open
      - No routed block exists yet.
    * - liberty
+     - open
      - open
      - open
      - No Liberty exists yet.
    * - arcs
      - open
      - open
+     - open
      - No Liberty exists yet.
 
-The lock, spec, goals and faults checks had nothing to judge, because there
-is no lock file and the configuration has no spec row, bench, goal or fault
-yet.
+The lock, spec and goals checks had nothing to judge, because there is no
+lock file and the configuration has no spec row, bench or goal.
 
 Stick diagram
 -------------

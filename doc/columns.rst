@@ -1,0 +1,263 @@
+Columns
+=======
+
+A busk column stacks one slice kind at one drive into a register of 16 bits,
+with the clock driver at the bottom and an end cap at each end. Every row is
+one bit pitch high, and each odd row is mirrored about the x axis, so
+neighbouring rows share a rail. The first column is ``busk_sdff_1_col16``,
+built from ``busk_sdff_1``.
+
+.. list-table:: Rows of busk_sdff_1_col16, bottom to top
+   :header-rows: 1
+   :widths: 10 30 14 46
+
+   * - Row
+     - Cell
+     - Mirrored
+     - Bottom rail
+   * - 0
+     - busk_endcap
+     - no
+     - VGND at y 0
+   * - 1
+     - busk_clkdrv
+     - yes
+     - VPWR at y 2.72
+   * - 2 to 17
+     - busk_sdff_1, bit 0 to bit 15
+     - odd bits
+     - VGND for even bits, VPWR for odd bits
+   * - 18
+     - busk_endcap
+     - no
+     - VGND at y 48.96
+
+The column is 12.88 um wide (the widest row) and 51.68 um high. It is a block
+(LEF ``CLASS BLOCK``) with its own schematic, Verilog model and LEF. The
+library lists it in ``spec/library.toml`` as a ``[[column]]`` table with the
+slice kind, the drive and the number of bits, and ``make`` builds it after its
+cells.
+
+Spines and clocks
+-----------------
+
+The five met2 spines of every row stop 0.07 um inside the cell edges. The
+column draws a met2 bridge over each junction, 0.14 um wide and reaching
+0.07 um onto the spine on each side, so SE, DE and RESET_B run as straight
+lines from the bottom end cap to the top one.
+
+The clock driver is mirrored, so the CK part of its CLK spine line faces the
+bottom end cap. Below the driver the CLK track carries CK, from the bottom end
+cap to the driver's input. Above the driver it carries the driver's CLK output
+to every bit and the top end cap. The CLKB track is bridged from the driver
+upwards only, and the CLKB piece of the bottom end cap is left unconnected.
+The generator refuses a column in which a bridge would join two different
+nets (CK and CLK, for example).
+
+DE and RESET_B run through the sdff column unconnected, because the sdff slice
+uses neither. They are pins of every column, so columns of different kinds
+present the same spines.
+
+Scan chain
+----------
+
+The scan chain cannot connect by abutment, because a mirrored neighbour
+presents the same pin at the same place. The column draws one met2 stitch per
+bit instead. Bit i's Q lands on stitch line B (x 1.15) and bit i+1's SI on
+stitch line A (x 0.69). The stitch runs on B from Q to the rail that the two
+bits share, jogs to A over that rail, and runs on A to SI, so no stitch
+crosses another bit's landing.
+
+Ports
+-----
+
+.. list-table:: busk_sdff_1_col16 ports
+   :header-rows: 1
+   :widths: 14 12 14 60
+
+   * - Pin
+     - Direction
+     - Layer
+     - Description
+   * - CK
+     - input
+     - met2
+     - Column clock, on the CLK track of the bottom end cap (x 8.05)
+   * - SE
+     - input
+     - met2
+     - Scan enable, on the SE track of the bottom end cap (x 2.53)
+   * - DE
+     - input
+     - met2
+     - Data enable line (x 3.45). Unused by sdff.
+   * - RESET_B
+     - input
+     - met2
+     - Reset line (x 3.91). Unused by sdff.
+   * - SI
+     - input
+     - li1, met2
+     - Scan input of bit 0, on its li1 SI pin and its stitch landing on line A
+   * - D[15:0]
+     - input
+     - li1
+     - Data of each bit, at the bit's left edge
+   * - Q[15:0]
+     - output
+     - li1
+     - Data output of each bit. Q[15] is also the scan output, with a met2 shape on its stitch landing on line B for the next column's SI.
+   * - VPWR
+     - inout
+     - met1
+     - Ten rail stripes, joined outside the column
+   * - VGND
+     - inout
+     - met1
+     - Ten rail stripes, joined outside the column
+
+The scan output has no pin of its own, because a second pin name on the Q[15]
+net cannot be told apart from it. Magic keeps only one of two port labels on
+one net (it warns that the ports are electrically shorted), and a SPICE
+subcircuit cannot list one net under two port names, so LVS could never match
+a separate SO pin. Connect the next column's SI to Q[15].
+
+The rails stay separate stripes, one on each of the 20 junctions, each as wide
+as the wider row beside it. They are joined by the level above, as the rails
+of a row are, and the sign-off configuration declares them joined.
+
+Schematic and Verilog
+---------------------
+
+The schematic is built by Hdl21 from the slice modules. In ``cdl/busk.cdl``
+the column is a subcircuit whose instances are positional calls of the slice
+subcircuits, for example::
+
+   Xbit1 D[1] Q[0] SE CLK CLKB Q[1] VPWR VGND busk_sdff_1
+
+Because the calls are positional, a slice subcircuit whose pins are listed in
+another order connects the wrong nets, and flat LVS of the column fails. A
+lone slice cannot show this, because netgen matches its pins by name.
+
+``verilog/busk_sdff_1_col16.v`` instantiates the models of busk_clkdrv and
+busk_sdff_1, so you compile it together with ``verilog/busk_clkdrv.v``,
+``verilog/busk_sdff_1.v`` and ``verilog/busk_endcap.v``.
+
+Verification
+------------
+
+Sign-off runs drc, lvs, pex, lef, original, logic and rebuilt on the column.
+Its lvs is flat, which is the only run that sees connections between slices.
+Each slice is also checked on its own by the project's per-slice LVS:
+
+.. code-block:: sh
+
+   make lvs
+
+For every row cell of the library, Magic extracts ``build/gds/CELL.gds``
+hierarchically and netgen compares it with the Hdl21 netlist, with property
+checking, through ``netgen/busk_setup.tcl``. That setup sources the kit's
+``sky130A_setup.tcl`` and adds nothing. The extracted port list is put into
+the schematic's order, and a port that only the layout has (a promoted port,
+such as one from floating poly) fails the cell. Each cell prints one line::
+
+   busk_sdff_1 [ LVS OK ]
+   busk_clkdrv [ LVS OK ]
+   busk_endcap [ LVS OK ]
+
+The generated Tcl, the logs and netgen's ``comp.out`` are kept in
+``build/lvs/CELL/``. A missing tool, a missing extraction file, netgen output
+that cannot be read, or a tool that runs past 300 s fails the cell. netgen
+does not compare a cell without devices, so for busk_endcap the verdict rests
+on the port check, a device count of zero on both sides and Magic's report of
+shorted ports.
+
+Three faults of the column are planted by sign-off in a copy of the project.
+Each patch in ``tests/faults/`` says in its first lines that it is a
+deliberate test bug.
+
+.. list-table:: Faults of the column
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - rail_strap
+     - The column generator draws a met1 strap from VPWR to VGND beside bits 7 and 8.
+     - Sign-off's flat lvs of the column (VPWR and VGND shorted). The LEF writer of a full build refuses the same column too (fault rail_strap_lef). The per-slice LVS passes on the same copy, as expected, because the strap exists only in the tiled column (``tests/test_faults.py``).
+   * - spine_via
+     - Bit 5 is a copy of the slice without its CLK spine via.
+     - Sign-off's flat lvs of the column (one net more in the layout).
+   * - d_si_swap
+     - Only the ``.subckt`` line of busk_sdff_1 in the written CDL lists SI where D was and D where SI was.
+     - Sign-off's flat lvs of the column. The lone slice still matches, because netgen pairs its pins by name.
+
+Results
+-------
+
+The figures below are from ``signoff run signoff/busk.toml`` of 2026-12-19 on
+this build. The kit flop's area is read from the PDK's LEF.
+
+.. list-table:: Area per bit
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - Area (um2)
+     - Per bit (um2)
+     - Against the kit flop
+   * - busk_sdff_1 slice
+     - 35.03
+     - 35.03
+     - 1.31
+   * - busk_sdff_1_col16, 12.88 x 51.68 um boundary
+     - 665.64
+     - 41.60
+     - 1.56
+   * - Column overhead (end caps and driver)
+     - 105.10
+     - 6.57
+     -
+   * - sky130_fd_sc_hd__sdfxtp_1 with its tap share (about 1.6 %)
+     - 26.70
+     - 26.70
+     - 1
+
+Sign-off's lvs figure for the column is ``busk_sdff_1_col16.area_um2=691.64``,
+larger than the 665.64 um2 of the boundary. The column overhead is three rows
+(two end caps and the driver) of up to 12.88 um, shared by 16 bits.
+
+.. list-table:: Sign-off of busk_sdff_1_col16
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Check
+     - Result
+     - Notes
+   * - drc
+     - pass
+     - No violation in either deck. Density and antenna rules were not run.
+   * - lvs
+     - pass
+     - 476 devices and 39 ports match, flat, with VPWR and VGND taken as joined
+   * - pex
+     - pass
+     - 304.8 fF of wiring
+   * - lef
+     - pass
+     - 12.88 by 51.68 um, 39 pins, all metal covered
+   * - original
+     - pass
+     - It differs from every kit cell.
+   * - logic
+     - pass
+     - Extracted column against the Verilog model at tt and ss, on a sample of the input vectors
+   * - rebuilt
+     - pass
+     - Committed LEF and Verilog equal the rebuilt ones.
+
+Sign-off of the column alone took 4 min 32 s on this machine (8 cores), in a
+run of a configuration that listed only busk_sdff_1_col16. The logic check
+took 271 s of it, drc 7 s, lvs and pex 2 s each. The four faults of
+``signoff/busk.toml`` took 21 s together in the CI run.

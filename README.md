@@ -12,18 +12,22 @@ The cells that a full build writes are listed in `spec/library.toml`.
 |---|---|---|
 | `busk_sdff_1` | Mux-scan flip-flop at X1 drive. On the rising edge of CLK it captures Q+ = SE ? SI : D. It is clocked by the complementary pair CLK and CLKB from the spines. | D, SI, SE, CLK, CLKB, Q, VPWR, VGND |
 | `busk_clkdrv` | Column clock driver. It takes CK and drives CLK and CLKB onto the column's spines. | CK, CLK, CLKB, VPWR, VGND |
+| `busk_endcap` | End cap that closes a column at each end, with rails, a tap and the spines, and no device. | VPWR, VGND |
+| `busk_sdff_1_col16` | 16-bit register column of `busk_sdff_1`, with a clock driver, two end caps, spine bridges and a scan stitch per bit. It is a block (LEF `CLASS BLOCK`). | CK, SE, DE, RESET_B, SI, D[15:0], Q[15:0], VPWR, VGND |
 
-## Slices
+## Slices and columns
 
-Both cells are drawn and pass the drc, abutment, lvs, pex, lef, original, logic and rebuilt checks of sign-off. The routed, liberty and arcs checks stay open until the routed block and the Liberty files exist. The areas are from `signoff run signoff/busk.toml` of 2026-12-19, and the kit flop's figures from the PDK's LEF and SPICE netlist.
+Every cell is drawn and passes the drc, lvs, pex, lef, logic and rebuilt checks of sign-off. The row cells pass abutment, and every cell with devices passes original. Sign-off's original check does not compare a cell without devices, so the end cap is compared with the kit by the project's own `python -m busk.original`, and that item stays on `signoff/pending` as a `tool:` row. The routed, liberty and arcs checks stay open until the routed block and the Liberty files exist. The areas are from `signoff run signoff/busk.toml` of 2026-12-19, and the kit flop's figures from the PDK's LEF and SPICE netlist.
 
-| Cell | Sites | Area (um2) | Transistors |
-|---|---|---|---|
-| `busk_sdff_1` | 28 | 35.03 | 28 |
-| `busk_clkdrv` | 24 | 30.03 | 28 |
-| `sky130_fd_sc_hd__sdfxtp_1` | 21 | 26.28 | 32 |
+| Cell | Size (um) | Area (um2) | Per bit (um2) | Transistors |
+|---|---|---|---|---|
+| `busk_sdff_1` | 12.88 x 2.72 | 35.03 | 35.03 | 28 |
+| `busk_clkdrv` | 11.04 x 2.72 | 30.03 | | 28 |
+| `busk_endcap` | 8.74 x 2.72 | 23.77 | | 0 |
+| `busk_sdff_1_col16` | 12.88 x 51.68 | 665.64 | 41.60 | 476 |
+| `sky130_fd_sc_hd__sdfxtp_1` | 9.66 x 2.72 | 26.28 | 26.70 with its tap share | 32 |
 
-`busk_sdff_1` misses the plan's slice target of 27.1 um2, and that row stays open in `signoff/pending`. The kit flop's count includes the two clock inverters that a busk slice leaves to the column's driver. `doc/slices.rst` describes the template, the ports of each cell, the full results and the stick diagram format.
+`busk_sdff_1` misses the plan's slice target of 27.1 um2, and that row stays open in `signoff/pending`. The kit flop's count includes the two clock inverters that a busk slice leaves to the column's driver. `doc/slices.rst` describes the template, the ports of each cell, the full results and the stick diagram format, and `doc/columns.rst` the column, its ports, its faults and the per-slice LVS.
 
 busk checks its inputs before it writes anything. A bad option, an unknown slice, a drive that the slice does not have, or a template or library file that does not load makes `busk` exit with status 2 and print one line that starts with `busk:`, and nothing is written.
 
@@ -34,6 +38,7 @@ busk checks its inputs before it writes anything. A bad option, an unknown slice
 | Python 3.11 | Must be on your PATH as `python3.11`, with its `venv` module |
 | `signoff` | The sign-off command installed on the machine. Run `signoff help` to read what it checks. |
 | Magic, Netgen, KLayout, ngspice | Layout, LVS and simulation tools, on your PATH |
+| Icarus Verilog, `patch` | The tests compile the Verilog models with `iverilog` and apply the fault patches with `patch` |
 | sky130A PDK | At `$PDK_ROOT/sky130A` |
 
 The Python packages are pinned in `requirements.txt`. The first `make` installs them from PyPI, so it needs network access.
@@ -47,14 +52,15 @@ make
 make check
 ```
 
-`make` creates the venv in `.venv` with `python3.11 -m venv`, installs `requirements.txt` and then busk itself (editable, without dependencies), and builds every cell into `build/` with `.venv/bin/busk --out build`. `make check` runs the tests with `.venv/bin/pytest -q` and then `signoff run signoff/busk.toml`. It fails if either of them fails, and it runs sign-off even after a failed test.
+`make` creates the venv in `.venv` with `python3.11 -m venv`, installs `requirements.txt` and then busk itself (editable, without dependencies), and builds every cell and column into `build/` with `.venv/bin/python -m busk --out build`. `make check` runs the tests with `.venv/bin/pytest -q`, the per-slice LVS and then `signoff run signoff/busk.toml`. It fails if any of them fails, and it runs each step even after an earlier one failed.
 
 The venv is created again from scratch whenever `requirements.txt` or `pyproject.toml` changes. The build runs again whenever a file in `busk/` or `spec/` changes.
 
 | Target | Action |
 |---|---|
 | `make` | Create the venv if needed and build every cell into `build/` |
-| `make check` | Build, then run the tests and sign-off |
+| `make check` | Build, then run the tests, the per-slice LVS and sign-off |
+| `make lvs` | Build, then run Magic's hierarchical extraction and netgen with property checking on every slice, one line per cell |
 | `make views` | Build, and copy the committed views into the repository |
 | `make clean` | Remove `build/` and `.venv` |
 
@@ -68,13 +74,15 @@ The last line that sign-off prints is its verdict. Only `SIGNOFF PASS` means tha
 |---|---|
 | `spec/template.toml` | Slice template: site, tracks, rails, wells, devices and spines |
 | `spec/library.toml` | Cells of the library |
-| `busk/` | The generator, a Python 3.11 package with the `busk` command |
+| `busk/` | The generator, a Python 3.11 package with the `busk` command, and the per-slice LVS (`busk.lvs`) and end cap originality check (`busk.original`) |
+| `magic/`, `netgen/` | Magic extraction template and the netgen setup of the per-slice LVS |
 | `sticks/` | Stick diagrams, committed |
 | `cdl/`, `lef/`, `verilog/` | CDL, LEF and Verilog views, committed |
 | `build/` | Generated and never committed: GDS, SVG of the stick diagrams, a copy of every view, and sign-off reports |
 | `signoff/busk.toml` | Sign-off configuration |
 | `signoff/pending` | Open items of sign-off |
 | `doc/slices.rst` | User guide to the slice template, the cells, their results and the stick diagrams |
+| `doc/columns.rst` | User guide to the columns, their ports, faults and results, and the per-slice LVS |
 | `doc/design_review.rst` | Findings of the design review and the test or run that covers each |
 | `tests/` | pytest tests. Inputs written for them are in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`, and fault patches in `tests/faults/`. |
 
@@ -92,7 +100,7 @@ Generation is deterministic. `tests/test_rebuild.py` builds the library twice an
 
 ## CI
 
-CI runs `.ci/run` from a fresh clone. The script first checks that `python3.11`, `make`, `timeout`, Magic, Netgen, KLayout, ngspice and `signoff` are on the PATH and that `$PDK_ROOT/sky130A` exists, and stops with one line that names whatever is missing. It then runs `make` and `make check`, prints `signoff/pending`, and prints the time of each step and the total. CI is stopped with an error if it runs past 60 minutes.
+CI runs `.ci/run` from a fresh clone. The script first installs `patch` from Debian's packages where it is missing, then checks that `python3.11`, `make`, `timeout`, `patch`, Magic, Netgen, KLayout, ngspice, Icarus Verilog (`iverilog` and `vvp`) and `signoff` are on the PATH and that `$PDK_ROOT/sky130A` exists, and stops with one line that names whatever is missing. It then runs `make` and `make check`, prints `signoff/pending`, and prints the time of each step and the total. CI is stopped with an error if it runs past 60 minutes.
 
 Caches are kept in a temporary folder, so the script works with an empty HOME. You can run it the way CI does:
 
