@@ -169,13 +169,7 @@ def load_library(path: Path) -> list:
 
     # Check each cell
     cells = []
-    for number, entry in enumerate(entries, 1):
-        where = f"{path}: cell {number}"
-        if not isinstance(entry, dict):
-            raise LibraryError(f"{where}: expected a table, got {entry!r}")
-        unknown = sorted(set(entry) - {"kind", "drive"})
-        if unknown:
-            raise LibraryError(f"{where}: unknown key '{unknown[0]}'")
+    for where, entry in _tables(path, "cell", entries, ("kind", "drive")):
         kind = entry.get("kind")
         drive = entry.get("drive")
         if not isinstance(kind, str):
@@ -201,13 +195,7 @@ def load_columns(path: Path) -> list:
 
     # Check each column and the cells it is tiled from
     columns = []
-    for number, entry in enumerate(entries, 1):
-        where = f"{path}: column {number}"
-        if not isinstance(entry, dict):
-            raise LibraryError(f"{where}: expected a table, got {entry!r}")
-        unknown = sorted(set(entry) - {"kind", "drive", "bits"})
-        if unknown:
-            raise LibraryError(f"{where}: unknown key '{unknown[0]}'")
+    for where, entry in _tables(path, "column", entries, ("kind", "drive", "bits")):
         missing = [key for key in ("kind", "drive", "bits") if key not in entry]
         if missing:
             raise LibraryError(f"{where}: {missing[0]} is missing")
@@ -223,6 +211,17 @@ def load_columns(path: Path) -> list:
             raise LibraryError(f"{where}: {column.name} is listed twice")
         columns.append(column)
     return columns
+
+
+def _tables(path: Path, key: str, entries: list, allowed: tuple):
+    for number, entry in enumerate(entries, 1):
+        where = f"{path}: {key} {number}"
+        if not isinstance(entry, dict):
+            raise LibraryError(f"{where}: expected a table, got {entry!r}")
+        unknown = sorted(set(entry) - set(allowed))
+        if unknown:
+            raise LibraryError(f"{where}: unknown key '{unknown[0]}'")
+        yield where, entry
 
 
 def check_cell(kind: str, drive) -> None:
