@@ -207,6 +207,9 @@ def _bridge(column, rows, template, add):
         for name in template.spine_names:
             lower = _piece_at_edge(below, name, low=False)
             upper = _piece_at_edge(above, name, low=True)
+            reach = (y - max(below.y(lower.y0), below.y(lower.y1)), min(above.y(upper.y0), above.y(upper.y1)) - y)
+            if max(reach) > inset:
+                raise ColumnError(f"{column.name}: the {name} spine stops {max(reach) / 1000:.3f} um from junction {junction}, more than its end inset")
 
             # Keep the driver's outputs off the end cap below it
             if junction == driver_row and upper.net in DRIVER_OUTPUTS:

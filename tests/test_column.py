@@ -307,3 +307,14 @@ def test_column_needs_end_cap(busk_inline, tmp_path):
     assert result.returncode == 2
     assert "busk_sdff_1_col16 needs busk_endcap, which is not a [[cell]] of the library" in result.stderr
     assert not out.exists()
+
+
+def test_bridge_refuses_a_short_spine(parts, kit_template):
+    # Stop bit 0's SE spine 5 nm further from its edges than the end inset allows
+    cells = dict(parts)
+    drawn = cli.read_sticks(parts["busk_sdff_1"].sticks.to_text())
+    piece = next(piece for piece in drawn.spines if piece.name == "SE")
+    piece.y0 += 5
+    cells["busk_sdff_1"] = cli.Cell("sdff", 1, "busk_sdff_1", parts["busk_sdff_1"].module, drawn=drawn, layout=parts["busk_sdff_1"].layout)
+    with pytest.raises(ColumnError, match="the SE spine stops 0.075 um from junction 2, more than its end inset"):
+        cli.layout_column(cli.ColumnBuild(SDFF_COLUMN), cells, kit_template)
