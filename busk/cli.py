@@ -204,7 +204,7 @@ def load_columns(path: Path) -> list:
             columns_module.check(column)
         except columns_module.ColumnError as error:
             raise LibraryError(f"{where}: {error}") from error
-        for needed in (column.slice_name, circuits.cell_name("clkdrv", None), circuits.cell_name("endcap", None)):
+        for needed in column.parts().values():
             if needed not in cells:
                 raise LibraryError(f"{where}: {column.name} needs {needed}, which is not a [[cell]] of the library")
         if column in columns:
@@ -268,9 +268,7 @@ def _build(cell: Cell, template) -> None:
     _say(f"{cell.name}: layout")
     cell.drawn = read_sticks(cell.sticks.to_text(), f"sticks/{cell.name}.sticks")
     cell.layout = layout.draw(cell.drawn, template)
-    top = [candidate for candidate in cell.layout.cells if candidate.name == cell.name]
-    if len(top) != 1:
-        raise BuildError(f"layout of {cell.name} has {len(top)} cells named {cell.name}, expected 1")
+    top = _top(cell.layout, cell.name)
 
     _say(f"{cell.name}: views")
     slice_ = circuits.SLICES[cell.kind]
@@ -279,7 +277,7 @@ def _build(cell: Cell, template) -> None:
     cell.files = {
         f"sticks/{cell.name}.sticks": cell.sticks.to_text(),
         f"svg/{cell.name}.svg": to_svg(cell.sticks, template),
-        f"lef/{cell.name}.lef": lef.write(top[0], template, ports, directions),
+        f"lef/{cell.name}.lef": lef.write(top, template, ports, directions),
         f"verilog/{cell.name}.v": verilog.write(cell.kind, cell.drive),
     }
 
@@ -289,29 +287,31 @@ def _build_column(build: ColumnBuild, cells: dict, template) -> None:
     layout_column(build, cells, template)
 
     _say(f"{column.name}: views")
-    top = [candidate for candidate in build.layout.cells if candidate.name == column.name]
+    top = _top(build.layout, column.name)
     directions = {port: "OUTPUT" for port in column.ports() if port.startswith("Q[")}
     build.files = {
-        f"lef/{column.name}.lef": lef.write(top[0], template, column.ports(), directions, row=False),
+        f"lef/{column.name}.lef": lef.write(top, template, column.ports(), directions, row=False),
         f"verilog/{column.name}.v": verilog.write_column(column),
     }
 
 
 def layout_column(build: ColumnBuild, cells: dict, template) -> None:
     column = build.column
-    roles = {"slice": column.slice_name, "driver": circuits.cell_name("clkdrv", None), "endcap": circuits.cell_name("endcap", None)}
-    parts = {role: cells[name] for role, name in roles.items()}
+    parts = {role: cells[name] for role, name in column.parts().items()}
 
     _say(f"{column.name}: netlist")
     build.module = columns_module.schematic(column, parts["slice"].module, parts["driver"].module, parts["endcap"].module)
 
     _say(f"{column.name}: layout")
-    tops = {role: _top(part) for role, part in parts.items()}
+    tops = {role: _top(part.layout, part.name) for role, part in parts.items()}
     build.layout = columns_module.layout(column, tops, {role: part.drawn for role, part in parts.items()}, template)
 
 
-def _top(cell: Cell):
-    return next(candidate for candidate in cell.layout.cells if candidate.name == cell.name)
+def _top(library, name: str):
+    top = [candidate for candidate in library.cells if candidate.name == name]
+    if len(top) != 1:
+        raise BuildError(f"layout of {name} has {len(top)} cells named {name}, expected 1")
+    return top[0]
 
 
 def _write_text(path: Path, text: str) -> Path:

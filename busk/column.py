@@ -31,11 +31,15 @@ class Column:
 
     @property
     def name(self) -> str:
-        return f"{circuits.cell_name(self.kind, self.drive)}_col{self.bits}"
+        return f"{self.slice_name}_col{self.bits}"
 
     @property
     def slice_name(self) -> str:
         return circuits.cell_name(self.kind, self.drive)
+
+    def parts(self) -> dict:
+        # Name the cell that fills each role of the column
+        return {"slice": self.slice_name, "driver": circuits.cell_name("clkdrv", None), "endcap": circuits.cell_name("endcap", None)}
 
     def ports(self) -> tuple:
         # Buses run most significant bit first, as the CDL writes them
