@@ -6,12 +6,13 @@ SIGNOFF ?= signoff
 VENV := .venv
 VENV_STAMP := $(VENV)/installed
 BUILD_STAMP := build/built
-SOURCES := $(wildcard busk/*.py) $(wildcard spec/*.toml)
+LIBERTY_STAMP := build/lib/characterised
+SOURCES := $(wildcard busk/*.py) $(wildcard spec/*.toml) $(wildcard lib/*.lib)
 
 .DELETE_ON_ERROR:
-.PHONY: all venv check views lvs clean
+.PHONY: all venv check views lvs liberty clean
 
-all: $(BUILD_STAMP)
+all: $(LIBERTY_STAMP)
 
 venv: $(VENV_STAMP)
 
@@ -31,8 +32,18 @@ $(BUILD_STAMP): $(VENV_STAMP) $(SOURCES)
 	$(VENV)/bin/python -m busk --out build
 	@touch $@
 
+# Characterise every cell into build/lib
+$(LIBERTY_STAMP): $(BUILD_STAMP)
+	$(VENV)/bin/python -m busk.characterise --build build --out build/lib
+	@touch $@
+
+# Characterise only CELLS, for example make liberty CELLS=busk_sdff_1, from
+# the GDS and LEF already in build/
+liberty:
+	$(VENV)/bin/python -m busk.characterise --build build --out build/lib $(if $(CELLS),--cells $(CELLS))
+
 # Run the tests, the per-slice LVS, then sign-off, and fail if any failed
-check: $(BUILD_STAMP)
+check: $(LIBERTY_STAMP)
 	@status=0; \
 	start=$$(date +%s); echo "check: pytest"; \
 	$(VENV)/bin/pytest -q || status=1; \
@@ -50,9 +61,13 @@ check: $(BUILD_STAMP)
 lvs: $(BUILD_STAMP)
 	$(VENV)/bin/python -m busk.lvs --build build --out build/lvs
 
-# Copy the committed views into the repository
-views: $(VENV_STAMP)
+# Copy the committed views into the repository. The Verilog models take
+# their specify values from the typical Liberty, so they are written again
+# once the new Liberty is in lib/.
+views: $(BUILD_STAMP)
+	$(VENV)/bin/python -m busk.characterise --build build --out build/lib --views lib
 	$(VENV)/bin/python -m busk --out build --views
+	@touch $(BUILD_STAMP) $(LIBERTY_STAMP)
 
 clean:
 	rm -rf build $(VENV) busk.egg-info

@@ -90,11 +90,12 @@ def run(argv=None) -> int:
     library = load_library(Path(arguments.library))
     columns = load_columns(Path(arguments.library)) if arguments.slice is None else []
     requested = _requested(arguments, library)
+    timing = verilog.read_timing()
 
     # Build every view in memory before the first file is written
     cells = [Cell(kind, drive, circuits.cell_name(kind, drive)) for kind, drive in requested]
     for cell in cells:
-        _build(cell, template)
+        _build(cell, template, timing)
     built = [ColumnBuild(column) for column in columns]
     for column in built:
         _build_column(column, {cell.name: cell for cell in cells}, template)
@@ -257,7 +258,7 @@ def _drive(text: str) -> int:
     return int(digits)
 
 
-def _build(cell: Cell, template) -> None:
+def _build(cell: Cell, template, timing=None) -> None:
     _say(f"{cell.name}: netlist")
     cell.module = circuits.build(cell.kind, cell.drive)
 
@@ -278,7 +279,7 @@ def _build(cell: Cell, template) -> None:
         f"sticks/{cell.name}.sticks": cell.sticks.to_text(),
         f"svg/{cell.name}.svg": to_svg(cell.sticks, template),
         f"lef/{cell.name}.lef": lef.write(top, template, ports, directions),
-        f"verilog/{cell.name}.v": verilog.write(cell.kind, cell.drive),
+        f"verilog/{cell.name}.v": verilog.write(cell.kind, cell.drive, timing),
     }
 
 

@@ -178,8 +178,18 @@ def test_one_slice(busk, tmp_path):
     assert ".SUBCKT busk_clkdrv " in (out / "cdl" / "busk.cdl").read_text()
 
 
+def test_build_needs_the_typical_liberty(busk, tmp_path):
+    print("build: no lib/ in the working folder")
+    shutil.copytree(REPOSITORY / "spec", tmp_path / "spec")
+    result = busk("--out", "build", cwd=tmp_path)
+    assert result.returncode != 0
+    assert "lib/busk__tt_025C_1v80.lib" in result.stderr
+    assert not (tmp_path / "build").exists()
+
+
 def test_views_copied(busk, tmp_path):
     shutil.copytree(REPOSITORY / "spec", tmp_path / "spec")
+    shutil.copytree(REPOSITORY / "lib", tmp_path / "lib")
     result = busk("--out", "build", "--views", cwd=tmp_path)
     assert result.returncode == 0, result.stderr
 

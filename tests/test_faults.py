@@ -20,6 +20,7 @@ def copy_project(target: Path) -> Path:
     for folder in SOURCES:
         shutil.copytree(REPOSITORY / folder, target / folder, ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(REPOSITORY / "cdl", target / "cdl")
+    shutil.copytree(REPOSITORY / "lib", target / "lib")
     return target
 
 

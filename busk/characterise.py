@@ -1,0 +1,479 @@
+"""Liberty characterisation from extracted netlists."""
+
+import argparse
+import multiprocessing
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from busk import benches, circuits, liberty
+from busk.benches import NS, PS
+from busk.corners import Corner, model_lines
+from busk.measure import MeasureError, SearchError, search, worst
+from busk.spice import OPTIONS, Session, SimulationError
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+SETTINGS = REPOSITORY / "spec" / "characterisation.toml"
+LIBRARY = REPOSITORY / "spec" / "library.toml"
+CONFIG = "signoff/busk.toml"
+
+# Transients that one table may run before it is stopped as a runaway search
+TRANSIENT_LIMIT = 2000
+
+# Seconds that signoff extract may take for one cell
+EXTRACT_TIMEOUT = 600
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+class GateError(CharacterisationError):
+    pass
+
+
+@dataclass(frozen=True)
+class Settings:
+    corners: tuple
+    slews: tuple
+    constraint_slews: tuple
+    loads: tuple
+    driver_loads: tuple
+    resolution: float
+    limit: float
+    first_step: float
+    pushout: float
+    workers: int
+
+
+def load_settings(path=SETTINGS) -> Settings:
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        search_table, runner = data["search"], data["runner"]
+        settings = Settings(
+            corners=tuple(Corner.parse(name) for name in data["corners"]),
+            slews=_grid(data["slews_ns"], NS, "slews_ns"),
+            constraint_slews=_grid(data["constraint_slews_ns"], NS, "constraint_slews_ns"),
+            loads=_grid(data["loads_pf"], 1e-12, "loads_pf"),
+            driver_loads=_grid(data["driver_loads_pf"], 1e-12, "driver_loads_pf"),
+            resolution=float(search_table["resolution_ps"]) * PS,
+            limit=float(search_table["limit_ps"]) * PS,
+            first_step=float(search_table["first_step_ps"]) * PS,
+            pushout=float(search_table["pushout"]),
+            workers=int(runner["workers"]),
+        )
+    except OSError as error:
+        raise CharacterisationError(f"{path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CharacterisationError(f"{path}: {error}") from None
+    except KeyError as error:
+        raise CharacterisationError(f"{path}: missing {error.args[0]}") from None
+    except (TypeError, ValueError) as error:
+        raise CharacterisationError(f"{path}: {error}") from None
+    if settings.workers < 1 or not 0 < settings.pushout < 1:
+        raise CharacterisationError(f"{path}: workers must be at least 1 and pushout between 0 and 1")
+    return settings
+
+
+def _grid(values, unit, name) -> tuple:
+    if not isinstance(values, list) or not values:
+        raise ValueError(f"{name} must be a list of numbers")
+    numbers = tuple(float(value) * unit for value in values)
+    if any(value <= 0 for value in numbers) or list(numbers) != sorted(set(numbers)):
+        raise ValueError(f"{name} must rise and be positive")
+    return numbers
+
+
+# Extraction gate
+
+
+def extract(cell: str, build: Path, config: str = CONFIG, root: Path = REPOSITORY, command="signoff") -> Path:
+    """Run signoff extract for one cell and return its netlist, or stop."""
+    netlist = Path(root) / build / "extracted" / f"{cell}.spice"
+    if netlist.exists():
+        netlist.unlink()
+    try:
+        result = subprocess.run(
+            [command, "extract", config, cell], cwd=root, capture_output=True, text=True, timeout=EXTRACT_TIMEOUT
+        )
+    except FileNotFoundError:
+        raise GateError(f"extraction gate: {command} is not on the PATH, so {cell} is not characterised") from None
+    except subprocess.TimeoutExpired:
+        raise GateError(f"extraction gate: signoff extract of {cell} ran past {EXTRACT_TIMEOUT} s") from None
+    text = (result.stdout + result.stderr).strip()
+    if result.returncode != 0 or not netlist.exists() or f"wrote {netlist.relative_to(root)}" not in text:
+        reason = text.splitlines()[-1] if text else f"exit status {result.returncode}"
+        raise GateError(f"extraction gate: signoff extract did not match {cell} ({reason}), so no figure is written")
+    return netlist
+
+
+# Bench decks
+
+
+def subcircuit_ports(netlist: Path, cell: str) -> list:
+    """Ports of a subcircuit, from its .subckt line and continuations."""
+    lines = Path(netlist).read_text().splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            ports = words[2:]
+            for following in lines[index + 1 :]:
+                if not following.startswith("+"):
+                    break
+                ports += following[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise CharacterisationError(f"{netlist}: no subcircuit {cell}")
+
+
+def bind(cell: str, netlist: Path, folder: Path, nodes) -> Path:
+    """Write xdut.spi, which connects each port to the bench node of its name."""
+    ports = subcircuit_ports(netlist, cell)
+    nodes = [node.lower() for node in nodes]
+    missing = [port for port in ports if port.lower() not in nodes]
+    if missing:
+        raise CharacterisationError(f"{cell}: the bench has no node for port {', '.join(missing)}")
+    unused = [node for node in nodes if node not in (port.lower() for port in ports)]
+    if unused:
+        raise CharacterisationError(f"{cell}: the subcircuit has no port for bench node {', '.join(unused)}")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "xdut.spi"
+    path.write_text(
+        f"* {cell} bound by port name, generated by busk.characterise\n"
+        f".include {Path(netlist).resolve()}\n"
+        f"xdut {' '.join(port.lower() for port in ports)} {cell}\n"
+    )
+    return path
+
+
+def deck(cell: str, corner: Corner, folder: Path, inputs, outputs, levels: dict, pdk_root: str) -> Path:
+    """Write the bench deck of one cell and corner."""
+    lines = [f"* busk characterisation of {cell} at {corner.name}"]
+    lines += model_lines(corner, pdk_root)
+    lines += [f".temp {corner.temperature:g}", f".param vdd={corner.vdd:g}", ".include xdut.spi"]
+    lines += [f"vvpwr vpwr 0 {corner.vdd:g}", "vvgnd vgnd 0 0"]
+    for pin in inputs:
+        level = levels.get(pin, 0.0)
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {level:g} 1 {level:g})")
+    for pin in outputs:
+        lines.append(f"cload_{pin.lower()} {pin.lower()} 0 1f")
+    lines += [OPTIONS, ".end"]
+    path = folder / "bench.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# Tables
+
+
+@dataclass
+class Job:
+    cell: str
+    kind: str
+    corner: str
+    table: str
+    deck: str
+    folder: str
+    settings: Settings
+    arguments: dict = field(default_factory=dict)
+
+
+def flop_jobs(cell, corner, folder, deck_path, settings) -> list:
+    flop = benches.SDFF
+    tables = ["clock_to_q", "pins", "leakage", "pulse"]
+    tables += [f"{kind}_{pin}" for pin in flop.inputs for kind in ("setup", "hold")]
+    return [Job(cell, "sdff", corner.name, table, str(deck_path), str(folder / table), settings) for table in tables]
+
+
+def driver_jobs(cell, corner, folder, deck_path, settings) -> list:
+    return [Job(cell, "clkdrv", corner.name, table, str(deck_path), str(folder / table), settings) for table in ("arcs", "pins")]
+
+
+def run_job(job: Job) -> tuple:
+    """Run one table in one ngspice session."""
+    try:
+        return _run_job(job)
+    except (SimulationError, MeasureError, SearchError) as error:
+        raise CharacterisationError(f"{job.cell} {job.corner} {job.table}: {error}") from None
+
+
+def _run_job(job: Job) -> tuple:
+    started = time.monotonic()
+    corner = Corner.parse(job.corner)
+    with Session(Path(job.deck), Path(job.folder), limit=TRANSIENT_LIMIT) as session:
+        if job.kind == "clkdrv":
+            bench = benches.DriverBench(session, benches.CLKDRV, corner.vdd)
+            result = DRIVER_TABLES[job.table](bench, job.settings)
+        else:
+            bench = benches.FlopBench(session, benches.SDFF, corner.vdd, job.settings.pushout)
+            table, _, pin = job.table.partition("_")
+            if table in ("setup", "hold"):
+                result = constraint_table(bench, job.settings, table, pin)
+            else:
+                result = FLOP_TABLES[job.table](bench, job.settings)
+        count = session.count
+    return job.cell, job.corner, job.table, result, count, time.monotonic() - started
+
+
+def clock_to_q_table(bench, settings) -> dict:
+    flop = bench.flop
+    rises = [state for state in flop.states() if flop.next_state(state)]
+    falls = [state for state in flop.states() if not flop.next_state(state)]
+    table = {}
+    for slew in settings.slews:
+        for load in settings.loads:
+            runs = [bench.clock_to_output(rise, fall, slew, load) for rise, fall in zip(rises, falls)]
+            point = {}
+            for edge in ("rise", "fall"):
+                slowest = worst((run[edge]["delay"], index) for index, run in enumerate(runs))[1]
+                point[edge] = runs[slowest][edge]
+            table[(slew, load)] = point
+    return table
+
+
+def constraint_table(bench, settings, kind: str, pin: str) -> dict:
+    table = {}
+    start = 0.0
+    for rising in (True, False):
+        for clock_slew in settings.constraint_slews:
+            for data_slew in settings.constraint_slews:
+                values = []
+                for side in bench.flop.sensitive(pin):
+                    reference = bench.constraint(pin, kind, rising, side, clock_slew, data_slew, settings.limit)
+                    if reference is None:
+                        raise MeasureError(f"{kind} of {pin}: no clean capture even {settings.limit / NS:g} ns from the clock")
+                    bound = reference * (1 + settings.pushout)
+
+                    def passes(value, side=side, bound=bound):
+                        delay = bench.constraint(pin, kind, rising, side, clock_slew, data_slew, value)
+                        return delay is not None and delay <= bound
+
+                    value = search(passes, start, settings.first_step, settings.resolution, settings.limit)
+                    values.append((value, str(side)))
+                    start = value
+                table[(rising, clock_slew, data_slew)] = worst(values)[0]
+    return table
+
+
+def pulse_table(bench, settings) -> dict:
+    table = {}
+    for high in (True, False):
+        start = 0.3 * NS
+        for slew in settings.constraint_slews:
+            reference = bench.pulse(high, slew, settings.limit)
+            if reference is None:
+                raise MeasureError(f"no clean capture with a {settings.limit / NS:g} ns clock pulse")
+            bound = reference * (1 + settings.pushout)
+
+            def passes(width, high=high, slew=slew, bound=bound):
+                delay = bench.pulse(high, slew, width)
+                return delay is not None and delay <= bound
+
+            start = search(passes, start, settings.first_step, settings.resolution, settings.limit)
+            table[(high, slew)] = start
+    return table
+
+
+def pins_table(bench, settings) -> dict:
+    flop = bench.flop
+    vdd = bench.vdd
+    table = {}
+
+    # Data pins, in every side state and clock level
+    for pin in flop.inputs:
+        for slew in settings.slews:
+            runs = []
+            for clock in (False, True):
+                for state in flop.states():
+                    if not state[pin]:
+                        runs.append(bench.input_edges(pin, state, clock, slew))
+            table[(pin, slew)] = _mean_edges(runs, vdd)
+
+    # Clock pair, with the data held
+    for slew in settings.slews:
+        runs = [bench.clock_edges(state, slew) for state in flop.states()]
+        table[(flop.clock, slew)] = _mean_edges(runs, vdd)
+        table[(flop.clock_bar, slew)] = _mean_edges(runs, vdd, charge="charge_bar")
+    return table
+
+
+def _mean_edges(runs, vdd, charge="charge") -> dict:
+    result = {}
+    for edge in ("rise", "fall"):
+        result[edge] = {
+            "capacitance": sum(run[edge][charge] for run in runs) / len(runs) / vdd,
+            "energy": sum(run[edge]["energy"] for run in runs) / len(runs),
+        }
+    return result
+
+
+def leakage_table(bench, settings) -> dict:
+    flop = bench.flop
+    bench.session.command([f"option gmin={benches.LEAKAGE_GMIN:g}"], what="setting gmin")
+    table = {}
+    for clock in (False, True):
+        for state in flop.states():
+            for output in (False, True):
+                table[(clock, tuple(sorted(state.items())), output)] = bench.leakage(state, clock, output)
+    return table
+
+
+def driver_arcs_table(bench, settings) -> dict:
+    return {(slew, load): bench.arcs(slew, load) for slew in settings.slews for load in settings.driver_loads}
+
+
+def driver_pins_table(bench, settings) -> dict:
+    slew = settings.slews[1]
+    edges = bench.input_edges(slew, settings.driver_loads[0])
+    return {
+        "capacitance": {edge: edges[edge]["charge"] / bench.vdd for edge in ("rise", "fall")},
+        "leakage": _driver_leakage(bench),
+    }
+
+
+def _driver_leakage(bench) -> dict:
+    bench.session.command([f"option gmin={benches.LEAKAGE_GMIN:g}"], what="setting gmin")
+    return {level: bench.leakage(level) for level in (False, True)}
+
+
+FLOP_TABLES = {"clock_to_q": clock_to_q_table, "pins": pins_table, "leakage": leakage_table, "pulse": pulse_table}
+DRIVER_TABLES = {"arcs": driver_arcs_table, "pins": driver_pins_table}
+
+
+# Command line
+
+
+def _say(line: str) -> None:
+    print(line, flush=True)
+
+
+def library_cells(path=LIBRARY) -> list:
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    return [circuits.cell_name(entry["kind"], entry.get("drive")) for entry in data.get("cell", [])]
+
+
+def cell_area(cell: str, lef_folder: Path) -> float:
+    path = Path(lef_folder) / f"{cell}.lef"
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M) if path.exists() else None
+    if match is None:
+        raise CharacterisationError(f"{path}: no SIZE line, so the cell has no area")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def kind_of(cell: str) -> str:
+    for kind, entry in circuits.SLICES.items():
+        for drive in entry.drives:
+            if circuits.cell_name(kind, drive) == cell:
+                return kind
+    raise CharacterisationError(f"{cell} is no cell of the library")
+
+
+def characterise(cells, settings: Settings, build: Path, out: Path, pdk_root: str, say=_say) -> list:
+    build = Path(build)
+
+    # Gate every cell with logic before the first simulation
+    kinds = {cell: kind_of(cell) for cell in cells}
+    netlists = {}
+    for cell in cells:
+        if kinds[cell] == "endcap":
+            continue
+        say(f"{cell}: signoff extract")
+        netlists[cell] = extract(cell, build)
+
+    # Write one deck per cell and corner
+    jobs = []
+    for cell, netlist in netlists.items():
+        for corner in settings.corners:
+            folder = build / "char" / cell / corner.name
+            if folder.exists():
+                shutil.rmtree(folder)
+            folder.mkdir(parents=True)
+            if kinds[cell] == "clkdrv":
+                nodes = ["ck", "clk", "clkb", "vpwr", "vgnd"]
+                bind(cell, netlist, folder, nodes)
+                path = deck(cell, corner, folder, ["CK"], ["CLK", "CLKB"], {}, pdk_root)
+                jobs += driver_jobs(cell, corner, folder, path, settings)
+            else:
+                nodes = ["d", "si", "se", "clk", "clkb", "q", "vpwr", "vgnd"]
+                bind(cell, netlist, folder, nodes)
+                path = deck(cell, corner, folder, ["D", "SI", "SE", "CLK", "CLKB"], ["Q"], {"CLKB": corner.vdd}, pdk_root)
+                jobs += flop_jobs(cell, corner, folder, path, settings)
+
+    # Run the tables on a fixed count of workers
+    say(f"characterise: {len(jobs)} tables on {settings.workers} workers")
+    results = {}
+    if jobs:
+        context = multiprocessing.get_context("fork")
+        with context.Pool(settings.workers) as pool:
+            try:
+                for cell, corner, table, result, count, seconds in pool.imap_unordered(run_job, jobs):
+                    results[(cell, corner, table)] = result
+                    say(f"{cell} {corner} {table}: {count} transients in {seconds:.1f} s")
+            except CharacterisationError as error:
+                pool.terminate()
+                raise CharacterisationError(f"characterisation stopped at {error}") from None
+
+    # Write one library per corner
+    written = []
+    lef_folder = build / "lef"
+    for corner in settings.corners:
+        entries = []
+        for cell in cells:
+            tables = {table: value for (name, corner_name, table), value in results.items() if name == cell and corner_name == corner.name}
+            entries.append(liberty.Cell(cell, kinds[cell], cell_area(cell, lef_folder), tables))
+        text = liberty.write(corner, entries, settings)
+        written.append(write_atomic(Path(out) / f"busk__{corner.liberty_name}.lib", text))
+        say(f"liberty: {written[-1]}")
+    return written
+
+
+def write_atomic(path: Path, text: str) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.partial")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+    return path
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m busk.characterise", description="Characterise busk cells into Liberty.")
+    parser.add_argument("--cells", nargs="*", help="cells to characterise (default: every cell of spec/library.toml)")
+    parser.add_argument("--build", default="build", help="build folder with gds/ and lef/")
+    parser.add_argument("--out", default="build/lib", help="folder for the Liberty files")
+    parser.add_argument("--settings", default=str(SETTINGS))
+    parser.add_argument("--views", help="folder to copy the finished Liberty files into, such as lib")
+    arguments = parser.parse_args(argv)
+    started = time.monotonic()
+    try:
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise CharacterisationError("PDK_ROOT is not set")
+        settings = load_settings(arguments.settings)
+        everything = library_cells()
+        cells = arguments.cells or everything
+        unknown = [cell for cell in cells if cell not in everything]
+        if unknown:
+            raise CharacterisationError(f"not a cell of spec/library.toml: {', '.join(unknown)}")
+        written = characterise(cells, settings, Path(arguments.build), Path(arguments.out), pdk_root)
+        if arguments.views:
+            if set(cells) != set(everything):
+                raise CharacterisationError("--views copies whole libraries, so it cannot be used with --cells")
+            for path in written:
+                _say(f"views: {write_atomic(Path(arguments.views) / path.name, path.read_text())}")
+    except (CharacterisationError, ValueError) as error:
+        print(f"busk: {' '.join(str(error).split())}", file=sys.stderr, flush=True)
+        return 1
+    _say(f"characterise: done in {time.monotonic() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

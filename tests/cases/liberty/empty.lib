@@ -1,0 +1,1 @@
+/* Hand-written garbled case: a comment and no library group */

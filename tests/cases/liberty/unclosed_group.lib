@@ -1,0 +1,6 @@
+/* Hand-written garbled case: the cell group is never closed */
+library ("busk__tt_025C_1v80") {
+  time_unit : "1ns";
+  cell ("busk_endcap") {
+    area : 23.7728;
+}

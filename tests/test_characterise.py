@@ -1,0 +1,208 @@
+"""Characteriser inputs, extraction gate, decks and sessions."""
+
+import os
+import stat
+from pathlib import Path
+
+import pytest
+
+from busk import characterise, liberty, spice
+from busk.characterise import CharacterisationError, GateError
+from busk.spice import SimulationError
+
+CASES = Path(__file__).parent / "cases" / "characterise"
+REPOSITORY = Path(__file__).resolve().parents[1]
+
+
+def test_settings_of_the_library_load():
+    print("settings: spec/characterisation.toml")
+    settings = characterise.load_settings()
+    assert [corner.name for corner in settings.corners] == ["lay_tt_025C_1v80", "lay_ss_100C_1v60"]
+    assert len(settings.slews) == 5 and len(settings.loads) == 5 and len(settings.constraint_slews) == 2
+    assert settings.resolution == pytest.approx(1e-12)
+    assert settings.limit == pytest.approx(3e-9)
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("missing_search.toml", "missing search"),
+        ("falling_slews.toml", "slews_ns must rise"),
+        ("garbled.toml", "Unclosed array"),
+        ("bad_corner.toml", "process 'xx'"),
+        ("no_workers.toml", "workers must be at least 1"),
+    ],
+)
+def test_settings_refuse_bad_files(case, message):
+    print(f"settings: {case}")
+    with pytest.raises((CharacterisationError, ValueError), match=message):
+        characterise.load_settings(CASES / case)
+
+
+def test_settings_refuse_a_missing_file(tmp_path):
+    print("settings: a missing file")
+    with pytest.raises(CharacterisationError, match="No such file"):
+        characterise.load_settings(tmp_path / "absent.toml")
+
+
+def test_ports_from_a_continued_subckt_line():
+    print("ports: .subckt line with a continuation")
+    assert characterise.subcircuit_ports(CASES / "continued.spice", "busk_sdff_1") == [
+        "D", "SI", "SE", "CLK", "CLKB", "Q", "VPWR", "VGND"
+    ]
+    with pytest.raises(CharacterisationError, match="no subcircuit busk_clkdrv"):
+        characterise.subcircuit_ports(CASES / "continued.spice", "busk_clkdrv")
+
+
+def test_bind_by_port_name(tmp_path):
+    print("bind: ports in the extracted order, bench nodes in any order")
+    nodes = ["vgnd", "vpwr", "q", "clkb", "clk", "se", "si", "d"]
+    path = characterise.bind("busk_sdff_1", CASES / "continued.spice", tmp_path, nodes)
+    assert path.read_text().splitlines()[-1] == "xdut d si se clk clkb q vpwr vgnd busk_sdff_1"
+
+
+def test_bind_refuses_a_missing_or_extra_node(tmp_path):
+    print("bind: one node short, one node more")
+    nodes = ["d", "si", "se", "clk", "clkb", "q", "vpwr", "vgnd"]
+    with pytest.raises(CharacterisationError, match="no node for port VGND"):
+        characterise.bind("busk_sdff_1", CASES / "continued.spice", tmp_path, nodes[:-1])
+    with pytest.raises(CharacterisationError, match="no port for bench node de"):
+        characterise.bind("busk_sdff_1", CASES / "continued.spice", tmp_path, nodes + ["de"])
+
+
+def fake_signoff(folder: Path, body: str) -> str:
+    path = folder / "signoff"
+    path.write_text("#!/bin/sh\n" + body)
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return str(path)
+
+
+def test_gate_passes_a_matched_cell(tmp_path):
+    print("gate: a match that writes the netlist")
+    command = fake_signoff(tmp_path, "mkdir -p build/extracted\necho x > build/extracted/$3.spice\necho wrote build/extracted/$3.spice\n")
+    netlist = characterise.extract("busk_sdff_1", Path("build"), root=tmp_path, command=command)
+    assert netlist.exists()
+
+
+def test_gate_removes_an_old_netlist_and_stops_on_a_mismatch(tmp_path):
+    print("gate: a failed match with an old netlist left behind")
+    old = tmp_path / "build" / "extracted" / "busk_sdff_1.spice"
+    old.parent.mkdir(parents=True)
+    old.write_text("* from an earlier run\n")
+    command = fake_signoff(tmp_path, "echo 'FAIL  busk_sdff_1: the layout does not match the schematic'\nexit 1\n")
+    with pytest.raises(GateError, match="extraction gate: signoff extract did not match busk_sdff_1"):
+        characterise.extract("busk_sdff_1", Path("build"), root=tmp_path, command=command)
+    assert not old.exists()
+
+
+def test_gate_refuses_a_zero_exit_without_a_netlist(tmp_path):
+    print("gate: exit 0 but no netlist written")
+    command = fake_signoff(tmp_path, "echo done\n")
+    with pytest.raises(GateError, match="did not match"):
+        characterise.extract("busk_sdff_1", Path("build"), root=tmp_path, command=command)
+
+
+def test_gate_fails_without_the_command(tmp_path):
+    print("gate: signoff missing")
+    with pytest.raises(GateError, match="not on the PATH"):
+        characterise.extract("busk_sdff_1", Path("build"), root=tmp_path, command=str(tmp_path / "nothing"))
+
+
+def test_atomic_write_keeps_the_old_file_when_writing_fails(tmp_path, monkeypatch):
+    print("write: a failure leaves the committed file")
+    path = tmp_path / "busk__tt_025C_1v80.lib"
+    path.write_text("old\n")
+
+    def broken(source, target):
+        raise OSError("disk full")
+
+    monkeypatch.setattr(os, "replace", broken)
+    with pytest.raises(OSError):
+        characterise.write_atomic(path, "new\n")
+    assert path.read_text() == "old\n"
+
+
+def test_area_from_the_lef_size(tmp_path):
+    print("area: SIZE line of a LEF, and a LEF without one")
+    (tmp_path / "a.lef").write_text("MACRO a\n  SIZE 12.880 BY 2.720 ;\nEND a\n")
+    (tmp_path / "b.lef").write_text("MACRO b\nEND b\n")
+    assert characterise.cell_area("a", tmp_path) == pytest.approx(35.0336)
+    with pytest.raises(CharacterisationError, match="no SIZE"):
+        characterise.cell_area("b", tmp_path)
+    with pytest.raises(CharacterisationError, match="no SIZE"):
+        characterise.cell_area("c", tmp_path)
+
+
+def test_table_rows_must_fill_the_grid():
+    print("liberty: five values for a 2 x 3 table")
+    with pytest.raises(liberty.LibertyError, match="do not fill 2 x 3"):
+        liberty._table("cell_rise", "delay_2d", [1e-9, 2e-9], [1e-9] * 5, 1e-9, index_2=[1e-15, 2e-15, 3e-15])
+
+
+def test_waves_refuse_garbled_and_missing_files(tmp_path):
+    print("waves: a garbled row, a wrong header, no points and no file")
+    signals = ["v(clk)", "v(q)"]
+    good = " time v(clk) v(q)\n 0 0 0\n 1e-9 1.8 0\n"
+    (tmp_path / "good.txt").write_text(good)
+    assert spice.read_waves(tmp_path / "good.txt", signals)["v(clk)"][1] == 1.8
+    cases = {
+        "garbled.txt": " time v(clk) v(q)\n 0 0 0\n 1e-9 1.8 oops\n",
+        "header.txt": " time v(clk) v(d)\n 0 0 0\n 1e-9 1.8 0\n",
+        "short.txt": " time v(clk) v(q)\n 0 0 0\n 1e-9 1.8\n",
+        "empty.txt": " time v(clk) v(q)\n",
+        "backwards.txt": " time v(clk) v(q)\n 0 0 0\n 2e-9 1.8 0\n 1e-9 1.8 0\n",
+        "nan.txt": " time v(clk) v(q)\n 0 0 0\n 1e-9 nan 0\n",
+    }
+    for name, text in cases.items():
+        (tmp_path / name).write_text(text)
+        with pytest.raises(SimulationError):
+            spice.read_waves(tmp_path / name, signals)
+    with pytest.raises(SimulationError, match="wrote no waveform"):
+        spice.read_waves(tmp_path / "absent.txt", signals)
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "doAnalyses: TRAN:  Timestep too small; initial timepoint",
+        "Error: no such vector v(x)",
+        "run simulation(s) aborted",
+        "Warning: singular matrix:  check node q",
+    ],
+)
+def test_failure_lines_are_recognised(line):
+    print(f"session: '{line}' is a failure")
+    assert spice.FAILURE.match(line)
+
+
+def test_ordinary_lines_are_not_failures():
+    print("session: echo and note lines pass")
+    for line in ["ngspice 3 -> tran 1e-11 5e-09", "Note: No compatibility mode selected!", "loaded"]:
+        assert not spice.FAILURE.match(line)
+
+
+def test_session_stops_on_an_aborted_transient(tmp_path):
+    print("session: an impossible transient is an error, never a point")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* divider\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nc1 b 0 1p\nv2 c 0 1\nv3 c 0 2\n.end\n")
+    with spice.Session(deck, tmp_path / "run") as session:
+        with pytest.raises(SimulationError, match="singular matrix"):
+            session.transient(1e-11, 2e-9, [], ["v(b)"])
+
+
+def test_session_limits_the_count_of_transients(tmp_path):
+    print("session: a table stops past its transient limit")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* divider\nv1 a 0 1\nr1 a b 1k\nc1 b 0 1p\n.end\n")
+    with spice.Session(deck, tmp_path / "run", limit=1) as session:
+        session.transient(1e-11, 1e-10, [], ["v(b)"])
+        with pytest.raises(SimulationError, match="more than 1 transients"):
+            session.transient(1e-11, 1e-10, [], ["v(b)"])
+
+
+def test_session_fails_without_ngspice(tmp_path):
+    print("session: a missing simulator")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* empty\n.end\n")
+    with pytest.raises(SimulationError, match="cannot start"):
+        spice.Session(deck, tmp_path / "run", command=str(tmp_path / "no-ngspice"))

@@ -1,0 +1,137 @@
+"""Waveform measurements and constraint searches."""
+
+import numpy
+import pytest
+
+from busk import measure
+from busk.measure import MeasureError, SearchError
+
+
+def ramp_wave(start, duration, vdd=1.8, stop=10.0, rising=True):
+    time = numpy.array([0.0, start, start + duration, stop])
+    low, high = (0.0, vdd) if rising else (vdd, 0.0)
+    return time, numpy.array([low, low, high, high])
+
+
+def test_crossing_of_a_straight_ramp():
+    print("crossing: 50 % of a ramp from 1 to 2")
+    time, values = ramp_wave(1.0, 1.0)
+    assert measure.crossing(time, values, 0.9) == pytest.approx(1.5)
+    assert measure.crossing(time, values, 0.9, rising=False) is None
+    assert measure.crossing(time, values, 0.9, after=1.6) is None
+
+
+def test_crossing_refuses_rows_of_unequal_length():
+    print("crossing: garbled input")
+    with pytest.raises(MeasureError):
+        measure.crossing([0.0, 1.0, 2.0], [0.0, 1.0], 0.5)
+
+
+def test_delay_and_transition_by_the_thresholds():
+    print("delay and slew: 20 to 80 % of a ramp of 1 unit is 0.6")
+    time = numpy.linspace(0.0, 10.0, 1001)
+    source = numpy.interp(time, [0, 1, 2, 10], [0, 0, 1.8, 1.8])
+    target = numpy.interp(time, [0, 3, 4, 10], [1.8, 1.8, 0, 0])
+    assert measure.delay(time, source, target, 1.8, 0.0, True, False) == pytest.approx(2.0)
+    assert measure.transition(time, target, 1.8, 0.0, False) == pytest.approx(0.6)
+    assert measure.transition(time, target, 1.8, 0.0, True) is None
+    with pytest.raises(MeasureError):
+        measure.delay(time, source, target, 1.8, 0.0, False, False)
+
+
+def test_crossings_counts_a_glitch():
+    print("crossings: one clean edge, then a glitch")
+    time = numpy.arange(7.0)
+    assert measure.crossings(time, [0, 0, 1.8, 1.8, 1.8, 1.8, 1.8], 0.9) == 1
+    assert measure.crossings(time, [0, 0, 1.8, 0.5, 1.8, 1.8, 1.8], 0.9) == 3
+
+
+def test_integral_of_a_constant_and_window_limits():
+    print("integral: a constant current over part of the window")
+    time = numpy.array([0.0, 10.0])
+    assert measure.integral(time, [2.0, 2.0], 1.0, 4.0) == pytest.approx(6.0)
+    assert measure.average(time, [2.0, 2.0], 1.0, 4.0) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        measure.integral(time, [2.0, 2.0], 1.0, 10.5)
+
+
+def test_settled_just_inside_and_just_past_the_margin():
+    print("settled: 0.179 V off a 1.8 V rail holds, 0.181 V does not")
+    time = numpy.arange(4.0)
+    assert measure.settled(time, [0, 1.8, 1.621, 1.621], 1.8, True, 1.5)
+    assert not measure.settled(time, [0, 1.8, 1.619, 1.8], 1.8, True, 1.5)
+    with pytest.raises(MeasureError):
+        measure.settled(time, [0, 0, 0, 0], 1.8, False, 5.0)
+
+
+@pytest.mark.parametrize("values", [[(1.0, "a"), (2.0, "b")], [(2.0, "b"), (1.0, "a")]])
+def test_worst_picks_the_largest_and_least_in_either_order(values):
+    print(f"worst: {values}")
+    assert measure.worst(values) == (2.0, "b")
+    assert measure.worst(values, largest=False) == (1.0, "a")
+
+
+def test_worst_refuses_a_missing_value_and_an_empty_list():
+    print("worst: a None value and no values")
+    with pytest.raises(MeasureError):
+        measure.worst([(1.0, "a"), (None, "b")])
+    with pytest.raises(MeasureError):
+        measure.worst([])
+
+
+def threshold(limit, calls=None):
+    def passes(value):
+        if calls is not None:
+            calls.append(value)
+        return value >= limit
+
+    return passes
+
+
+@pytest.mark.parametrize("start", [-500.0, 0.0, 137.0, 900.0])
+@pytest.mark.parametrize("constraint", [-1234.5, -3.0, 0.0, 88.8, 2999.0])
+def test_search_finds_the_constraint_to_the_resolution(start, constraint):
+    print(f"search: constraint {constraint} from {start}")
+    found = measure.search(threshold(constraint), start, 20.0, 1.0, 3000.0)
+    assert constraint <= found <= constraint + 1.0
+
+
+def test_search_brackets_outward_from_the_start():
+    print("search: the first probes step out from the neighbouring result")
+    calls = []
+    measure.search(threshold(95.0, calls), 100.0, 20.0, 1.0, 3000.0)
+    assert calls[:3] == [100.0, 80.0, 90.0]
+    calls = []
+    measure.search(threshold(-35.0, calls), 100.0, 20.0, 1.0, 3000.0)
+    assert calls[:5] == [100.0, 80.0, 60.0, 20.0, -60.0]
+
+
+def test_search_stops_just_past_the_limit():
+    print("search: a constraint 1 past plus or minus the limit has no bracket")
+    with pytest.raises(SearchError, match="still fails at 3000"):
+        measure.search(threshold(3001.0), 0.0, 20.0, 1.0, 3000.0)
+    with pytest.raises(SearchError, match="still passes at -3000"):
+        measure.search(threshold(-3001.0), 0.0, 20.0, 1.0, 3000.0)
+
+
+def test_search_at_the_limit_itself_is_found():
+    print("search: a constraint exactly at plus 3000 is found")
+    assert measure.search(threshold(3000.0), 0.0, 20.0, 1.0, 3000.0) == 3000.0
+
+
+def test_search_refuses_bad_settings():
+    print("search: zero step and a start beyond the limit")
+    with pytest.raises(SearchError):
+        measure.search(threshold(0.0), 0.0, 0.0, 1.0, 3000.0)
+    with pytest.raises(SearchError):
+        measure.search(threshold(0.0), 3001.0, 20.0, 1.0, 3000.0)
+
+
+def test_search_does_not_read_an_error_as_a_failing_point():
+    print("search: an aborted run stops the search")
+
+    def aborted(value):
+        raise RuntimeError("ngspice aborted")
+
+    with pytest.raises(RuntimeError, match="aborted"):
+        measure.search(aborted, 0.0, 20.0, 1.0, 3000.0)
