@@ -32,7 +32,7 @@ STEP = 10 * PS
 
 @dataclass(frozen=True)
 class Flop:
-    """A rising-edge flop clocked by a complementary pair."""
+    """A rising-edge flop, clocked by a complementary pair or by one clock."""
 
     inputs: tuple
     clock: str
@@ -83,7 +83,7 @@ class FlopBench:
         self.flop = flop
         self.vdd = vdd
         self.pushout = pushout
-        pins = (flop.clock, flop.clock_bar, *flop.inputs)
+        pins = tuple(pin for pin in (flop.clock, flop.clock_bar, *flop.inputs) if pin)
         self.signals = [f"v({pin})" for pin in pins] + [f"v({flop.output})", "i(vvpwr)"] + [f"i(v{pin})" for pin in pins]
         self.signals = [signal.lower() for signal in self.signals]
 
@@ -93,12 +93,14 @@ class FlopBench:
     def waves(self, state: dict, clock: bool = False) -> dict:
         waves = {pin: Wave(self.level(state[pin])) for pin in self.flop.inputs}
         waves[self.flop.clock] = Wave(self.level(clock))
-        waves[self.flop.clock_bar] = Wave(self.level(not clock))
+        if self.flop.clock_bar:
+            waves[self.flop.clock_bar] = Wave(self.level(not clock))
         return waves
 
     def clock_edge(self, waves: dict, start: float, duration: float, rising: bool):
         waves[self.flop.clock].edge(start, duration, self.level(rising))
-        waves[self.flop.clock_bar].edge(start, duration, self.level(not rising))
+        if self.flop.clock_bar:
+            waves[self.flop.clock_bar].edge(start, duration, self.level(not rising))
 
     def set_inputs(self, waves: dict, state: dict, start: float, duration: float = FAST_RAMP):
         for pin in self.flop.inputs:
@@ -238,9 +240,10 @@ class FlopBench:
         probe = self.run(waves, 0.0, stop)
         result = {}
         for edge, start in (("rise", rise), ("fall", fall)):
+            end = min(start + window, float(probe.time[-1]))
             result[edge] = {
-                "charge": abs(probe.charge(f"i(v{self.flop.clock.lower()})", start, min(start + window, float(probe.time[-1])))),
-                "charge_bar": abs(probe.charge(f"i(v{self.flop.clock_bar.lower()})", start, min(start + window, float(probe.time[-1])))),
+                "charge": abs(probe.charge(f"i(v{self.flop.clock.lower()})", start, end)),
+                "charge_bar": abs(probe.charge(f"i(v{self.flop.clock_bar.lower()})", start, end)) if self.flop.clock_bar else 0.0,
                 "energy": probe.energy(start, start + window),
             }
         return result

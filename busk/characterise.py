@@ -153,12 +153,14 @@ def bind(cell: str, netlist: Path, folder: Path, nodes) -> Path:
     return path
 
 
-def deck(cell: str, corner: Corner, folder: Path, inputs, outputs, levels: dict, pdk_root: str) -> Path:
+def deck(cell: str, corner: Corner, folder: Path, inputs, outputs, levels: dict, pdk_root: str, wells=False) -> Path:
     """Write the bench deck of one cell and corner."""
     lines = [f"* busk characterisation of {cell} at {corner.name}"]
     lines += model_lines(corner, pdk_root)
     lines += [f".temp {corner.temperature:g}", f".param vdd={corner.vdd:g}", ".include xdut.spi"]
     lines += [f"vvpwr vpwr 0 {corner.vdd:g}", "vvgnd vgnd 0 0"]
+    if wells:
+        lines += [f"vvpb vpb 0 {corner.vdd:g}", "vvnb vnb 0 0"]
     for pin in inputs:
         level = levels.get(pin, 0.0)
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {level:g} 1 {level:g})")

@@ -23,12 +23,12 @@ under ``release`` are the project's own list of parts that are not built yet.
      - Loading the kit models with ``.lib ... tt`` takes 7 to 10 s per ngspice process and one CLK to Q transient takes 0.3 to 1.4 s, so 12,000 one-run processes take about 4 h on 8 cores.
      - high
      - Each worker is one ngspice session for one cell, corner and table. It loads the models once and steps through its points, and a search may simulate several DUT copies in one transient. The budget is set from a run on an extracted slice.
-     - Characterisation, a later part, with pending rows ``busk:liberty`` and ``busk:arcs``.
+     - ``busk.characterise`` runs each table in one ngspice session in pipe mode, with one thread and a folder of its own, that loads the models once by including the files of the corner's section and then changes sources with ``alter`` before each transient. One DUT is simulated per transient. On an extracted busk_sdff_1 a point costs 0.25 to 0.45 s, and the whole library took 231 s on 8 cores on 2026-12-20 (``doc/characterisation.rst``). ``tests/test_characterise.py`` checks that an aborted transient and a missing simulator are errors.
    * - 2
      - On 2 cores, 8 min of characterisation becomes 32 min and leaves 28 min for every other step. A 16-bit kit scan chain over 40 cycles took 274 s at a 5 ps step, and the scan test needs 16 such runs.
      - high
      - CI has a budget for each step on 2 cores. The kit reference is measured once by ``make kit-reference`` and committed as a short report, and CI reruns one point of it. The dropped contact fault characterises only the damaged cell.
-     - ``.ci/run`` prints the time of each step. The lines for characterisation, benches and the kit reference are measured by those parts (``busk:liberty``, ``release:benches:column_scan``, ``release:benches:kit_reference``).
+     - ``.ci/run`` prints the time of each step, characterisation as a step of its own. Characterisation of one flop and the driver takes about 11 minutes on 2 cores, over its share of the 20 minute line, so ``release:budget:characterisation`` stays open. The dropped contact fault (``dropped_contact_liberty``) runs ``make liberty CELLS=busk_sdff_1`` and stops at the extraction gate. The column scan test and the kit reference are not built yet (``release:benches:column_scan``, ``release:benches:kit_reference``).
    * - 3
      - An sdff in row r and an sedff in row r+1, offset by one site, put CLKB of one on CLK of the other at the shared edge. DRC stays clean because the shapes merge, and routed LVS fails.
      - high
@@ -48,12 +48,12 @@ under ``release`` are the project's own list of parts that are not built yet.
      - Seven halvings to 2 ps cover 256 ps, while the kit's sdfxtp_1 setup at ss_100C_1v60 spans -0.59 to 2.05 ns over the grid. A missed bracket returns its edge as the result.
      - medium
      - Searches bracket outward until a pass and a fail are both seen, stop with an error beyond 3 ns either way, and bisect to 1 ps. An aborted ngspice run is an error, never a failing point.
-     - Characterisation, a later part, whose tests must include a search that finds no bracket within 3 ns. Sign-off's arcs check simulates each constraint at its value and 30% short of it (``busk:arcs``).
+     - ``busk.measure.search`` brackets outward with a doubling step, bisects to 1 ps and stops with an error when a constraint lies 1 ps past plus or minus 3 ns (``tests/test_measure.py``, which also checks that an exception from a run stops the search). Sign-off's arcs check simulated every setup, hold and pulse width of both libraries at its value and 30 % short of it, and all passed in ``signoff run signoff/busk.toml`` of 2026-12-20.
    * - 7
      - With the transmission gate fed straight from CK, CLKB fall minus CLK rise ranged from -63 to +170 ps at ss over the kit's slew grid. Liberty drives CLK and CLKB together and cannot show the overlap.
      - medium
      - An input inverter regenerates CK's edge before the split. The driver has its own bench with slew and skew limits, and the column scan test runs at the slowest CK slew.
-     - ``busk_clkdrv`` has the input inverter, and ``tests/test_cdl.py`` checks that its pass gate is fed from the regenerated edge (``ckb``) rather than from CK. The limits are measured by ``release:benches:clock_driver`` and the slow CK edge by ``release:benches:column_scan``.
+     - ``busk_clkdrv`` has the input inverter, and ``tests/test_cdl.py`` checks that its pass gate is fed from the regenerated edge (``ckb``) rather than from CK. The driver bench ``benches/clkdrv.sp``, run by sign-off at both corners over the Liberty's CK slews with the extracted column as load, found the skew nearly independent of the CK slew (-104 to -111 ps at tt on the rising edge) but far over its limit, so the rows ``busk:spec:rise_skew_tt`` and the others stay open. The slow CK edge in the column is for ``release:benches:column_scan``.
    * - 8
      - A column is 19 rows (2 end caps, the driver and 16 bits), so its area per bit is 1.19 times the slice. At the kit's densest packing sdff needs 20 sites, or 29.7 um2 per bit in a column, against 27.1 um2 for the kit flop with its tap share.
      - medium
@@ -63,7 +63,7 @@ under ``release`` are the project's own list of parts that are not built yet.
      - The kit's CLK to Q is 211 ps, 64 ps of it to its internal clock. A 16-bit column with a 2 to 3 finger driver gave 295 to 341 ps from CK, and 16 fingers still gave 225 ps.
      - medium
      - Kit figures are comparisons only. The slice's setup plus CLK to Q is compared with the kit flop's, and the driver's latency, slew and skew have their own limits.
-     - Characterisation (``busk:liberty``, ``busk:arcs``), the driver bench (``release:benches:clock_driver``) and the kit comparison (``release:benches:kit_reference``).
+     - ``benches/kit_point.py`` runs busk_sdff_1 and sdfxtp_1 in the same bench at one grid point: at tt the slice's CLK to Q is 273 and 294 ps against the kit's 327 and 324 ps, and setup plus CLK to Q is 615 and 866 ps against 460 and 529 ps (``doc/characterisation.rst``), which leaves ``release:timing:busk_sdff_1`` open. The driver's latency, slew and skew are in the driver bench (``busk:spec`` rows). The full kit comparison is ``release:benches:kit_reference``.
    * - 10
      - The plan's 22 fJ reference came from the kit's plain SPICE netlist. Extracted from the kit's layout the same cell takes 48.9 fJ, and the plan's own per-bit load is already 20.3 fJ.
      - low
@@ -73,9 +73,8 @@ under ``release`` are the project's own list of parts that are not built yet.
 Cases from a second review of the plan
 --------------------------------------
 
-A second pass over the plan found three more cases. None of the parts they
-concern is built, so none has been simulated. Each part must follow the rule
-given here when it is built.
+A second pass over the plan found three more cases. Each part must follow the
+rule given here when it is built. Only the driver bench is built so far.
 
 .. list-table:: Cases from a second review of the plan
    :header-rows: 1
@@ -91,8 +90,8 @@ given here when it is built.
      - ``release:review:clock_energy``
    * - The driver's skew limit covers only CLK rise against CLKB fall. The two branches differ, so the other edge can overlap master and slave gates even when the first one is matched.
      - The same skew limits apply to CLK fall against CLKB rise. Both edges are measured with the driver loaded by the extracted 16-bit column.
-     - not built yet
-     - ``release:review:clock_fall_skew``
+     - built in ``benches/clkdrv.sp``; not met (-55.3 ps at tt, -139.1 ps at ss)
+     - ``busk:spec:fall_skew_tt``, ``busk:spec:fall_skew_ss``
    * - Liberty setup and hold assume that CLK and CLKB switch together, while the driver may skew them by up to its limit. Timing analysis sees only CLK, so the extra margin is never checked.
      - Setup and hold are simulated at the driver's skew limit in both directions, and the worst increase at each corner is published as a required clock uncertainty.
      - not built yet

@@ -1,0 +1,305 @@
+Characterisation
+================
+
+busk characterises its cells with its own ngspice benches and writes one
+Liberty file per corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Corner
+     - Supply
+     - Temperature
+   * - ``lib/busk__tt_025C_1v80.lib``
+     - ``lay_tt_025C_1v80``
+     - 1.80 V
+     - 25 C
+   * - ``lib/busk__ss_100C_1v60.lib``
+     - ``lay_ss_100C_1v60``
+     - 1.60 V
+     - 100 C
+
+Every figure comes from the netlist that ``signoff extract`` writes for the
+cell, with the kit's models from ``libs.tech/combined``, so it is the same
+netlist and the same models that sign-off simulates again. The Liberty holds
+``busk_sdff_1``, ``busk_clkdrv`` and ``busk_endcap`` (area only). The column
+has no Liberty of its own.
+
+Running it
+----------
+
+``make`` characterises the whole library into ``build/lib`` after the layout
+build, and ``make views`` copies the result into ``lib/`` and then writes the
+Verilog models again from it. To characterise some cells only, from the GDS
+and LEF already in ``build/``, use::
+
+   make liberty CELLS=busk_sdff_1
+
+which runs ``python -m busk.characterise --cells busk_sdff_1``. That run
+writes the libraries with only the cells that you name, so use it while you
+work on a cell and let ``make`` write the whole library. The grids, the
+corners, the search effort and the worker count are in
+``spec/characterisation.toml``.
+
+Each Liberty file is written to a temporary file beside it and renamed into
+place, so a run that fails leaves the earlier file as it was.
+
+Corners
+-------
+
+A corner name has four positions: general, process, temperature and supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Position
+     - Values
+     - Example
+   * - general
+     - ``sch`` (Hdl21 netlist) or ``lay`` (extracted netlist)
+     - ``lay``
+   * - process
+     - a section of the kit's ``sky130.lib.spice``
+     - ``tt``
+   * - temperature
+     - three digits and C, or n, two digits and C
+     - ``025C``, ``n40C``
+   * - supply
+     - volts, ``v`` and two decimals
+     - ``1v80``
+
+A name with a wrong count of positions, an unknown general or process, or a
+garbled temperature or supply is refused with one line that names it. The
+models of a process are loaded by including each file of its section of
+``sky130.lib.spice`` directly, because ngspice reads a ``.lib`` section about
+15 times slower (7.7 s against 0.45 s on this machine).
+
+Extraction gate
+---------------
+
+For each cell, the characteriser removes ``build/extracted/CELL.spice`` and
+runs ``signoff extract signoff/busk.toml CELL``. Unless that command exits with
+status 0 and reports that it wrote the netlist, characterisation stops with::
+
+   busk: extraction gate: signoff extract did not match CELL (...), so no figure is written
+
+before any simulation, so no figure is ever taken from a netlist of an earlier
+run or from a layout that does not match its schematic. The fault
+``dropped_contact_liberty`` of ``signoff/busk.toml`` leaves one licon out of
+``busk_sdff_1`` and requires ``make liberty CELLS=busk_sdff_1`` to stop with
+that line.
+
+Benches and runner
+------------------
+
+For each cell and corner, ``build/char/CELL/CORNER/`` holds ``bench.sp``, the
+deck with the corner's model files, temperature and supply, and ``xdut.spi``,
+which includes the extracted netlist and connects every port of its
+``.subckt`` line to the bench node of the same name. A port without a node, or
+a node without a port, stops the run.
+
+Each table runs in one ngspice session in pipe mode, with one thread and a
+folder of its own (``build/char/CELL/CORNER/TABLE/``). The session loads the
+models once and then runs its points one after another, changing the sources
+and the load with ``alter`` before each transient. A fixed count of sessions
+(``workers`` in ``spec/characterisation.toml``) shares the cores. Any error
+line from ngspice, a waveform file that is missing or cannot be read, or more
+transients than a table may run, stops the table and the whole run. It is never
+read as a failing point of a search.
+
+Tables
+------
+
+Inputs are straight ramps. The slew of a ramp is its 20 to 80 % time, so the
+ramp takes slew / 0.6 from rail to rail. Delays are taken at 50 %, slews from
+20 to 80 %, like the library's thresholds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 56 22
+
+   * - Table
+     - Definition
+     - Grid
+   * - CLK to Q delay and slew
+     - slowest of the four side states of D, SI and SE for each output edge
+     - 5 CLK slews x 5 loads
+   * - setup and hold of D, SI and SE
+     - least margin at which the flop captures cleanly, with its CLK to Q at most 10 % over the delay with the data 3 ns away, worst over the side states
+     - 2 CLK slews x 2 data slews, each data edge
+   * - CLK pulse width, high and low
+     - least 50 % to 50 % width with the same capture rule
+     - 2 CLK slews
+   * - pin capacitance
+     - charge into the pin over the swing, mean over the states that hold Q
+     - CLK slew 0.04 ns
+   * - internal energy
+     - VPWR energy less leakage, and less the load's C V\ :sup:`2` on a rising output
+     - as the table it belongs to
+   * - leakage
+     - power of all sources in each of the 32 states of CLK, D, SI, SE and Q, after 1 ms with gmin 1e-15
+     - one point per state
+   * - CK to CLK and CK to CLKB
+     - both outputs loaded alike
+     - 5 CK slews x 5 loads
+
+The grids are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Grid
+     - Values
+   * - input slews
+     - 0.01, 0.04, 0.15, 0.5, 1.5 ns
+   * - constraint slews
+     - 0.04, 0.5 ns
+   * - X1 output loads
+     - 0.5, 2, 6, 20, 60 fF
+   * - driver output loads
+     - 5, 20, 50, 100, 200 fF
+
+A constraint search starts from the result of the neighbouring grid point,
+steps outward with a doubling step (20 ps first) until it has seen both a pass
+and a failure, and then bisects until the two are within 1 ps. It stops with
+an error if it finds no pass and failure within plus or minus 3 ns. The
+Liberty value is the passing end of the bracket.
+
+CLKB is modelled as an input with its own capacitance. In sign-off CLK and
+CLKB are declared a complementary pair, and every bench here drives them
+together.
+
+Results
+-------
+
+The figures below are from ``lib/`` as written by ``python -m busk.characterise``
+on 2026-12-20, at the grid point nearest the plan's 50 ps and 5 fF (0.04 ns
+slew, 6 fF load; setup and hold at 0.04 ns on both pins).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - CLK to Q, rise / fall
+     - 273 / 294 ps
+     - 471 / 495 ps
+   * - Q slew, rise / fall
+     - 87 / 67 ps
+     - 124 / 104 ps
+   * - setup of D, rising / falling
+     - 342 / 572 ps
+     - 609 / 1042 ps
+   * - hold of D, rising / falling
+     - -114 / -309 ps
+     - -172 / -579 ps
+   * - setup of SE, rising / falling
+     - 611 / 575 ps
+     - 1110 / 1047 ps
+   * - CLK pulse width, high / low
+     - 173 / 274 ps
+     - 313 / 475 ps
+   * - capacitance of CLK / CLKB
+     - 4.66 / 4.26 fF
+     - 4.62 / 4.22 fF
+   * - capacitance of D / SI / SE
+     - 2.29 / 2.63 / 4.47 fF
+     - 2.24 / 2.59 / 4.37 fF
+   * - leakage, mean of 32 states
+     - 17.0 pW
+     - 28.5 pW
+   * - CK to CLK, rise / fall, 50 fF
+     - 228 / 290 ps
+     - 350 / 466 ps
+   * - CK to CLKB, rise / fall, 50 fF
+     - 268 / 197 ps
+     - 377 / 296 ps
+   * - capacitance of CK
+     - 6.17 fF
+     - 6.07 fF
+
+Sign-off's arcs check simulated 92 items of these libraries again in
+``signoff run signoff/busk.toml`` of 2026-12-20 and all passed: each delay and
+slew within 5 % or 2 ps, each constraint working at its value and failing 30 %
+short of it, and capacitance, leakage and energy within a factor of 1.35.
+
+The kit flop in the same bench
+------------------------------
+
+``benches/kit_point.py`` runs the same CLK to Q and setup benches on
+``busk_sdff_1`` (ideal CLK and CLKB) and on the kit's
+``sky130_fd_sc_hd__sdfxtp_1``, both from their ``signoff extract`` netlists, at
+0.04 ns slew and 6 fF. The kit figures are printed for comparison only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - CLK to Q, rise / fall
+     - setup of D, rising / falling
+     - setup plus CLK to Q, rising / falling D
+   * - busk_sdff_1
+     - tt
+     - 273 / 294 ps
+     - 342 / 572 ps
+     - 615 / 866 ps
+   * - sky130_fd_sc_hd__sdfxtp_1
+     - tt
+     - 327 / 324 ps
+     - 134 / 205 ps
+     - 460 / 529 ps
+   * - busk_sdff_1
+     - ss
+     - 471 / 495 ps
+     - 609 / 1042 ps
+     - 1081 / 1537 ps
+   * - sky130_fd_sc_hd__sdfxtp_1
+     - ss
+     - 529 / 538 ps
+     - 264 / 347 ps
+     - 793 / 884 ps
+
+The slice's CLK to Q is shorter than the kit flop's, because its clock comes
+from the column's driver, but its setup is 2.5 to 3 times longer. Setup plus
+CLK to Q misses the plan's targets of 420 ps at tt and 720 ps at ss on both
+data edges, and that stays open in ``signoff/pending`` as
+``release:timing:busk_sdff_1``.
+
+Time
+----
+
+On this machine (8 cores, 8 workers) the whole library takes about 4 minutes
+from extraction to both Liberty files. Each table is one session, so the time
+per cell and corner below is the sum over its tables on one thread each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Transients
+     - Time
+   * - busk_sdff_1
+     - lay_tt_025C_1v80
+     - 1507
+     - 664 s
+   * - busk_sdff_1
+     - lay_ss_100C_1v60
+     - 1601
+     - 641 s
+   * - busk_clkdrv
+     - lay_tt_025C_1v80
+     - 28
+     - 12 s
+   * - busk_clkdrv
+     - lay_ss_100C_1v60
+     - 28
+     - 12 s
+
+On 2 cores that is about 11 minutes for one flop and the driver, against the
+plan's 20 minutes for eight flop cells, so the characterisation budget line is
+not met (``release:budget:characterisation``). The six setup and hold tables
+take about three quarters of the time.

@@ -1,0 +1,125 @@
+"""Bench stimulus, capture rules and table assembly."""
+
+from types import SimpleNamespace
+
+import numpy
+import pytest
+
+from busk import benches, characterise
+from busk.benches import NS, PS, _Probe
+from busk.measure import MeasureError
+from busk.spice import Waves
+from busk.stimulus import Wave, ramp
+
+VDD = 1.8
+
+
+def test_side_states_of_each_input():
+    print("flop: the side states in which each input steers Q")
+    flop = benches.SDFF
+    assert list(flop.sensitive("D")) == [{"SI": False, "SE": False}, {"SI": True, "SE": False}]
+    assert list(flop.sensitive("SI")) == [{"D": False, "SE": True}, {"D": True, "SE": True}]
+    assert list(flop.sensitive("SE")) == [{"D": False, "SI": True}, {"D": True, "SI": False}]
+
+
+def test_ramp_and_wave_points():
+    print("wave: a 40 ps slew is a 66.7 ps ramp, centred on its 50 % time")
+    assert ramp(40 * PS) == pytest.approx(66.667 * PS, rel=1e-4)
+    wave = Wave(0.0).middle(1 * NS, 0.1 * NS, VDD)
+    assert wave.points == [(0.0, 0.0), (0.95 * NS, 0.0), (1.05 * NS, VDD)]
+    assert wave.alter("vd").startswith("alter @vd[pwl] = [ 0 0 9.5e-10 0 1.05e-09 1.8")
+
+
+def test_wave_refuses_an_edge_out_of_order_or_without_a_ramp():
+    print("wave: an edge before the last point, and a zero ramp")
+    wave = Wave(0.0).edge(1 * NS, 0.1 * NS, VDD)
+    with pytest.raises(ValueError, match="does not follow"):
+        wave.edge(1.05 * NS, 0.1 * NS, 0.0)
+    with pytest.raises(ValueError, match="positive ramp"):
+        wave.edge(2 * NS, 0.0, 0.0)
+
+
+def probe(output_points, stop=4 * NS):
+    time = numpy.linspace(0.0, stop, 4001)
+    clock = numpy.interp(time, [0, 1 * NS, 1.05 * NS, stop], [0, 0, VDD, VDD])
+    output = numpy.interp(time, [point[0] for point in output_points], [point[1] for point in output_points])
+    columns = {"v(clk)": clock, "v(q)": output, "i(vvpwr)": numpy.zeros_like(time)}
+    return _Probe(Waves(time, columns), VDD, benches.SDFF)
+
+
+def test_capture_of_a_clean_edge():
+    print("capture: Q rises 300 ps after the clock's 50 % point")
+    clean = probe([(0, 0), (1.3 * NS, 0), (1.35 * NS, VDD), (4 * NS, VDD)])
+    assert clean.capture(1 * NS, True) == pytest.approx(0.3 * PS * 1000, rel=1e-3)
+
+
+def test_capture_refuses_a_wrong_value_and_a_second_crossing():
+    print("capture: Q stays low, or rises and falls back")
+    assert probe([(0, 0), (4 * NS, 0)]).capture(1 * NS, True) is None
+    bounce = probe([(0, 0), (1.3 * NS, 0), (1.35 * NS, VDD), (1.6 * NS, VDD), (1.65 * NS, 0), (2.0 * NS, 0), (2.05 * NS, VDD), (4 * NS, VDD)])
+    assert bounce.capture(1 * NS, True) is None
+
+
+@pytest.mark.parametrize("dip, captured", [(0.14, True), (0.16, False)])
+def test_capture_refuses_a_dip_past_15_percent_after_arrival(dip, captured):
+    print(f"capture: a dip of {dip:.0%} of the supply after Q arrived")
+    low = VDD * (1 - dip)
+    wave = probe([(0, 0), (1.3 * NS, 0), (1.35 * NS, VDD), (2.0 * NS, VDD), (2.05 * NS, low), (2.1 * NS, VDD), (4 * NS, VDD)])
+    assert (wave.capture(1 * NS, True) is not None) == captured
+
+
+class FakeFlopBench:
+    """Stands in for FlopBench, with constraints from a table of thresholds."""
+
+    def __init__(self, thresholds, reference=250 * PS, pushout=0.1):
+        self.flop = benches.SDFF
+        self.thresholds = thresholds
+        self.reference = reference
+        self.pushout = pushout
+
+    def constraint(self, pin, kind, rising, side, clock_slew, data_slew, value):
+        if value >= 3 * NS - 1e-15:
+            return self.reference
+        threshold = self.thresholds[(pin, kind, rising, side["SI"] if pin == "D" else None)]
+        return self.reference if value >= threshold else None
+
+
+def settings(**changes):
+    base = characterise.load_settings()
+    values = dict(base.__dict__, constraint_slews=(40 * PS,), **changes)
+    return characterise.Settings(**values)
+
+
+@pytest.mark.parametrize("first, second", [(120 * PS, 180 * PS), (180 * PS, 120 * PS)])
+def test_constraint_table_takes_the_worst_side_state_in_either_order(first, second):
+    print(f"constraint table: side states at {first / PS:.0f} and {second / PS:.0f} ps")
+    thresholds = {}
+    for rising in (True, False):
+        thresholds[("D", "setup", rising, False)] = first
+        thresholds[("D", "setup", rising, True)] = second
+    table = characterise.constraint_table(FakeFlopBench(thresholds), settings(), "setup", "D")
+    for value in table.values():
+        assert 180 * PS <= value <= 181 * PS
+
+
+def test_constraint_table_stops_without_a_clean_reference():
+    print("constraint table: no capture even 3 ns from the clock")
+    bench = FakeFlopBench({}, reference=None)
+    with pytest.raises(MeasureError, match="no clean capture"):
+        characterise.constraint_table(bench, settings(), "setup", "D")
+
+
+@pytest.mark.parametrize("order", [(300, 280, 310, 290), (310, 290, 300, 280)])
+def test_clock_to_q_takes_the_slowest_state_in_either_order(order):
+    print(f"clock to Q: four side states with delays {order} ps")
+    delays = iter(order * 2)
+
+    def clock_to_output(rise, fall, slew, load):
+        value = next(delays) * PS
+        return {edge: {"delay": value, "slew": value / 4, "energy": 0.0} for edge in ("rise", "fall")}
+
+    bench = SimpleNamespace(flop=benches.SDFF, clock_to_output=clock_to_output)
+    table = characterise.clock_to_q_table(bench, settings(slews=(40 * PS,), loads=(6e-15,)))
+    point = table[(40 * PS, 6e-15)]
+    assert point["rise"]["delay"] == pytest.approx(310 * PS)
+    assert point["rise"]["slew"] == pytest.approx(310 * PS / 4)

@@ -2,7 +2,7 @@
 
 busk generates scan flip-flop bit slices for register columns on the sky130A PDK. A slice is a row cell on the PDK's `unithd` site, one bit pitch (2.72 um) high, so a column of slices can sit beside a hand-drawn datapath of the same pitch. CLK, CLKB, SE, DE and RESET_B run through every slice on vertical met2 spines. One clock driver per column produces CLK and CLKB, and no bit has a clock inverter of its own.
 
-For each cell, busk writes a transistor netlist in Hdl21 with sky130-hdl21, a stick diagram of that netlist, and the layout drawn from the stick diagram with gdstk. The CDL, LEF and Verilog views are derived from these.
+For each cell, busk writes a transistor netlist in Hdl21 with sky130-hdl21, a stick diagram of that netlist, and the layout drawn from the stick diagram with gdstk. The CDL, LEF and Verilog views are derived from these. busk then characterises every cell with its own ngspice benches on the netlist that `signoff extract` writes, and writes Liberty at `lay_tt_025C_1v80` and `lay_ss_100C_1v60`. The Verilog models take their specify blocks from the typical Liberty.
 
 ## Cells
 
@@ -17,7 +17,7 @@ The cells that a full build writes are listed in `spec/library.toml`.
 
 ## Slices and columns
 
-Every cell is drawn and passes the drc, lvs, pex, lef, logic and rebuilt checks of sign-off. The row cells pass abutment, and every cell with devices passes original. Sign-off's original check does not compare a cell without devices, so the end cap is compared with the kit by the project's own `python -m busk.original`, and that item stays on `signoff/pending` as a `tool:` row. The routed, liberty and arcs checks stay open until the routed block and the Liberty files exist. The areas are from `signoff run signoff/busk.toml` of 2026-12-19, and the kit flop's figures from the PDK's LEF and SPICE netlist.
+Every cell is drawn and passes the drc, lvs, pex, lef, logic and rebuilt checks of sign-off. The row cells pass abutment, and every cell with devices passes original. `busk_sdff_1`, `busk_clkdrv` and `busk_endcap` pass the liberty and arcs checks at both corners. Sign-off's original check does not compare a cell without devices, so the end cap is compared with the kit by the project's own `python -m busk.original`, and that item stays on `signoff/pending` as a `tool:` row. The routed check stays open until the routed block exists, and the clock driver misses its slew and skew limits in its own bench (see below). The areas are from `signoff run signoff/busk.toml` of 2026-12-19, and the kit flop's figures from the PDK's LEF and SPICE netlist.
 
 | Cell | Size (um) | Area (um2) | Per bit (um2) | Transistors |
 |---|---|---|---|---|
@@ -27,9 +27,22 @@ Every cell is drawn and passes the drc, lvs, pex, lef, logic and rebuilt checks 
 | `busk_sdff_1_col16` | 12.88 x 51.68 | 665.64 | 41.60 | 476 |
 | `sky130_fd_sc_hd__sdfxtp_1` | 9.66 x 2.72 | 26.28 | 26.70 with its tap share | 32 |
 
-`busk_sdff_1` misses the plan's slice target of 27.1 um2, and that row stays open in `signoff/pending`. The kit flop's count includes the two clock inverters that a busk slice leaves to the column's driver. `doc/slices.rst` describes the template, the ports of each cell, the full results and the stick diagram format, and `doc/columns.rst` the column, its ports, its faults and the per-slice LVS.
+`busk_sdff_1` misses the plan's slice target of 27.1 um2, and that row stays open in `signoff/pending`. `doc/characterisation.rst` gives the timing, capacitance, leakage and the kit flop beside the slice in the same bench. The kit flop's count includes the two clock inverters that a busk slice leaves to the column's driver. `doc/slices.rst` describes the template, the ports of each cell, the full results and the stick diagram format, and `doc/columns.rst` the column, its ports, its faults and the per-slice LVS.
 
 busk checks its inputs before it writes anything. A bad option, an unknown slice, a drive that the slice does not have, or a template or library file that does not load makes `busk` exit with status 2 and print one line that starts with `busk:`, and nothing is written.
+
+### Clock driver bench
+
+Sign-off runs `benches/clkdrv.sp` at both corners over the CK slews of the Liberty grid. The bench drives the CK port of an extracted `busk_sdff_1_col16`, so the driver carries the spines of all 16 slices. The driver misses its limits, and the rows stay open in `signoff/pending` until it is sized for the column. The figures are the worst over the CK slews in `signoff run signoff/busk.toml` of 2026-12-20.
+
+| Figure | Limit tt / ss | tt | ss |
+|---|---|---|---|
+| CLK rise slew, 20 to 80 % | 80 / 150 ps | 241.7 ps | 313.0 ps |
+| CLK fall slew | 80 / 150 ps | 136.3 ps | 185.1 ps |
+| CLKB rise slew | 80 / 150 ps | 212.9 ps | 285.4 ps |
+| CLKB fall slew | 80 / 150 ps | 77.6 ps | 117.6 ps |
+| skew, CLKB fall to CLK rise | within 25 / 40 ps | -110.8 ps | -161.9 ps |
+| skew, CLKB rise to CLK fall | within 25 / 40 ps | -55.3 ps | -139.1 ps |
 
 ## What you need
 
@@ -52,16 +65,17 @@ make
 make check
 ```
 
-`make` creates the venv in `.venv` with `python3.11 -m venv`, installs `requirements.txt` and then busk itself (editable, without dependencies), and builds every cell and column into `build/` with `.venv/bin/python -m busk --out build`. `make check` runs the tests with `.venv/bin/pytest -q`, the per-slice LVS and then `signoff run signoff/busk.toml`. It fails if any of them fails, and it runs each step even after an earlier one failed.
+`make` creates the venv in `.venv` with `python3.11 -m venv`, installs `requirements.txt` and then busk itself (editable, without dependencies), builds every cell and column into `build/` with `.venv/bin/python -m busk --out build`, and then characterises every cell into `build/lib/` with `.venv/bin/python -m busk.characterise`. Characterisation runs `signoff extract` for each cell and stops, writing nothing, if the layout does not match its schematic. It takes about 4 minutes on 8 cores. `make check` runs the tests with `.venv/bin/pytest -q`, the per-slice LVS and then `signoff run signoff/busk.toml`. It fails if any of them fails, and it runs each step even after an earlier one failed.
 
 The venv is created again from scratch whenever `requirements.txt` or `pyproject.toml` changes. The build runs again whenever a file in `busk/` or `spec/` changes.
 
 | Target | Action |
 |---|---|
-| `make` | Create the venv if needed and build every cell into `build/` |
+| `make` | Create the venv if needed, build every cell into `build/` and characterise it into `build/lib/` |
+| `make liberty CELLS=busk_sdff_1` | Characterise only the cells named, from the layout already in `build/` |
 | `make check` | Build, then run the tests, the per-slice LVS and sign-off |
 | `make lvs` | Build, then run Magic's hierarchical extraction and netgen with property checking on every slice, one line per cell |
-| `make views` | Build, and copy the committed views into the repository |
+| `make views` | Build and characterise, and copy the committed views into the repository |
 | `make clean` | Remove `build/` and `.venv` |
 
 ### Sign-off verdict
@@ -83,18 +97,22 @@ The last line that sign-off prints is its verdict. Only `SIGNOFF PASS` means tha
 | `signoff/pending` | Open items of sign-off |
 | `doc/slices.rst` | User guide to the slice template, the cells, their results and the stick diagrams |
 | `doc/columns.rst` | User guide to the columns, their ports, faults and results, and the per-slice LVS |
+| `doc/characterisation.rst` | User guide to the characteriser, its corners, tables and results, and the kit flop in the same bench |
+| `spec/characterisation.toml` | Corners, grids, search effort and worker count of the characteriser |
+| `lib/` | Liberty files, committed |
+| `benches/` | The clock driver bench that sign-off runs, and `kit_point.py`, which runs the slice and the kit flop in the same bench |
 | `doc/design_review.rst` | Findings of the design review and the test or run that covers each |
 | `tests/` | pytest tests. Inputs written for them are in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`, and fault patches in `tests/faults/`. |
 
 ## Committed views
 
-The views in `cdl/`, `sticks/`, `lef/` and `verilog/` are committed, and every one of them must equal the view that a rebuild writes. When you change the generator, the template or the library, regenerate them with:
+The views in `cdl/`, `sticks/`, `lef/`, `verilog/` and `lib/` are committed, and every one of them must equal the view that a rebuild writes (Liberty figures within 1 %). When you change the generator, the template or the library, regenerate them with:
 
 ```sh
 make views
 ```
 
-This runs `busk --out build --views`, which builds the whole library and copies those four folders into the repository. Commit them together with your change.
+This characterises the whole library and copies the Liberty files into `lib/`, then runs `busk --out build --views`, which builds the whole library again and copies the other four folders into the repository. The Verilog models are written after the Liberty, because their specify blocks are read from `lib/busk__tt_025C_1v80.lib`, and the build stops with one line if that file is missing. Commit the views together with your change.
 
 Generation is deterministic. `tests/test_rebuild.py` builds the library twice and requires every file of the two builds to be byte-identical, GDS included, because the GDS timestamp is fixed. Sign-off's `rebuilt` check compares each committed view that `signoff/busk.toml` names with the one just built.
 
