@@ -280,8 +280,8 @@ class DriverBench:
         settings += [f"alter cload_{name.lower()} = {load:.6g}" for name in self.driver.outputs]
         return self.session.transient(STEP, stop, settings, self.signals, largest=largest)
 
-    def arcs(self, slew: float, load: float) -> dict:
-        """Delay, slew and energy of each output on both input edges."""
+    def toggle(self, slew: float, load: float):
+        """One rise and one fall of the input, each given time to settle."""
         duration = ramp(slew)
         window = settle(load) + duration
         wave = Wave(0.0)
@@ -289,8 +289,11 @@ class DriverBench:
         wave.edge(rise, duration, self.vdd)
         fall = rise + window
         wave.edge(fall, duration, 0.0)
-        stop = fall + window
-        result = self.run(wave, load, stop)
+        return self.run(wave, load, fall + window), rise, fall, window
+
+    def arcs(self, slew: float, load: float) -> dict:
+        """Delay, slew and energy of each output on both input edges."""
+        result, rise, fall, window = self.toggle(slew, load)
         time, source = result.time, result[f"v({self.driver.input.lower()})"]
         arcs = {}
         for edge, start, rising in (("rise", rise, True), ("fall", fall, False)):
@@ -313,14 +316,7 @@ class DriverBench:
         return arcs
 
     def input_edges(self, slew: float, load: float) -> dict:
-        duration = ramp(slew)
-        window = settle(load) + duration
-        wave = Wave(0.0)
-        rise = 0.5 * NS
-        wave.edge(rise, duration, self.vdd)
-        fall = rise + window
-        wave.edge(fall, duration, 0.0)
-        result = self.run(wave, load, fall + window)
+        result, rise, fall, window = self.toggle(slew, load)
         current = result[f"i(v{self.driver.input.lower()})"]
         return {
             edge: {"charge": abs(measure.integral(result.time, current, start, min(start + window, float(result.time[-1]))))}

@@ -225,6 +225,121 @@ Sign-off's arcs check simulated 92 items of these libraries again in
 slew within 5 % or 2 ps, each constraint working at its value and failing 30 %
 short of it, and capacitance, leakage and energy within a factor of 1.35.
 
+Cross-checks of the figures
+---------------------------
+
+Sign-off simulates delays and slews again within 5 %, but it judges setup,
+hold, pulse width, pin capacitance, leakage and internal energy only loosely.
+``tests/test_crosscheck.py`` checks one point of each of these figures in the
+tt Liberty against a second method, with plain ngspice decks from
+``tests/cases/crosscheck/`` that share no code with the characteriser, or
+against a hand sum. It runs in pytest in about 20 s on one core, on the
+netlists in ``build/extracted``.
+
+A constraint passes the check when the flop captures cleanly 5 ps above the
+Liberty value in every side state and fails 10 ps below it in at least one.
+These margins are far smaller than the 230 ps between the rising and falling
+setup of D and than half of any value checked, so a swapped edge, a wrong sign
+or a factor of 2 fails the test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Point
+     - Liberty
+     - Second method
+     - Its value
+     - Tolerance
+   * - setup of D, rising
+     - CLK and D slew 0.04 ns
+     - 341.9 ps
+     - transient, SI low and high
+     - clean at +5 ps, late at -10 ps
+     - +5 ps pass, -10 ps fail
+   * - setup of D, falling
+     - CLK and D slew 0.04 ns
+     - 571.9 ps
+     - the same
+     - clean at +5 ps, late at -10 ps
+     - +5 ps pass, -10 ps fail
+   * - hold of D, rising
+     - CLK and D slew 0.04 ns
+     - -113.8 ps
+     - the same
+     - clean at +5 ps, late at -10 ps
+     - +5 ps pass, -10 ps fail
+   * - CLK pulse width, high
+     - CLK slew 0.04 ns
+     - 173.1 ps
+     - transient
+     - clean at +5 ps, late at -10 ps
+     - +5 ps pass, -10 ps fail
+   * - capacitance of D
+     - mean over states
+     - 2.285 fF
+     - AC at 1 MHz
+     - 2.272 fF
+     - 20 %
+   * - capacitance of D
+     - mean over states
+     - 2.285 fF
+     - hand sum
+     - 2.402 fF
+     - 25 %
+   * - capacitance of CLK
+     - mean over states
+     - 4.660 fF
+     - AC, CLKB in antiphase
+     - 4.631 fF
+     - 20 %
+   * - capacitance of CLK
+     - mean over states
+     - 4.660 fF
+     - hand sum
+     - 5.265 fF
+     - 25 %
+   * - capacitance of CK (busk_clkdrv)
+     - both edges
+     - 6.170 fF
+     - AC
+     - 5.301 fF
+     - 20 %
+   * - capacitance of CK (busk_clkdrv)
+     - both edges
+     - 6.170 fF
+     - hand sum
+     - 5.866 fF
+     - 25 %
+   * - leakage, !CLK&D&!SE&!SI&!Q
+     - settled state
+     - 15.45 pW
+     - DC operating point with .nodeset, gmin 1e-15
+     - 15.43 pW
+     - 10 %
+   * - leakage, !CLK&D&!SE&!SI&Q
+     - settled state
+     - 12.71 pW
+     - the same
+     - 12.71 pW
+     - 10 %
+   * - CLK to Q rise energy
+     - 0.04 ns, 2 fF
+     - 20.98 fJ
+     - transient, VPWR charge less C V\ :sup:`2`
+     - 20.89 fJ
+     - 10 %
+
+The AC analysis holds the pin's first inner node at a rail, so it leaves out
+the Miller charge that a full swing moves through the overlap. At CK that is
+about 0.75 fF on the inverter output ``ckb``, most of the 14 % gap there. The
+hand sum takes every gate at W L Cox (8.32 fF/um2 for nfet_01v8 and
+8.16 fF/um2 for pfet_01v8_hvt, from the oxide thickness of the tt models) and
+adds the extracted wiring on the net. It leaves out overlap and Miller charge
+and overstates the clock's pass gates, whose channel forms for part of the
+swing only. For these reasons the AC comparison allows 20 % and the hand sum
+25 %, and both still catch a factor of 2.
+
 The kit flop in the same bench
 ------------------------------
 

@@ -123,3 +123,22 @@ def test_clock_to_q_takes_the_slowest_state_in_either_order(order):
     point = table[(40 * PS, 6e-15)]
     assert point["rise"]["delay"] == pytest.approx(310 * PS)
     assert point["rise"]["slew"] == pytest.approx(310 * PS / 4)
+
+
+def test_constraint_is_the_margin_of_ten_percent_push_out():
+    print("constraint table: CLK to Q grows as the margin shrinks, 10 % over at 200 ps")
+    reference = 250 * PS
+
+    class PushOut(FakeFlopBench):
+        def constraint(self, pin, kind, rising, side, clock_slew, data_slew, value):
+            if value <= 0:
+                return None
+            return reference * (1 + max(0.0, 0.1 * (400 * PS - value) / (200 * PS)))
+
+    table = characterise.constraint_table(PushOut({}, reference=reference), settings(), "setup", "D")
+    for value in table.values():
+        assert 199.999 * PS <= value <= 201 * PS
+
+    # Just past the limit, 199 ps pushes out by 10.05 %, which fails
+    assert PushOut({}).constraint("D", "setup", True, {"SI": False}, 0, 0, 200 * PS) <= reference * 1.1 + 1e-18
+    assert PushOut({}).constraint("D", "setup", True, {"SI": False}, 0, 0, 199 * PS) > reference * 1.1

@@ -17,5 +17,5 @@ cload q 0 {load}
 .meas tran supply_charge integ i(vvpwr) from={clock_at - clock_ramp/2 - 0.1n} to={stop}
 .meas tran delay trig v(clk) val={vdd/2} rise=1 targ v(q) val={vdd/2} cross=1
 .meas tran again when v(q)={vdd/2} cross=2
-.meas tran final find v(q) at={stop}
+.meas tran final find v(q) at={stop - 0.1n}
 .end
