@@ -38,8 +38,10 @@ $(LIBERTY_STAMP): $(BUILD_STAMP)
 	@touch $@
 
 # Characterise only CELLS, for example make liberty CELLS=busk_sdff_1, from
-# the GDS and LEF already in build/
+# the GDS and LEF already in build/. The libraries then hold those cells
+# alone, so the stamp goes and the next make characterises every cell.
 liberty:
+	@rm -f $(LIBERTY_STAMP)
 	$(VENV)/bin/python -m busk.characterise --build build --out build/lib $(if $(CELLS),--cells $(CELLS))
 
 # Run the tests, the per-slice LVS, then sign-off, and fail if any failed

@@ -32,7 +32,7 @@ def point(cell: str, corner: Corner, slew: float, load: float, build: Path, sett
     deck = characterise.deck(cell, corner, folder, inputs, [flop.output], levels, os.environ["PDK_ROOT"], wells=wells)
     result = {}
     with Session(deck, folder / "run") as session:
-        bench = benches.FlopBench(session, flop, corner.vdd, settings.pushout)
+        bench = benches.FlopBench(session, flop, corner.vdd, settings.pushout, settings.limit)
 
         # Slowest side state of each output edge
         rises = [state for state in flop.states() if flop.next_state(state)]

@@ -78,11 +78,12 @@ def settle(load: float) -> float:
 class FlopBench:
     """Transients of one flop in one ngspice session."""
 
-    def __init__(self, session, flop: Flop, vdd: float, pushout: float):
+    def __init__(self, session, flop: Flop, vdd: float, pushout: float, limit: float = 3 * NS):
         self.session = session
         self.flop = flop
         self.vdd = vdd
         self.pushout = pushout
+        self.limit = limit
         pins = tuple(pin for pin in (flop.clock, flop.clock_bar, *flop.inputs) if pin)
         self.signals = [f"v({pin})" for pin in pins] + [f"v({flop.output})", "i(vvpwr)"] + [f"i(v{pin})" for pin in pins]
         self.signals = [signal.lower() for signal in self.signals]
@@ -148,14 +149,15 @@ class FlopBench:
         clock_ramp, data_ramp = ramp(clock_slew), ramp(data_slew)
         before = {**side, pin: not rising}
         after = {**side, pin: rising}
-        limit = 3 * NS
+        if abs(value) > self.limit:
+            raise MeasureError(f"{kind} margin {value / NS:.4g} ns lies beyond the bench's {self.limit / NS:g} ns")
         if kind == "setup":
             start_state, captured = before, self.flop.next_state(after)
-            reference = 0.9 * NS + limit + data_ramp + 0.5 * clock_ramp
+            reference = 0.9 * NS + self.limit + data_ramp + 0.5 * clock_ramp
             data_middle = reference - value
         else:
             start_state, captured = after, self.flop.next_state(before)
-            reference = 1.1 * NS + limit + data_ramp + 0.5 * clock_ramp
+            reference = 1.1 * NS + self.limit + data_ramp + 0.5 * clock_ramp
             data_middle = reference + value
 
         # Start from the opposite output, so the capture is an output edge
@@ -164,12 +166,8 @@ class FlopBench:
         self.clock_edge(waves, 0.6 * NS, FAST_RAMP, False)
         if kind == "hold":
             self.set_inputs(waves, before, 0.8 * NS)
-        events = [
-            (reference - 0.5 * clock_ramp, lambda: self.clock_edge(waves, reference - 0.5 * clock_ramp, clock_ramp, True)),
-            (data_middle - 0.5 * data_ramp, lambda: waves[pin].middle(data_middle, data_ramp, self.level(rising))),
-        ]
-        for _, action in sorted(events, key=lambda event: event[0]):
-            action()
+        self.clock_edge(waves, reference - 0.5 * clock_ramp, clock_ramp, True)
+        waves[pin].middle(data_middle, data_ramp, self.level(rising))
         stop = max(reference, data_middle) + clock_ramp + data_ramp + settle(0.0)
         probe = self.run(waves, 0.0, stop)
         return probe.capture(reference - 0.5 * clock_ramp, captured)
@@ -177,6 +175,9 @@ class FlopBench:
     def pulse(self, high: bool, slew: float, width: float):
         """Delay of a capture through a clock pulse of this width, or None on failure."""
         duration = ramp(slew)
+
+        # Count a pulse narrower than its own ramps as too short, because it
+        # cannot be drawn as two straight edges
         if width <= duration + FAST_RAMP:
             return None
         zero = next(state for state in self.flop.states() if not self.flop.next_state(state))

@@ -9,7 +9,7 @@ import subprocess
 import sys
 import time
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from busk import benches, circuits, liberty
@@ -184,7 +184,6 @@ class Job:
     deck: str
     folder: str
     settings: Settings
-    arguments: dict = field(default_factory=dict)
 
 
 def flop_jobs(cell, corner, folder, deck_path, settings) -> list:
@@ -214,7 +213,7 @@ def _run_job(job: Job) -> tuple:
             bench = benches.DriverBench(session, benches.CLKDRV, corner.vdd)
             result = DRIVER_TABLES[job.table](bench, job.settings)
         else:
-            bench = benches.FlopBench(session, benches.SDFF, corner.vdd, job.settings.pushout)
+            bench = benches.FlopBench(session, benches.SDFF, corner.vdd, job.settings.pushout, job.settings.limit)
             table, _, pin = job.table.partition("_")
             if table in ("setup", "hold"):
                 result = constraint_table(bench, job.settings, table, pin)

@@ -38,7 +38,8 @@ and LEF already in ``build/``, use::
 
 which runs ``python -m busk.characterise --cells busk_sdff_1``. That run
 writes the libraries with only the cells that you name, so use it while you
-work on a cell and let ``make`` write the whole library. The grids, the
+work on a cell. It also removes the stamp of the last full run, so the next
+``make`` characterises the whole library again. The grids, the
 corners, the search effort and the worker count are in
 ``spec/characterisation.toml``.
 

@@ -142,3 +142,11 @@ def test_constraint_is_the_margin_of_ten_percent_push_out():
     # Just past the limit, 199 ps pushes out by 10.05 %, which fails
     assert PushOut({}).constraint("D", "setup", True, {"SI": False}, 0, 0, 200 * PS) <= reference * 1.1 + 1e-18
     assert PushOut({}).constraint("D", "setup", True, {"SI": False}, 0, 0, 199 * PS) > reference * 1.1
+
+
+def test_constraint_refuses_a_margin_past_the_bench_limit():
+    print("constraint: a margin 1 ps past plus or minus 3 ns is refused before any run")
+    bench = benches.FlopBench(None, benches.SDFF, VDD, 0.1)
+    for value in (3 * NS + PS, -3 * NS - PS):
+        with pytest.raises(MeasureError, match="beyond the bench"):
+            bench.constraint("D", "setup", True, {"SI": False, "SE": False}, 40 * PS, 40 * PS, value)
