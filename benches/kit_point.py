@@ -26,10 +26,10 @@ def point(cell: str, corner: Corner, slew: float, load: float, build: Path, sett
     folder = build / "kit_point" / cell / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     netlist = characterise.extract(cell, build)
-    characterise.bind(cell, netlist, folder, nodes)
+    binding = characterise.bind(cell, netlist, folder, nodes)
     inputs = [pin for pin in (flop.clock, flop.clock_bar, *flop.inputs) if pin]
     levels = {flop.clock_bar: corner.vdd} if flop.clock_bar else {}
-    deck = characterise.deck(cell, corner, folder, inputs, [flop.output], levels, os.environ["PDK_ROOT"], wells=wells)
+    deck = characterise.deck(cell, corner, folder, binding, inputs, [flop.output], levels, os.environ["PDK_ROOT"], wells=wells)
     result = {}
     with Session(deck, folder / "run") as session:
         bench = benches.FlopBench(session, flop, corner.vdd, settings.pushout, settings.limit)

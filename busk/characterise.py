@@ -153,11 +153,11 @@ def bind(cell: str, netlist: Path, folder: Path, nodes) -> Path:
     return path
 
 
-def deck(cell: str, corner: Corner, folder: Path, inputs, outputs, levels: dict, pdk_root: str, wells=False) -> Path:
+def deck(cell: str, corner: Corner, folder: Path, binding: Path, inputs, outputs, levels: dict, pdk_root: str, wells=False) -> Path:
     """Write the bench deck of one cell and corner."""
     lines = [f"* busk characterisation of {cell} at {corner.name}"]
     lines += model_lines(corner, pdk_root)
-    lines += [f".temp {corner.temperature:g}", f".param vdd={corner.vdd:g}", ".include xdut.spi"]
+    lines += [f".temp {corner.temperature:g}", f".param vdd={corner.vdd:g}", f".include {Path(binding).resolve()}"]
     lines += [f"vvpwr vpwr 0 {corner.vdd:g}", "vvgnd vgnd 0 0"]
     if wells:
         lines += [f"vvpb vpb 0 {corner.vdd:g}", "vvnb vnb 0 0"]
@@ -389,23 +389,23 @@ def characterise(cells, settings: Settings, build: Path, out: Path, pdk_root: st
         say(f"{cell}: signoff extract")
         netlists[cell] = extract(cell, build)
 
-    # Write one deck per cell and corner
+    # Bind each cell once, then write one deck per corner
     jobs = []
     for cell, netlist in netlists.items():
+        cell_folder = build / "char" / cell
+        if cell_folder.exists():
+            shutil.rmtree(cell_folder)
+        driver = kinds[cell] == "clkdrv"
+        nodes = ["ck", "clk", "clkb", "vpwr", "vgnd"] if driver else ["d", "si", "se", "clk", "clkb", "q", "vpwr", "vgnd"]
+        binding = bind(cell, netlist, cell_folder, nodes)
         for corner in settings.corners:
-            folder = build / "char" / cell / corner.name
-            if folder.exists():
-                shutil.rmtree(folder)
+            folder = cell_folder / corner.name
             folder.mkdir(parents=True)
-            if kinds[cell] == "clkdrv":
-                nodes = ["ck", "clk", "clkb", "vpwr", "vgnd"]
-                bind(cell, netlist, folder, nodes)
-                path = deck(cell, corner, folder, ["CK"], ["CLK", "CLKB"], {}, pdk_root)
+            if driver:
+                path = deck(cell, corner, folder, binding, ["CK"], ["CLK", "CLKB"], {}, pdk_root)
                 jobs += driver_jobs(cell, corner, folder, path, settings)
             else:
-                nodes = ["d", "si", "se", "clk", "clkb", "q", "vpwr", "vgnd"]
-                bind(cell, netlist, folder, nodes)
-                path = deck(cell, corner, folder, ["D", "SI", "SE", "CLK", "CLKB"], ["Q"], {"CLKB": corner.vdd}, pdk_root)
+                path = deck(cell, corner, folder, binding, ["D", "SI", "SE", "CLK", "CLKB"], ["Q"], {"CLKB": corner.vdd}, pdk_root)
                 jobs += flop_jobs(cell, corner, folder, path, settings)
 
     # Run the tables on a fixed count of workers

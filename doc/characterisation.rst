@@ -94,11 +94,11 @@ that line.
 Benches and runner
 ------------------
 
-For each cell and corner, ``build/char/CELL/CORNER/`` holds ``bench.sp``, the
-deck with the corner's model files, temperature and supply, and ``xdut.spi``,
-which includes the extracted netlist and connects every port of its
-``.subckt`` line to the bench node of the same name. A port without a node, or
-a node without a port, stops the run.
+For each cell, ``build/char/CELL/xdut.spi`` includes the extracted netlist and
+connects every port of its ``.subckt`` line to the bench node of the same
+name. A port without a node, or a node without a port, stops the run. For each
+corner, ``build/char/CELL/CORNER/bench.sp`` is the deck with the corner's model
+files, temperature and supply, and it includes ``xdut.spi``.
 
 Each table runs in one ngspice session in pipe mode, with one thread and a
 folder of its own (``build/char/CELL/CORNER/TABLE/``). The session loads the
@@ -388,7 +388,8 @@ Time
 ----
 
 On this machine (8 cores, 8 workers) the whole library takes about 4 minutes
-from extraction to both Liberty files. Each table is one session, so the time
+from extraction to both Liberty files (231 s in a local run and 258 s as the
+characterise step of CI on 2026-12-20). Each table is one session, so the time
 per cell and corner below is the sum over its tables on one thread each.
 
 .. list-table::
