@@ -90,7 +90,7 @@ def flop(cell: Cell, settings) -> list:
     for needed in ("clock_to_q", "pins", "leakage", "pulse", "setup_D", "hold_D", "setup_SI", "hold_SI", "setup_SE", "hold_SE"):
         if needed not in tables:
             raise LibertyError(f"{cell.name}: table {needed} is missing")
-    slews, loads, constraint = settings.slews, tuple(load for load in settings.loads), settings.constraint_slews
+    slews, loads, constraint = settings.slews, settings.loads, settings.constraint_slews
     pins = tables["pins"]
     lines = [f'    cell ("{cell.name}") {{', f"        area : {cell.area:.4f};"]
 

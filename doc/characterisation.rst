@@ -388,8 +388,8 @@ Time
 ----
 
 On this machine (8 cores, 8 workers) the whole library takes about 4 minutes
-from extraction to both Liberty files (231 s in a local run and 258 s as the
-characterise step of CI on 2026-12-20). Each table is one session, so the time
+from extraction to both Liberty files (231 s in a local run, and 258 s and 237 s as
+the characterise step of two CI runs on 2026-12-20). Each table is one session, so the time
 per cell and corner below is the sum over its tables on one thread each.
 
 .. list-table::

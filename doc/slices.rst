@@ -265,12 +265,12 @@ of the slice is set by:
   and nfet stacks of the mux and of the feedback inverters take their gates in
   different orders.
 
-The verdict of the same run was
-``SIGNOFF OPEN busk (not signed off): 9 passed; open: routed, liberty, arcs;
-not applicable: lock, spec, goals``. ``doc/columns.rst`` gives the column's
-own results.
+The verdict of ``signoff run signoff/busk.toml`` of 2026-12-20 was
+``SIGNOFF OPEN busk (not signed off): 11 passed; open: routed, spec; not
+applicable: lock, goals``. ``doc/columns.rst`` gives the column's own results,
+and ``doc/characterisation.rst`` the Liberty figures and the driver bench.
 
-.. list-table:: Sign-off checks of the row cells, run of 2026-12-19
+.. list-table:: Sign-off checks of the row cells, run of 2026-12-20
    :header-rows: 1
    :widths: 14 13 13 13 47
 
@@ -318,25 +318,30 @@ own results.
      - pass
      - pass
      - pass
-     - Committed CDL, LEF, Verilog and sticks equal the rebuilt ones.
+     - Committed CDL, LEF, Verilog and sticks equal the rebuilt ones, and the committed Liberty agrees with the one just characterised within 1 %.
    * - routed
      - open
      - open
      - open
      - No routed block exists yet.
    * - liberty
-     - open
-     - open
-     - open
-     - No Liberty exists yet.
+     - pass
+     - pass
+     - pass
+     - OpenSTA and Yosys read both files, and pins, area, conditions, senses and specify values agree with the other views.
    * - arcs
+     - pass
+     - pass
+     - no arcs
+     - 92 items at both corners: delays and slews within 5 % or 2 ps, constraints working at their values and failing 30 % short, capacitance, leakage and energy within a factor of 1.35.
+   * - spec
+     - no bench
      - open
-     - open
-     - open
-     - No Liberty exists yet.
+     - no bench
+     - The driver bench misses 10 of its 12 rows with the extracted column as its load (``busk:spec`` rows in ``signoff/pending``).
 
-The lock, spec and goals checks had nothing to judge, because there is no
-lock file and the configuration has no spec row, bench or goal.
+The lock and goals checks had nothing to judge, because there is no lock file
+and the configuration has no goal.
 
 Stick diagram
 -------------

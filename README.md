@@ -118,7 +118,7 @@ Generation is deterministic. `tests/test_rebuild.py` builds the library twice an
 
 ## CI
 
-CI runs `.ci/run` from a fresh clone. The script first installs `patch` from Debian's packages where it is missing, then checks that `python3.11`, `make`, `timeout`, `patch`, Magic, Netgen, KLayout, ngspice, Icarus Verilog (`iverilog` and `vvp`) and `signoff` are on the PATH and that `$PDK_ROOT/sky130A` exists, and stops with one line that names whatever is missing. It then runs `make build/built` (venv and layout build), `make` (characterisation) and `make check`, prints `signoff/pending`, and prints the time of each step and the total. On this machine (8 cores) a run took 1229 s on 2026-12-20: 70 s for the venv and build, 258 s for characterisation, 179 s for pytest, 5 s for the per-slice LVS and 717 s for sign-off. CI is stopped with an error if it runs past 60 minutes.
+CI runs `.ci/run` from a fresh clone. The script first installs `patch` from Debian's packages where it is missing, then checks that `python3.11`, `make`, `timeout`, `patch`, Magic, Netgen, KLayout, ngspice, Icarus Verilog (`iverilog` and `vvp`) and `signoff` are on the PATH and that `$PDK_ROOT/sky130A` exists, and stops with one line that names whatever is missing. It then runs `make build/built` (venv and layout build), `make` (characterisation) and `make check`, prints `signoff/pending`, and prints the time of each step and the total. On this machine (8 cores) a run of commit 346f90b took 1185 s on 2026-12-20: 60 s for the venv and build, 237 s for characterisation, 187 s for pytest, 5 s for the per-slice LVS and 695 s for sign-off. CI is stopped with an error if it runs past 60 minutes.
 
 Caches are kept in a temporary folder, so the script works with an empty HOME. You can run it the way CI does:
 
