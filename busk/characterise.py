@@ -463,10 +463,10 @@ def main(argv=None) -> int:
         unknown = [cell for cell in cells if cell not in everything]
         if unknown:
             raise CharacterisationError(f"not a cell of spec/library.toml: {', '.join(unknown)}")
+        if arguments.views and set(cells) != set(everything):
+            raise CharacterisationError("--views copies whole libraries, so it cannot be used with --cells")
         written = characterise(cells, settings, Path(arguments.build), Path(arguments.out), pdk_root)
         if arguments.views:
-            if set(cells) != set(everything):
-                raise CharacterisationError("--views copies whole libraries, so it cannot be used with --cells")
             for path in written:
                 _say(f"views: {write_atomic(Path(arguments.views) / path.name, path.read_text())}")
     except (CharacterisationError, ValueError) as error:

@@ -206,3 +206,12 @@ def test_session_fails_without_ngspice(tmp_path):
     deck.write_text("* empty\n.end\n")
     with pytest.raises(SimulationError, match="cannot start"):
         spice.Session(deck, tmp_path / "run", command=str(tmp_path / "no-ngspice"))
+
+
+def test_command_line_refuses_bad_requests_before_any_run(tmp_path, capsys):
+    print("command line: an unknown cell, and --views with --cells")
+    assert characterise.main(["--cells", "busk_unknown_1", "--out", str(tmp_path)]) == 1
+    assert "not a cell of spec/library.toml: busk_unknown_1" in capsys.readouterr().err
+    assert characterise.main(["--cells", "busk_clkdrv", "--views", str(tmp_path / "lib"), "--out", str(tmp_path)]) == 1
+    assert "cannot be used with --cells" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())
