@@ -1,6 +1,7 @@
 """Clock to Q and setup beside the kit flop."""
 
 import argparse
+import dataclasses
 import os
 import sys
 from pathlib import Path
@@ -8,7 +9,6 @@ from pathlib import Path
 from busk import benches, characterise
 from busk.benches import NS, PS
 from busk.corners import Corner
-from busk.measure import search
 from busk.spice import Session
 
 KIT_FLOP = "sky130_fd_sc_hd__sdfxtp_1"
@@ -30,32 +30,17 @@ def point(cell: str, corner: Corner, slew: float, load: float, build: Path, sett
     inputs = [pin for pin in (flop.clock, flop.clock_bar, *flop.inputs) if pin]
     levels = {flop.clock_bar: corner.vdd} if flop.clock_bar else {}
     deck = characterise.deck(cell, corner, folder, binding, inputs, [flop.output], levels, os.environ["PDK_ROOT"], wells=wells)
-    result = {}
+    one_point = dataclasses.replace(settings, slews=(slew,), loads=(load,), constraint_slews=(slew,))
     with Session(deck, folder / "run") as session:
         bench = benches.FlopBench(session, flop, corner.vdd, settings.pushout, settings.limit)
-
-        # Slowest side state of each output edge
-        rises = [state for state in flop.states() if flop.next_state(state)]
-        falls = [state for state in flop.states() if not flop.next_state(state)]
-        runs = [bench.clock_to_output(rise, fall, slew, load) for rise, fall in zip(rises, falls)]
-        for edge in ("rise", "fall"):
-            result[f"clock_to_q_{edge}"] = max(run[edge]["delay"] for run in runs)
-
-        # Setup of D on each edge, worst over the other inputs
-        pin = flop.inputs[0]
-        for rising, edge in ((True, "rise"), (False, "fall")):
-            values = []
-            for side in flop.sensitive(pin):
-                reference = bench.constraint(pin, "setup", rising, side, slew, slew, settings.limit)
-                bound = reference * (1 + settings.pushout)
-
-                def passes(value, side=side, bound=bound):
-                    delay = bench.constraint(pin, "setup", rising, side, slew, slew, value)
-                    return delay is not None and delay <= bound
-
-                values.append(search(passes, 0.0, settings.first_step, settings.resolution, settings.limit))
-            result[f"setup_{edge}"] = max(values)
-    return result
+        arcs = characterise.clock_to_q_table(bench, one_point)[(slew, load)]
+        setup = characterise.constraint_table(bench, one_point, "setup", flop.inputs[0])
+    return {
+        "clock_to_q_rise": arcs["rise"]["delay"],
+        "clock_to_q_fall": arcs["fall"]["delay"],
+        "setup_rise": setup[(True, slew, slew)],
+        "setup_fall": setup[(False, slew, slew)],
+    }
 
 
 def main(argv=None) -> int:
