@@ -33,7 +33,7 @@ MINIMUMS = {
     "devices.length": (0.15, "minimum gate length"),
     "devices.min_width": (0.42, "minimum device width"),
     "spines.width": (0.14, "met2 minimum width"),
-    "spines.end_inset": (0.07, "half the met2 spacing, kept between spine ends in neighbouring rows"),
+    "spines.end_inset": (0.33, "met2 of the power grid's via stacks reaches 0.185 from a rail's centre"),
 }
 
 LAYERS = {

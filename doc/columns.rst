@@ -41,10 +41,10 @@ cells.
 Spines and clocks
 -----------------
 
-The five met2 spines of every row stop 0.07 um inside the cell edges. The
+The five met2 spines of every row stop 0.33 um inside the cell edges. The
 column draws a met2 bridge over each junction, 0.14 um wide and reaching
-0.07 um onto the spine on each side, so SE, DE and RESET_B run as straight
-lines from the bottom end cap to the top one.
+0.07 um onto the spine on each side (0.80 um long in all), so SE, DE and
+RESET_B run as straight lines from the bottom end cap to the top one.
 
 The clock driver is mirrored, so the CK part of its CLK spine line faces the
 bottom end cap. Below the driver the CLK track carries CK, from the bottom end

@@ -38,7 +38,7 @@ under ``release`` are the project's own list of parts that are not built yet.
      - The only met2 ends at the column's bottom edge are the five spines, so CK would land on the CLK track. CK and CLK become one net, the driver's CLK branch becomes a latch, and flat LVS fails on every column.
      - high
      - Below the driver the CLK track carries CK from the bottom end cap to the driver's input. No bridge joins it to the driver's CLK output, and the CLKB track is not bridged there.
-     - In ``busk_clkdrv`` the CLK spine line is cut into a CLK part (y 0.07 to 0.78 um) and a CK part (y 0.92 to 2.65 um), and the column mirrors the driver so that the CK part faces the bottom end cap. ``tests/test_column.py`` finds CK one met2 shape from the bottom end cap to the driver's input and apart from CLK, and the CLKB piece of the bottom end cap unbridged, and the generator refuses a bridge that would join CK and CLK. Sign-off's flat lvs of ``busk_sdff_1_col16`` matched CK, CLK and CLKB as separate nets in ``signoff run signoff/busk.toml`` of 2026-12-19.
+     - In ``busk_clkdrv`` the CLK spine line is cut into a CLK part (y 0.33 to 0.78 um) and a CK part (y 0.92 to 2.39 um), and the column mirrors the driver so that the CK part faces the bottom end cap. ``tests/test_column.py`` finds CK one met2 shape from the bottom end cap to the driver's input and apart from CLK, and the CLKB piece of the bottom end cap unbridged, and the generator refuses a bridge that would join CK and CLK. Sign-off's flat lvs of ``busk_sdff_1_col16`` matched CK, CLK and CLKB as separate nets in ``signoff run signoff/busk.toml`` of 2026-12-19.
    * - 5
      - netgen matches pins by name, so a slice whose ``.subckt`` line swaps D and SI still matches. Only the column's positional instance lines expose the swap.
      - medium

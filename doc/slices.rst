@@ -9,9 +9,11 @@ and bottom edges on met1 and are shared with the mirrored neighbour.
 
 Five vertical met2 spines (CLK, CLKB, SE, DE and RESET_B) cross every slice at
 the same x, whether the slice uses them or not, so slices of different kinds
-can be stacked in one column. The spines stop 0.07 um inside the top and
-bottom edges to avoid shorts between cells of neighbouring rows that are
-offset by the distance between two spines. A column joins them with a met2
+can be stacked in one column. The spines stop 0.33 um inside the top and
+bottom edges. This avoids shorts between cells of neighbouring rows that are
+offset by the distance between two spines, and shorts to the met2 of the
+via stacks that a block's power grid drops onto the rails, which reaches
+0.185 um from the rail's centre. A column joins them with a met2
 bridge over each junction (see ``doc/columns.rst``). CLK and CLKB are
 produced once per column by the clock driver, and no slice has a clock
 inverter of its own.
@@ -64,7 +66,7 @@ um, in the coordinates of an unflipped cell with VGND at y = 0.
    * - Stack pitch
      - 0.48 for two gates that share diffusion without a contact
    * - Spines
-     - met2, 0.14 wide, from y 0.07 to 2.65, at x 2.53 (SE), 3.45 (DE), 3.91 (RESET_B), 8.05 (CLK) and 8.51 (CLKB)
+     - met2, 0.14 wide, from y 0.33 to 2.39, at x 2.53 (SE), 3.45 (DE), 3.91 (RESET_B), 8.05 (CLK) and 8.51 (CLKB)
    * - Stitch lines
      - met2 lines that the slices keep free for the column's scan stitch: A (SI) at x 0.69, B (Q) at x 1.15. busk_sdff_1 lands each on a via1 and met2 pad over its pin, which the LEF also lists as a met2 pin shape.
    * - Data pins
@@ -81,7 +83,7 @@ If you edit the template, note that busk refuses a file in which:
 - a rail is not centred on its edge;
 - a device name differs from the two above;
 - L is under 0.15, W under 0.42, the spine width under 0.14 or the spine end
-  inset under 0.07;
+  inset under 0.33;
 - the device bands overlap;
 - a spine or stitch line is off the met2 grid or shares a track with another;
 - a pin is less than 0.085 inside the left, bottom or top edge.
@@ -173,11 +175,11 @@ bottom end cap and the CLK part faces bit 0.
    * - CK
      - input
      - met2
-     - Column clock, on the upper part of the CLK spine line (y 0.92 to 2.65)
+     - Column clock, on the upper part of the CLK spine line (y 0.92 to 2.39)
    * - CLK
      - output
      - met2
-     - Clock to the slices, on the lower part of the CLK spine line (y 0.07 to 0.78)
+     - Clock to the slices, on the lower part of the CLK spine line (y 0.33 to 0.78)
    * - CLKB
      - output
      - met2

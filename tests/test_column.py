@@ -316,5 +316,5 @@ def test_bridge_refuses_a_short_spine(parts, kit_template):
     piece = next(piece for piece in drawn.spines if piece.name == "SE")
     piece.y0 += 5
     cells["busk_sdff_1"] = cli.Cell("sdff", 1, "busk_sdff_1", parts["busk_sdff_1"].module, drawn=drawn, layout=parts["busk_sdff_1"].layout)
-    with pytest.raises(ColumnError, match="the SE spine stops 0.075 um from junction 2, more than its end inset"):
+    with pytest.raises(ColumnError, match="the SE spine stops 0.335 um from junction 2, more than its end inset"):
         cli.layout_column(cli.ColumnBuild(SDFF_COLUMN), cells, kit_template)

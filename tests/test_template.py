@@ -161,8 +161,9 @@ REJECTED = [
     # Spines and stitch tracks
     ("spine width 0.139", lambda t: {"spines.width": 0.139}, "spines.width"),
     ("spine end inset 0", lambda t: {"spines.end_inset": 0.0}, "spines.end_inset"),
-    ("spine end inset negative", lambda t: {"spines.end_inset": -0.07}, "spines.end_inset"),
-    ("spine end inset 0.069", lambda t: {"spines.end_inset": 0.069}, "spines.end_inset"),
+    ("spine end inset negative", lambda t: {"spines.end_inset": -0.33}, "spines.end_inset"),
+    ("spine end inset 0.07", lambda t: {"spines.end_inset": 0.07}, "spines.end_inset"),
+    ("spine end inset 0.329", lambda t: {"spines.end_inset": 0.329}, "spines.end_inset"),
     ("spine end insets meeting", lambda t: {"spines.end_inset": t.site.height / 2}, "spines.end_inset"),
     ("spine end insets crossing", lambda t: {"spines.end_inset": t.site.height / 2 + 0.001}, "spines.end_inset"),
     *[
@@ -229,7 +230,7 @@ ACCEPTED = [
     ("device width 0.42", lambda t: {"devices.min_width": 0.42}),
     ("device length 0.15", lambda t: {"devices.length": 0.15}),
     ("spine width 0.14", lambda t: {"spines.width": 0.14}),
-    ("spine end inset 0.07", lambda t: {"spines.end_inset": 0.07}),
+    ("spine end inset 0.33", lambda t: {"spines.end_inset": 0.33}),
     ("spine end insets 0.001 short of meeting", lambda t: {"spines.end_inset": t.site.height / 2 - 0.001}),
     ("SE spine on a free track", lambda t: {"spines.SE": free_track_x(t)}),
     ("SE spine 1e-7 off its track", lambda t: {"spines.SE": t.spines.SE + 1e-7}),

@@ -17,7 +17,7 @@ module busk_clkdrv (
 
     // Delays and limits from busk__tt_025C_1v80, at the slew nearest 0.04 ns and load 2 of each grid
     specify
-        (CK => CLK) = (0.169, 0.248);
+        (CK => CLK) = (0.169, 0.247);
         (CK => CLKB) = (0.211, 0.168);
     endspecify
 

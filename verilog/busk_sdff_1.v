@@ -22,9 +22,9 @@ module busk_sdff_1 (
     specify
         (posedge CLK => (Q +: D)) = (0.240, 0.264);
         $setuphold(posedge CLK, posedge D, 0.342, -0.114);
-        $setuphold(posedge CLK, negedge D, 0.572, -0.309);
-        $setuphold(posedge CLK, posedge SI, 0.340, -0.114);
-        $setuphold(posedge CLK, negedge SI, 0.564, -0.312);
+        $setuphold(posedge CLK, negedge D, 0.572, -0.308);
+        $setuphold(posedge CLK, posedge SI, 0.339, -0.114);
+        $setuphold(posedge CLK, negedge SI, 0.563, -0.312);
         $setuphold(posedge CLK, posedge SE, 0.611, -0.117);
         $setuphold(posedge CLK, negedge SE, 0.575, -0.223);
         $width(posedge CLK, 0.173);
