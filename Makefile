@@ -7,10 +7,12 @@ VENV := .venv
 VENV_STAMP := $(VENV)/installed
 BUILD_STAMP := build/built
 LIBERTY_STAMP := build/lib/characterised
+BLOCK_STAMP := build/block/routed
+BLOCK_SOURCES := $(wildcard block/*)
 SOURCES := $(wildcard busk/*.py) $(wildcard spec/*.toml) $(wildcard lib/*.lib)
 
 .DELETE_ON_ERROR:
-.PHONY: all venv check views lvs liberty clean
+.PHONY: all venv block check views lvs liberty clean
 
 all: $(LIBERTY_STAMP)
 
@@ -44,8 +46,16 @@ liberty:
 	@rm -f $(LIBERTY_STAMP)
 	$(VENV)/bin/python -m busk.characterise --build build --out build/lib $(if $(CELLS),--cells $(CELLS))
 
+# Place and route busk_block with OpenROAD-flow-scripts, from the slices
+# of the build and the committed typical Liberty
+block: $(BLOCK_STAMP)
+
+$(BLOCK_STAMP): $(BUILD_STAMP) $(BLOCK_SOURCES) lib/busk__tt_025C_1v80.lib
+	$(VENV)/bin/python -m busk.block
+	@touch $@
+
 # Run the tests, the per-slice LVS, then sign-off, and fail if any failed
-check: $(LIBERTY_STAMP)
+check: $(LIBERTY_STAMP) $(BLOCK_STAMP)
 	@status=0; \
 	start=$$(date +%s); echo "check: pytest"; \
 	$(VENV)/bin/pytest -q || status=1; \

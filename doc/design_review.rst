@@ -32,8 +32,8 @@ under ``release`` are the project's own list of parts that are not built yet.
    * - 3
      - An sdff in row r and an sedff in row r+1, offset by one site, put CLKB of one on CLK of the other at the shared edge. DRC stays clean because the shapes merge, and routed LVS fails.
      - high
-     - Spines end 0.07 um inside the top and bottom edges, and the column draws a met2 bridge over each junction.
-     - The template loader refuses an end inset under 0.07 um (``tests/test_template.py``), and ``tests/test_sticks.py`` requires every drawn spine to end at least that far inside the cell. ``busk_sdff_1_col16`` bridges every junction: ``tests/test_column.py`` finds a bridge on each spine at each of the 18 junctions but CLKB below the driver, and finds SE, DE and RESET_B each one met2 shape from end cap to end cap. Sign-off's flat lvs of the column matched its 476 devices and 39 ports in ``signoff run signoff/busk.toml`` of 2026-12-19. Because DRC stays clean, the shifted rows must be caught by LVS of the routed block, which is not built yet (``busk:routed``).
+     - Spines end inside the top and bottom edges, and the column draws a met2 bridge over each junction. The plan first set the inset to 0.07 um; finding 11 raised it to 0.33 um.
+     - The template loader refuses an end inset under 0.33 um (``tests/test_template.py``), and ``tests/test_sticks.py`` requires every drawn spine to end at least that far inside the cell. ``busk_sdff_1_col16`` bridges every junction: ``tests/test_column.py`` finds a bridge on each spine at each of the 18 junctions but CLKB below the driver, and finds SE, DE and RESET_B each one met2 shape from end cap to end cap. Sign-off's flat lvs of the column matched its 476 devices and 39 ports in ``signoff run signoff/busk.toml`` of 2026-12-19. Because DRC stays clean, the shifted rows must be caught by LVS of the routed block. In ``busk_block`` bit4 sits one site (0.46 um) right of bit3 in the row above, so CLK of bit4 lies over CLKB of bit3, and sign-off's routed check matched all 540 devices of the block in ``signoff run signoff/busk.toml`` of 2026-12-20 (``make block`` of the same day).
    * - 4
      - The only met2 ends at the column's bottom edge are the five spines, so CK would land on the CLK track. CK and CLK become one net, the driver's CLK branch becomes a latch, and flat LVS fails on every column.
      - high
@@ -70,6 +70,49 @@ under ``release`` are the project's own list of parts that are not built yet.
      - Extracted cells are compared with extracted cells in the same bench (kit sdfxtp_1 about 49 fJ at tt).
      - The clock report (``release:benches:clock_report``) and the kit comparison (``release:benches:kit_reference``), where CI reruns one kit point.
 
+Faults found in the changed plan
+--------------------------------
+
+The plan changed after the first slice was drawn, and a second review worked
+concrete cases through the changed parts: OpenROAD's power grid and detailed
+placement on the slice's LEF, and the driver and the sdff from their
+schematic netlists. The table gives the five faults it showed.
+
+.. list-table:: Faults found in the changed plan
+   :header-rows: 1
+   :widths: 3 32 7 29 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - The sky130hd power grid drops met1-to-met4 via stacks onto the rails wherever a met4 stripe crosses them, and their met2 reaches 0.185 um from the rail's centre. A spine from y 0.07 to 2.65 overlaps it by 0.115 um, so CLK and CLKB short to VSS in about 37 % of legal x positions.
+     - high
+     - Spines run from y 0.33 to 2.39 in ``spec/template.toml``, and no met2 of a slice comes within 0.33 um of the top or bottom edge. The column's bridges grow to 0.80 um.
+     - ``tests/test_template.py`` refuses an end inset of 0.07 and 0.329 um and accepts 0.33 um. In ``busk_block`` the VDD stripe at x 31.86 to 33.46 um lies over the CLK and CLKB spines of all eight slices, the driver and both end caps, and sign-off's routed check passed DRC (KLayout and Magic) and LVS of the block in ``signoff run signoff/busk.toml`` of 2026-12-20 (``make block`` of the same day, whose report is in the README).
+   * - 12
+     - The flow's CTS follows one clocked output of a non-sink cell and counts only register clock pins as sinks, so CLK gets a root buffer and CLKB none. The kit's clkbuf_4 adds 91 to 134 ps, and no timing check sees it, because CLKB carries no check.
+     - high
+     - CTS leaves CLK and CLKB alone. The block's flow checks on the final database that each joins the driver's output to slice pins only, and reports the routed skew between them.
+     - ``block/config.mk`` gives CTS ``-clk_nets CK``, which has one sink and so builds no tree, and ``block/column.tcl`` marks CLK and CLKB dont-touch for the resizer. ``make block`` reads the final database and stops unless each net joins the driver's output to slice pins and nothing else (``busk.block``, ``tests/test_block.py``). The fault ``cts_clock`` lets CTS buffer CLK, and the check stops the flow with "clock pair: CLK reaches clkbuf_0_CLK/A". The routed skew from OpenSTA (-23.5 ps rise, -35.1 ps fall at tt) agrees within 1.2 ps with a transient of the extracted driver into the routed loads (``tests/test_crosscheck.py``).
+   * - 13
+     - With 40 fF on each output, CLK rises in 115 ps at tt (limit 80) and 160 ps at ss (limit 150), and the falling-edge skew at ss is 56 to 65 ps (limit 40), because CLK's fall passes through the 2 x 0.42 um transmission gate.
+     - high
+     - The limits stay. The driver is sized to meet them with the extracted column as its load, and its bench also runs at sf and fs.
+     - ``benches/clkdrv.sp`` with the extracted 16-bit column misses 10 of its 12 rows (``busk:spec:clk_rise_slew_tt`` and the other ``busk:spec`` rows). The sizing and the sf and fs runs are not built yet.
+   * - 14
+     - An ideal clock source takes most of its charge back on the falling edge, so its net energy per cycle is 0.49 fJ on the kit flop's 1.33 fF pin where CV^2 is 4.3 fJ, while busk pays its clock load through the driver's VPWR. A target of 0.6 times the kit figure also makes the kit a pass mark.
+     - medium
+     - Each clock source is counted as VDD times the charge it delivers on rising edges, for both cells. Every target is an absolute figure from a hand budget (at most 30 fJ per bit at tt).
+     - Not built yet (``release:benches:clock_report``, ``release:review:clock_energy``).
+   * - 15
+     - About 745 runs per flop cell and corner for eight flop cells at two corners is 35 to 72 min on 2 cores against 20 min, before skewed setup and hold runs.
+     - high
+     - The grid and search effort are set from the cost per point on an extracted slice. Searches start from the neighbouring point, skewed runs cover only the worst arc of each pin, and drives of one kind share setup and hold where a CI bench shows them within 1 ps.
+     - Characterisation of one flop and the driver takes about 11 minutes on 2 cores (``release:budget:characterisation``, ``doc/characterisation.rst``).
+
 Cases from a second review of the plan
 --------------------------------------
 
@@ -90,7 +133,7 @@ rule given here when it is built. Only the driver bench is built so far.
      - ``release:review:clock_energy``
    * - The driver's skew limit covers only CLK rise against CLKB fall. The two branches differ, so the other edge can overlap master and slave gates even when the first one is matched.
      - The same skew limits apply to CLK fall against CLKB rise. Both edges are measured with the driver loaded by the extracted 16-bit column.
-     - built in ``benches/clkdrv.sp``; not met (-55.3 ps at tt, -139.1 ps at ss)
+     - built in ``benches/clkdrv.sp``; not met (-55.5 ps at tt, -139.4 ps at ss)
      - ``busk:spec:fall_skew_tt``, ``busk:spec:fall_skew_ss``
    * - Liberty setup and hold assume that CLK and CLKB switch together, while the driver may skew them by up to its limit. Timing analysis sees only CLK, so the extra margin is never checked.
      - Setup and hold are simulated at the driver's skew limit in both directions, and the worst increase at each corner is published as a required clock uncertainty.

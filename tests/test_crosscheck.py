@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from busk import libread
+from busk import block, libread
 from busk.corners import Corner, model_lines
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -71,6 +71,15 @@ CAPACITANCE_AC_TOLERANCE = 0.20
 CAPACITANCE_HAND_TOLERANCE = 0.25
 LEAKAGE_TOLERANCE = 0.10
 ENERGY_TOLERANCE = 0.10
+
+# Routed skew: OpenSTA's figure from make block against a transient of the
+# extracted driver into lumped loads of the routed nets' capacitance. 5 ps is
+# under half the 11.6 ps between the two edges' skews of the run of
+# 2026-12-20 (-23.5 and -35.1 ps), so a swapped edge, a factor of 2 or a
+# flipped sign fails.
+BLOCK_FACTS = REPOSITORY / "build" / "block" / "facts.txt"
+SKEW_TOLERANCE = 5 * PS
+SKEW_CK_SLEW = 0.01 * NS
 
 # Oxide capacitance per area of the tt models, 3.9 eps0 over toxe
 EPSILON_OXIDE = 3.9 * 8.854e-12
@@ -669,3 +678,55 @@ def test_hand_sum_missing_netlist():
     print("hand sum: no netlist")
     with pytest.raises(CrosscheckError, match="absent.spice: No such file or directory"):
         hand_capacitance(CASES / "absent.spice", "pair", "A")
+
+
+# Routed skew of the block
+
+
+def routed_skew(folder, facts_path=BLOCK_FACTS):
+    """OpenSTA's routed skews of the block beside ngspice's, in seconds, by edge."""
+    if not Path(facts_path).exists():
+        raise CrosscheckError(f"no {Path(facts_path).name}; run make block")
+    facts = block.read_facts(Path(facts_path).read_text())
+    timed = {skew.edge: skew.picoseconds * PS for skew in block.skews(facts)}
+    for net in ("CLK", "CLKB"):
+        if net not in facts.capacitance:
+            raise CrosscheckError(f"{Path(facts_path).name} gives no capacitance of {net}")
+
+    # Drive the extracted driver into the routed loads
+    parameters = {
+        "vdd": CORNER.vdd,
+        "ck_ramp": SKEW_CK_SLEW / SLEW_SPAN,
+        "rise_at": 1 * NS,
+        "fall_at": 3 * NS,
+        "stop": 5 * NS,
+        "clk_load": facts.capacitance["CLK"],
+        "clkb_load": facts.capacitance["CLKB"],
+    }
+    measures = simulate("skew.sp", parameters, folder, cells=(DRIVER,))
+    simulated = {
+        "rise": required(measures, "clkb_fall") - required(measures, "clk_rise"),
+        "fall": required(measures, "clkb_rise") - required(measures, "clk_fall"),
+    }
+    return timed, simulated
+
+
+def test_routed_skew(tmp_path):
+    timed, simulated = routed_skew(tmp_path)
+    for edge in ("rise", "fall"):
+        print(f"routed {edge} skew: OpenSTA {timed[edge] / PS:+.1f} ps, ngspice {simulated[edge] / PS:+.1f} ps")
+    for edge in ("rise", "fall"):
+        assert abs(simulated[edge] - timed[edge]) <= SKEW_TOLERANCE, edge
+
+
+def test_routed_skew_needs_facts(tmp_path):
+    with pytest.raises(CrosscheckError, match="no missing.txt; run make block"):
+        routed_skew(tmp_path, tmp_path / "missing.txt")
+
+
+def test_routed_skew_needs_capacitance(tmp_path):
+    case = Path(__file__).resolve().parent / "cases" / "block" / "facts.txt"
+    text = "\n".join(line for line in case.read_text().splitlines() if not line.startswith("netcap CLKB"))
+    (tmp_path / "facts.txt").write_text(text + "\n")
+    with pytest.raises(CrosscheckError, match="gives no capacitance of CLKB"):
+        routed_skew(tmp_path / "run", tmp_path / "facts.txt")

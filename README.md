@@ -17,7 +17,7 @@ The cells that a full build writes are listed in `spec/library.toml`.
 
 ## Slices and columns
 
-Every cell is drawn and passes the drc, lvs, pex, lef, logic and rebuilt checks of sign-off. The row cells pass abutment, and every cell with devices passes original. `busk_sdff_1`, `busk_clkdrv` and `busk_endcap` pass the liberty and arcs checks at both corners. Sign-off's original check does not compare a cell without devices, so the end cap is compared with the kit by the project's own `python -m busk.original`, and that item stays on `signoff/pending` as a `tool:` row. The routed check stays open until the routed block exists, and the clock driver misses its slew and skew limits in its own bench (see below). The areas are from `signoff run signoff/busk.toml` of 2026-12-19, and the kit flop's figures from the PDK's LEF and SPICE netlist.
+Every cell is drawn and passes the drc, lvs, pex, lef, logic and rebuilt checks of sign-off. The row cells pass abutment, and every cell with devices passes original. `busk_sdff_1`, `busk_clkdrv` and `busk_endcap` pass the liberty and arcs checks at both corners. Sign-off's original check does not compare a cell without devices, so the end cap is compared with the kit by the project's own `python -m busk.original`, and that item stays on `signoff/pending` as a `tool:` row. Every row cell also routes in `busk_block` and passes sign-off's routed check (see Routed block). The clock driver misses its slew and skew limits in its own bench (see below). The areas are from `signoff run signoff/busk.toml` of 2026-12-19, and the kit flop's figures from the PDK's LEF and SPICE netlist.
 
 | Cell | Size (um) | Area (um2) | Per bit (um2) | Transistors |
 |---|---|---|---|---|
@@ -33,16 +33,84 @@ busk checks its inputs before it writes anything. A bad option, an unknown slice
 
 ### Clock driver bench
 
-Sign-off runs `benches/clkdrv.sp` at both corners over the CK slews of the Liberty grid. The bench drives the CK port of an extracted `busk_sdff_1_col16`, so the driver carries the spines of all 16 slices. The driver misses its limits, and the rows stay open in `signoff/pending` until it is sized for the column. The figures are the worst over the CK slews in `signoff run signoff/busk.toml` of 2026-12-20.
+Sign-off runs `benches/clkdrv.sp` at both corners over the CK slews of the Liberty grid. The bench drives the CK port of an extracted `busk_sdff_1_col16`, so the driver carries the spines of all 16 slices. The driver misses its limits, and the rows stay open in `signoff/pending` until it is sized for the column. The figures are the worst over the CK slews in `signoff run signoff/busk.toml` of 2026-12-20, after the spines were shortened to end 0.33 um inside the cell.
 
 | Figure | Limit tt / ss | tt | ss |
 |---|---|---|---|
-| CLK rise slew, 20 to 80 % | 80 / 150 ps | 241.7 ps | 313.0 ps |
-| CLK fall slew | 80 / 150 ps | 136.3 ps | 185.1 ps |
-| CLKB rise slew | 80 / 150 ps | 212.9 ps | 285.4 ps |
-| CLKB fall slew | 80 / 150 ps | 77.6 ps | 117.6 ps |
-| skew, CLKB fall to CLK rise | within 25 / 40 ps | -110.8 ps | -161.9 ps |
-| skew, CLKB rise to CLK fall | within 25 / 40 ps | -55.3 ps | -139.1 ps |
+| CLK rise slew, 20 to 80 % | 80 / 150 ps | 241.5 ps | 312.8 ps |
+| CLK fall slew | 80 / 150 ps | 136.2 ps | 185.0 ps |
+| CLKB rise slew | 80 / 150 ps | 212.5 ps | 284.9 ps |
+| CLKB fall slew | 80 / 150 ps | 77.5 ps | 117.4 ps |
+| skew, CLKB fall to CLK rise | within 25 / 40 ps | -110.8 ps | -161.8 ps |
+| skew, CLKB rise to CLK fall | within 25 / 40 ps | -55.5 ps | -139.4 ps |
+
+## Routed block
+
+`busk_block` shows the row cells in a real block. It is an 8-bit LFSR (x^8 + x^6 + x^5 + x^4 + 1) with a parallel load, whose next state is built from kit hd cells and feeds the D pins of eight `busk_sdff_1` slices. The slices form a scan chain from SI to SO, with SE at a block port, and one `busk_clkdrv` drives CLK and CLKB of every slice from the block's clock CK. The slices stand in a column with the driver below them and a `busk_endcap` at each end, under the met4 stripe of VDD. Bits 4 to 7 sit one site to the right of bits 0 to 3, so that bit4's CLK spine lies over bit3's CLKB spine in the row below.
+
+`make block` runs OpenROAD-flow-scripts from `$FLOW_HOME` on its sky130hd platform with the design's own `block/config.mk`, `block/busk_block.v` and `block/busk_block.sdc`. The slices come in from `build/lef/` and `build/gds/` and the typical Liberty from `lib/`. The flow's results are in `build/block/`, and each stage's output is in `build/block/STAGE.log`. `make block` prints one line per stage, and stops with one line that names the file if a LEF, GDS or Liberty file of a busk cell is missing, or names the stage and its log if a stage fails. Sign-off's routed check reads `6_final.odb` and `6_final.gds` from `build/block/results/sky130hd/busk_block/base/`.
+
+The end caps have no logic, so synthesis would remove them. `block/column.tcl` adds them as physical cells and places the column before the taps are inserted, so the taps go around it. Clock tree synthesis must not touch CLK and CLKB, because it would buffer CLK and leave CLKB. The flow gives CTS only the net CK, which has the driver as its one sink, so no tree is built, and CLK and CLKB are marked dont-touch for the resizer. After the flow, `make block` reads the final database and stops unless CLK and CLKB each join the driver's output to slice pins and nothing else. It then writes `build/block/report.md`, with the routed skew between CLK and CLKB at the slices from OpenSTA with the typical Liberty and the parasitics extracted by the flow.
+
+The figures below are from `make block` of 2026-12-20 on this machine, run on the working tree of the commit that added the block. The 2-core times are of a second run of the same inputs, restricted to two cores with `taskset -c 0,1` and `NUM_CORES=2`, which gave the same facts file. Both are within the plan's 5 minutes for the block. Utilisation counts every cell but fill, taps included, over the core.
+
+| figure | value |
+|---|---|
+| die | 56.12 x 54.40 um |
+| core | 45.08 x 43.52 um at (5.52, 5.44) |
+| utilisation (cells and taps over the core) | 35.7 % |
+| worst setup slack at the SDC period | 1.590 ns |
+| routed skew, CLKB fall less CLK rise, worst | -23.5 ps at bit4 |
+| routed skew, CLKB rise less CLK fall, worst | -35.1 ps at bit4 |
+
+| cells | count |
+|---|---|
+| busk_clkdrv | 1 |
+| busk_endcap | 2 |
+| busk_sdff_1 | 8 |
+| kit fill | 213 |
+| kit logic | 32 |
+| kit taps | 23 |
+
+| instance | cell | row | x (um) | orientation | spines under a met4 stripe |
+|---|---|---|---|---|---|
+| cap_bottom | busk_endcap | 3 | 24.38 | MX | CLK (VDD 31.86 to 33.46), CLKB (VDD 31.86 to 33.46) |
+| driver | busk_clkdrv | 4 | 24.38 | R0 | CLK (VDD 31.86 to 33.46), CLKB (VDD 31.86 to 33.46) |
+| bit0 | busk_sdff_1 | 5 | 24.38 | MX | CLK (VDD 31.86 to 33.46), CLKB (VDD 31.86 to 33.46) |
+| bit1 | busk_sdff_1 | 6 | 24.38 | R0 | CLK (VDD 31.86 to 33.46), CLKB (VDD 31.86 to 33.46) |
+| bit2 | busk_sdff_1 | 7 | 24.38 | MX | CLK (VDD 31.86 to 33.46), CLKB (VDD 31.86 to 33.46) |
+| bit3 | busk_sdff_1 | 8 | 24.38 | R0 | CLK (VDD 31.86 to 33.46), CLKB (VDD 31.86 to 33.46) |
+| bit4 | busk_sdff_1 | 9 | 24.84 | MX | CLK (VDD 31.86 to 33.46), CLKB (VDD 31.86 to 33.46) |
+| bit5 | busk_sdff_1 | 10 | 24.84 | R0 | CLK (VDD 31.86 to 33.46), CLKB (VDD 31.86 to 33.46) |
+| bit6 | busk_sdff_1 | 11 | 24.84 | MX | CLK (VDD 31.86 to 33.46), CLKB (VDD 31.86 to 33.46) |
+| bit7 | busk_sdff_1 | 12 | 24.84 | R0 | CLK (VDD 31.86 to 33.46), CLKB (VDD 31.86 to 33.46) |
+| cap_top | busk_endcap | 13 | 24.38 | MX | CLK (VDD 31.86 to 33.46), CLKB (VDD 31.86 to 33.46) |
+
+| lower | upper | x offset (um) |
+|---|---|---|
+| cap_bottom | driver | +0.00 |
+| driver | bit0 | +0.00 |
+| bit0 | bit1 | +0.00 |
+| bit1 | bit2 | +0.00 |
+| bit2 | bit3 | +0.00 |
+| bit3 | bit4 | +0.46 |
+| bit4 | bit5 | +0.00 |
+| bit5 | bit6 | +0.00 |
+| bit6 | bit7 | +0.00 |
+| bit7 | cap_top | -0.46 |
+
+| Stage | 8 cores (s) | 2 cores (s) |
+|---|---|---|
+| synth | 9 | 11 |
+| floorplan | 13 | 14 |
+| place | 26 | 17 |
+| cts | 10 | 11 |
+| route | 22 | 27 |
+| finish | 19 | 20 |
+| report | 2 | 2 |
+| total | 101 | 104 |
+
+The CLK and CLKB spines of every busk cell in the column lie under the VDD stripe, where the power grid's via stacks land on each rail. The slices' LEF needed no change for the flow other than the shorter spines: the li1 pins D, SI and Q are reached through mcon and met1, and the spines through met2.
 
 ## What you need
 
@@ -53,6 +121,7 @@ Sign-off runs `benches/clkdrv.sp` at both corners over the CK slews of the Liber
 | Magic, Netgen, KLayout, ngspice | Layout, LVS and simulation tools, on your PATH |
 | Icarus Verilog, `patch` | The tests compile the Verilog models with `iverilog` and apply the fault patches with `patch` |
 | sky130A PDK | At `$PDK_ROOT/sky130A` |
+| OpenROAD-flow-scripts | At `$FLOW_HOME`, with its sky130hd platform, and OpenROAD and Yosys on your PATH, for `make block` |
 
 The Python packages are pinned in `requirements.txt`. The first `make` installs them from PyPI, so it needs network access.
 
@@ -65,7 +134,7 @@ make
 make check
 ```
 
-`make` creates the venv in `.venv` with `python3.11 -m venv`, installs `requirements.txt` and then busk itself (editable, without dependencies), builds every cell and column into `build/` with `.venv/bin/python -m busk --out build`, and then characterises every cell into `build/lib/` with `.venv/bin/python -m busk.characterise`. Characterisation runs `signoff extract` for each cell and stops, writing nothing, if the layout does not match its schematic. It takes about 4 minutes on 8 cores. `make check` runs the tests with `.venv/bin/pytest -q`, the per-slice LVS and then `signoff run signoff/busk.toml`. It fails if any of them fails, and it runs each step even after an earlier one failed.
+`make` creates the venv in `.venv` with `python3.11 -m venv`, installs `requirements.txt` and then busk itself (editable, without dependencies), builds every cell and column into `build/` with `.venv/bin/python -m busk --out build`, and then characterises every cell into `build/lib/` with `.venv/bin/python -m busk.characterise`. Characterisation runs `signoff extract` for each cell and stops, writing nothing, if the layout does not match its schematic. It takes about 4 minutes on 8 cores. `make check` builds the routed block if it is not built (about 2 minutes on 8 cores), then runs the tests with `.venv/bin/pytest -q`, the per-slice LVS and then `signoff run signoff/busk.toml`. It fails if any of them fails, and it runs each step even after an earlier one failed.
 
 The venv is created again from scratch whenever `requirements.txt` or `pyproject.toml` changes. The build runs again whenever a file in `busk/` or `spec/` changes.
 
@@ -73,7 +142,8 @@ The venv is created again from scratch whenever `requirements.txt` or `pyproject
 |---|---|
 | `make` | Create the venv if needed, build every cell into `build/` and characterise it into `build/lib/` |
 | `make liberty CELLS=busk_sdff_1` | Characterise only the cells named, from the layout already in `build/` |
-| `make check` | Build, then run the tests, the per-slice LVS and sign-off |
+| `make block` | Build, then place and route `busk_block` in `build/block/` |
+| `make check` | Build, characterise and place and route the block, then run the tests, the per-slice LVS and sign-off |
 | `make lvs` | Build, then run Magic's hierarchical extraction and netgen with property checking on every slice, one line per cell |
 | `make views` | Build and characterise, and copy the committed views into the repository |
 | `make clean` | Remove `build/` and `.venv` |
@@ -100,6 +170,7 @@ The last line that sign-off prints is its verdict. Only `SIGNOFF PASS` means tha
 | `doc/characterisation.rst` | User guide to the characteriser, its corners, tables and results, and the kit flop in the same bench |
 | `spec/characterisation.toml` | Corners, grids, search effort and worker count of the characteriser |
 | `lib/` | Liberty files, committed |
+| `block/` | The routed block: Verilog, SDC, the flow's design configuration and the Tcl that places the column and reads the final database |
 | `benches/` | The clock driver bench that sign-off runs, and `kit_point.py`, which runs the slice and the kit flop in the same bench |
 | `doc/design_review.rst` | Findings of the design review and the test or run that covers each |
 | `tests/` | pytest tests. Inputs written for them are in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`, and fault patches in `tests/faults/`. |
@@ -118,10 +189,10 @@ Generation is deterministic. `tests/test_rebuild.py` builds the library twice an
 
 ## CI
 
-CI runs `.ci/run` from a fresh clone. The script first installs `patch` from Debian's packages where it is missing, then checks that `python3.11`, `make`, `timeout`, `patch`, Magic, Netgen, KLayout, ngspice, Icarus Verilog (`iverilog` and `vvp`) and `signoff` are on the PATH and that `$PDK_ROOT/sky130A` exists, and stops with one line that names whatever is missing. It then runs `make build/built` (venv and layout build), `make` (characterisation) and `make check`, prints `signoff/pending`, and prints the time of each step and the total. On this machine (8 cores) a run of commit 346f90b took 1185 s on 2026-12-20: 60 s for the venv and build, 237 s for characterisation, 187 s for pytest, 5 s for the per-slice LVS and 695 s for sign-off. CI is stopped with an error if it runs past 60 minutes.
+CI runs `.ci/run` from a fresh clone. The script first installs `patch` from Debian's packages where it is missing, then checks that `python3.11`, `make`, `timeout`, `patch`, Magic, Netgen, KLayout, ngspice, Icarus Verilog (`iverilog` and `vvp`), Yosys, OpenROAD and `signoff` are on the PATH, that `$PDK_ROOT/sky130A` exists and that `$FLOW_HOME` holds OpenROAD-flow-scripts' Makefile, and stops with one line that names whatever is missing. It then runs `make build/built` (venv and layout build), `make` (characterisation), `make block` (the routed block) and `make check`, prints `signoff/pending`, and prints the time of each step and the total. CI is stopped with an error if it runs past 60 minutes.
 
 Caches are kept in a temporary folder, so the script works with an empty HOME. You can run it the way CI does:
 
 ```sh
-env -i HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT bash .ci/run
+env -i HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME bash .ci/run
 ```
