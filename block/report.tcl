@@ -13,6 +13,7 @@ set worst_slack [sta::worst_slack_cmd max]
 set block [ord::get_db_block]
 set units [expr {double([$block getDbUnitsPerMicron])}]
 set out [open $::env(BLOCK_FACTS) w]
+puts $out "# busk_block facts, written by block/report.tcl from the final database"
 
 proc um { value } {
   global units

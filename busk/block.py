@@ -135,7 +135,7 @@ def read_facts(text: str) -> Facts:
     ended = False
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
-        if not fields:
+        if not fields or fields[0].startswith("#"):
             continue
         if ended:
             raise BlockError(f"block facts line {number}: text after end")

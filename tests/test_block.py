@@ -1,5 +1,9 @@
 """Routed block tests."""
 
+import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -7,6 +11,7 @@ import pytest
 from busk import block, template
 from busk.block import BlockError, Instance
 
+REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "block"
 FACTS = (CASES / "facts.txt").read_text()
 LINES = FACTS.splitlines()
@@ -273,7 +278,8 @@ def test_passed_stage_gives_time(tmp_path):
     flow = fake_flow(tmp_path, "synth:\n\t@echo $(DESIGN_CONFIG)\n")
     log = tmp_path / "synth.log"
     assert isinstance(block.run_stage("synth", flow, tmp_path, log), float)
-    assert log.read_text().strip() == f"{tmp_path}/block/config.mk"
+    # Make run from make adds its directory lines, so look for the line alone
+    assert f"{tmp_path}/block/config.mk" in log.read_text().splitlines()
 
 
 def test_flow_variables_split(tmp_path):
@@ -295,3 +301,31 @@ def test_flow_variables_without_rule(tmp_path):
     flow = fake_flow(tmp_path, "all:\n\t@true\n")
     with pytest.raises(BlockError, match="make could not read block/config.mk: .*print-RESULTS_DIR"):
         block.flow_variables(flow, tmp_path, ("RESULTS_DIR",))
+
+
+# Whole command
+
+def test_missing_lef_stops_the_block(tmp_path):
+    # Copy the block and its Liberty, but no build
+    print("command: make block's entry point on a project without build/")
+    for folder in ("block", "lib", "spec"):
+        shutil.copytree(REPOSITORY / folder, tmp_path / folder)
+    result = subprocess.run(
+        [sys.executable, "-m", "busk.block", "--root", str(tmp_path)],
+        capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(REPOSITORY)),
+    )
+    print(result.stdout + result.stderr, end="")
+    assert result.returncode == 1
+    assert result.stderr.splitlines() == ["block: build/lef/busk_sdff_1.lef is missing (ADDITIONAL_LEFS of block/config.mk); run make first"]
+    assert not (tmp_path / "build").exists()
+
+
+def test_missing_flow_stops_the_block(tmp_path):
+    print("command: make block's entry point without FLOW_HOME")
+    environment = {name: value for name, value in os.environ.items() if name != "FLOW_HOME"}
+    result = subprocess.run(
+        [sys.executable, "-m", "busk.block", "--root", str(tmp_path)],
+        capture_output=True, text=True, env=dict(environment, PYTHONPATH=str(REPOSITORY)),
+    )
+    assert result.returncode == 2
+    assert result.stderr.splitlines() == ["block: FLOW_HOME does not name OpenROAD-flow-scripts' flow folder"]

@@ -52,7 +52,7 @@ Sign-off runs `benches/clkdrv.sp` at both corners over the CK slews of the Liber
 
 The end caps have no logic, so synthesis would remove them. `block/column.tcl` adds them as physical cells and places the column before the taps are inserted, so the taps go around it. Clock tree synthesis must not touch CLK and CLKB, because it would buffer CLK and leave CLKB. The flow gives CTS only the net CK, which has the driver as its one sink, so no tree is built, and CLK and CLKB are marked dont-touch for the resizer. After the flow, `make block` reads the final database and stops unless CLK and CLKB each join the driver's output to slice pins and nothing else. It then writes `build/block/report.md`, with the routed skew between CLK and CLKB at the slices from OpenSTA with the typical Liberty and the parasitics extracted by the flow.
 
-The figures below are from `make block` of 2026-12-20 on this machine, run on the working tree of the commit that added the block. The 2-core times are of a second run of the same inputs, restricted to two cores with `taskset -c 0,1` and `NUM_CORES=2`, which gave the same facts file. Both are within the plan's 5 minutes for the block. Utilisation counts every cell but fill, taps included, over the core.
+The figures below are from `make block` in the CI run of commit d5d12ce on 2026-12-20, on this machine with 8 cores. The 2-core times are of a run of the same inputs restricted to two cores with `taskset -c 0,1` and `NUM_CORES=2`, which gave the same facts file. Both are within the plan's 5 minutes for the block. Utilisation counts every cell but fill, taps included, over the core. Of the 32 kit logic cells, 20 are the buffers that the flow puts on the block's ports.
 
 | figure | value |
 |---|---|
@@ -101,14 +101,14 @@ The figures below are from `make block` of 2026-12-20 on this machine, run on th
 
 | Stage | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| synth | 9 | 11 |
-| floorplan | 13 | 14 |
-| place | 26 | 17 |
-| cts | 10 | 11 |
+| synth | 10 | 11 |
+| floorplan | 14 | 14 |
+| place | 32 | 17 |
+| cts | 11 | 11 |
 | route | 22 | 27 |
 | finish | 19 | 20 |
 | report | 2 | 2 |
-| total | 101 | 104 |
+| total | 110 | 104 |
 
 The CLK and CLKB spines of every busk cell in the column lie under the VDD stripe, where the power grid's via stacks land on each rail. The slices' LEF needed no change for the flow other than the shorter spines: the li1 pins D, SI and Q are reached through mcon and met1, and the spines through met2.
 
@@ -189,7 +189,7 @@ Generation is deterministic. `tests/test_rebuild.py` builds the library twice an
 
 ## CI
 
-CI runs `.ci/run` from a fresh clone. The script first installs `patch` from Debian's packages where it is missing, then checks that `python3.11`, `make`, `timeout`, `patch`, Magic, Netgen, KLayout, ngspice, Icarus Verilog (`iverilog` and `vvp`), Yosys, OpenROAD and `signoff` are on the PATH, that `$PDK_ROOT/sky130A` exists and that `$FLOW_HOME` holds OpenROAD-flow-scripts' Makefile, and stops with one line that names whatever is missing. It then runs `make build/built` (venv and layout build), `make` (characterisation), `make block` (the routed block) and `make check`, prints `signoff/pending`, and prints the time of each step and the total. CI is stopped with an error if it runs past 60 minutes.
+CI runs `.ci/run` from a fresh clone. The script first installs `patch` from Debian's packages where it is missing, then checks that `python3.11`, `make`, `timeout`, `patch`, Magic, Netgen, KLayout, ngspice, Icarus Verilog (`iverilog` and `vvp`), Yosys, OpenROAD and `signoff` are on the PATH, that `$PDK_ROOT/sky130A` exists and that `$FLOW_HOME` holds OpenROAD-flow-scripts' Makefile, and stops with one line that names whatever is missing. It then runs `make build/built` (venv and layout build), `make` (characterisation), `make block` (the routed block) and `make check`, prints `signoff/pending`, and prints the time of each step and the total. On this machine (8 cores) the run of commit d5d12ce on 2026-12-20 took 1266 s: 70 s for the venv and build, 252 s for characterisation, 110 s for the block, 159 s for pytest, 5 s for the per-slice LVS and 670 s for sign-off. One test of that run failed (a fake flow's log held make's directory lines when pytest ran under make) and was corrected before the next commit. CI is stopped with an error if it runs past 60 minutes.
 
 Caches are kept in a temporary folder, so the script works with an empty HOME. You can run it the way CI does:
 
