@@ -126,7 +126,7 @@ def run_stage(stage: str, flow_home, root: Path, log: Path) -> float:
 def _numbers(fields, count):
     if len(fields) != count:
         raise ValueError(f"{count} fields expected, {len(fields)} found")
-    return tuple(float(value) for value in fields)
+    return tuple(_finite(value) for value in fields)
 
 
 def read_facts(text: str) -> Facts:
@@ -147,13 +147,13 @@ def read_facts(text: str) -> Facts:
                 facts.core = _numbers(values, 4)
             elif record == "row":
                 name, y, orient = values
-                facts.rows.append((name, float(y), orient))
+                facts.rows.append((name, _finite(y), orient))
             elif record == "stripe":
                 net, layer, x0, x1 = values
-                facts.stripes.append((net, layer, float(x0), float(x1)))
+                facts.stripes.append((net, layer, _finite(x0), _finite(x1)))
             elif record == "inst":
                 name, master, x, y, orient = values
-                facts.instances[name] = Instance(name, master, float(x), float(y), orient)
+                facts.instances[name] = Instance(name, master, _finite(x), _finite(y), orient)
             elif record == "slicepin":
                 instance, master, pin, net = values
                 facts.slice_pins[(instance, pin)] = net
@@ -162,7 +162,7 @@ def read_facts(text: str) -> Facts:
                 facts.arrivals[(instance, pin)] = (_finite(rise), _finite(fall))
             elif record == "master":
                 name, width, height, kind, count = values
-                facts.masters[name] = Master(float(width), float(height), kind, int(count))
+                facts.masters[name] = Master(_finite(width), _finite(height), kind, int(count))
             elif record == "netpin":
                 facts.net_pins.append(NetPin(*values))
             elif record == "netport":
@@ -265,6 +265,12 @@ def row_of(facts: Facts, y: float) -> int:
     raise BlockError(f"block facts: no row at y {y:.3f}")
 
 
+def width_of(facts: Facts, instance: Instance) -> float:
+    if instance.master not in facts.masters:
+        raise BlockError(f"block facts: no master record of {instance.master}")
+    return facts.masters[instance.master].width
+
+
 def spines_under_stripes(facts: Facts, instance: Instance, template) -> list:
     """Name each spine of instance whose met2 lies under a met4 stripe."""
     if instance.orient not in ("R0", "MX"):
@@ -329,11 +335,12 @@ def report(facts: Facts, times: dict, template, run: str) -> str:
         under = spines_under_stripes(facts, instance, template)
         lines.append(f"| {instance.name} | {instance.master} | {row_of(facts, instance.y)} | {instance.x:.2f} | {instance.orient} | {', '.join(under) or 'none'} |")
 
-    # Pair the cells that sit one above the other
+    # Pair the cells that overlap in x in neighbouring rows
     lines += ["", "| lower | upper | x offset (um) |", "|---|---|---|"]
     for lower in placed:
         for upper in placed:
-            if row_of(facts, upper.y) == row_of(facts, lower.y) + 1 and abs(upper.x - lower.x) < 13:
+            overlap = upper.x < lower.x + width_of(facts, lower) and lower.x < upper.x + width_of(facts, upper)
+            if row_of(facts, upper.y) == row_of(facts, lower.y) + 1 and overlap:
                 lines.append(f"| {lower.name} | {upper.name} | {upper.x - lower.x:+.2f} |")
 
     # Time each stage

@@ -79,8 +79,11 @@ def test_real_facts_parse():
         ("master busk_endcap 8.740 2.720 CORE 2", "master busk_endcap 8.740 2.720 CORE two", "invalid literal"),
         ("stripe VDD met4 31.860 33.460", "strap VDD met4 31.860 33.460", "unknown record strap"),
         ("end", "end now", "end takes no fields"),
+        ("die 0.000 0.000 56.120 54.400", "die 0.000 0.000 nan 54.400", "nan is not a finite number"),
+        ("stripe VDD met4 31.860 33.460", "stripe VDD met4 31.860 inf", "inf is not a finite number"),
+        ("inst bit0 busk_sdff_1 24.380 19.040 MX", "inst bit0 busk_sdff_1 nan 19.040 MX", "nan is not a finite number"),
     ],
-    ids=["garbled", "nan", "inf", "few", "many", "netpin", "count", "unknown", "end"],
+    ids=["garbled", "nan", "inf", "few", "many", "netpin", "count", "unknown", "end", "die nan", "stripe inf", "inst nan"],
 )
 def test_bad_record_names_its_line(old, new, message):
     print("facts: refuse", new)
@@ -329,3 +332,18 @@ def test_missing_flow_stops_the_block(tmp_path):
     )
     assert result.returncode == 2
     assert result.stderr.splitlines() == ["block: FLOW_HOME does not name OpenROAD-flow-scripts' flow folder"]
+
+
+def test_report_pairs_only_overlapping_cells(slice_template):
+    # Move bit5 clear of bit4's x span, one site past its right edge
+    print("report: neighbours in x only")
+    moved = edit(swap=[("inst bit5 busk_sdff_1 24.840 32.640 R0", "inst bit5 busk_sdff_1 38.180 32.640 R0")])
+    text = block.report(block.read_facts(moved), {}, slice_template, "test")
+    assert "| bit4 | bit5 |" not in text and "| bit3 | bit4 | +0.46 |" in text
+
+
+def test_report_needs_master_widths(slice_template):
+    print("report: no master record of busk_sdff_1")
+    facts = block.read_facts(edit(drop=["master busk_sdff_1"]))
+    with pytest.raises(BlockError, match="no master record of busk_sdff_1"):
+        block.report(facts, {}, slice_template, "test")
