@@ -11,7 +11,6 @@ from pathlib import Path
 
 from busk import template as template_module
 
-REPOSITORY = Path(__file__).resolve().parents[1]
 CONFIG = Path("block/config.mk")
 FACTS_SCRIPT = Path("block/report.tcl")
 WORK = Path("build/block")
@@ -21,7 +20,6 @@ CLOCK_PAIR = ("CLK", "CLKB")
 DRIVER = "busk_clkdrv"
 ENDCAP = "busk_endcap"
 INPUTS = ("ADDITIONAL_LEFS", "ADDITIONAL_GDS", "ADDITIONAL_LIBS")
-DIRECTORIES = ("RESULTS_DIR", "LOG_DIR")
 
 
 class BlockError(Exception):
@@ -114,10 +112,12 @@ def check_inputs(variables: dict, root: Path):
                 raise BlockError(f"block: {shown} is missing ({name} of {CONFIG}); run make first")
 
 
-def run_stage(stage: str, flow_home, root: Path, log: Path) -> float:
+def run_stage(stage: str, flow_home, root: Path, log: Path, targets=(), environment=None) -> float:
+    """Run the flow's make for stage, or for targets where given, and give its seconds."""
     start = time.monotonic()
     with open(log, "w") as output:
-        result = subprocess.run(flow_command(flow_home, root, stage), cwd=root, stdout=output, stderr=subprocess.STDOUT)
+        command = flow_command(flow_home, root, *(targets or (stage,)))
+        result = subprocess.run(command, cwd=root, stdout=output, stderr=subprocess.STDOUT, env=environment)
     if result.returncode != 0:
         raise BlockError(f"block: stage {stage} failed, see {os.path.relpath(log, root)}")
     return time.monotonic() - start
@@ -350,7 +350,7 @@ def report(facts: Facts, times: dict, template, run: str) -> str:
 
 
 def build(root: Path, flow_home, say=print) -> Facts:
-    variables = flow_variables(flow_home, root, INPUTS + DIRECTORIES)
+    variables = flow_variables(flow_home, root, INPUTS)
     check_inputs(variables, root)
 
     # Start from an empty work folder, because the flow does not see a
@@ -369,15 +369,10 @@ def build(root: Path, flow_home, say=print) -> Facts:
     # Read the final database
     facts_path = work / "facts.txt"
     log = work / "report.log"
-    start = time.monotonic()
-    with open(log, "w") as output:
-        result = subprocess.run(
-            flow_command(flow_home, root, "run", f"RUN_SCRIPT={root / FACTS_SCRIPT}"),
-            cwd=root, stdout=output, stderr=subprocess.STDOUT, env={**os.environ, "BLOCK_FACTS": str(facts_path)},
-        )
-    if result.returncode != 0 or not facts_path.is_file():
-        raise BlockError(f"block: stage report failed, see {os.path.relpath(log, root)}")
-    times["report"] = time.monotonic() - start
+    targets = ("run", f"RUN_SCRIPT={root / FACTS_SCRIPT}")
+    times["report"] = run_stage("report", flow_home, root, log, targets, {**os.environ, "BLOCK_FACTS": str(facts_path)})
+    if not facts_path.is_file():
+        raise BlockError(f"block: stage report wrote no {facts_path.name}, see {os.path.relpath(log, root)}")
     say(f"block: report {times['report']:.0f} s")
     facts = read_facts(facts_path.read_text())
 

@@ -347,3 +347,12 @@ def test_report_needs_master_widths(slice_template):
     facts = block.read_facts(edit(drop=["master busk_sdff_1"]))
     with pytest.raises(BlockError, match="no master record of busk_sdff_1"):
         block.report(facts, {}, slice_template, "test")
+
+
+def test_stage_runs_given_targets_with_environment(tmp_path):
+    print("flow: the report stage runs make run with its own environment")
+    flow = fake_flow(tmp_path, "run:\n\t@echo $(RUN_SCRIPT) $$BLOCK_FACTS\n")
+    log = tmp_path / "report.log"
+    environment = dict(os.environ, BLOCK_FACTS="facts.txt")
+    block.run_stage("report", flow, tmp_path, log, ("run", "RUN_SCRIPT=report.tcl"), environment)
+    assert "report.tcl facts.txt" in log.read_text().splitlines()
