@@ -12,7 +12,7 @@ BLOCK_SOURCES := $(wildcard block/*)
 SOURCES := $(wildcard busk/*.py) $(wildcard spec/*.toml) $(wildcard lib/*.lib)
 
 .DELETE_ON_ERROR:
-.PHONY: all venv block check views lvs liberty clean
+.PHONY: all venv block check views lvs liberty bench-generate clean
 
 all: $(LIBERTY_STAMP)
 
@@ -80,6 +80,11 @@ views: $(BUILD_STAMP)
 	$(VENV)/bin/python -m busk.characterise --build build --out build/lib --views lib
 	$(VENV)/bin/python -m busk --out build --views
 	@touch $(BUILD_STAMP) $(LIBERTY_STAMP)
+
+# Time three builds of the whole library. It is a benchmark, so it fails
+# only when a build fails, never on time.
+bench-generate: $(VENV_STAMP)
+	$(VENV)/bin/python -m busk.bench_generate
 
 clean:
 	rm -rf build $(VENV) busk.egg-info

@@ -11,9 +11,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from busk import cdl, circuits, column as columns_module, layout, lef, verilog
-from busk.sticks import generate as generate_sticks
-from busk.sticks import read_text as read_sticks
-from busk.sticks import to_svg
+from busk.generator import generate as generate_sticks
+from busk.sticks_text import read_text as read_sticks
+from busk.sticks_text import write_text as write_sticks
+from busk.sticks_svg import to_svg
 from busk.template import load as load_template
 
 # Stamp every GDS with one fixed time, because gdstk writes the current time
@@ -267,7 +268,7 @@ def _build(cell: Cell, template, timing=None) -> None:
 
     # Draw the layout from the written stick diagram, not from the generator's objects
     _say(f"{cell.name}: layout")
-    cell.drawn = read_sticks(cell.sticks.to_text(), f"sticks/{cell.name}.sticks")
+    cell.drawn = read_sticks(write_sticks(cell.sticks), f"sticks/{cell.name}.sticks")
     cell.layout = layout.draw(cell.drawn, template)
     top = _top(cell.layout, cell.name)
 
@@ -276,7 +277,7 @@ def _build(cell: Cell, template, timing=None) -> None:
     ports = slice_.ports
     directions = {port: "OUTPUT" for port in slice_.outputs}
     cell.files = {
-        f"sticks/{cell.name}.sticks": cell.sticks.to_text(),
+        f"sticks/{cell.name}.sticks": write_sticks(cell.sticks),
         f"svg/{cell.name}.svg": to_svg(cell.sticks, template),
         f"lef/{cell.name}.lef": lef.write(top, template, ports, directions),
         f"verilog/{cell.name}.v": verilog.write(cell.kind, cell.drive, timing),

@@ -6,7 +6,7 @@ import gdstk
 import hdl21 as h
 
 from busk import circuits
-from busk.layout import MET2_PAD, SPINE_HALF
+from busk.rules import MET2_PAD, SPINE_HALF
 from busk.sticks import nm
 
 # Spine pins at the bottom end cap, each with the spine track it sits on

@@ -2,20 +2,29 @@
 
 import gdstk
 
-from busk import sticks as sticks_module
-from busk.sticks import LICON_HALF, MCON_PAD, POLY_PAD, VIA_PAD, Sticks, nm, served_by_jumper
+from busk.placement import implant_edge
+from busk.routing import Geometry, npc_groups, on_met1, served_by_jumper
+from busk.rules import (
+    LI_HALF,
+    LICON_HALF,
+    MCON_HALF,
+    MCON_PAD,
+    MET1_SPACE,
+    MET2_PAD,
+    NPC_ENCLOSURE,
+    POLY_ENDCAP,
+    POLY_HALF,
+    POLY_PAD,
+    PSDM_SPACE,
+    SPINE_HALF,
+    VIA_HALF,
+    VIA_PAD,
+    WIRE_HALF,
+)
+from busk.sticks import Sticks, nm
 
-POLY_HALF = 75
-POLY_ENDCAP = 130
-NPC_ENCLOSURE = 100
-NPC_SPACE = 270
-WIRE_HALF = 70
-VIA_HALF = 75
-MET2_PAD = (130, 160)
-SPINE_HALF = 70
-MCON_HALF = 85
+# psdm stands 5 nm past its enclosure rule, and rail mcons sit one per site
 PSDM_ENCLOSURE = 130
-PSDM_SPACE = 380
 RAIL_MCON_PITCH = 460
 
 
@@ -35,7 +44,7 @@ class _Drawing:
         self.sticks = sticks
         self.template = template
         self.cell = cell
-        self.geometry = sticks_module._Geometry(sticks, template)
+        self.geometry = Geometry(sticks, template)
         self.width = sticks.width
         self.height = sticks.height
         self.shapes = {}
@@ -54,7 +63,6 @@ class _Drawing:
         self.diffusion()
         self.gates()
         self.contacts()
-        self.ties()
         self.jumpers()
         self.pins()
         self.wires()
@@ -98,7 +106,7 @@ class _Drawing:
             self.rect("li1", *rect)
 
         # Implants of the tap column meet those of a neighbour on the same edges
-        site = sticks_module.implant_edge(self.template)
+        site = implant_edge(self.template)
         nsdm_top = nm(self.template.wells.nsdm[0])
         self.rect("nsdm", 0, nsdm_top, site, -nsdm_top)
         self.rect("psdm", 0, -nsdm_top, site, ptap[1] + PSDM_ENCLOSURE)
@@ -124,6 +132,7 @@ class _Drawing:
             else:
                 track = gate.p_track if gate.p else gate.n_track
                 pads = [("both" if gate.p and gate.n else (gate.p or gate.n).row, track)]
+            pads = [(row, track) for row, track in pads if track]
             centres = {}
             for row, track in pads:
                 centre = geometry.pad_centre(gate, row, track)
@@ -136,11 +145,19 @@ class _Drawing:
             if gate.split:
                 self.rect("poly", x - POLY_HALF, low_end, x + POLY_HALF, centres["n"] + POLY_PAD[1])
                 self.rect("poly", x - POLY_HALF, centres["p"] - POLY_PAD[1], x + POLY_HALF, high_end)
+            elif not centres:
+                if not gate.full:
+                    raise LayoutError(f"{self.sticks.cell}: gate at {x} has no contact and no bar")
+                self.rect("poly", x - POLY_HALF, low_end, x + POLY_HALF, high_end)
             else:
                 centre = next(iter(centres.values()))
                 bottom = low_end if gate.n else min(p_bottom - POLY_ENDCAP, centre - POLY_PAD[1])
                 top = high_end if gate.p else max(n_top + POLY_ENDCAP, centre + POLY_PAD[1])
                 self.rect("poly", x - POLY_HALF, bottom, x + POLY_HALF, top)
+
+        # Join the gates of each group with a poly bar
+        for link in self.sticks.links:
+            self.rect("poly", link.x0 - POLY_HALF, link.y - POLY_HALF, link.x1 + POLY_HALF, link.y + POLY_HALF)
 
     def gate_pad(self, x, centre, track):
         y = self.geometry.track_y(track)
@@ -149,47 +166,51 @@ class _Drawing:
         self.rect("npc", x - LICON_HALF - NPC_ENCLOSURE, centre - LICON_HALF - NPC_ENCLOSURE,
                   x + LICON_HALF + NPC_ENCLOSURE, centre + LICON_HALF + NPC_ENCLOSURE)
         self.rect("li1", *self.geometry.gate_li1(x, centre, y))
-        self.mcon(x, y)
+        self.mcon(x, track)
 
     def contacts(self):
         geometry = self.geometry
         by_place = {}
+        straps = {(strap.x, strap.net) for strap in self.sticks.straps}
         for contact in self.sticks.contacts:
             by_place.setdefault((contact.x, contact.net), []).append(contact)
         for (x, net), contacts in sorted(by_place.items()):
             for contact in contacts:
                 for licon in geometry.contact_licons(contact):
                     self.rect("licon", x - LICON_HALF, licon, x + LICON_HALF, licon + 2 * LICON_HALF)
-            tracks = {contact.track for contact in contacts if contact.track}
-            if len(tracks) > 1:
-                raise LayoutError(f"{self.sticks.cell}: contacts of {net} at {x} name tracks {sorted(tracks)}")
-            y = geometry.track_y(tracks.pop()) if tracks else None
-            if y is not None:
-                self.mcon(x, y)
-            self.rect("li1", *geometry.column_li1(x, contacts, y))
+
+            # Join the two rows where the stick diagram straps them, and draw
+            # each contact on its own elsewhere
+            groups = [contacts] if (x, net) in straps else [[contact] for contact in contacts]
+            for group in groups:
+                tracks = sorted({contact.track for contact in group if contact.track})
+                levels = [geometry.track_y(track) for track in tracks]
+                for track in tracks:
+                    self.mcon(x, track)
+                x0, y0, x1, y1 = geometry.column_li1(x, group, levels[0] if levels else None)
+                if levels:
+                    y0, y1 = min(y0, min(levels) - LI_HALF), max(y1, max(levels) + LI_HALF)
+                self.rect("li1", x0, y0, x1, y1)
 
     def jumpers(self):
         for jumper in self.sticks.jumpers:
             self.rect("li1", jumper.x0, jumper.y0, jumper.x1, jumper.y1)
 
-    def ties(self):
-        for tie in self.sticks.ties:
-            y = self.geometry.track_y(tie.track)
-            self.rect("li1", *self.geometry.tie_li1(tie.x, tie.net, y))
-            self.mcon(tie.x, y)
-
     def pins(self):
         for pin in self.sticks.pins:
             y = self.geometry.track_y(pin.track) if pin.track else None
-            if y is not None:
-                self.mcon((pin.rect[0] + pin.rect[2]) // 2, y)
+            if pin.track:
+                self.mcon((pin.rect[0] + pin.rect[2]) // 2, pin.track)
             self.rect("li1", *self.geometry.pin_li1(pin.rect, y))
 
     # Metal
-    def mcon(self, x, y):
-        # Leave out the mcons that a jumper already serves
+    def mcon(self, x, track):
+        # Leave out the mcons that a jumper already serves, and every mcon of an li1 level
+        if not on_met1(track):
+            return
+        y = self.geometry.track_y(track)
         for jumper in self.sticks.jumpers:
-            if self.geometry.track_y(jumper.track) == y and served_by_jumper(x, jumper.x0, jumper.x1):
+            if jumper.track == track and served_by_jumper(x, jumper.x0, jumper.x1):
                 return
         self.rect("mcon", x - MCON_HALF, y - MCON_HALF, x + MCON_HALF, y + MCON_HALF)
         self.rect("met1", x - MCON_PAD[0], y - MCON_PAD[1], x + MCON_PAD[0], y + MCON_PAD[1])
@@ -197,7 +218,9 @@ class _Drawing:
     def wires(self):
         for wire in self.sticks.wires:
             y = self.geometry.track_y(wire.track)
-            if wire.x1 > wire.x0:
+            if not on_met1(wire.track):
+                self.rect("li1", wire.x0 - LI_HALF, y - LI_HALF, wire.x1 + LI_HALF, y + LI_HALF)
+            elif wire.x1 > wire.x0:
                 self.rect("met1", wire.x0, y - WIRE_HALF, wire.x1, y + WIRE_HALF)
 
         for via in self.sticks.vias:
@@ -212,7 +235,7 @@ class _Drawing:
         for first, second in zip(pads, pads[1:]):
             if first[1] + first[3] != second[1] + second[3]:
                 continue
-            if 0 < second[0] - first[2] < sticks_module.MET1_SPACE:
+            if 0 < second[0] - first[2] < MET1_SPACE:
                 half = min(first[3] - first[1], second[3] - second[1]) // 2
                 y = (first[1] + first[3]) // 2
                 self.rect("met1", first[2] - 5, y - half, second[0] + 5, y + half)
@@ -223,7 +246,7 @@ class _Drawing:
 
     # Implants
     def implants(self):
-        site = sticks_module.implant_edge(self.template)
+        site = implant_edge(self.template)
         nsdm = [nm(v) for v in self.template.wells.nsdm]
         psdm_top = nm(self.template.wells.psdm[1])
         self.rect("nsdm", site, nsdm[0], self.width, nsdm[1])
@@ -249,24 +272,8 @@ class _Drawing:
         if last is not None and last[2] < self.width:
             self.rect("psdm", last[2] - PSDM_ENCLOSURE, last[1], self.width, psdm_top)
 
-        # Merge the npc of gate contacts closer than its spacing into one box
-        boxes = list(self.shapes.pop("npc", []))
-        merged = True
-        while merged:
-            merged = False
-            for first in range(len(boxes)):
-                for second in range(first + 1, len(boxes)):
-                    a, b = boxes[first], boxes[second]
-                    dx = max(a[0] - b[2], b[0] - a[2], 0)
-                    dy = max(a[1] - b[3], b[1] - a[3], 0)
-                    if dx * dx + dy * dy < NPC_SPACE * NPC_SPACE:
-                        boxes[first] = (min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
-                        del boxes[second]
-                        merged = True
-                        break
-                if merged:
-                    break
-        self.shapes["npc"] = boxes
+        # Join the npc of gate contacts closer than its spacing
+        self.shapes["npc"] = npc_groups(self.shapes.pop("npc", []))
 
     def emit(self):
         layer = self.template.layer
@@ -284,6 +291,13 @@ class _Drawing:
         pins = []
         for pin in self.sticks.pins:
             pins.append(("li1", pin.name, pin.rect))
+
+            # Offer the met1 of a data pin's own wire too, because that wire
+            # can cover the li1 pin and leave a router no place for an mcon
+            if on_met1(pin.track):
+                x = (pin.rect[0] + pin.rect[2]) // 2
+                y = self.geometry.track_y(pin.track)
+                pins.append(("met1", pin.name, (x - WIRE_HALF, y - WIRE_HALF, x + WIRE_HALF, y + WIRE_HALF)))
         for spine in self.sticks.spines:
             if spine.net:
                 pins.append(("met2", spine.net, (spine.x - SPINE_HALF, spine.y0, spine.x + SPINE_HALF, spine.y1)))

@@ -310,8 +310,9 @@ def verdict(report, devices=None) -> tuple:
     final = text[text.rindex(FINAL) + len(FINAL) :].strip()
     first = final.splitlines()[0].strip() if final else ""
 
-    # Report the weightiest failure first
-    if "Netlists do not match" in final:
+    # Report the weightiest failure first. netgen can print the mismatch of
+    # the netlists before a final line about the pins, which it then forced
+    if "Netlists do not match" in final or "Netlists do not match" in text[: text.rindex(FINAL)]:
         nets = list(dict.fromkeys(re.findall(r"^Net: (\S+)", text, re.MULTILINE)))
         summary = _summary(text)
         if summary:

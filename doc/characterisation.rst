@@ -174,9 +174,11 @@ together.
 Results
 -------
 
-The figures below are from ``lib/`` as written by ``python -m busk.characterise``
-on 2026-12-20, at the grid point nearest the plan's 50 ps and 5 fF (0.04 ns
-slew, 6 fF load; setup and hold at 0.04 ns on both pins).
+The figures below are read from ``lib/`` as written by
+``python -m busk.characterise`` in the ``make views`` run of 2026-12-20 after
+the placement search. They are taken at the grid point nearest the plan's
+50 ps and 5 fF (0.04 ns slew and 6 fF load, with setup and hold at 0.04 ns on
+both pins).
 
 .. list-table::
    :header-rows: 1
@@ -185,46 +187,47 @@ slew, 6 fF load; setup and hold at 0.04 ns on both pins).
      - tt
      - ss
    * - CLK to Q, rise / fall
-     - 273 / 294 ps
-     - 471 / 495 ps
+     - 282 / 255 ps
+     - 491 / 436 ps
    * - Q slew, rise / fall
-     - 87 / 67 ps
-     - 124 / 104 ps
+     - 96 / 63 ps
+     - 135 / 98 ps
    * - setup of D, rising / falling
-     - 342 / 572 ps
-     - 609 / 1042 ps
+     - 293 / 743 ps
+     - 539 / 1347 ps
    * - hold of D, rising / falling
-     - -114 / -309 ps
-     - -172 / -579 ps
+     - -109 / -382 ps
+     - -141 / -655 ps
    * - setup of SE, rising / falling
-     - 611 / 575 ps
-     - 1110 / 1047 ps
+     - 813 / 726 ps
+     - 1469 / 1316 ps
    * - CLK pulse width, high / low
-     - 173 / 274 ps
-     - 313 / 475 ps
+     - 180 / 189 ps
+     - 329 / 336 ps
    * - capacitance of CLK / CLKB
-     - 4.66 / 4.26 fF
-     - 4.62 / 4.22 fF
+     - 4.47 / 3.85 fF
+     - 4.43 / 3.81 fF
    * - capacitance of D / SI / SE
-     - 2.29 / 2.63 / 4.47 fF
-     - 2.24 / 2.59 / 4.37 fF
+     - 2.20 / 1.91 / 3.85 fF
+     - 2.15 / 1.86 / 3.76 fF
    * - leakage, mean of 32 states
      - 17.0 pW
-     - 28.5 pW
+     - 31.9 pW
    * - CK to CLK, rise / fall, 50 fF
-     - 228 / 290 ps
-     - 350 / 466 ps
+     - 223 / 285 ps
+     - 342 / 457 ps
    * - CK to CLKB, rise / fall, 50 fF
-     - 268 / 197 ps
-     - 377 / 296 ps
+     - 271 / 201 ps
+     - 382 / 301 ps
    * - capacitance of CK
-     - 6.17 fF
-     - 6.07 fF
+     - 6.74 fF
+     - 6.63 fF
 
 Sign-off's arcs check simulated 92 items of these libraries again in
-``signoff run signoff/busk.toml`` of 2026-12-20 and all passed: each delay and
-slew within 5 % or 2 ps, each constraint working at its value and failing 30 %
-short of it, and capacitance, leakage and energy within a factor of 1.35.
+``signoff run signoff/busk.toml`` of 2026-12-20 after the placement search, and
+all passed: each delay and slew within 5 % or 2 ps, each constraint working at
+its value and failing 30 % short of it, and capacitance, leakage and energy
+within a factor of 1.35.
 
 Cross-checks of the figures
 ---------------------------
@@ -235,11 +238,13 @@ hold, pulse width, pin capacitance, leakage and internal energy only loosely.
 tt Liberty against a second method, with plain ngspice decks from
 ``tests/cases/crosscheck/`` that share no code with the characteriser, or
 against a hand sum. It runs in pytest in about 20 s on one core, on the
-netlists in ``build/extracted``.
+netlists in ``build/extracted``. The table gives the values that
+``pytest -s tests/test_crosscheck.py`` printed on the build of 2026-12-20
+after the placement search, against the Liberty of the same build.
 
 A constraint passes the check when the flop captures cleanly 5 ps above the
 Liberty value in every side state and fails 10 ps below it in at least one.
-These margins are far smaller than the 230 ps between the rising and falling
+These margins are far smaller than the 450 ps between the rising and falling
 setup of D and than half of any value checked, so a swapped edge, a wrong sign
 or a factor of 2 fails the test.
 
@@ -254,63 +259,63 @@ or a factor of 2 fails the test.
      - Tolerance
    * - setup of D, rising
      - CLK and D slew 0.04 ns
-     - 341.9 ps
+     - 293.1 ps
      - transient, SI low and high
      - clean at +5 ps, late at -10 ps
      - +5 ps pass, -10 ps fail
    * - setup of D, falling
      - CLK and D slew 0.04 ns
-     - 571.9 ps
+     - 743.1 ps
      - the same
      - clean at +5 ps, late at -10 ps
      - +5 ps pass, -10 ps fail
    * - hold of D, rising
      - CLK and D slew 0.04 ns
-     - -113.8 ps
+     - -109.4 ps
      - the same
      - clean at +5 ps, late at -10 ps
      - +5 ps pass, -10 ps fail
    * - CLK pulse width, high
      - CLK slew 0.04 ns
-     - 173.1 ps
+     - 180.0 ps
      - transient
      - clean at +5 ps, late at -10 ps
      - +5 ps pass, -10 ps fail
    * - capacitance of D
      - mean over states
-     - 2.285 fF
+     - 2.200 fF
      - AC at 1 MHz
-     - 2.272 fF
+     - 2.172 fF
      - 20 %
    * - capacitance of D
      - mean over states
-     - 2.285 fF
+     - 2.200 fF
      - hand sum
-     - 2.402 fF
+     - 2.301 fF
      - 25 %
    * - capacitance of CLK
      - mean over states
-     - 4.660 fF
+     - 4.466 fF
      - AC, CLKB in antiphase
-     - 4.631 fF
+     - 4.439 fF
      - 20 %
    * - capacitance of CLK
      - mean over states
-     - 4.660 fF
+     - 4.466 fF
      - hand sum
-     - 5.265 fF
+     - 5.063 fF
      - 25 %
    * - capacitance of CK (busk_clkdrv)
      - both edges
-     - 6.170 fF
+     - 6.736 fF
      - AC
-     - 5.301 fF
+     - 5.684 fF
      - 20 %
    * - capacitance of CK (busk_clkdrv)
      - both edges
-     - 6.170 fF
+     - 6.736 fF
      - hand sum
-     - 5.866 fF
+     - 6.254 fF
      - 25 %
    * - leakage, !CLK&D&!SE&!SI&!Q
      - settled state
@@ -320,26 +325,28 @@ or a factor of 2 fails the test.
      - 10 %
    * - leakage, !CLK&D&!SE&!SI&Q
      - settled state
-     - 12.71 pW
+     - 12.72 pW
      - the same
      - 12.71 pW
      - 10 %
    * - CLK to Q rise energy
      - 0.04 ns, 2 fF
-     - 20.98 fJ
+     - 24.52 fJ
      - transient, VPWR charge less C V\ :sup:`2`
-     - 20.89 fJ
+     - 23.37 fJ
      - 10 %
 
 The AC analysis holds the pin's first inner node at a rail, so it leaves out
-the Miller charge that a full swing moves through the overlap. At CK that is
-about 0.75 fF on the inverter output ``ckb``, most of the 14 % gap there. The
-hand sum takes every gate at W L Cox (8.32 fF/um2 for nfet_01v8 and
-8.16 fF/um2 for pfet_01v8_hvt, from the oxide thickness of the tt models) and
-adds the extracted wiring on the net. It leaves out overlap and Miller charge
-and overstates the clock's pass gates, whose channel forms for part of the
-swing only. For these reasons the AC comparison allows 20 % and the hand sum
-25 %, and both still catch a factor of 2.
+the Miller charge that a full swing moves through the overlap. At CK that
+charge goes to the inverter output ``ckb``. It was about 0.75 fF in the layout
+before the placement search and was not measured again for the present one,
+whose AC value at CK is 16 % under the Liberty. The hand sum takes every gate
+at W L Cox (8.32 fF/um2 for nfet_01v8 and 8.16 fF/um2 for pfet_01v8_hvt, from
+the oxide thickness of the tt models) and adds the extracted wiring on the
+net. It leaves out overlap and Miller charge and overstates the clock's pass
+gates, whose channel forms for part of the swing only. For these reasons the
+AC comparison allows 20 % and the hand sum 25 %, and both still catch a factor
+of 2.
 
 The kit flop in the same bench
 ------------------------------
@@ -347,7 +354,17 @@ The kit flop in the same bench
 ``benches/kit_point.py`` runs the same CLK to Q and setup benches on
 ``busk_sdff_1`` (ideal CLK and CLKB) and on the kit's
 ``sky130_fd_sc_hd__sdfxtp_1``, both from their ``signoff extract`` netlists, at
-0.04 ns slew and 6 fF. The kit figures are printed for comparison only.
+0.04 ns slew and 6 fF. It runs ``signoff extract`` for both cells first, so you
+run it after ``make``, once for each corner:
+
+.. code-block:: sh
+
+   .venv/bin/python benches/kit_point.py --corner lay_tt_025C_1v80
+   .venv/bin/python benches/kit_point.py --corner lay_ss_100C_1v60
+
+The kit figures are printed for comparison only. The table below is from these
+two runs on the build of 2026-12-20 after the placement search. The slice's
+figures equal those of ``lib/`` at the same point.
 
 .. list-table::
    :header-rows: 1
@@ -359,9 +376,9 @@ The kit flop in the same bench
      - setup plus CLK to Q, rising / falling D
    * - busk_sdff_1
      - tt
-     - 273 / 294 ps
-     - 342 / 572 ps
-     - 615 / 866 ps
+     - 282 / 255 ps
+     - 293 / 743 ps
+     - 575 / 998 ps
    * - sky130_fd_sc_hd__sdfxtp_1
      - tt
      - 327 / 324 ps
@@ -369,9 +386,9 @@ The kit flop in the same bench
      - 460 / 529 ps
    * - busk_sdff_1
      - ss
-     - 471 / 495 ps
-     - 609 / 1042 ps
-     - 1081 / 1537 ps
+     - 491 / 436 ps
+     - 539 / 1347 ps
+     - 1031 / 1783 ps
    * - sky130_fd_sc_hd__sdfxtp_1
      - ss
      - 529 / 538 ps
@@ -379,18 +396,19 @@ The kit flop in the same bench
      - 793 / 884 ps
 
 The slice's CLK to Q is shorter than the kit flop's, because its clock comes
-from the column's driver, but its setup is 2.5 to 3 times longer. Setup plus
-CLK to Q misses the plan's targets of 420 ps at tt and 720 ps at ss on both
-data edges, and that stays open in ``signoff/pending`` as
-``release:timing:busk_sdff_1``.
+from the column's driver. Its setup is about twice the kit flop's for rising D
+and 3.6 to 3.9 times for falling D. Setup plus CLK to Q misses the plan's
+targets of 420 ps at tt and 720 ps at ss on both data edges, and that stays
+open in ``signoff/pending`` as ``release:timing:busk_sdff_1``.
 
 Time
 ----
 
 On this machine (8 cores, 8 workers) the whole library takes about 4 minutes
-from extraction to both Liberty files (231 s in a local run, and 258 s and 237 s as
-the characterise step of two CI runs on 2026-12-20). Each table is one session, so the time
-per cell and corner below is the sum over its tables on one thread each.
+from extraction to both Liberty files. The ``make views`` run of 2026-12-20
+after the placement search took 252 s. Each table is one session, so the time
+per cell and corner below, from the same run, is the sum over its tables on
+one thread each.
 
 .. list-table::
    :header-rows: 1
@@ -401,22 +419,23 @@ per cell and corner below is the sum over its tables on one thread each.
      - Time
    * - busk_sdff_1
      - lay_tt_025C_1v80
-     - 1507
-     - 664 s
+     - 1536
+     - 799 s
    * - busk_sdff_1
      - lay_ss_100C_1v60
-     - 1601
-     - 641 s
+     - 1637
+     - 660 s
    * - busk_clkdrv
      - lay_tt_025C_1v80
      - 28
-     - 12 s
+     - 11 s
    * - busk_clkdrv
      - lay_ss_100C_1v60
      - 28
-     - 12 s
+     - 10 s
 
-On 2 cores that is about 11 minutes for one flop and the driver, against the
-plan's 20 minutes for eight flop cells, so the characterisation budget line is
-not met (``release:budget:characterisation``). The six setup and hold tables
-take about three quarters of the time.
+The sessions add up to 1479 s, which on 2 cores is about 12 minutes for one
+flop and the driver, against the plan's 20 minutes for eight flop cells. The
+characterisation budget line is therefore not met
+(``release:budget:characterisation``). The six setup and hold tables take
+about three quarters of the time.

@@ -32,7 +32,7 @@ built from ``busk_sdff_1``.
      - no
      - VGND at y 48.96
 
-The column is 12.88 um wide (the widest row) and 51.68 um high. It is a block
+The column is 12.42 um wide (the widest row) and 51.68 um high. It is a block
 (LEF ``CLASS BLOCK``) with its own schematic, Verilog model and LEF. The
 library lists it in ``spec/library.toml`` as a ``[[column]]`` table with the
 slice kind, the drive and the number of bits, and ``make`` builds it after its
@@ -66,7 +66,9 @@ presents the same pin at the same place. The column draws one met2 stitch per
 bit instead. Bit i's Q lands on stitch line B (x 1.15) and bit i+1's SI on
 stitch line A (x 0.69). The stitch runs on B from Q to the rail that the two
 bits share, jogs to A over that rail, and runs on A to SI, so no stitch
-crosses another bit's landing.
+crosses another bit's landing. In busk_sdff_1 the Q landing is a via1 on met1
+track 4 (y 1.53 in the unmirrored cell) and the SI landing one on track 2
+(y 0.85), as the ``via`` lines of ``sticks/busk_sdff_1.sticks`` give them.
 
 Ports
 -----
@@ -196,8 +198,8 @@ deliberate test bug.
 Results
 -------
 
-The figures below are from ``signoff run signoff/busk.toml`` of 2026-12-19 on
-this build. The kit flop's area is read from the PDK's LEF.
+The figures below are from ``signoff run signoff/busk.toml`` of 2026-12-20
+after the placement search. The kit flop's area is read from the PDK's LEF.
 
 .. list-table:: Area per bit
    :header-rows: 1
@@ -208,25 +210,32 @@ this build. The kit flop's area is read from the PDK's LEF.
      - Per bit (um2)
      - Against the kit flop
    * - busk_sdff_1 slice
-     - 35.03
-     - 35.03
-     - 1.31
-   * - busk_sdff_1_col16, 12.88 x 51.68 um boundary
-     - 665.64
-     - 41.60
+     - 33.78
+     - 33.78
+     - 1.27
+   * - busk_sdff_1_col16, 12.42 x 51.68 um boundary
+     - 641.87
+     - 40.12
+     - 1.50
+   * - busk_sdff_1_col16, sign-off's area figure
+     - 667.65
+     - 41.73
      - 1.56
-   * - Column overhead (end caps and driver)
-     - 105.10
-     - 6.57
+   * - Column overhead (end caps and driver), within the boundary
+     - 101.35
+     - 6.33
      -
    * - sky130_fd_sc_hd__sdfxtp_1 with its tap share (about 1.6 %)
      - 26.70
      - 26.70
      - 1
 
-Sign-off's lvs figure for the column is ``busk_sdff_1_col16.area_um2=691.64``,
-larger than the 665.64 um2 of the boundary. The column overhead is three rows
-(two end caps and the driver) of up to 12.88 um, shared by 16 bits.
+Sign-off's lvs figure for the column, ``busk_sdff_1_col16.area_um2=667.65``,
+is the box around every drawn shape, 12.80 x 52.16 um. It is larger than the
+boundary because the n-well reaches 0.19 um past each side and the met1 rails
+reach 0.24 um past the bottom and top edges. The cell table of ``README.md``
+gives this figure. The column overhead is three rows (two end caps and the
+driver) of the full 12.42 um width, shared by 16 bits.
 
 .. list-table:: Sign-off of busk_sdff_1_col16
    :header-rows: 1
@@ -243,13 +252,13 @@ larger than the 665.64 um2 of the boundary. The column overhead is three rows
      - 476 devices and 39 ports match, flat, with VPWR and VGND taken as joined
    * - pex
      - pass
-     - 304.8 fF of wiring
+     - 300.5 fF of wiring
    * - lef
      - pass
-     - 12.88 by 51.68 um, 39 pins, all metal covered
+     - 12.42 by 51.68 um, 39 pins, all metal covered
    * - original
      - pass
-     - It differs from every kit cell.
+     - It differs from all 1170 kit cells.
    * - logic
      - pass
      - Extracted column against the Verilog model at tt and ss, on a sample of the input vectors
@@ -260,4 +269,6 @@ larger than the 665.64 um2 of the boundary. The column overhead is three rows
 Sign-off of the column alone took 4 min 32 s on this machine (8 cores), in a
 run of a configuration that listed only busk_sdff_1_col16. The logic check
 took 271 s of it, drc 7 s, lvs and pex 2 s each. The four faults of
-``signoff/busk.toml`` took 21 s together in the CI run.
+``signoff/busk.toml`` that existed then took 21 s together in a CI run. These
+times were measured for commit d1b4a82, on the layouts before the placement
+search, and were not measured again.

@@ -58,12 +58,12 @@ under ``release`` are the project's own list of parts that are not built yet.
      - A column is 19 rows (2 end caps, the driver and 16 bits), so its area per bit is 1.19 times the slice. At the kit's densest packing sdff needs 20 sites, or 29.7 um2 per bit in a column, against 27.1 um2 for the kit flop with its tap share.
      - medium
      - Area is budgeted per slice against the kit flop plus its share of tap cells. The column overhead is a separate reported figure.
-     - Sign-off's lvs check reports ``busk_sdff_1.area_um2``, which was 35.03 um2 in 28 sites in ``signoff run signoff/busk.toml`` of 2026-12-19. That misses the 27.1 um2 target, so ``release:area:busk_sdff_1`` stays open. The column overhead of ``busk_sdff_1_col16`` (12.88 x 51.68 um) is 6.57 um2 per bit, or 41.60 um2 per bit with the slice, as ``doc/columns.rst`` reports.
+     - Sign-off's lvs check reports ``busk_sdff_1.area_um2``, which was 33.78 um2 in 27 sites in ``signoff run signoff/busk.toml`` of 2026-12-20, after the placement search. That misses the target of at most 21 sites (26.3 um2), so ``release:area:busk_sdff_1`` stays open. ``busk_sdff_1_col16`` is 12.42 x 51.68 um, 40.12 um2 per bit with the slice, as ``doc/columns.rst`` reports.
    * - 9
      - The kit's CLK to Q is 211 ps, 64 ps of it to its internal clock. A 16-bit column with a 2 to 3 finger driver gave 295 to 341 ps from CK, and 16 fingers still gave 225 ps.
      - medium
      - Kit figures are comparisons only. The slice's setup plus CLK to Q is compared with the kit flop's, and the driver's latency, slew and skew have their own limits.
-     - ``benches/kit_point.py`` runs busk_sdff_1 and sdfxtp_1 in the same bench at one grid point: at tt the slice's CLK to Q is 273 and 294 ps against the kit's 327 and 324 ps, and setup plus CLK to Q is 615 and 866 ps against 460 and 529 ps (``doc/characterisation.rst``), which leaves ``release:timing:busk_sdff_1`` open. The driver's latency, slew and skew are in the driver bench (``busk:spec`` rows). The full kit comparison is ``release:benches:kit_reference``.
+     - ``benches/kit_point.py`` runs busk_sdff_1 and sdfxtp_1 in the same bench at one grid point: at tt the slice's CLK to Q is 282 and 255 ps against the kit's 327 and 324 ps, and setup plus CLK to Q is 575 and 998 ps against 460 and 529 ps (run on the build of 2026-12-20 after the placement search) (``doc/characterisation.rst``), which leaves ``release:timing:busk_sdff_1`` open. The driver's latency, slew and skew are in the driver bench (``busk:spec`` rows). The full kit comparison is ``release:benches:kit_reference``.
    * - 10
      - The plan's 22 fJ reference came from the kit's plain SPICE netlist. Extracted from the kit's layout the same cell takes 48.9 fJ, and the plan's own per-bit load is already 20.3 fJ.
      - low
@@ -112,6 +112,24 @@ schematic netlists. The table gives the five faults it showed.
      - high
      - The grid and search effort are set from the cost per point on an extracted slice. Searches start from the neighbouring point, skewed runs cover only the worst arc of each pin, and drives of one kind share setup and hold where a CI bench shows them within 1 ps.
      - Characterisation of one flop and the driver takes about 11 minutes on 2 cores (``release:budget:characterisation``, ``doc/characterisation.rst``).
+
+The review also worked four cases of the placement by search without
+finding a fault. This is where each now stands:
+
+- A split column fits between the diffusions. busk_clkdrv has two, and
+  ``tests/test_routing.py`` places and routes a slice whose pfet and nfet
+  gates all differ, with a gate contact for each half.
+- An li1 strap beside a split column clears only one neighbouring contact.
+  The router checks li.3 between the li1 of every two nets from the rule
+  table in ``busk/rules.py``, and ``tests/test_routing.py`` holds a pair of
+  shapes at the limit and one 5 nm past it, in both orders.
+- Each sdff row has four odd-degree diffusion nets, so each needs a
+  diffusion break. ``tests/test_placement.py`` checks the breaks of a netlist
+  with no single chain against its odd-degree count, and busk_sdff_1 has two
+  breaks.
+- The sdff fits 19 or 20 sites. The search reaches 27 sites
+  (``release:area:busk_sdff_1``), because the router cannot use the narrow
+  orders that it finds.
 
 Cases from a second review of the plan
 --------------------------------------

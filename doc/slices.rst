@@ -97,11 +97,13 @@ transparent while CLK is low and the slave while CLK is high. Each latch has a
 transmission gate at its input and a clocked inverter in its feedback, so the
 slice has 8 clocked gates, 4 on CLK and 4 on CLKB. SE is inverted locally.
 
-The 28 transistors are placed left to right in this order: output inverter, SE
-inverter, scan mux, master latch and slave latch. The first gate is placed so
-that the Q contact lands on stitch line B. Every device is W 0.42 except the
-output inverter (nfet 0.65, pfet 1.0). The cell is 12.88 um wide (28 sites)
-and has one tap column at its left edge.
+The placement search puts the 28 transistors in 16 gate columns, left to
+right: scan mux, SE inverter, slave latch with the output inverter beside it,
+and master latch. Four columns hold a single device, two are split, and a
+poly bar joins the gates of the output inverter and the slave feedback
+inverter. Every device is W 0.42 except the output inverter (nfet 0.65,
+pfet 1.0). The cell is 12.42 um wide (27 sites) and has one tap column at its
+left edge. Q runs on met1 from the output inverter to stitch line B.
 
 .. list-table:: busk_sdff_1 ports
    :header-rows: 1
@@ -156,10 +158,12 @@ the CK slew. The CLKB branch is two inverters of 2 and 4 fingers. The CLK
 branch is an always-on transmission gate of 2 fingers followed by an inverter
 of 4 fingers, so each branch has two stages. The pass gate's fingers are
 W 0.42 because their gates are split between the rails. Its nfet gates are
-tied to VPWR and its pfet gates to VGND, through li1 ties placed on rail
-contacts. Every other device is wide (nfet 0.65, pfet 1.0).
+routed to a VPWR rail contact and its pfet gates to a VGND rail contact.
+Every other device is wide (nfet 0.65, pfet 1.0).
 
-The cell has 28 transistors in 24 sites (11.04 um). The CLK spine line is cut
+The cell has 28 transistors in 14 gate columns and 23 sites (10.58 um). The
+two pass-gate columns are split, and poly bars join the fingers of each
+inverter where they stand side by side. The CLK spine line is cut
 in two. Its upper part carries CK into the driver, and its lower part carries
 the driver's CLK output. A column mirrors the driver, so the CK part faces the
 bottom end cap and the CLK part faces bit 0.
@@ -175,11 +179,11 @@ bottom end cap and the CLK part faces bit 0.
    * - CK
      - input
      - met2
-     - Column clock, on the upper part of the CLK spine line (y 0.92 to 2.39)
+     - Column clock, on the upper part of the CLK spine line (y 1.94 to 2.39)
    * - CLK
      - output
      - met2
-     - Clock to the slices, on the lower part of the CLK spine line (y 0.33 to 0.78)
+     - Clock to the slices, on the lower part of the CLK spine line (y 0.33 to 1.80)
    * - CLKB
      - output
      - met2
@@ -218,9 +222,11 @@ Results
 -------
 
 The areas below are the figures printed by ``signoff run signoff/busk.toml``
-of 2026-12-19 (``busk_sdff_1.area_um2=35.034 busk_clkdrv.area_um2=30.029
-busk_endcap.area_um2=23.773``), in a CI run on a clean clone. The kit flop's
-size and transistor count are read from the PDK's LEF and SPICE netlist under
+of 2026-12-20 on the layouts that the placement search draws
+(``busk_sdff_1.area_um2=33.782 busk_clkdrv.area_um2=28.778
+busk_endcap.area_um2=23.773``). The earlier hand-written column orders gave
+28 sites for busk_sdff_1 and 24 for busk_clkdrv. The kit flop's size and
+transistor count are read from the PDK's LEF and SPICE netlist under
 ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd``.
 
 .. list-table:: Cell size
@@ -233,14 +239,14 @@ size and transistor count are read from the PDK's LEF and SPICE netlist under
      - Area (um2)
      - Transistors
    * - busk_sdff_1
-     - 12.88 x 2.72
-     - 28
-     - 35.03
+     - 12.42 x 2.72
+     - 27
+     - 33.78
      - 28
    * - busk_clkdrv
-     - 11.04 x 2.72
-     - 24
-     - 30.03
+     - 10.58 x 2.72
+     - 23
+     - 28.78
      - 28
    * - busk_endcap
      - 8.74 x 2.72
@@ -255,20 +261,21 @@ size and transistor count are read from the PDK's LEF and SPICE netlist under
 
 The kit flop's 32 transistors include its own two clock inverters, which a
 busk slice leaves to the column's driver. With its share of tap cells (about
-1.6 %) the kit flop takes about 26.70 um2, so busk_sdff_1 is about 1.31 times
-the kit flop. The plan's target for the slice is 27.1 um2, so the area is an
-open item (``release:area:busk_sdff_1`` in ``signoff/pending``). The width
-of the slice is set by:
+1.6 %) the kit flop takes about 26.70 um2, so busk_sdff_1 is about 1.27 times
+the kit flop. The target for the slice is at most 21 sites (26.3 um2), so the
+area is an open item (``release:area:busk_sdff_1`` in ``signoff/pending``).
+The width of the slice is set by the router rather than by the devices:
 
-- met1 over the latches, where all six routing tracks are taken over the
-  master latch and pads on neighbouring tracks must stand 0.43 um apart;
-- the diffusion break after the SE inverter;
-- eight of the 18 gate columns, which hold a single device because the pfet
-  and nfet stacks of the mux and of the feedback inverters take their gates in
-  different orders.
+- each net, or each half of a net, takes one met1 track or one li1 level over
+  all of its terminals, so a long net holds its track across the cell;
+- a gate contact beside a p-to-n strap of another net needs a contact gap of
+  0.345 um, where 0.26 um would do beside a rail contact;
+- orders with fewer diffusion breaks split more columns, and of those the
+  router finds none that routes at 21 sites. The kit's own cells reach their
+  density with bent poly and bent li1, which the stick diagram does not draw.
 
-The verdict of ``signoff run signoff/busk.toml`` of 2026-12-20 was
-``SIGNOFF OPEN busk (not signed off): 11 passed; open: routed, spec; not
+The verdict of ``signoff run signoff/busk.toml`` of 2026-12-20 on these
+layouts was ``SIGNOFF OPEN busk (not signed off): 12 passed; open: spec; not
 applicable: lock, goals``. ``doc/columns.rst`` gives the column's own results,
 and ``doc/characterisation.rst`` the Liberty figures and the driver bench.
 
@@ -322,10 +329,10 @@ and ``doc/characterisation.rst`` the Liberty figures and the driver bench.
      - pass
      - Committed CDL, LEF, Verilog and sticks equal the rebuilt ones, and the committed Liberty agrees with the one just characterised within 1 %.
    * - routed
-     - open
-     - open
-     - open
-     - No routed block exists yet.
+     - pass
+     - pass
+     - pass
+     - ``busk_block`` uses every row cell as now drawn, and its GDS passes DRC and LVS.
    * - liberty
      - pass
      - pass
@@ -345,34 +352,228 @@ and ``doc/characterisation.rst`` the Liberty figures and the driver bench.
 The lock and goals checks had nothing to judge, because there is no lock file
 and the configuration has no goal.
 
+Wire capacitance
+----------------
+
+``python -m busk.wiring`` sums, for every net of an extracted slice, the
+capacitors that Magic's extraction puts on it, counting a coupling capacitor
+in full on both of its nets. Its total over the cell, each capacitor counted
+once, equals sign-off's ``CELL.wiring_fF``. The tables compare the extraction
+of commit cb63883, whose stick diagrams came from hand-written column orders
+(``doc/wiring/before``), with ``signoff extract`` of the layouts that the
+placement search draws (build of 2026-12-20). The nets of the spines that
+carry no signal are left out.
+
+.. code-block:: sh
+
+   signoff extract signoff/busk.toml busk_sdff_1 busk_clkdrv
+   .venv/bin/python -m busk.wiring build/extracted/busk_sdff_1.spice \
+       build/extracted/busk_clkdrv.spice --before doc/wiring/before
+
+.. list-table:: Wire capacitance of busk_sdff_1 (fF)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Net
+     - Before
+     - After
+     - Change
+   * - CLK
+     - 2.36
+     - 2.39
+     - +0.03
+   * - CLKB
+     - 1.95
+     - 1.78
+     - -0.17
+   * - D
+     - 1.36
+     - 1.26
+     - -0.10
+   * - Q
+     - 0.48
+     - 1.64
+     - +1.16
+   * - SE
+     - 2.15
+     - 1.62
+     - -0.53
+   * - SI
+     - 1.69
+     - 0.97
+     - -0.72
+   * - VGND
+     - 7.68
+     - 7.28
+     - -0.40
+   * - VPWR
+     - 7.11
+     - 7.29
+     - +0.18
+   * - m1
+     - 1.29
+     - 1.34
+     - +0.05
+   * - m2
+     - 2.28
+     - 0.89
+     - -1.39
+   * - master_fb_n
+     - 0.02
+     - 0.88
+     - +0.86
+   * - master_fb_p
+     - 0.03
+     - 0.05
+     - +0.02
+   * - mb
+     - 1.61
+     - 3.81
+     - +2.20
+   * - mux_n0
+     - 0.02
+     - 0.02
+     - +0.00
+   * - mux_n1
+     - 0.05
+     - 0.02
+     - -0.03
+   * - mux_p0
+     - 0.05
+     - 0.04
+     - -0.01
+   * - mux_p1
+     - 0.02
+     - 0.03
+     - +0.01
+   * - s1
+     - 1.10
+     - 1.59
+     - +0.49
+   * - s2
+     - 3.43
+     - 1.22
+     - -2.21
+   * - seb
+     - 1.58
+     - 1.61
+     - +0.03
+   * - slave_fb_n
+     - 0.04
+     - 0.04
+     - +0.00
+   * - slave_fb_p
+     - 0.03
+     - 0.01
+     - -0.02
+
+.. list-table:: Wire capacitance of busk_clkdrv (fF)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Net
+     - Before
+     - After
+     - Change
+   * - CK
+     - 1.75
+     - 2.18
+     - +0.43
+   * - CLK
+     - 2.44
+     - 1.34
+     - -1.10
+   * - CLKB
+     - 1.34
+     - 1.22
+     - -0.12
+   * - VGND
+     - 7.42
+     - 7.44
+     - +0.02
+   * - VPWR
+     - 7.01
+     - 6.79
+     - -0.22
+   * - ckb
+     - 2.38
+     - 2.06
+     - -0.32
+   * - clk_pre
+     - 2.44
+     - 2.12
+     - -0.32
+   * - clkb_pre
+     - 2.08
+     - 2.89
+     - +0.81
+
+The totals are 18.27 fF for busk_sdff_1 (18.55 fF
+before) and 13.59 fF for busk_clkdrv (13.95 fF before).
+In busk_sdff_1 the slave latch nodes s2 and m2 lost more than half their
+wire, while mb, the master's input, runs from the mux at the left edge to
+the master latch at the right and doubled.
+
 Stick diagram
 -------------
 
 The layout of each cell is drawn from its stick diagram, which busk builds
-from the Hdl21 netlist and a floorplan:
+from the Hdl21 netlist alone. No slice gives a column order. A slice gives
+only hints: the nets to keep short (the clocks and the latch nodes), the x of
+each spine, pin and stitch line that a net must reach, and that a row opening
+on Q puts its first contact on stitch line B.
 
-1. The floorplan (``PLANS`` in ``busk/sticks.py``) lists the gate columns from
-   left to right, each a pfet instance, an nfet instance or both. Generation
-   stops if a device of the netlist is not placed or the floorplan names one
-   that the netlist lacks.
-2. The source and drain of each device are swapped where that gives its
-   diffusion row the fewest breaks.
-3. Each diffusion contact is placed 0.26, 0.345 or 0.43 um from the gates
-   beside it. Each gap is the narrowest that still lets every net route. The
-   result depends on the order in which the gaps are narrowed, so eight fixed
-   orders are tried (two sweeps and six shuffles with a fixed seed) and the
-   narrowest cell is kept.
-4. Each net that meets the devices in more than one place gets one met1 track
-   from 1 to 6. A net whose split gates face both rows gets two tracks, joined
-   by its p-to-n strap or by its spine. li1 carries every vertical connection
-   from a contact, gate or pin to the track. Pads on neighbouring tracks must
-   stand 0.43 um apart, because the 0.34 um track pitch leaves less than the
-   met1 spacing between two pads.
-5. Terminals of one net that stand closer than one mcon pitch (0.36 um) are
-   joined by an li1 jumper with one mcon. A gate contact moves 0.085 um away
-   from a strap that would stand too close to it, when the other side has
-   room.
-6. The width is rounded up to a whole number of sites.
+1. Placement (``busk/placement.py``) pairs each pfet with an nfet in a gate
+   column and orders the columns. A column whose two gates differ is split:
+   its poly is cut between the bands and each half has its own gate contact.
+   A column may also hold one device where pairing would break the
+   diffusion. The source and drain of each device are swapped where that
+   gives its row the fewest breaks. Two searches propose orders, both with
+   fixed seeds and counts:
+
+   - Simulated annealing, eight times with weights drawn from fixed ranges
+     (``PROFILE_RANGES``), 3,000 moves each. A move swaps, moves or reverses
+     columns, or exchanges the pfets or nfets of two columns. An order is
+     costed by its width (0.48 um a stack, 0.52 um a contact, 1.04 um a
+     break), a first contact that is no rail, its split and single-device
+     columns, the nets whose split gates face both rows, the nets crowding
+     the met1 tracks and li1 levels at any x, and its wire spans, weighted
+     three times on the short nets. Neighbouring gates of one net earn a
+     bonus, because they share one gate contact. The best ten orders of each
+     run are kept.
+   - Each row is walked 24 times into chains of shared diffusion, and every
+     pfet chain is aligned with every nfet chain by dynamic programming, at a
+     cost for each split and each single-device column. The best 15 orders
+     are kept.
+
+2. Each kept order is routed with every contact gap at 0.43 um. The first
+   contact stands at the tap, or right of the data pins where a strap would
+   meet them. The orders that route are ranked by their width at the
+   narrowest uniform gap (0.26 or 0.345 um) that still routes. The best four
+   are narrowed gap by gap, and the narrowest cell is kept.
+3. Routing (``busk/routing.py``) gives each net that meets the devices in
+   more than one place a met1 track from 1 to 6, or an li1 level in the band
+   between the diffusions. The li1 levels run at half the met1 pitch, from
+   y = 0.68 to 2.21 um. li1 carries every vertical connection from a contact,
+   gate or pin to its level. A net on a via (a spine or a stitch line) takes
+   met1. A net whose split gates face both rows may instead run in two
+   halves, one from the pfet side and one from the nfet side, joined at one
+   of its straps or at its spine. A gate tied to VPWR or VGND is routed to
+   one of the three nearest rail contacts of that supply. The search takes
+   the net with the fewest choices left next, striking from the other nets
+   every choice that no longer fits.
+4. Gates of one net in neighbouring columns share one gate contact. A poly
+   bar at the height of that contact joins them, so the other gates of the
+   group have no contact and the band beside them stays free.
+5. The width is rounded up to a whole number of sites.
+
+The rules that placement, routing and drawing share are one table,
+``RULES`` in ``busk/rules.py``, each named by the kit's rule name. The
+router applies li.3 between li1 of two nets, poly.2 between gate pads, m1.2
+on one track and between pads on neighbouring tracks, licon.14 and licon.9
+between a gate contact and the diffusion, and npc.2 with licon.4: the npc of
+gate contacts closer than 0.27 um is drawn as the bounding box of their
+group, which must stand 0.09 um clear of every diffusion licon.
 
 The command writes the result as ``sticks/CELL.sticks``, reads that text back
 and draws the layout from what it read, adding the rails, wells, implants,
@@ -381,7 +582,8 @@ layout. ``build/svg/CELL.svg`` draws the same diagram.
 
 The text holds one record per line. Lines starting with ``#`` are comments,
 lengths are in um with three decimals, and ``-`` stands for an empty field.
-Tracks count met1 pitches up from VGND.
+Tracks count met1 pitches up from VGND, and ``liK`` is the li1 level at the
+height of met1 track K / 2 (``li7`` is at y = 1.36 um).
 
 .. list-table:: Records of a .sticks file
    :header-rows: 1
@@ -395,34 +597,38 @@ Tracks count met1 pitches up from VGND.
      - The cell and its size. It is the first record, and there is only one.
    * - ``gate``
      - ``x pfet pnet pwidth ptrack nfet nnet nwidth ntrack padshift``
-     - A gate column at x. For each row it gives the instance, its gate net, its width and the track of its gate contact, or four ``-`` for an empty row. ``padshift`` moves the gate contact by 0 or 0.085 either way.
+     - A gate column at x. For each row it gives the instance, its gate net, its width and the track of its gate contact (``-`` where a poly bar serves the gate), or four ``-`` for an empty row. ``padshift`` moves the gate contact by 0 or 0.085 either way.
    * - ``contact``
      - ``x row net width track``
-     - A diffusion contact in row ``p`` or ``n``. Its width is that of the narrower device beside it. The track is ``-`` on a rail contact or where the net needs no met1.
+     - A diffusion contact in row ``p`` or ``n``. Its width is that of the narrower device beside it. The track is ``-`` on a rail contact or where the net needs no wire.
+   * - ``link``
+     - ``net x0 x1 y``
+     - A poly bar at height y that joins the gates of one net from x0 to x1. Only one gate of the group has a gate contact.
+   * - ``strap``
+     - ``x net``
+     - An li1 strap that joins the pfet and nfet contacts of the net at x. Contacts at one x without a strap record are drawn apart.
    * - ``diff``
      - ``row x0 x1 width``
      - A diffusion rectangle in its row's band
-   * - ``tie``
-     - ``x net track``
-     - An li1 tie from the net's rail to the track, which carries the rail to gates
    * - ``pin``
      - ``name x0 y0 x1 y1 track``
      - A data pin from the template and the track that its li1 reaches, or ``-`` when li1 alone joins it to its net
    * - ``wire``
      - ``net track x0 x1``
-     - A met1 wire from the first to the last terminal of the net
+     - A wire from the first to the last terminal of the net, on met1 or on an li1 level
    * - ``jumper``
      - ``net track x0 y0 x1 y1``
      - An li1 jumper over terminals of one net that stand close together. The track is that of the net's wire.
    * - ``via``
      - ``net spine x track``
-     - A via1 from the net's track to the spine
+     - A via1 from the net's met1 track to the spine or stitch line
    * - ``spine``
      - ``name net x y0 y1``
      - A met2 segment of the spine, with its net, or ``-`` for a spine that passes through unconnected. A spine line shared by two nets has two records.
 
 The reader stops with the file name and line number on an unknown record, a
-wrong number of fields, a length that is not a number, a track outside 1 to 6,
+wrong number of fields, a length that is not a number, a track outside 1 to 6
+or li3 to li12, a via on an li1 level, a gate of one net with two tracks,
 a row other than ``p`` or ``n``, a pad shift other than those above, a gate
 without a device, or a record before the ``cell`` line.
 

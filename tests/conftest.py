@@ -42,3 +42,22 @@ def busk_inline(capsys, monkeypatch):
         return SimpleNamespace(returncode=code, stdout=captured.out, stderr=captured.err)
 
     return run
+
+
+@pytest.fixture(scope="session")
+def slice_cache():
+    # Generate each slice once for the whole session, because the placement
+    # search takes seconds
+    from busk import circuits, generator, template
+
+    kit_template = template.load()
+    cache = {}
+
+    def get(kind, drive):
+        if (kind, drive) not in cache:
+            module = circuits.build(kind, drive)
+            print(f"generate {module.name}")
+            cache[(kind, drive)] = (module, generator.generate(module, kit_template))
+        return cache[(kind, drive)]
+
+    return get

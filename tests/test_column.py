@@ -8,6 +8,7 @@ import pytest
 
 from busk import cdl, circuits, cli, column, lef, template, verilog
 from busk.column import Column, ColumnError
+from busk.sticks_text import write_text
 
 SDFF_COLUMN = Column("sdff", 1, 16)
 PITCH = 2.72
@@ -69,12 +70,15 @@ def test_rows_bottom_to_top():
     assert dict(rows)["driver"] is True and dict(rows)["bit0"] is False and dict(rows)["bit1"] is True
 
 
-def test_size(built):
+def test_size(built, parts):
+    # The column is as wide as its widest row and 19 rows high
     number, datatype = template.layer("boundary")
     (boundary,) = top_cell(built).get_polygons(layer=number, datatype=datatype, depth=0)
     (x0, y0), (x1, y1) = boundary.bounding_box()
-    assert (x0, y0, round(x1, 3), round(y1, 3)) == (0, 0, 12.88, round(19 * PITCH, 3))
-    assert "SIZE 12.880 BY 51.680 ;" in built.files["lef/busk_sdff_1_col16.lef"]
+    width = max(cell.sticks.width for cell in parts.values()) / 1000
+    print(f"{SDFF_COLUMN.name}: {x1:.3f} by {y1:.3f} um, widest row {width:.3f} um")
+    assert (x0, y0, round(x1, 3), round(y1, 3)) == (0, 0, width, round(19 * PITCH, 3))
+    assert f"SIZE {width:.3f} BY 51.680 ;" in built.files["lef/busk_sdff_1_col16.lef"]
 
 
 # Spines and bridges
@@ -128,18 +132,20 @@ def test_spine_pins(built, kit_template):
 
 # Scan stitches
 
-def test_stitches(built, kit_template):
+def test_stitches(built, parts, kit_template):
     nets = met2_nets(built)
     a, b = kit_template.stitch.A, kit_template.stitch.B
     track = lambda k: kit_template.met1_track_y(k)
 
-    # Find each landing: SI on line A at track 1, Q on line B at track 5, in cell coordinates
+    # Find each landing: SI on line A and Q on line B, on the tracks the slice gives them
+    vias = {via.spine: via.track for via in parts["busk_sdff_1"].sticks.vias if via.spine.startswith("stitch")}
+    print(f"SI lands on track {vias['stitchA']}, Q on track {vias['stitchB']}")
     landings = {}
     for bit in range(16):
         row = bit + 2
         flipped = row % 2 == 1
         place = lambda y: row * PITCH + (PITCH - y if flipped else y)
-        landings[bit] = (net_at(nets, (a, place(track(1)))), net_at(nets, (b, place(track(5)))))
+        landings[bit] = (net_at(nets, (a, place(track(vias["stitchA"])))), net_at(nets, (b, place(track(vias["stitchB"])))))
     for bit in range(15):
         print(f"Q of bit {bit} meets SI of bit {bit + 1} and nothing else")
         assert landings[bit][1] == landings[bit + 1][0]
@@ -271,8 +277,11 @@ def test_bridge_refuses_to_join_two_nets(parts, kit_template, monkeypatch):
 def test_short_refused_by_lef(built, kit_template):
     # Strap two rails in a copy of the column, as the rail strap fault does
     top = top_cell(built).copy("strapped")
+    number, datatype = template.layer("boundary")
+    (boundary,) = top.get_polygons(layer=number, datatype=datatype, depth=0)
+    (_, _), (right, _) = boundary.bounding_box()
     number, datatype = template.layer("met1")
-    top.add(gdstk.rectangle((12.88, 9 * PITCH - 0.24), (13.18, 10 * PITCH + 0.24), layer=number, datatype=datatype))
+    top.add(gdstk.rectangle((right, 9 * PITCH - 0.24), (right + 0.3, 10 * PITCH + 0.24), layer=number, datatype=datatype))
     with pytest.raises(lef.LefError, match="is under both VPWR and VGND"):
         lef.write(top, kit_template, SDFF_COLUMN.ports(), row=False)
 
@@ -312,7 +321,7 @@ def test_column_needs_end_cap(busk_inline, tmp_path):
 def test_bridge_refuses_a_short_spine(parts, kit_template):
     # Stop bit 0's SE spine 5 nm further from its edges than the end inset allows
     cells = dict(parts)
-    drawn = cli.read_sticks(parts["busk_sdff_1"].sticks.to_text())
+    drawn = cli.read_sticks(write_text(parts["busk_sdff_1"].sticks))
     piece = next(piece for piece in drawn.spines if piece.name == "SE")
     piece.y0 += 5
     cells["busk_sdff_1"] = cli.Cell("sdff", 1, "busk_sdff_1", parts["busk_sdff_1"].module, drawn=drawn, layout=parts["busk_sdff_1"].layout)

@@ -37,7 +37,7 @@ SLEW_SPAN = 0.6
 SLEW = 0.04 * NS
 
 # A constraint must pass PASS_MARGIN above its Liberty value and fail
-# FAIL_MARGIN below it. Both are far below the 230 ps between the two setup
+# FAIL_MARGIN below it. Both are far below the 450 ps between the two setup
 # edges and below half of any value, so a swapped edge or a factor of 2 fails.
 PASS_MARGIN = 5 * PS
 FAIL_MARGIN = 10 * PS
@@ -64,7 +64,7 @@ ENERGY_LOAD = 0.002e-12
 # Agreement of the second methods, relative to the Liberty value. The AC
 # analysis holds the pin's first inner node at a rail, while a full swing moves
 # that node the other way, so the AC value lacks the Miller charge of the
-# overlap and wiring to it (about 0.75 fF of the 6.2 fF at CK). The hand sum
+# overlap and wiring to it (about 0.75 fF of the 6.2 fF at CK in the layout before the placement search). The hand sum
 # takes every gate at W L Cox and leaves out overlap and Miller charge, and
 # it overstates pass gates, whose channel forms for part of the swing only.
 CAPACITANCE_AC_TOLERANCE = 0.20

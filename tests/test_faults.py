@@ -55,8 +55,11 @@ def test_rail_strap_passes_per_slice_lvs(tmp_path):
     # See the strap in the copy's column, beside its right edge
     column = gdstk.read_gds(copy / "build" / "gds" / "busk_sdff_1_col16.gds")
     top = next(cell for cell in column.cells if cell.name == "busk_sdff_1_col16")
+    number, datatype = template.layer("boundary")
+    (boundary,) = top.get_polygons(layer=number, datatype=datatype, depth=0)
+    right = boundary.bounding_box()[1][0]
     number, datatype = template.layer("met1")
-    outside = [polygon for polygon in top.get_polygons(layer=number, datatype=datatype, depth=0) if polygon.bounding_box()[0][0] >= 12.88 - 1e-6]
+    outside = [polygon for polygon in top.get_polygons(layer=number, datatype=datatype, depth=0) if polygon.bounding_box()[0][0] >= right - 1e-6]
     assert len(outside) == 1, "the patched column has no strap"
 
     # Run the per-slice LVS on the same copy

@@ -6,9 +6,10 @@ import datetime
 
 import pytest
 
-from busk import circuits, layout, sticks, template
+from busk import layout, template
 from busk.layout import LayoutError
 from busk.sticks import Diff, Spine
+from busk.sticks_text import read_text, write_text
 
 SLICES = {
     "sdff": (("sdff", 1), ("D", "SI", "SE", "CLK", "CLKB", "Q", "VPWR", "VGND")),
@@ -25,13 +26,16 @@ def kit_template():
     return template.load()
 
 
+@pytest.fixture(scope="module")
+def generated(slice_cache):
+    return lambda kind: slice_cache(*SLICES[kind][0])[1]
+
+
 @pytest.fixture(scope="module", params=sorted(SLICES))
-def drawn(request, kit_template):
-    (kind, drive), ports = SLICES[request.param]
-    module = circuits.build(kind, drive)
-    print(f"generate and draw {module.name}")
-    diagram = sticks.generate(module, kit_template)
-    return diagram, layout.draw(diagram, kit_template), ports
+def drawn(request, generated, kit_template):
+    diagram = generated(request.param)
+    print(f"draw {diagram.cell}")
+    return diagram, layout.draw(diagram, kit_template), SLICES[request.param][1]
 
 
 def top_cell(library):
@@ -112,7 +116,7 @@ def test_same_bytes_twice(drawn, kit_template, tmp_path):
     print(f"{diagram.cell}: draw twice and once from the text form")
     layout.draw(diagram, kit_template).write_gds(paths[0], timestamp=STAMP)
     layout.draw(diagram, kit_template).write_gds(paths[1], timestamp=STAMP)
-    again = sticks.read_text(diagram.to_text(), f"{diagram.cell}.sticks")
+    again = read_text(write_text(diagram), f"{diagram.cell}.sticks")
     layout.draw(again, kit_template).write_gds(paths[2], timestamp=STAMP)
     first = paths[0].read_bytes()
     assert len(first) > 0
@@ -122,10 +126,10 @@ def test_same_bytes_twice(drawn, kit_template, tmp_path):
 
 def test_draw_leaves_sticks_alone(drawn, kit_template):
     diagram, _, _ = drawn
-    text = diagram.to_text()
+    text = write_text(diagram)
     print(f"{diagram.cell}: sticks unchanged by drawing")
     layout.draw(diagram, kit_template)
-    assert diagram.to_text() == text
+    assert write_text(diagram) == text
 
 
 @pytest.mark.parametrize("length, empty", [(0, True), (-5, True), (5, False)])
@@ -152,9 +156,8 @@ def test_empty_spine(drawn, kit_template):
 
 
 @pytest.mark.parametrize("kind", ["sdff", "clkdrv"])
-def test_gate_without_pad_room(kind, kit_template):
-    (_, drive), _ = SLICES[kind]
-    diagram = sticks.generate(circuits.build(kind, drive), kit_template)
+def test_gate_without_pad_room(kind, generated, kit_template):
+    diagram = generated(kind)
     broken = copy.deepcopy(diagram)
     gate = next(gate for gate in broken.gates if gate.p and gate.n)
     gate.p = dataclasses.replace(gate.p, width=1000)

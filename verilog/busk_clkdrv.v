@@ -17,8 +17,8 @@ module busk_clkdrv (
 
     // Delays and limits from busk__tt_025C_1v80, at the slew nearest 0.04 ns and load 2 of each grid
     specify
-        (CK => CLK) = (0.169, 0.247);
-        (CK => CLKB) = (0.211, 0.168);
+        (CK => CLK) = (0.164, 0.242);
+        (CK => CLKB) = (0.214, 0.171);
     endspecify
 
 endmodule

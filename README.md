@@ -2,7 +2,7 @@
 
 busk generates scan flip-flop bit slices for register columns on the sky130A PDK. A slice is a row cell on the PDK's `unithd` site, one bit pitch (2.72 um) high, so a column of slices can sit beside a hand-drawn datapath of the same pitch. CLK, CLKB, SE, DE and RESET_B run through every slice on vertical met2 spines. One clock driver per column produces CLK and CLKB, and no bit has a clock inverter of its own.
 
-For each cell, busk writes a transistor netlist in Hdl21 with sky130-hdl21, a stick diagram of that netlist, and the layout drawn from the stick diagram with gdstk. The CDL, LEF and Verilog views are derived from these. busk then characterises every cell with its own ngspice benches on the netlist that `signoff extract` writes, and writes Liberty at `lay_tt_025C_1v80` and `lay_ss_100C_1v60`. The Verilog models take their specify blocks from the typical Liberty.
+For each cell, busk writes a transistor netlist in Hdl21 with sky130-hdl21, a stick diagram of that netlist, and the layout drawn from the stick diagram with gdstk. The stick diagram is found by search from the netlist: an annealing search orders the gate columns, and a router puts each net on a met1 track or on li1 between the diffusions. The CDL, LEF and Verilog views are derived from these. busk then characterises every cell with its own ngspice benches on the netlist that `signoff extract` writes, and writes Liberty at `lay_tt_025C_1v80` and `lay_ss_100C_1v60`. The Verilog models take their specify blocks from the typical Liberty.
 
 ## Cells
 
@@ -17,32 +17,32 @@ The cells that a full build writes are listed in `spec/library.toml`.
 
 ## Slices and columns
 
-Every cell is drawn and passes the drc, lvs, pex, lef, logic and rebuilt checks of sign-off. The row cells pass abutment, and every cell with devices passes original. `busk_sdff_1`, `busk_clkdrv` and `busk_endcap` pass the liberty and arcs checks at both corners. Sign-off's original check does not compare a cell without devices, so the end cap is compared with the kit by the project's own `python -m busk.original`, and that item stays on `signoff/pending` as a `tool:` row. Every row cell also routes in `busk_block` and passes sign-off's routed check (see Routed block). The clock driver misses its slew and skew limits in its own bench (see below). The areas are from `signoff run signoff/busk.toml` of 2026-12-19, and the kit flop's figures from the PDK's LEF and SPICE netlist.
+Every cell is drawn and passes the drc, lvs, pex, lef, logic and rebuilt checks of sign-off. The row cells pass abutment, and every cell with devices passes original. `busk_sdff_1`, `busk_clkdrv` and `busk_endcap` pass the liberty and arcs checks at both corners. Sign-off's original check does not compare a cell without devices, so the end cap is compared with the kit by the project's own `python -m busk.original`, and that item stays on `signoff/pending` as a `tool:` row. Every row cell also routes in `busk_block` and passes sign-off's routed check (see Routed block). The clock driver misses its slew and skew limits in its own bench (see below). The areas are from `signoff run signoff/busk.toml` of 2026-12-20, after the stick diagrams were found by search, and the kit flop's figures from the PDK's LEF and SPICE netlist.
 
 | Cell | Size (um) | Area (um2) | Per bit (um2) | Transistors |
 |---|---|---|---|---|
-| `busk_sdff_1` | 12.88 x 2.72 | 35.03 | 35.03 | 28 |
-| `busk_clkdrv` | 11.04 x 2.72 | 30.03 | | 28 |
+| `busk_sdff_1` | 12.42 x 2.72 | 33.78 | 33.78 | 28 |
+| `busk_clkdrv` | 10.58 x 2.72 | 28.78 | | 28 |
 | `busk_endcap` | 8.74 x 2.72 | 23.77 | | 0 |
-| `busk_sdff_1_col16` | 12.88 x 51.68 | 665.64 | 41.60 | 476 |
+| `busk_sdff_1_col16` | 12.42 x 51.68 (drawn shapes 12.80 x 52.16) | 667.65 | 41.73 | 476 |
 | `sky130_fd_sc_hd__sdfxtp_1` | 9.66 x 2.72 | 26.28 | 26.70 with its tap share | 32 |
 
-`busk_sdff_1` misses the plan's slice target of 27.1 um2, and that row stays open in `signoff/pending`. `doc/characterisation.rst` gives the timing, capacitance, leakage and the kit flop beside the slice in the same bench. The kit flop's count includes the two clock inverters that a busk slice leaves to the column's driver. `doc/slices.rst` describes the template, the ports of each cell, the full results and the stick diagram format, and `doc/columns.rst` the column, its ports, its faults and the per-slice LVS.
+`busk_sdff_1` misses the plan's slice target of at most 21 sites (26.3 um2), and that row stays open in `signoff/pending` with what limits it. The search puts the sdff in 27 sites and the clock driver in 23, where the earlier hand-written column orders gave 28 and 24. `doc/characterisation.rst` gives the timing, capacitance, leakage and the kit flop beside the slice in the same bench. The kit flop's count includes the two clock inverters that a busk slice leaves to the column's driver. `doc/slices.rst` describes the template, the ports of each cell, the full results and the stick diagram format, and `doc/columns.rst` the column, its ports, its faults and the per-slice LVS.
 
 busk checks its inputs before it writes anything. A bad option, an unknown slice, a drive that the slice does not have, or a template or library file that does not load makes `busk` exit with status 2 and print one line that starts with `busk:`, and nothing is written.
 
 ### Clock driver bench
 
-Sign-off runs `benches/clkdrv.sp` at both corners over the CK slews of the Liberty grid. The bench drives the CK port of an extracted `busk_sdff_1_col16`, so the driver carries the spines of all 16 slices. The driver misses its limits, and the rows stay open in `signoff/pending` until it is sized for the column. The figures are the worst over the CK slews in `signoff run signoff/busk.toml` of 2026-12-20, after the spines were shortened to end 0.33 um inside the cell.
+Sign-off runs `benches/clkdrv.sp` at both corners over the CK slews of the Liberty grid. The bench drives the CK port of an extracted `busk_sdff_1_col16`, so the driver carries the spines of all 16 slices. The driver misses its limits, and the rows stay open in `signoff/pending` until it is sized for the column. The figures are the worst over the CK slews in `signoff run signoff/busk.toml` of 2026-12-20, on the slice and driver that the placement search drew.
 
 | Figure | Limit tt / ss | tt | ss |
 |---|---|---|---|
-| CLK rise slew, 20 to 80 % | 80 / 150 ps | 241.5 ps | 312.8 ps |
-| CLK fall slew | 80 / 150 ps | 136.2 ps | 185.0 ps |
-| CLKB rise slew | 80 / 150 ps | 212.5 ps | 284.9 ps |
-| CLKB fall slew | 80 / 150 ps | 77.5 ps | 117.4 ps |
-| skew, CLKB fall to CLK rise | within 25 / 40 ps | -110.8 ps | -161.8 ps |
-| skew, CLKB rise to CLK fall | within 25 / 40 ps | -55.5 ps | -139.4 ps |
+| CLK rise slew, 20 to 80 % | 80 / 150 ps | 242.2 ps | 293.4 ps |
+| CLK fall slew | 80 / 150 ps | 131.3 ps | 175.9 ps |
+| CLKB rise slew | 80 / 150 ps | 200.7 ps | 270.4 ps |
+| CLKB fall slew | 80 / 150 ps | 74.1 ps | 113.1 ps |
+| skew, CLKB fall to CLK rise | within 25 / 40 ps | -102.2 ps | -127.9 ps |
+| skew, CLKB rise to CLK fall | within 25 / 40 ps | -53.4 ps | -132.1 ps |
 
 ## Routed block
 
@@ -52,23 +52,23 @@ Sign-off runs `benches/clkdrv.sp` at both corners over the CK slews of the Liber
 
 The end caps have no logic, so synthesis would remove them. `block/column.tcl` adds them as physical cells and places the column before the taps are inserted, so the taps go around it. Clock tree synthesis must not touch CLK and CLKB, because it would buffer CLK and leave CLKB. The flow gives CTS only the net CK, which has the driver as its one sink, so no tree is built, and CLK and CLKB are marked dont-touch for the resizer. After the flow, `make block` reads the final database and stops unless CLK and CLKB each join the driver's output to slice pins and nothing else. It then writes `build/block/report.md`, with the routed skew between CLK and CLKB at the slices from OpenSTA with the typical Liberty and the parasitics extracted by the flow.
 
-The figures below are from `make block` in the CI run of commit d5d12ce on 2026-12-20, on this machine with 8 cores. The 2-core times are of a run of the same inputs restricted to two cores with `taskset -c 0,1` and `NUM_CORES=2`, which gave the same facts file. Both are within the plan's 5 minutes for the block. Utilisation counts every cell but fill, taps included, over the core. Of the 32 kit logic cells, 20 are the buffers that the flow puts on the block's ports.
+The figures below are from `make block` of 2026-12-20 on the layouts that the placement search draws, on this machine with 8 cores. The 2-core times are from the CI run of commit d5d12ce, on the earlier layouts, restricted to two cores with `taskset -c 0,1` and `NUM_CORES=2`, and were not measured again. Both are within the plan's 5 minutes for the block. Utilisation counts every cell but fill, taps included, over the core. Of the 32 kit logic cells, 20 are the buffers that the flow puts on the block's ports.
 
 | figure | value |
 |---|---|
 | die | 56.12 x 54.40 um |
 | core | 45.08 x 43.52 um at (5.52, 5.44) |
-| utilisation (cells and taps over the core) | 35.7 % |
-| worst setup slack at the SDC period | 1.590 ns |
-| routed skew, CLKB fall less CLK rise, worst | -23.5 ps at bit4 |
-| routed skew, CLKB rise less CLK fall, worst | -35.1 ps at bit4 |
+| utilisation (cells and taps over the core) | 35.1 % |
+| worst setup slack at the SDC period | 1.413 ns |
+| routed skew, CLKB fall less CLK rise, worst | -17.3 ps at bit4 |
+| routed skew, CLKB rise less CLK fall, worst | -31.0 ps at bit4 |
 
 | cells | count |
 |---|---|
 | busk_clkdrv | 1 |
 | busk_endcap | 2 |
 | busk_sdff_1 | 8 |
-| kit fill | 213 |
+| kit fill | 207 |
 | kit logic | 32 |
 | kit taps | 23 |
 
@@ -101,14 +101,14 @@ The figures below are from `make block` in the CI run of commit d5d12ce on 2026-
 
 | Stage | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| synth | 10 | 11 |
-| floorplan | 14 | 14 |
-| place | 32 | 17 |
-| cts | 11 | 11 |
-| route | 22 | 27 |
-| finish | 19 | 20 |
+| synth | 9 | 11 |
+| floorplan | 12 | 14 |
+| place | 15 | 17 |
+| cts | 8 | 11 |
+| route | 21 | 27 |
+| finish | 18 | 20 |
 | report | 2 | 2 |
-| total | 110 | 104 |
+| total | 85 | 104 |
 
 The CLK and CLKB spines of every busk cell in the column lie under the VDD stripe, where the power grid's via stacks land on each rail. The slices' LEF needed no change for the flow other than the shorter spines: the li1 pins D, SI and Q are reached through mcon and met1, and the spines through met2.
 
@@ -146,6 +146,7 @@ The venv is created again from scratch whenever `requirements.txt` or `pyproject
 | `make check` | Build, characterise and place and route the block, then run the tests, the per-slice LVS and sign-off |
 | `make lvs` | Build, then run Magic's hierarchical extraction and netgen with property checking on every slice, one line per cell |
 | `make views` | Build and characterise, and copy the committed views into the repository |
+| `make bench-generate` | Build the whole library three times and print the median time of the library and of each cell |
 | `make clean` | Remove `build/` and `.venv` |
 
 ### Sign-off verdict
@@ -168,6 +169,7 @@ The last line that sign-off prints is its verdict. Only `SIGNOFF PASS` means tha
 | `doc/slices.rst` | User guide to the slice template, the cells, their results and the stick diagrams |
 | `doc/columns.rst` | User guide to the columns, their ports, faults and results, and the per-slice LVS |
 | `doc/characterisation.rst` | User guide to the characteriser, its corners, tables and results, and the kit flop in the same bench |
+| `doc/wiring/` | Wire capacitance of every net of the extracted slices before the placement search, written by `busk.wiring` |
 | `spec/characterisation.toml` | Corners, grids, search effort and worker count of the characteriser |
 | `lib/` | Liberty files, committed |
 | `block/` | The routed block: Verilog, SDC, the flow's design configuration and the Tcl that places the column and reads the final database |
