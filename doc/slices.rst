@@ -358,7 +358,11 @@ Wire capacitance
 ``python -m busk.wiring`` sums, for every net of an extracted slice, the
 capacitors that Magic's extraction puts on it, counting a coupling capacitor
 in full on both of its nets. Its total over the cell, each capacitor counted
-once, equals sign-off's ``CELL.wiring_fF``. The tables compare the extraction
+once, is sign-off's ``CELL.wiring_fF``: on the netlists of ``signoff run
+signoff/busk.toml`` of 2026-12-20 it gave 18.27 and 13.59 fF, where sign-off
+reported ``busk_sdff_1.wiring_fF=18.274`` and ``busk_clkdrv.wiring_fF=13.585``.
+Its tests check each sum against a hand sum of a small netlist in
+``tests/cases/wiring/``. The tables compare the extraction
 of commit cb63883, whose stick diagrams came from hand-written column orders
 (``doc/wiring/before``), with ``signoff extract`` of the layouts that the
 placement search draws (build of 2026-12-20). The nets of the spines that

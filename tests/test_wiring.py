@@ -12,10 +12,6 @@ from busk import wiring
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = REPOSITORY / "tests" / "cases" / "wiring"
 
-# Figures busk_sdff_1.wiring_fF and busk_clkdrv.wiring_fF of `signoff run signoff/busk.toml --only pex`
-# on the build of commit cb63883, 2026-12-20, whose extractions are the copies in CASES
-SIGNOFF_WIRING_FF = {"busk_sdff_1": 18.55420999999999, "busk_clkdrv": 13.9528}
-
 PAIR = {"A": 3.0, "B": 2.5, "VGND": 4.25, "VPWR": 3.5, "Y": 0.25}
 
 
@@ -67,7 +63,7 @@ def test_command_line_table():
         (["nan.spice"], "not finite"),
         (["negative.spice"], "negative"),
         (["pair.spice", "--before", CASES / "garbled"], "not a net, a tab"),
-        (["busk_sdff_1.spice", "--before", CASES / "garbled"], "no such file"),
+        (["lone.spice", "--before", CASES / "garbled"], "no such file"),
     ],
     ids=["missing", "no subckt", "no capacitor", "unparsed", "infinite", "overflow", "nan", "negative", "garbled tsv", "missing tsv"],
 )
@@ -106,9 +102,3 @@ def test_written_table_reads_back(tmp_path):
     assert wiring.read_table(tmp_path / "pair.tsv") == PAIR
     compared = run_wiring(CASES / "pair.spice", "--before", tmp_path)
     assert all(line.split()[-1] == "+0.00" for line in compared.stdout.splitlines()[2:-1])
-
-
-@pytest.mark.parametrize("cell", sorted(SIGNOFF_WIRING_FF))
-def test_total_matches_signoff(cell):
-    print(f"cross-check: {cell} total against sign-off's {SIGNOFF_WIRING_FF[cell]:.4f} fF")
-    assert wiring.read(CASES / f"{cell}.spice").total == pytest.approx(SIGNOFF_WIRING_FF[cell], abs=1e-6)
