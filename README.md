@@ -191,7 +191,19 @@ Generation is deterministic. `tests/test_rebuild.py` builds the library twice an
 
 ## CI
 
-CI runs `.ci/run` from a fresh clone. The script first installs `patch` from Debian's packages where it is missing, then checks that `python3.11`, `make`, `timeout`, `patch`, Magic, Netgen, KLayout, ngspice, Icarus Verilog (`iverilog` and `vvp`), Yosys, OpenROAD and `signoff` are on the PATH, that `$PDK_ROOT/sky130A` exists and that `$FLOW_HOME` holds OpenROAD-flow-scripts' Makefile, and stops with one line that names whatever is missing. It then runs `make build/built` (venv and layout build), `make` (characterisation), `make block` (the routed block) and `make check`, prints `signoff/pending`, and prints the time of each step and the total. On this machine (8 cores) the run of commit d5d12ce on 2026-12-20 took 1266 s: 70 s for the venv and build, 252 s for characterisation, 110 s for the block, 159 s for pytest, 5 s for the per-slice LVS and 670 s for sign-off. One test of that run failed (a fake flow's log held make's directory lines when pytest ran under make) and was corrected before the next commit. CI is stopped with an error if it runs past 60 minutes.
+CI runs `.ci/run` from a fresh clone. The script first installs `patch` from Debian's packages where it is missing, then checks that `python3.11`, `make`, `timeout`, `patch`, Magic, Netgen, KLayout, ngspice, Icarus Verilog (`iverilog` and `vvp`), Yosys, OpenROAD and `signoff` are on the PATH, that `$PDK_ROOT/sky130A` exists and that `$FLOW_HOME` holds OpenROAD-flow-scripts' Makefile, and stops with one line that names whatever is missing. It then runs `make build/built` (venv and layout build), `make` (characterisation), `make block` (the routed block) and `make check`, prints `signoff/pending`, and prints the time of each step and the total. Two runs of commit dfd9d2a on clean clones with an empty HOME, side by side on this 8-core machine, one held to cores 0 and 1 with `taskset -c 0,1` and one to the other six, took:
+
+| Step | 2 cores (s) | 6 cores (s) | Plan's line on 2 cores |
+|---|---|---|---|
+| venv and build | 96 | 97 | 2 min |
+| characterisation | 730 | 292 | 18 min |
+| routed block | 97 | 98 | 3 min |
+| pytest | 632 | 570 | 3 min |
+| per-slice LVS | 5 | 6 | |
+| sign-off | 1646 | 811 | 24 min |
+| total | 3207 | 1874 | 50 min |
+
+On 2 cores the run ends within the 60 minutes of CI but over the plan's 50, because the placement search makes every library build take about 46 s: pytest builds the library or its slices about a dozen times, and sign-off's faults build it five times. That stays open in `signoff/pending` as `release:budget:ci`. CI is stopped with an error if it runs past 60 minutes.
 
 Caches are kept in a temporary folder, so the script works with an empty HOME. You can run it the way CI does:
 
