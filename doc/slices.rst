@@ -99,7 +99,7 @@ slice has 8 clocked gates, 4 on CLK and 4 on CLKB. SE is inverted locally.
 
 The placement search puts the 28 transistors in 16 gate columns, left to
 right: scan mux, SE inverter, slave latch with the output inverter beside it,
-and master latch. Four columns hold a single device, two are split, and a
+and master latch. Four columns hold a single device, one is split, and a
 poly bar joins the gates of the output inverter and the slave feedback
 inverter. Every device is W 0.42 except the output inverter (nfet 0.65,
 pfet 1.0). The cell is 12.42 um wide (27 sites) and has one tap column at its
@@ -162,8 +162,8 @@ routed to a VPWR rail contact and its pfet gates to a VGND rail contact.
 Every other device is wide (nfet 0.65, pfet 1.0).
 
 The cell has 28 transistors in 14 gate columns and 23 sites (10.58 um). The
-two pass-gate columns are split, and poly bars join the fingers of each
-inverter where they stand side by side. The CLK spine line is cut
+two pass-gate columns are split, and poly bars join the fingers of each of
+the three inverters behind the input stage. The CLK spine line is cut
 in two. Its upper part carries CK into the driver, and its lower part carries
 the driver's CLK output. A column mirrors the driver, so the CK part faces the
 bottom end cap and the CLK part faces bit 0.
