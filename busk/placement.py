@@ -11,7 +11,6 @@ ROWS = ("p", "n")
 
 # Search effort: a fixed seed and a fixed count of moves and candidates
 SEED = 1
-RESTARTS = 1
 MOVES = 3000
 CANDIDATES = 10
 CHAIN_CANDIDATES = 15
@@ -112,21 +111,20 @@ def search(found: dict, hints: Hints, template, ports: set) -> list:
         shuffler = random.Random(SEED + 1 + number)
         estimate = _Estimate(hints, ports, uses, profile)
         seen = {}
-        for restart in range(RESTARTS):
-            columns = _pair(rows, count, shuffler if restart else None)
-            cost, oriented = estimate(columns)
-            seen.setdefault(_key(columns), (cost, list(columns), oriented))
-            temperature = 2000.0
-            cooling = (20.0 / temperature) ** (1.0 / MOVES)
-            for _ in range(MOVES):
-                trial = _move(columns, shuffler)
-                trial_cost, trial_oriented = estimate(trial)
-                if trial_cost <= cost or shuffler.random() < math.exp((cost - trial_cost) / temperature):
-                    columns, cost, oriented = trial, trial_cost, trial_oriented
-                    key = _key(columns)
-                    if key not in seen:
-                        seen[key] = (cost, list(columns), oriented)
-                temperature *= cooling
+        columns = _pair(rows, count)
+        cost, oriented = estimate(columns)
+        seen.setdefault(_key(columns), (cost, list(columns), oriented))
+        temperature = 2000.0
+        cooling = (20.0 / temperature) ** (1.0 / MOVES)
+        for _ in range(MOVES):
+            trial = _move(columns, shuffler)
+            trial_cost, trial_oriented = estimate(trial)
+            if trial_cost <= cost or shuffler.random() < math.exp((cost - trial_cost) / temperature):
+                columns, cost, oriented = trial, trial_cost, trial_oriented
+                key = _key(columns)
+                if key not in seen:
+                    seen[key] = (cost, list(columns), oriented)
+            temperature *= cooling
 
         # Take this profile's best orders that no earlier profile gave
         ranked = sorted(seen.items(), key=lambda item: (item[1][0], item[0]))
@@ -237,14 +235,11 @@ def _signature(device):
     return (device.gate, *sorted((device.source, device.drain)), device.width)
 
 
-def _pair(rows, count, shuffler):
+def _pair(rows, count):
     # Pair devices of one gate net first, then the rest in name order
     count += SPARE_SLOTS
     p_left = list(rows["p"]) + [None] * (count - len(rows["p"]))
     n_left = list(rows["n"]) + [None] * (count - len(rows["n"]))
-    if shuffler is not None:
-        shuffler.shuffle(p_left)
-        shuffler.shuffle(n_left)
     columns = []
     for p in list(p_left):
         if p is None:

@@ -111,9 +111,9 @@ def route(sticks, nets: dict, template) -> None:
     def add(net, terminal):
         terminals.setdefault(net, []).append(terminal)
 
-    link_groups(sticks)
+    pad_members = {id(_pad_member(group, sticks)) for group in link_groups(sticks)}
     for gate in sticks.gates:
-        if gate.group and gate is not _pad_member(gate.group, sticks):
+        if gate.group and id(gate) not in pad_members:
             continue
         if gate.split:
             add(gate.p.gate, Terminal("gate", gate.x, gate, "p"))
@@ -238,7 +238,7 @@ def route(sticks, nets: dict, template) -> None:
     if chosen is None:
         raise SticksError(f"{sticks.cell}: no track assignment fits the floorplan")
     _record(sticks, chosen, geometry, template)
-    _links(sticks, geometry)
+    _links(sticks, geometry, pad_members)
     check_npc(sticks, geometry)
 
 
@@ -268,10 +268,10 @@ def _pad_member(group, sticks):
     return min(group, key=lambda gate: (sum(1 for x in straps if abs(x - gate.x) < STRAP_NEAR), group.index(gate)))
 
 
-def _links(sticks, geometry):
+def _links(sticks, geometry, pad_members):
     # Join each group at the height of its gate contact
     for gate in sticks.gates:
-        if gate.group and gate is _pad_member(gate.group, sticks) and gate.p_track:
+        if gate.group and id(gate) in pad_members and gate.p_track:
             y = geometry.pad_centre(gate, "both", gate.p_track)
             sticks.links.append(Link(gate.p.gate, gate.group[0].x, gate.group[-1].x, y))
 
