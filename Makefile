@@ -12,7 +12,7 @@ BLOCK_SOURCES := $(wildcard block/*)
 SOURCES := $(wildcard busk/*.py) $(wildcard spec/*.toml) $(wildcard lib/*.lib)
 
 .DELETE_ON_ERROR:
-.PHONY: all venv block check views lvs liberty bench-generate clean
+.PHONY: all venv block check views lvs liberty bench-generate kit-reference clean
 
 all: $(LIBERTY_STAMP)
 
@@ -85,6 +85,12 @@ views: $(BUILD_STAMP)
 # only when a build fails, never on time.
 bench-generate: $(VENV_STAMP)
 	$(VENV)/bin/python -m busk.bench_generate
+
+# Measure busk_sdff_1, alone and in its column, beside the kit's sdfxtp_1 and
+# write doc/kit_reference.rst and doc/clock_report.rst. WORKERS sets the
+# count of ngspice sessions at once.
+kit-reference: $(BUILD_STAMP)
+	$(VENV)/bin/python -m busk.kit_reference --build build $(if $(WORKERS),--workers $(WORKERS))
 
 clean:
 	rm -rf build $(VENV) busk.egg-info
