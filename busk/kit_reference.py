@@ -54,11 +54,12 @@ STEP_SIZE = 5 * PS
 STEP_COUNT = 10
 
 # Agreement of busk's clock energy with data held and (C_CLK + C_CLKB) VDD^2.
-# The pair's sources charge only the clocked gates and their wires, which the
-# pin capacitance measures, so the rest is the VPWR share of the latch nodes
-# that the clock disturbs and the difference between one data state and the
-# mean over every state and both edges.
-ENERGY_TOLERANCE = 0.25
+# The pair's sources charge the clocked gates and their wires, which is what
+# the pin capacitance measures, and no node of the slice switches with the
+# data held. What may differ is one data state against the mean over every
+# state, and the rising edge against the mean of both, each a few percent of
+# the transmission gates' channel charge.
+ENERGY_TOLERANCE = 0.10
 
 # Largest drift of the kit flop's clock energy in CI's rerun from the report
 RERUN_TOLERANCE = 0.02
@@ -141,24 +142,27 @@ def _table(session, job: Job):
 
 
 def stepped_search(passes, centre: float, step: float, count: int) -> tuple:
-    """First passing point of a grid of 2 count + 1 steps around centre.
+    """First passing point of a grid of whole steps, count steps either side of centre.
 
-    Returns the point and whether a failing point lies below it. A grid whose
-    first point passes says only that the value lies at or below that point.
+    Returns the point and the failing point just below it, or None in its
+    place when the grid's first point already passes, which says only that
+    the value lies at or below that point.
     """
-    points = [centre + (index - count) * step for index in range(2 * count + 1)]
+    first = (round(centre / step) - count) * step
+    points = [first + index * step for index in range(2 * count + 1)]
     for index, point in enumerate(points):
         if passes(point):
-            return point, index > 0
+            return point, points[index - 1] if index > 0 else None
     raise CheckError(f"no step from {points[0] / PS:.0f} to {points[-1] / PS:.0f} ps passes")
 
 
-def worst_stepped(results) -> float:
-    """Greatest stepped value over the side states; it must have a failing step below it."""
+def worst_stepped(results) -> tuple:
+    """Greatest stepped value over the side states, with the failing step below it."""
     value, label = worst((value, label) for label, (value, _) in results.items())
-    if not results[label][1]:
+    below = results[label][1]
+    if below is None:
         raise CheckError(f"the first step already passes in side state {label}, so the window holds no failing step")
-    return value
+    return value, below
 
 
 def compare_setup(searched: float, stepped: float, step: float, resolution: float) -> float:
@@ -185,7 +189,8 @@ def setup_steps(bench, settings, pin: str, rising: bool, searched: float) -> dic
             return delay is not None and delay <= bound
 
         results[str(side)] = stepped_search(passes, searched, STEP_SIZE, STEP_COUNT)
-    return {"stepped": worst_stepped(results), "sides": results}
+    stepped, below = worst_stepped(results)
+    return {"stepped": stepped, "below": below, "sides": results}
 
 
 # Energy check
@@ -431,17 +436,16 @@ def kit_report(commit: str, date: str, figures: dict, checks: dict, run: dict) -
         "------",
         "",
         "The setup search was checked at one point (busk_sdff_1, D falling,",
-        f"{STEP_CHECK[0]}) by a second run that steps the data edge in fixed",
-        f"{STEP_SIZE / PS:g} ps steps over {STEP_COUNT} steps either side of the searched",
-        "value and takes the first step whose CLK to Q lies within the push-out bound,",
-        "in every side state. The two must agree within one step plus the search's",
-        "resolution.",
+        f"{STEP_CHECK[0]}) by a second run that steps the data edge over a grid of",
+        f"whole {STEP_SIZE / PS:g} ps steps, {STEP_COUNT} steps either side of the searched value, and",
+        "takes the first step whose CLK to Q lies within the push-out bound, in every",
+        "side state. The two must agree within one step plus the search's resolution.",
         "",
     ]
     lines += simple_table(
-        ("Check", "Search", "Fixed steps", "Difference", "Limit"),
+        ("Check", "Search", "Last failing step", "First passing step", "Difference", "Limit"),
         [(
-            "Setup of D, D falling (ps)", f"{steps['searched'] / PS:.1f}", f"{steps['stepped'] / PS:.1f}",
+            "Setup of D, D falling (ps)", f"{steps['searched'] / PS:.1f}", f"{steps['below'] / PS:.1f}", f"{steps['stepped'] / PS:.1f}",
             f"{steps['difference'] / PS:+.1f}", f"{(STEP_SIZE + steps['resolution']) / PS:.0f}",
         )],
     )
@@ -534,10 +538,12 @@ def _say(line: str) -> None:
 def commit_and_date(root: Path = REPOSITORY) -> tuple:
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "busk", "spec"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(
+            ["git", "status", "--porcelain", "--", "busk", "spec", "Makefile"], cwd=root, capture_output=True, text=True, check=True
+        ).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         raise CharacterisationError("git cannot name the commit of this run") from None
-    return commit + (" with uncommitted changes to busk or spec" if dirty else ""), datetime.date.today().isoformat()
+    return commit + (" with uncommitted changes" if dirty else ""), datetime.date.today().isoformat()
 
 
 def prepare(build: Path, settings, pdk_root: str, say=_say) -> list:
@@ -607,10 +613,14 @@ def check_figures(results: dict, figures: dict, settings, say=_say) -> dict:
     corner, pin, rising = STEP_CHECK
     searched = results[(FLOP, corner, f"setup_{pin}")][rising]
     stepped = results[(FLOP, corner, "setup_steps")]["stepped"]
-    say(f"check: setup of {pin} {'rising' if rising else 'falling'} at {corner}: search {searched / PS:.1f} ps, fixed {STEP_SIZE / PS:g} ps steps {stepped / PS:.1f} ps")
+    below = results[(FLOP, corner, "setup_steps")]["below"]
+    say(
+        f"check: setup of {pin} {'rising' if rising else 'falling'} at {corner}: search {searched / PS:.1f} ps, "
+        f"fixed {STEP_SIZE / PS:g} ps steps fail at {below / PS:.1f} ps and pass at {stepped / PS:.1f} ps"
+    )
     difference = compare_setup(searched, stepped, STEP_SIZE, settings.resolution)
     say(f"check: they differ by {difference / PS:+.1f} ps, within {(STEP_SIZE + settings.resolution) / PS:g} ps")
-    steps = {"searched": searched, "stepped": stepped, "difference": difference, "resolution": settings.resolution}
+    steps = {"searched": searched, "stepped": stepped, "below": below, "difference": difference, "resolution": settings.resolution}
 
     energy = {}
     for name in CORNERS:

@@ -401,6 +401,35 @@ and 3.6 to 3.9 times for falling D. Setup plus CLK to Q misses the plan's
 targets of 420 ps at tt and 720 ps at ss on both data edges, and that stays
 open in ``signoff/pending`` as ``release:timing:busk_sdff_1``.
 
+Kit reference and clock report
+------------------------------
+
+``make kit-reference`` measures ``busk_sdff_1`` beside
+``sky130_fd_sc_hd__sdfxtp_1`` at both corners, with 50 ps slews and 5 fF on Q,
+and runs the extracted column ``busk_sdff_1_col16`` behind its clock driver. It
+writes two reports, ``doc/kit_reference.rst`` and ``doc/clock_report.rst``,
+which are generated and committed and must not be edited by hand. It needs the
+layout build and runs three ngspice sessions at once, which you can change with
+``WORKERS``:
+
+.. code-block:: sh
+
+   make kit-reference WORKERS=2
+
+Before it writes a report, the run checks two of its own figures and stops with
+an error if either disagrees. The setup of D for a falling edge at tt is found
+again by stepping the data edge in whole 5 ps steps, and it must agree with the
+search within one step plus the search's resolution. busk's clock energy with
+data held must lie within 10 % of (C_CLK + C_CLKB) VDD^2 from its measured pin
+capacitances. The kit flop's ratio is printed only, because the kit flop
+buffers its clock inside the cell.
+
+CI reruns one point of the report. ``tests/test_kit_reference.py`` measures the
+kit flop's clock energy with data held at tt and fails if it lies more than 2 %
+from the committed figure, or if the report or the figure is missing or cannot
+be read. Run ``make kit-reference`` again and commit both reports whenever the
+slice, the driver, the column or the benches change.
+
 Time
 ----
 

@@ -99,12 +99,18 @@ def threshold(value):
 
 def test_steps_find_the_first_passing_point():
     print("steps: constraint at 212 ps, grid of 5 ps around 210 ps")
-    assert kit_reference.stepped_search(threshold(212 * PS), 210 * PS, 5 * PS, 10) == pytest.approx((215 * PS, True))
+    assert kit_reference.stepped_search(threshold(212 * PS), 210 * PS, 5 * PS, 10) == pytest.approx((215 * PS, 210 * PS))
+
+
+def test_steps_lie_on_whole_steps_whatever_the_centre():
+    print("steps: constraint at 212 ps, grid of 5 ps around 211.4 ps")
+    assert kit_reference.stepped_search(threshold(212 * PS), 211.4 * PS, 5 * PS, 10) == pytest.approx((215 * PS, 210 * PS))
 
 
 def test_steps_below_or_above_the_window():
     print("steps: a constraint below the window, and one above it")
-    assert kit_reference.stepped_search(threshold(100 * PS), 210 * PS, 5 * PS, 10) == pytest.approx((160 * PS, False))
+    value, below = kit_reference.stepped_search(threshold(100 * PS), 210 * PS, 5 * PS, 10)
+    assert value == pytest.approx(160 * PS) and below is None
     with pytest.raises(CheckError, match="no step from 160 to 260 ps passes"):
         kit_reference.stepped_search(threshold(261 * PS), 210 * PS, 5 * PS, 10)
 
@@ -112,16 +118,16 @@ def test_steps_below_or_above_the_window():
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_stepped_side_is_the_greatest_in_either_order(order):
     print(f"steps: two side states, order {order}")
-    results = dict(list({"SE low, SI low": (160 * PS, False), "SE low, SI high": (215 * PS, True)}.items())[::order])
-    assert kit_reference.worst_stepped(results) == pytest.approx(215 * PS)
-    results = dict(list({"a": (190 * PS, True), "b": (215 * PS, True)}.items())[::order])
-    assert kit_reference.worst_stepped(results) == pytest.approx(215 * PS)
+    results = dict(list({"SE low, SI low": (160 * PS, None), "SE low, SI high": (215 * PS, 210 * PS)}.items())[::order])
+    assert kit_reference.worst_stepped(results) == pytest.approx((215 * PS, 210 * PS))
+    results = dict(list({"a": (190 * PS, 185 * PS), "b": (215 * PS, 210 * PS)}.items())[::order])
+    assert kit_reference.worst_stepped(results) == pytest.approx((215 * PS, 210 * PS))
 
 
 def test_worst_stepped_side_needs_a_failing_step():
     print("steps: every side passes at the first step")
     with pytest.raises(CheckError, match="window holds no failing step"):
-        kit_reference.worst_stepped({"a": (160 * PS, False), "b": (160 * PS, False)})
+        kit_reference.worst_stepped({"a": (160 * PS, None), "b": (160 * PS, None)})
 
 
 @pytest.mark.parametrize(
@@ -140,22 +146,22 @@ def test_setup_agreement_is_one_step_plus_the_resolution(stepped, passes):
 # Energy against C VDD^2
 
 
-@pytest.mark.parametrize("ratio, passes", [(1.2499, True), (1.2501, False), (0.7501, True), (0.7499, False)])
+@pytest.mark.parametrize("ratio, passes", [(1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)])
 def test_energy_agreement_tolerance(ratio, passes):
     print(f"energy: {ratio} times C VDD^2")
     capacitance, vdd = 9e-15, 1.8
     energy = ratio * capacitance * vdd**2
     if passes:
-        assert kit_reference.compare_energy(energy, capacitance, vdd, 0.25) == pytest.approx(ratio)
+        assert kit_reference.compare_energy(energy, capacitance, vdd, kit_reference.ENERGY_TOLERANCE) == pytest.approx(ratio)
     else:
-        with pytest.raises(CheckError, match="outside 1 plus or minus 0.25"):
-            kit_reference.compare_energy(energy, capacitance, vdd, 0.25)
+        with pytest.raises(CheckError, match="outside 1 plus or minus 0.1"):
+            kit_reference.compare_energy(energy, capacitance, vdd, kit_reference.ENERGY_TOLERANCE)
 
 
 def test_energy_agreement_refuses_no_capacitance():
     print("energy: a capacitance of zero")
     with pytest.raises(CheckError, match="must be positive"):
-        kit_reference.compare_energy(27e-15, 0.0, 1.8, 0.25)
+        kit_reference.compare_energy(27e-15, 0.0, 1.8, kit_reference.ENERGY_TOLERANCE)
 
 
 # Verdicts
