@@ -546,7 +546,7 @@ def commit_and_date(root: Path = REPOSITORY) -> tuple:
     return commit + (" with uncommitted changes" if dirty else ""), datetime.date.today().isoformat()
 
 
-def prepare(build: Path, settings, pdk_root: str, say=_say) -> list:
+def prepare(build: Path, settings, pdk_root: str, say=_say) -> tuple:
     """Extract and bind the three cells and write one deck per cell and corner."""
     folder = build / "kit_reference"
     if folder.exists():
@@ -664,8 +664,9 @@ def rerun_kit_energy(build: Path, corner_name: str = CORNERS[0], pdk_root=None) 
     corner = Corner.parse(corner_name)
     inputs = [flop.clock, *flop.inputs]
     deck = characterise.deck(KIT_FLOP, corner, folder, binding, inputs, [flop.output], {}, pdk_root, wells=wells)
+    settings = characterise.load_settings()
     with Session(deck, folder / "run", limit=TRANSIENT_LIMIT) as session:
-        bench = benches.FlopBench(session, flop, corner.vdd, 0.1)
+        bench = benches.FlopBench(session, flop, corner.vdd, settings.pushout, settings.limit)
         return clock_report.flop_cycles(bench, False, SLEW, LOAD)["total"]
 
 
