@@ -15,6 +15,18 @@ MIN_WIDTH = 0.42
 OUT_NFET_WIDTH = 0.65
 OUT_PFET_WIDTH = 1.0
 
+# Data path widths of the sdff. The mux pull-ups and both latch inverters
+# are widened for setup and CLK to Q; the clocked devices stay at the
+# minimum, because their gates are the clock load.
+SDFF_WIDTHS = {
+    "mux_pfet": 1.0,
+    "mux_nfet": 0.5,
+    "master_nfet": 0.6,
+    "master_pfet": 1.0,
+    "slave_nfet": 0.6,
+    "slave_pfet": 1.0,
+}
+
 
 class CircuitError(ValueError):
     pass
@@ -91,23 +103,25 @@ def sdff(drive: int) -> h.Module:
     _inverter(m, "seb", m.SE, m.seb)
 
     # Select D or SI, inverting
-    m.add(pfet(MIN_WIDTH)(d=m.mux_p0, g=m.SE, s=m.VPWR, b=m.VPWR), name="mp_mux_se")
-    m.add(pfet(MIN_WIDTH)(d=m.mb, g=m.D, s=m.mux_p0, b=m.VPWR), name="mp_mux_d")
-    m.add(pfet(MIN_WIDTH)(d=m.mb, g=m.SI, s=m.mux_p1, b=m.VPWR), name="mp_mux_si")
-    m.add(pfet(MIN_WIDTH)(d=m.mux_p1, g=m.seb, s=m.VPWR, b=m.VPWR), name="mp_mux_seb")
-    m.add(nfet(MIN_WIDTH)(d=m.mux_n0, g=m.seb, s=m.VGND, b=m.VGND), name="mn_mux_seb")
-    m.add(nfet(MIN_WIDTH)(d=m.mb, g=m.D, s=m.mux_n0, b=m.VGND), name="mn_mux_d")
-    m.add(nfet(MIN_WIDTH)(d=m.mb, g=m.SI, s=m.mux_n1, b=m.VGND), name="mn_mux_si")
-    m.add(nfet(MIN_WIDTH)(d=m.mux_n1, g=m.SE, s=m.VGND, b=m.VGND), name="mn_mux_se")
+    widths = SDFF_WIDTHS
+    wide_p, wide_n = widths["mux_pfet"], widths["mux_nfet"]
+    m.add(pfet(wide_p)(d=m.mux_p0, g=m.SE, s=m.VPWR, b=m.VPWR), name="mp_mux_se")
+    m.add(pfet(wide_p)(d=m.mb, g=m.D, s=m.mux_p0, b=m.VPWR), name="mp_mux_d")
+    m.add(pfet(wide_p)(d=m.mb, g=m.SI, s=m.mux_p1, b=m.VPWR), name="mp_mux_si")
+    m.add(pfet(wide_p)(d=m.mux_p1, g=m.seb, s=m.VPWR, b=m.VPWR), name="mp_mux_seb")
+    m.add(nfet(wide_n)(d=m.mux_n0, g=m.seb, s=m.VGND, b=m.VGND), name="mn_mux_seb")
+    m.add(nfet(wide_n)(d=m.mb, g=m.D, s=m.mux_n0, b=m.VGND), name="mn_mux_d")
+    m.add(nfet(wide_n)(d=m.mb, g=m.SI, s=m.mux_n1, b=m.VGND), name="mn_mux_si")
+    m.add(nfet(wide_n)(d=m.mux_n1, g=m.SE, s=m.VGND, b=m.VGND), name="mn_mux_se")
 
     # Master latch
     _transmission_gate(m, "master_in", m.mb, m.m1, ngate=m.CLKB, pgate=m.CLK)
     _clocked_inverter(m, "master_fb", m.m2, m.m1, ngate=m.CLK, pgate=m.CLKB)
-    _inverter(m, "master", m.m1, m.m2)
+    _inverter(m, "master", m.m1, m.m2, nwidth=widths["master_nfet"], pwidth=widths["master_pfet"])
 
     # Slave latch
     _transmission_gate(m, "slave_in", m.m2, m.s1, ngate=m.CLK, pgate=m.CLKB)
-    _inverter(m, "slave", m.s1, m.s2)
+    _inverter(m, "slave", m.s1, m.s2, nwidth=widths["slave_nfet"], pwidth=widths["slave_pfet"])
     _clocked_inverter(m, "slave_fb", m.s2, m.s1, ngate=m.CLKB, pgate=m.CLK)
 
     # Output stage

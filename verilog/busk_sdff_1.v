@@ -20,15 +20,15 @@ module busk_sdff_1 (
 
     // Delays and limits from busk__tt_025C_1v80, at the slew nearest 0.04 ns and load 2 of each grid
     specify
-        (posedge CLK => (Q +: D)) = (0.251, 0.233);
-        $setuphold(posedge CLK, posedge D, 0.293, -0.109);
-        $setuphold(posedge CLK, negedge D, 0.743, -0.382);
-        $setuphold(posedge CLK, posedge SI, 0.292, -0.110);
-        $setuphold(posedge CLK, negedge SI, 0.744, -0.383);
-        $setuphold(posedge CLK, posedge SE, 0.812, -0.107);
-        $setuphold(posedge CLK, negedge SE, 0.726, -0.223);
-        $width(posedge CLK, 0.180);
-        $width(negedge CLK, 0.189);
+        (posedge CLK => (Q +: D)) = (0.225, 0.169);
+        $setuphold(posedge CLK, posedge D, 0.233, -0.124);
+        $setuphold(posedge CLK, negedge D, 0.367, -0.202);
+        $setuphold(posedge CLK, posedge SI, 0.236, -0.124);
+        $setuphold(posedge CLK, negedge SI, 0.375, -0.204);
+        $setuphold(posedge CLK, posedge SE, 0.424, -0.134);
+        $setuphold(posedge CLK, negedge SE, 0.377, -0.229);
+        $width(posedge CLK, 0.152);
+        $width(negedge CLK, 0.147);
     endspecify
 
 endmodule
