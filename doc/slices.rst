@@ -98,12 +98,40 @@ transmission gate at its input and a clocked inverter in its feedback, so the
 slice has 8 clocked gates, 4 on CLK and 4 on CLKB. SE is inverted locally.
 
 The placement search puts the 28 transistors in 16 gate columns, left to
-right: scan mux, SE inverter, slave latch with the output inverter beside it,
-and master latch. Four columns hold a single device, one is split, and a
-poly bar joins the gates of the output inverter and the slave feedback
-inverter. Every device is W 0.42 except the output inverter (nfet 0.65,
-pfet 1.0). The cell is 12.42 um wide (27 sites) and has one tap column at its
+right: scan mux with the SE inverter, master latch, slave latch, output
+inverter and, at the right edge, the slave inverter. Four columns hold a
+single device and one is split. Poly bars join the gates of the two SE
+devices beside the mux and of the output inverter and the slave feedback
+inverter. The cell is 13.80 um wide (30 sites) and has one tap column at its
 left edge. Q runs on met1 from the output inverter to stitch line B.
+
+The clocked devices (both transmission gates and the clocked devices of both
+feedback inverters) are W 0.42, because their gates are the clock load. The
+data path is wider where it pays for setup and CLK to Q, as the table below
+gives. The remaining devices are W 0.42.
+
+.. list-table:: busk_sdff_1 device widths
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Devices
+     - nfet W (um)
+     - pfet W (um)
+   * - scan mux, all eight
+     - 0.50
+     - 1.00
+   * - master inverter (m1 to m2)
+     - 0.60
+     - 1.00
+   * - slave inverter (s1 to s2)
+     - 0.60
+     - 1.00
+   * - output inverter
+     - 0.65
+     - 1.00
+   * - clocked devices, SE inverter, feedback data devices
+     - 0.42
+     - 0.42
 
 .. list-table:: busk_sdff_1 ports
    :header-rows: 1
@@ -351,6 +379,128 @@ and ``doc/characterisation.rst`` the Liberty figures and the driver bench.
 
 The lock and goals checks had nothing to judge, because there is no lock file
 and the configuration has no goal.
+
+Sizing
+------
+
+The sdff's data path was sized on its extracted layout. ``python
+benches/sdff_sizing.py`` draws busk_sdff_1 at each set of widths, extracts it
+with ``signoff extract``, and measures it with the characterisation benches
+with an ideal CLK and CLKB pair, 50 ps slews and 5 fF on Q. Setup plus CLK to
+Q pairs the setup of a rising D with CLK to Q of a rising Q, and the same for
+falling. The table is the run of 2026-12-20. Variants not listed give the
+minimum width of 0.42 um. The plan's targets are 420 ps at tt and 720 ps at
+ss for both data edges.
+
+.. list-table:: Sizing of busk_sdff_1, extracted, ideal clock pair, 50 ps and 5 fF
+   :header-rows: 1
+   :widths: 30 8 12 14 14 14 8
+
+   * - Widths (um)
+     - Sites
+     - Corner
+     - CLK to Q, rise / fall (ps)
+     - Setup of D, rise / fall (ps)
+     - Setup plus CLK to Q (ps)
+     - CLK / CLKB (fF)
+   * - all 0.42
+     - 27
+     - tt
+     - 278 / 253
+     - 292 / 745
+     - 571 / 998
+     - 4.47 / 3.85
+   * -
+     -
+     - ss
+     - 485 / 432
+     - 539 / 1349
+     - 1023 / 1781
+     - 4.42 / 3.81
+   * - mux pfets 1.0
+     - 29
+     - tt
+     - 286 / 262
+     - 319 / 354
+     - 606 / 617
+     - 4.25 / 4.22
+   * -
+     -
+     - ss
+     - 500 / 442
+     - 577 / 589
+     - 1078 / 1032
+     - 4.21 / 4.18
+   * - mux pfets and master pfet 1.0
+     - 30
+     - tt
+     - 248 / 258
+     - 247 / 367
+     - 494 / 625
+     - 4.38 / 4.34
+   * -
+     -
+     - ss
+     - 407 / 432
+     - 443 / 621
+     - 850 / 1053
+     - 4.34 / 4.30
+   * - mux pfets 1.0, master and slave pfets 0.7
+     - 29
+     - tt
+     - 274 / 211
+     - 263 / 371
+     - 537 / 582
+     - 4.36 / 4.23
+   * -
+     -
+     - ss
+     - 463 / 339
+     - 466 / 620
+     - 928 / 959
+     - 4.32 / 4.19
+   * - mux pfets 1.0, both latch inverters 1.0 and 0.6
+     - 30
+     - tt
+     - 252 / 185
+     - 255 / 366
+     - 507 / 551
+     - 4.38 / 4.35
+   * -
+     -
+     - ss
+     - 407 / 290
+     - 458 / 602
+     - 864 / 892
+     - 4.34 / 4.30
+   * - as drawn: the same, with mux nfets 0.5
+     - 30
+     - tt
+     - 252 / 185
+     - 233 / 372
+     - 485 / 557
+     - 4.34 / 4.28
+   * -
+     -
+     - ss
+     - 407 / 290
+     - 401 / 611
+     - 808 / 901
+     - 4.30 / 4.24
+
+The falling D was the slow edge, because the mux output rose through two
+stacked hvt pfets of 0.42 um. Widening them to 1.0 um halved that setup at
+both corners. The latch inverters then set CLK to Q and the rising setup.
+The clock pin capacitance stayed within 0.2 fF, because every clocked device
+stays at 0.42 um. Three further runs of the same day, not in the script,
+guided the choice. With the mux nfets at 0.73 um (the band's maximum) and
+with the master nfet at 0.73 um, the generator found no placement that
+routes.
+Widening the master input gate's pfet to 0.7 um gained 4 ps of falling setup
+and added 0.16 fF to CLK, so it stays at 0.42 um. The last variant costs
+three sites over the minimum widths and still misses both targets. The
+falling D's setup of 372 ps at tt is the part that misses, since CLK to Q is
+within its 270 ps budget, and ``release:timing:busk_sdff_1`` stays open.
 
 Wire capacitance
 ----------------
