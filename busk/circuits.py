@@ -15,17 +15,6 @@ MIN_WIDTH = 0.42
 OUT_NFET_WIDTH = 0.65
 OUT_PFET_WIDTH = 1.0
 
-# Clock driver stages: fingers, nfet width, pfet width. The CLK output stage
-# is the largest because its input arrives through the pass gate, with no
-# gain, and CLK carries more spine and gate load than CLKB. The pass gate's
-# gates are split between VGND and VPWR, so its two widths must leave 1.075
-# um between the diffusions.
-DRIVER_INPUT = (18, 0.65, 1.0)
-DRIVER_CLKB_PRE = (11, 0.42, 1.0)
-DRIVER_CLKB = (16, 0.65, 1.0)
-DRIVER_PASS = (16, 0.42, 0.6)
-DRIVER_CLK = (27, 0.55, 1.0)
-
 
 class CircuitError(ValueError):
     pass
@@ -135,17 +124,19 @@ def clkdrv(drive=None) -> h.Module:
     for name in ("ckb", "clkb_pre", "clk_pre"):
         module.add(h.Signal(name=name))
     m = module
+    wide = dict(nwidth=OUT_NFET_WIDTH, pwidth=OUT_PFET_WIDTH)
 
     # Regenerate the CK edge
-    _inverter(m, "in", m.CK, m.ckb, fingers=DRIVER_INPUT[0], nwidth=DRIVER_INPUT[1], pwidth=DRIVER_INPUT[2])
+    _inverter(m, "in", m.CK, m.ckb, fingers=2, **wide)
 
     # Inverting branch to CLKB
-    _inverter(m, "clkb_pre", m.ckb, m.clkb_pre, fingers=DRIVER_CLKB_PRE[0], nwidth=DRIVER_CLKB_PRE[1], pwidth=DRIVER_CLKB_PRE[2])
-    _inverter(m, "clkb", m.clkb_pre, m.CLKB, fingers=DRIVER_CLKB[0], nwidth=DRIVER_CLKB[1], pwidth=DRIVER_CLKB[2])
+    _inverter(m, "clkb_pre", m.ckb, m.clkb_pre, fingers=2, **wide)
+    _inverter(m, "clkb", m.clkb_pre, m.CLKB, fingers=4, **wide)
 
-    # Always-on pass gate in place of the inverting stage on the CLK branch
-    _transmission_gate(m, "clk_pass", m.ckb, m.clk_pre, ngate=m.VPWR, pgate=m.VGND, fingers=DRIVER_PASS[0], nwidth=DRIVER_PASS[1], pwidth=DRIVER_PASS[2])
-    _inverter(m, "clk", m.clk_pre, m.CLK, fingers=DRIVER_CLK[0], nwidth=DRIVER_CLK[1], pwidth=DRIVER_CLK[2])
+    # Always-on pass gate matches one inverter delay on the CLK branch. Its
+    # fingers stay narrow because their gates are split between VPWR and VGND.
+    _transmission_gate(m, "clk_pass", m.ckb, m.clk_pre, ngate=m.VPWR, pgate=m.VGND, fingers=2)
+    _inverter(m, "clk", m.clk_pre, m.CLK, fingers=4, **wide)
     return module
 
 
