@@ -173,7 +173,7 @@ The last line that sign-off prints is its verdict. Only `SIGNOFF PASS` means tha
 | `spec/characterisation.toml` | Corners, grids, search effort and worker count of the characteriser |
 | `lib/` | Liberty files, committed |
 | `block/` | The routed block: Verilog, SDC, the flow's design configuration and the Tcl that places the column and reads the final database |
-| `benches/` | The clock driver bench that sign-off runs, and `kit_point.py`, which runs the slice and the kit flop in the same bench |
+| `benches/` | The clock driver bench that sign-off runs, `clkdrv_corners.py`, which runs it at sf and fs against the typical limits, and `kit_point.py`, which runs the slice and the kit flop in the same bench |
 | `doc/design_review.rst` | Findings of the design review and the test or run that covers each |
 | `tests/` | pytest tests. Inputs written for them are in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`, and fault patches in `tests/faults/`. |
 
