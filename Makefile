@@ -42,9 +42,10 @@ $(LIBERTY_STAMP): $(BUILD_STAMP)
 # Characterise only CELLS, for example make liberty CELLS=busk_sdff_1, from
 # the GDS and LEF already in build/. The libraries then hold those cells
 # alone, so the stamp goes and the next make characterises every cell.
+# CORNERS and TABLES narrow the run further, and then no Liberty is written.
 liberty:
 	@rm -f $(LIBERTY_STAMP)
-	$(VENV)/bin/python -m busk.characterise --build build --out build/lib $(if $(CELLS),--cells $(CELLS))
+	$(VENV)/bin/python -m busk.characterise --build build --out build/lib $(if $(CELLS),--cells $(CELLS)) $(if $(CORNERS),--corners $(CORNERS)) $(if $(TABLES),--tables $(TABLES))
 
 # Place and route busk_block with OpenROAD-flow-scripts, from the slices
 # of the build and the committed typical Liberty

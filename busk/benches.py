@@ -172,34 +172,39 @@ class FlopBench:
         probe = self.run(waves, 0.0, stop)
         return probe.capture(reference - 0.5 * clock_ramp, captured)
 
-    def pulse(self, high: bool, slew: float, width: float):
-        """Delay of a capture through a clock pulse of this width, or None on failure."""
+    def pulse_cases(self):
+        """Each data edge that changes the next state, as the state held before and the one captured."""
+        for pin in self.flop.inputs:
+            for side in self.flop.sensitive(pin):
+                for rising in (True, False):
+                    yield {**side, pin: not rising}, {**side, pin: rising}
+
+    def pulse(self, high: bool, slew: float, width: float, before: dict, after: dict):
+        """Delay of a capture of after's next state through a clock pulse of this width, or None on failure."""
         duration = ramp(slew)
 
         # Count a pulse narrower than its own ramps as too short, because it
         # cannot be drawn as two straight edges
         if width <= duration + FAST_RAMP:
             return None
-        zero = next(state for state in self.flop.states() if not self.flop.next_state(state))
-        one = next(state for state in self.flop.states() if self.flop.next_state(state))
-        waves = self.waves(zero)
+        waves = self.waves(before)
         if high:
             self.clock_edge(waves, 0.2 * NS, FAST_RAMP, True)
             self.clock_edge(waves, 0.6 * NS, FAST_RAMP, False)
-            self.set_inputs(waves, one, 0.8 * NS)
+            self.set_inputs(waves, after, 0.8 * NS)
             edge = 0.8 * NS + INPUT_SETTLE + duration
             self.clock_edge(waves, edge - 0.5 * duration, duration, True)
             self.clock_edge(waves, edge + width - 0.5 * duration, duration, False)
         else:
             self.clock_edge(waves, 0.2 * NS, FAST_RAMP, True)
-            self.set_inputs(waves, one, 0.5 * NS)
+            self.set_inputs(waves, after, 0.5 * NS)
             fall = 0.5 * NS + INPUT_SETTLE
             self.clock_edge(waves, fall - 0.5 * duration, duration, False)
             edge = fall + width
             self.clock_edge(waves, edge - 0.5 * duration, duration, True)
         stop = edge + width + 2 * duration + settle(0.0)
         probe = self.run(waves, 0.0, stop)
-        return probe.capture(edge - 0.5 * duration, True)
+        return probe.capture(edge - 0.5 * duration, self.flop.next_state(after))
 
     # Pins and leakage
 

@@ -1,6 +1,7 @@
 """Liberty characterisation from extracted netlists."""
 
 import argparse
+import dataclasses
 import multiprocessing
 import os
 import re
@@ -264,21 +265,26 @@ def constraint_table(bench, settings, kind: str, pin: str) -> dict:
 
 
 def pulse_table(bench, settings) -> dict:
+    """Narrowest clock pulse of each level and slew, worst over every data edge that changes Q."""
     table = {}
+    cases = list(bench.pulse_cases())
     for high in (True, False):
         start = 0.3 * NS
         for slew in settings.constraint_slews:
-            reference = bench.pulse(high, slew, settings.limit)
-            if reference is None:
-                raise MeasureError(f"no clean capture with a {settings.limit / NS:g} ns clock pulse")
-            bound = reference * (1 + settings.pushout)
+            widths = []
+            for before, after in cases:
+                reference = bench.pulse(high, slew, settings.limit, before, after)
+                if reference is None:
+                    raise MeasureError(f"no clean capture of {after} with a {settings.limit / NS:g} ns clock pulse")
+                bound = reference * (1 + settings.pushout)
 
-            def passes(width, high=high, slew=slew, bound=bound):
-                delay = bench.pulse(high, slew, width)
-                return delay is not None and delay <= bound
+                def passes(width, high=high, slew=slew, bound=bound, before=before, after=after):
+                    delay = bench.pulse(high, slew, width, before, after)
+                    return delay is not None and delay <= bound
 
-            start = search(passes, start, settings.first_step, settings.resolution, settings.limit)
-            table[(high, slew)] = start
+                start = search(passes, start, settings.first_step, settings.resolution, settings.limit)
+                widths.append((start, str(after)))
+            table[(high, slew)] = worst(widths)[0]
     return table
 
 
@@ -377,7 +383,15 @@ def kind_of(cell: str) -> str:
     raise CharacterisationError(f"{cell} is no cell of the library")
 
 
-def characterise(cells, settings: Settings, build: Path, out: Path, pdk_root: str, say=_say) -> list:
+def table_names(cell: str) -> list:
+    """Tables that characterise one cell."""
+    if kind_of(cell) == "clkdrv":
+        return list(DRIVER_TABLES)
+    return [*FLOP_TABLES, *(f"{kind}_{pin}" for pin in benches.SDFF.inputs for kind in ("setup", "hold"))]
+
+
+def characterise(cells, settings: Settings, build: Path, out: Path, pdk_root: str, say=_say, tables=None) -> list:
+    """Characterise cells into Liberty, or run only the named tables and write no Liberty."""
     build = Path(build)
 
     # Gate every cell with logic before the first simulation
@@ -408,6 +422,10 @@ def characterise(cells, settings: Settings, build: Path, out: Path, pdk_root: st
                 path = deck(cell, corner, folder, binding, ["D", "SI", "SE", "CLK", "CLKB"], ["Q"], {"CLKB": corner.vdd}, pdk_root)
                 jobs += flop_jobs(cell, corner, folder, path, settings)
 
+    # Keep the named tables only
+    if tables is not None:
+        jobs = [job for job in jobs if job.table in tables]
+
     # Run the tables on a fixed count of workers
     say(f"characterise: {len(jobs)} tables on {settings.workers} workers")
     results = {}
@@ -421,6 +439,11 @@ def characterise(cells, settings: Settings, build: Path, out: Path, pdk_root: st
             except CharacterisationError as error:
                 pool.terminate()
                 raise CharacterisationError(f"characterisation stopped at {error}") from None
+
+    # A library needs every table, so a run of some tables writes none
+    if tables is not None:
+        say(f"characterise: ran {', '.join(sorted(tables))} only, so no Liberty is written")
+        return []
 
     # Write one library per corner
     written = []
@@ -451,6 +474,8 @@ def main(argv=None) -> int:
     parser.add_argument("--out", default="build/lib", help="folder for the Liberty files")
     parser.add_argument("--settings", default=str(SETTINGS))
     parser.add_argument("--views", help="folder to copy the finished Liberty files into, such as lib")
+    parser.add_argument("--corners", nargs="+", help="corners to run (default: those of the settings)")
+    parser.add_argument("--tables", nargs="+", help="run only these tables and write no Liberty, such as leakage")
     arguments = parser.parse_args(argv)
     started = time.monotonic()
     try:
@@ -465,7 +490,22 @@ def main(argv=None) -> int:
             raise CharacterisationError(f"not a cell of spec/library.toml: {', '.join(unknown)}")
         if arguments.views and set(cells) != set(everything):
             raise CharacterisationError("--views copies whole libraries, so it cannot be used with --cells")
-        written = characterise(cells, settings, Path(arguments.build), Path(arguments.out), pdk_root)
+        if arguments.views and (arguments.corners or arguments.tables):
+            raise CharacterisationError("--views copies whole libraries, so it cannot be used with --corners or --tables")
+        if arguments.corners:
+            known = {corner.name: corner for corner in settings.corners}
+            unknown = [name for name in arguments.corners if name not in known]
+            if unknown:
+                raise CharacterisationError(f"not a corner of {Path(arguments.settings).name}: {', '.join(unknown)}")
+            settings = dataclasses.replace(settings, corners=tuple(known[name] for name in arguments.corners))
+        tables = None
+        if arguments.tables:
+            offered = {table for cell in cells if kind_of(cell) != "endcap" for table in table_names(cell)}
+            unknown = [table for table in arguments.tables if table not in offered]
+            if unknown:
+                raise CharacterisationError(f"no such table of {', '.join(cells)}: {', '.join(unknown)}")
+            tables = set(arguments.tables)
+        written = characterise(cells, settings, Path(arguments.build), Path(arguments.out), pdk_root, tables=tables)
         if arguments.views:
             for path in written:
                 _say(f"views: {write_atomic(Path(arguments.views) / path.name, path.read_text())}")

@@ -38,7 +38,9 @@ and LEF already in ``build/``, use::
 
 which runs ``python -m busk.characterise --cells busk_sdff_1``. That run
 writes the libraries with only the cells that you name, so use it while you
-work on a cell. It also removes the stamp of the last full run, so the next
+work on a cell. ``CORNERS`` and ``TABLES`` narrow it to some corners and
+tables (for example ``TABLES="setup_D hold_D"``), and such a run writes no
+Liberty, because a library needs every table. It also removes the stamp of the last full run, so the next
 ``make`` characterises the whole library again. The grids, the
 corners, the search effort and the worker count are in
 ``spec/characterisation.toml``.
@@ -88,8 +90,11 @@ status 0 and reports that it wrote the netlist, characterisation stops with::
 before any simulation, so no figure is ever taken from a netlist of an earlier
 run or from a layout that does not match its schematic. The fault
 ``dropped_contact_liberty`` of ``signoff/busk.toml`` leaves one licon out of
-``busk_sdff_1`` and requires ``make liberty CELLS=busk_sdff_1`` to stop with
-that line.
+``busk_sdff_1`` and requires ``make liberty CELLS=busk_sdff_1
+CORNERS=lay_tt_025C_1v80 TABLES=leakage`` to stop with that line. Every table
+passes the gate first, so one table at one corner shows it, and sign-off's
+clean run of the same command, without the patch, costs seconds rather than
+a second characterisation of the whole cell.
 
 Benches and runner
 ------------------
@@ -347,59 +352,6 @@ net. It leaves out overlap and Miller charge and overstates the clock's pass
 gates, whose channel forms for part of the swing only. For these reasons the
 AC comparison allows 20 % and the hand sum 25 %, and both still catch a factor
 of 2.
-
-The kit flop in the same bench
-------------------------------
-
-``benches/kit_point.py`` runs the same CLK to Q and setup benches on
-``busk_sdff_1`` (ideal CLK and CLKB) and on the kit's
-``sky130_fd_sc_hd__sdfxtp_1``, both from their ``signoff extract`` netlists, at
-0.04 ns slew and 6 fF. It runs ``signoff extract`` for both cells first, so you
-run it after ``make``, once for each corner:
-
-.. code-block:: sh
-
-   .venv/bin/python benches/kit_point.py --corner lay_tt_025C_1v80
-   .venv/bin/python benches/kit_point.py --corner lay_ss_100C_1v60
-
-The kit figures are printed for comparison only. The table below is from these
-two runs on the build of 2026-12-20 after the placement search. The slice's
-figures equal those of ``lib/`` at the same point.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Corner
-     - CLK to Q, rise / fall
-     - setup of D, rising / falling
-     - setup plus CLK to Q, rising / falling D
-   * - busk_sdff_1
-     - tt
-     - 282 / 255 ps
-     - 293 / 743 ps
-     - 575 / 998 ps
-   * - sky130_fd_sc_hd__sdfxtp_1
-     - tt
-     - 327 / 324 ps
-     - 134 / 205 ps
-     - 460 / 529 ps
-   * - busk_sdff_1
-     - ss
-     - 491 / 436 ps
-     - 539 / 1347 ps
-     - 1031 / 1783 ps
-   * - sky130_fd_sc_hd__sdfxtp_1
-     - ss
-     - 529 / 538 ps
-     - 264 / 347 ps
-     - 793 / 884 ps
-
-The slice's CLK to Q is shorter than the kit flop's, because its clock comes
-from the column's driver. Its setup is about twice the kit flop's for rising D
-and 3.6 to 3.9 times for falling D. Setup plus CLK to Q misses the plan's
-targets of 420 ps at tt and 720 ps at ss on both data edges, and that stays
-open in ``signoff/pending`` as ``release:timing:busk_sdff_1``.
 
 Kit reference and clock report
 ------------------------------

@@ -150,3 +150,45 @@ def test_constraint_refuses_a_margin_past_the_bench_limit():
     for value in (3 * NS + PS, -3 * NS - PS):
         with pytest.raises(MeasureError, match="beyond the bench"):
             bench.constraint("D", "setup", True, {"SI": False, "SE": False}, 40 * PS, 40 * PS, value)
+
+
+def test_pulse_cases_are_every_edge_that_changes_q():
+    print("pulse: twelve data edges, each changing the next state")
+    bench = benches.FlopBench(None, benches.SDFF, VDD, 0.1)
+    cases = list(bench.pulse_cases())
+    assert len(cases) == 12
+    for before, after in cases:
+        assert benches.SDFF.next_state(before) != benches.SDFF.next_state(after)
+        assert sum(before[pin] != after[pin] for pin in before) == 1
+
+
+class FakePulseBench:
+    """Stands in for FlopBench, with one narrowest pulse per captured state."""
+
+    def __init__(self, narrowest, reference=250 * PS):
+        self.flop = benches.SDFF
+        self.narrowest = narrowest
+        self.reference = reference
+
+    def pulse_cases(self):
+        return benches.FlopBench.pulse_cases(self)
+
+    def pulse(self, high, slew, width, before, after):
+        threshold = self.narrowest.get(tuple(sorted(after.items())), 100 * PS)
+        return self.reference if width >= threshold else None
+
+
+@pytest.mark.parametrize("first, second", [(150 * PS, 210 * PS), (210 * PS, 150 * PS)])
+def test_pulse_table_takes_the_widest_case_in_either_order(first, second):
+    print(f"pulse table: two cases at {first / PS:.0f} and {second / PS:.0f} ps")
+    scan = tuple(sorted({"D": True, "SI": False, "SE": True}.items()))
+    data = tuple(sorted({"D": True, "SI": False, "SE": False}.items()))
+    table = characterise.pulse_table(FakePulseBench({scan: first, data: second}), settings())
+    for value in table.values():
+        assert 210 * PS <= value <= 211 * PS
+
+
+def test_pulse_table_stops_without_a_clean_reference():
+    print("pulse table: no capture even with a 3 ns pulse")
+    with pytest.raises(MeasureError, match="no clean capture"):
+        characterise.pulse_table(FakePulseBench({}, reference=None), settings())

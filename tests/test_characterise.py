@@ -215,3 +215,22 @@ def test_command_line_refuses_bad_requests_before_any_run(tmp_path, capsys):
     assert characterise.main(["--cells", "busk_clkdrv", "--views", str(tmp_path / "lib"), "--out", str(tmp_path)]) == 1
     assert "cannot be used with --cells" in capsys.readouterr().err
     assert not any(tmp_path.iterdir())
+
+
+def test_command_line_refuses_unknown_corners_and_tables(tmp_path, capsys):
+    print("command line: an unknown corner or table, and --views with --tables")
+    assert characterise.main(["--cells", "busk_sdff_1", "--corners", "lay_nokit_025C_1v80", "--out", str(tmp_path)]) == 1
+    assert "not a corner of characterisation.toml: lay_nokit_025C_1v80" in capsys.readouterr().err
+    assert characterise.main(["--cells", "busk_clkdrv", "--tables", "leakage", "--out", str(tmp_path)]) == 1
+    assert "no such table of busk_clkdrv: leakage" in capsys.readouterr().err
+    assert characterise.main(["--tables", "pins", "--views", str(tmp_path / "lib"), "--out", str(tmp_path)]) == 1
+    assert "cannot be used with --corners or --tables" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())
+
+
+def test_tables_of_each_kind():
+    print("tables: the flop's ten and the driver's two")
+    flop = characterise.table_names("busk_sdff_1")
+    assert flop[:4] == ["clock_to_q", "pins", "leakage", "pulse"]
+    assert sorted(flop[4:]) == sorted(f"{kind}_{pin}" for pin in ("D", "SI", "SE") for kind in ("setup", "hold"))
+    assert characterise.table_names("busk_clkdrv") == ["arcs", "pins"]

@@ -141,12 +141,13 @@ The venv is created again from scratch whenever `requirements.txt` or `pyproject
 | Target | Action |
 |---|---|
 | `make` | Create the venv if needed, build every cell into `build/` and characterise it into `build/lib/` |
-| `make liberty CELLS=busk_sdff_1` | Characterise only the cells named, from the layout already in `build/` |
+| `make liberty CELLS=busk_sdff_1` | Characterise only the cells named, from the layout already in `build/`. `CORNERS` and `TABLES` narrow the run to some corners and tables, and then no Liberty is written. |
 | `make block` | Build, then place and route `busk_block` in `build/block/` |
 | `make check` | Build, characterise and place and route the block, then run the tests, the per-slice LVS and sign-off |
 | `make lvs` | Build, then run Magic's hierarchical extraction and netgen with property checking on every slice, one line per cell |
 | `make views` | Build and characterise, and copy the committed views into the repository |
 | `make bench-generate` | Build the whole library three times and print the median time of the library and of each cell |
+| `make kit-reference` | Measure busk_sdff_1, alone and in its column, beside the kit's sdfxtp_1 at both corners, and write the kit reference and the clock report |
 | `make clean` | Remove `build/` and `.venv` |
 
 ### Sign-off verdict
@@ -168,12 +169,13 @@ The last line that sign-off prints is its verdict. Only `SIGNOFF PASS` means tha
 | `signoff/pending` | Open items of sign-off |
 | `doc/slices.rst` | User guide to the slice template, the cells, their results and the stick diagrams |
 | `doc/columns.rst` | User guide to the columns, their ports, faults and results, and the per-slice LVS |
-| `doc/characterisation.rst` | User guide to the characteriser, its corners, tables and results, and the kit flop in the same bench |
+| `doc/characterisation.rst` | User guide to the characteriser, its corners, tables and results, and to `make kit-reference` |
+| `doc/kit_reference.rst`, `doc/clock_report.rst` | The slice and its column beside the kit's sdfxtp_1, and the clock report per bit, both written by `make kit-reference` |
 | `doc/wiring/` | Wire capacitance of every net of the extracted slices before the placement search, written by `busk.wiring` |
 | `spec/characterisation.toml` | Corners, grids, search effort and worker count of the characteriser |
 | `lib/` | Liberty files, committed |
 | `block/` | The routed block: Verilog, SDC, the flow's design configuration and the Tcl that places the column and reads the final database |
-| `benches/` | The clock driver bench that sign-off runs, `clkdrv_corners.py`, which runs it at sf and fs against the typical limits, and `kit_point.py`, which runs the slice and the kit flop in the same bench |
+| `benches/` | The clock driver bench that sign-off runs, `clkdrv_corners.py`, which runs it at sf and fs against the typical limits, and `sdff_sizing.py`, which draws, extracts and times the sdff at several data path widths |
 | `doc/design_review.rst` | Findings of the design review and the test or run that covers each |
 | `tests/` | pytest tests. Inputs written for them are in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`, and fault patches in `tests/faults/`. |
 
