@@ -15,6 +15,13 @@ MIN_WIDTH = 0.42
 OUT_NFET_WIDTH = 0.65
 OUT_PFET_WIDTH = 1.0
 
+# Clock driver stages: fingers, nfet width, pfet width
+DRIVER_INPUT = (2, 0.65, 1.0)
+DRIVER_CLKB_PRE = (2, 0.57, 1.0)
+DRIVER_CLKB = (5, 0.65, 1.0)
+DRIVER_PASS = (4, 0.42, 0.6)
+DRIVER_CLK = (6, 0.42, 1.0)
+
 # Data path widths of the sdff. The mux pull-ups and both latch inverters
 # are widened for setup and CLK to Q; the clocked devices stay at the
 # minimum, because their gates are the clock load.
@@ -79,6 +86,11 @@ def _transmission_gate(module, prefix, left, right, ngate, pgate, fingers=1, nwi
         module.add(nfet(nwidth)(d=right, g=ngate, s=left, b=module.VGND), name=f"mn_{tag}")
 
 
+def _stage(module, kind, prefix, source, out, size, **gates):
+    fingers, nwidth, pwidth = size
+    kind(module, prefix, source, out, fingers=fingers, nwidth=nwidth, pwidth=pwidth, **gates)
+
+
 def _clocked_inverter(module, prefix, gate, out, ngate, pgate):
     inner_p = module.add(h.Signal(name=f"{prefix}_p"))
     inner_n = module.add(h.Signal(name=f"{prefix}_n"))
@@ -138,19 +150,17 @@ def clkdrv(drive=None) -> h.Module:
     for name in ("ckb", "clkb_pre", "clk_pre"):
         module.add(h.Signal(name=name))
     m = module
-    wide = dict(nwidth=OUT_NFET_WIDTH, pwidth=OUT_PFET_WIDTH)
 
     # Regenerate the CK edge
-    _inverter(m, "in", m.CK, m.ckb, fingers=2, **wide)
+    _stage(m, _inverter, "in", m.CK, m.ckb, DRIVER_INPUT)
 
     # Inverting branch to CLKB
-    _inverter(m, "clkb_pre", m.ckb, m.clkb_pre, fingers=2, **wide)
-    _inverter(m, "clkb", m.clkb_pre, m.CLKB, fingers=4, **wide)
+    _stage(m, _inverter, "clkb_pre", m.ckb, m.clkb_pre, DRIVER_CLKB_PRE)
+    _stage(m, _inverter, "clkb", m.clkb_pre, m.CLKB, DRIVER_CLKB)
 
-    # Always-on pass gate matches one inverter delay on the CLK branch. Its
-    # fingers stay narrow because their gates are split between VPWR and VGND.
-    _transmission_gate(m, "clk_pass", m.ckb, m.clk_pre, ngate=m.VPWR, pgate=m.VGND, fingers=2)
-    _inverter(m, "clk", m.clk_pre, m.CLK, fingers=4, **wide)
+    # Always-on pass gate in place of the inverting stage on the CLK branch
+    _stage(m, _transmission_gate, "clk_pass", m.ckb, m.clk_pre, DRIVER_PASS, ngate=m.VPWR, pgate=m.VGND)
+    _stage(m, _inverter, "clk", m.clk_pre, m.CLK, DRIVER_CLK)
     return module
 
 
