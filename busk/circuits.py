@@ -15,7 +15,10 @@ MIN_WIDTH = 0.42
 OUT_NFET_WIDTH = 0.65
 OUT_PFET_WIDTH = 1.0
 
-# Clock driver stages: fingers, nfet width, pfet width
+# Clock driver stages: fingers, nfet width, pfet width. The clkb_pre and
+# CLKB nfets are wider than the CLK nfets to line CLKB's edges up with CLK,
+# which lags by the pass gate. The pass gate's gates are split between VGND
+# and VPWR, so its two widths must leave 1.075 um between the diffusions.
 DRIVER_INPUT = (2, 0.65, 1.0)
 DRIVER_CLKB_PRE = (2, 0.57, 1.0)
 DRIVER_CLKB = (5, 0.65, 1.0)
