@@ -20,10 +20,10 @@ OUT_PFET_WIDTH = 1.0
 # which lags by the pass gate. The pass gate's gates are split between VGND
 # and VPWR, so its two widths must leave 1.075 um between the diffusions.
 DRIVER_INPUT = (2, 0.65, 1.0)
-DRIVER_CLKB_PRE = (2, 0.57, 1.0)
+DRIVER_CLKB_PRE = (2, 0.65, 1.0)
 DRIVER_CLKB = (5, 0.65, 1.0)
 DRIVER_PASS = (4, 0.42, 0.6)
-DRIVER_CLK = (6, 0.42, 1.0)
+DRIVER_CLK = (6, 0.5, 1.0)
 
 # Data path widths of the sdff. The mux pull-ups and both latch inverters
 # are widened for setup and CLK to Q; the clocked devices stay at the
