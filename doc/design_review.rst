@@ -101,7 +101,7 @@ schematic netlists. The table gives the five faults it showed.
      - With 40 fF on each output, CLK rises in 115 ps at tt (limit 80) and 160 ps at ss (limit 150), and the falling-edge skew at ss is 56 to 65 ps (limit 40), because CLK's fall passes through the 2 x 0.42 um transmission gate.
      - high
      - The limits stay. The driver is sized to meet them with the extracted column as its load, and its bench also runs at sf and fs.
-     - ``benches/clkdrv.sp`` with the extracted 16-bit column misses 10 of its 12 rows (``busk:spec:clk_rise_slew_tt`` and the other ``busk:spec`` rows). ``benches/clkdrv_corners.py`` runs the same bench at sf and fs against the typical limits, and misses 11 of 12 rows there (``release:benches:clkdrv_corners``). A driver of 18 input, 11 and 16 CLKB, 16 pass gate and 27 CLK output fingers met every row at tt and ss on the extracted column, but it is 115 sites wide and fails LU.2 and LU.3 with its one tap, so the library keeps the first driver until a wide row cell can hold tap columns or the driver spans more than one row.
+     - The driver is sized within the column's 30 sites. ``benches/clkdrv.sp`` with the extracted 16-bit column meets both rise skew rows and the fall skew row at ss, and misses the fall skew at tt (32.4 ps against 25 ps, signoff sim of the clkdrv bench on the build of commit 99fe914) and six slew rows (``busk:spec:clk_rise_slew_tt`` and the other ``busk:spec`` rows). ``benches/clkdrv_corners.py`` runs the same bench at sf and fs against the typical limits, and misses 9 of 12 rows there (``release:benches:clkdrv_corners``). A driver of 18 input, 11 and 16 CLKB, 16 pass gate and 27 CLK output fingers met every row at tt and ss on the extracted column, but it is 115 sites wide and fails LU.2 and LU.3 with its one tap, so the slews wait for a wide row cell that can hold tap columns, a driver over more than one row, or a lighter clock load.
    * - 14
      - An ideal clock source takes most of its charge back on the falling edge, so its net energy per cycle is 0.49 fJ on the kit flop's 1.33 fF pin where CV^2 is 4.3 fJ, while busk pays its clock load through the driver's VPWR. A target of 0.6 times the kit figure also makes the kit a pass mark.
      - medium

@@ -180,17 +180,50 @@ busk_clkdrv
 -----------
 
 The clock driver takes CK and drives CLK (equal to CK) and CLKB (the
-complement of CK) onto the column's spines. An input inverter of 2 fingers
-first regenerates the CK edge, so the two branches behind it do not depend on
-the CK slew. The CLKB branch is two inverters of 2 and 4 fingers. The CLK
-branch is an always-on transmission gate of 2 fingers followed by an inverter
-of 4 fingers, so each branch has two stages. The pass gate's fingers are
-W 0.42 because their gates are split between the rails. Its nfet gates are
-routed to a VPWR rail contact and its pfet gates to a VGND rail contact.
-Every other device is wide (nfet 0.65, pfet 1.0).
+complement of CK) onto the column's spines. An input inverter first
+regenerates the CK edge, so the two branches behind it do not depend on the
+CK slew. The CLKB branch is two inverters (clkb_pre and clkb). The CLK branch
+is an always-on transmission gate (clk_pass) followed by an inverter (clk),
+so each branch has two stages. The pass gate's nfet gates are routed to a
+VPWR rail contact and its pfet gates to a VGND rail contact. Because those
+gates are split between the rails, the pass gate's two widths must leave
+1.075 um between its diffusions.
 
-The cell has 28 transistors in 14 gate columns and 23 sites (10.58 um). The
-two pass-gate columns are split, and poly bars join the fingers of each of
+.. list-table:: busk_clkdrv stages
+   :header-rows: 1
+
+   * - Stage
+     - Fingers
+     - nfet W (um)
+     - pfet W (um)
+   * - in
+     - 2
+     - 0.65
+     - 1.0
+   * - clkb_pre
+     - 2
+     - 0.65
+     - 1.0
+   * - clkb
+     - 5
+     - 0.65
+     - 1.0
+   * - clk_pass
+     - 4
+     - 0.42
+     - 0.6
+   * - clk
+     - 6
+     - 0.5
+     - 1.0
+
+The stages are sized to balance the two branches on the extracted column
+within the width of busk_sdff_1. The clkb_pre and CLKB nfets are wider than
+the CLK nfets, so that CLKB's edges line up with those of CLK, which lag by
+the pass gate. The total gate width is 27.9 um.
+
+The cell has 38 transistors in 19 gate columns and 30 sites (13.80 um). The
+four pass-gate columns are split, and poly bars join the fingers of each of
 the three inverters behind the input stage. The CLK spine line is cut
 in two. Its upper part carries CK into the driver, and its lower part carries
 the driver's CLK output. A column mirrors the driver, so the CK part faces the
