@@ -181,9 +181,9 @@ Results
 
 The figures below are read from ``lib/`` as written by
 ``python -m busk.characterise`` in the ``make views`` run of 2026-12-20 after
-the placement search. They are taken at the grid point nearest the plan's
-50 ps and 5 fF (0.04 ns slew and 6 fF load, with setup and hold at 0.04 ns on
-both pins).
+the slice and the driver were sized (commit 8164aa8). They are taken at the
+grid point nearest the plan's 50 ps and 5 fF (0.04 ns slew and 6 fF load,
+with setup and hold at 0.04 ns on both pins, and the driver at 50 fF).
 
 .. list-table::
    :header-rows: 1
@@ -192,44 +192,50 @@ both pins).
      - tt
      - ss
    * - CLK to Q, rise / fall
-     - 282 / 255 ps
-     - 491 / 436 ps
+     - 255 / 185 ps
+     - 412 / 291 ps
    * - Q slew, rise / fall
-     - 96 / 63 ps
-     - 135 / 98 ps
+     - 106 / 52 ps
+     - 148 / 79 ps
    * - setup of D, rising / falling
-     - 293 / 743 ps
-     - 539 / 1347 ps
+     - 233 / 367 ps
+     - 401 / 607 ps
    * - hold of D, rising / falling
-     - -109 / -382 ps
-     - -141 / -655 ps
+     - -124 / -202 ps
+     - -189 / -314 ps
    * - setup of SE, rising / falling
-     - 813 / 726 ps
-     - 1469 / 1316 ps
+     - 424 / 377 ps
+     - 696 / 623 ps
    * - CLK pulse width, high / low
-     - 180 / 189 ps
-     - 329 / 336 ps
+     - 153 / 204 ps
+     - 256 / 356 ps
    * - capacitance of CLK / CLKB
-     - 4.47 / 3.85 fF
-     - 4.43 / 3.81 fF
+     - 4.34 / 4.28 fF
+     - 4.30 / 4.24 fF
    * - capacitance of D / SI / SE
-     - 2.20 / 1.91 / 3.85 fF
-     - 2.15 / 1.86 / 3.76 fF
+     - 2.51 / 3.17 / 4.20 fF
+     - 2.47 / 3.14 / 4.11 fF
    * - leakage, mean of 32 states
-     - 17.0 pW
-     - 31.9 pW
+     - 14.8 pW
+     - 37.5 pW
    * - CK to CLK, rise / fall, 50 fF
-     - 223 / 285 ps
-     - 342 / 457 ps
+     - 200 / 295 ps
+     - 311 / 455 ps
    * - CK to CLKB, rise / fall, 50 fF
-     - 271 / 201 ps
-     - 382 / 301 ps
+     - 308 / 235 ps
+     - 440 / 357 ps
    * - capacitance of CK
-     - 6.74 fF
-     - 6.63 fF
+     - 7.19 fF
+     - 7.09 fF
+
+The narrowest clock pulse is searched over every data edge that changes Q (12
+cases of D, SI and SE), and the widest of them is written. Before the sizing
+it was searched for one edge of D only, and sign-off's arcs check found the
+low pulse too short when SI was captured: the table gave 146.9 ps at tt and
+the cell still failed at 154.2 ps.
 
 Sign-off's arcs check simulated 92 items of these libraries again in
-``signoff run signoff/busk.toml`` of 2026-12-20 after the placement search, and
+``signoff run signoff/busk.toml`` of 2026-12-20 on commit 8164aa8, and
 all passed: each delay and slew within 5 % or 2 ps, each constraint working at
 its value and failing 30 % short of it, and capacitance, leakage and energy
 within a factor of 1.35.
@@ -244,12 +250,13 @@ tt Liberty against a second method, with plain ngspice decks from
 ``tests/cases/crosscheck/`` that share no code with the characteriser, or
 against a hand sum. It runs in pytest in about 20 s on one core, on the
 netlists in ``build/extracted``. The table gives the values that
-``pytest -s tests/test_crosscheck.py`` printed on the build of 2026-12-20
-after the placement search, against the Liberty of the same build.
+``pytest -s tests/test_crosscheck.py`` printed on the build of 2026-12-20 on
+commit 8164aa8, after the slice and the driver were sized, against the
+Liberty of the same build.
 
 A constraint passes the check when the flop captures cleanly 5 ps above the
 Liberty value in every side state and fails 10 ps below it in at least one.
-These margins are far smaller than the 450 ps between the rising and falling
+These margins are far smaller than the 134 ps between the rising and falling
 setup of D and than half of any value checked, so a swapped edge, a wrong sign
 or a factor of 2 fails the test.
 
@@ -264,88 +271,89 @@ or a factor of 2 fails the test.
      - Tolerance
    * - setup of D, rising
      - CLK and D slew 0.04 ns
-     - 293.1 ps
+     - 232.5 ps
      - transient, SI low and high
      - clean at +5 ps, late at -10 ps
      - +5 ps pass, -10 ps fail
    * - setup of D, falling
      - CLK and D slew 0.04 ns
-     - 743.1 ps
+     - 366.9 ps
      - the same
      - clean at +5 ps, late at -10 ps
      - +5 ps pass, -10 ps fail
    * - hold of D, rising
      - CLK and D slew 0.04 ns
-     - -109.4 ps
+     - -124.4 ps
      - the same
      - clean at +5 ps, late at -10 ps
      - +5 ps pass, -10 ps fail
    * - CLK pulse width, high
      - CLK slew 0.04 ns
-     - 180.0 ps
+     - 152.5 ps
      - transient
      - clean at +5 ps, late at -10 ps
      - +5 ps pass, -10 ps fail
    * - capacitance of D
      - mean over states
-     - 2.200 fF
+     - 2.510 fF
      - AC at 1 MHz
-     - 2.172 fF
+     - 2.517 fF
      - 20 %
    * - capacitance of D
      - mean over states
-     - 2.200 fF
+     - 2.510 fF
      - hand sum
-     - 2.301 fF
+     - 2.789 fF
      - 25 %
    * - capacitance of CLK
      - mean over states
-     - 4.466 fF
+     - 4.337 fF
      - AC, CLKB in antiphase
-     - 4.439 fF
+     - 4.311 fF
      - 20 %
    * - capacitance of CLK
      - mean over states
-     - 4.466 fF
+     - 4.337 fF
      - hand sum
-     - 5.063 fF
+     - 4.941 fF
      - 25 %
    * - capacitance of CK (busk_clkdrv)
      - both edges
-     - 6.736 fF
+     - 7.187 fF
      - AC
-     - 5.684 fF
+     - 5.806 fF
      - 20 %
    * - capacitance of CK (busk_clkdrv)
      - both edges
-     - 6.736 fF
+     - 7.187 fF
      - hand sum
-     - 6.254 fF
+     - 6.375 fF
      - 25 %
    * - leakage, !CLK&D&!SE&!SI&!Q
      - settled state
-     - 15.45 pW
+     - 14.30 pW
      - DC operating point with .nodeset, gmin 1e-15
-     - 15.43 pW
+     - 14.29 pW
      - 10 %
    * - leakage, !CLK&D&!SE&!SI&Q
      - settled state
-     - 12.72 pW
+     - 10.12 pW
      - the same
-     - 12.71 pW
+     - 10.12 pW
      - 10 %
    * - CLK to Q rise energy
      - 0.04 ns, 2 fF
-     - 24.52 fJ
+     - 27.29 fJ
      - transient, VPWR charge less C V\ :sup:`2`
-     - 23.37 fJ
+     - 26.92 fJ
      - 10 %
 
 The AC analysis holds the pin's first inner node at a rail, so it leaves out
 the Miller charge that a full swing moves through the overlap. At CK that
 charge goes to the inverter output ``ckb``. It was about 0.75 fF in the layout
 before the placement search and was not measured again for the present one,
-whose AC value at CK is 16 % under the Liberty. The hand sum takes every gate
+whose AC value at CK is 19.2 % under the Liberty, close to the 20 % that the
+test allows. The hand sum takes every gate
 at W L Cox (8.32 fF/um2 for nfet_01v8 and 8.16 fF/um2 for pfet_01v8_hvt, from
 the oxide thickness of the tt models) and adds the extracted wiring on the
 net. It leaves out overlap and Miller charge and overstates the clock's pass
@@ -376,6 +384,62 @@ data held must lie within 10 % of (C_CLK + C_CLKB) VDD^2 from its measured pin
 capacitances. The kit flop's ratio is printed only, because the kit flop
 buffers its clock inside the cell.
 
+The table sums up the two reports at 50 ps and 5 fF, before the sizing (the
+run on commit 3275905, with every data device of the slice at 0.42 um and the
+23-site driver) and after it (the run on commit 335c211). The plan's targets
+are 420 ps at tt and 720 ps at ss for setup plus CLK to Q, and 30 fJ per bit
+at tt for the column's clock energy with data held.
+
+.. list-table:: busk_sdff_1 and its column beside sdfxtp_1
+   :header-rows: 1
+
+   * - Figure
+     - sdfxtp_1 tt
+     - before, tt
+     - after, tt
+     - sdfxtp_1 ss
+     - before, ss
+     - after, ss
+   * - setup plus CLK to Q, rising D (ps)
+     - 456
+     - 571
+     - 485
+     - 786
+     - 1023
+     - 808
+   * - setup plus CLK to Q, falling D (ps)
+     - 529
+     - 998
+     - 557
+     - 881
+     - 1781
+     - 901
+   * - clock energy per bit, data held (fJ)
+     - 48.6
+     - 40.1
+     - 44.4
+     - 38.5
+     - 31.5
+     - 35.0
+   * - clock energy per bit, data toggling (fJ)
+     - 97.5
+     - 99.1
+     - 112.1
+     - 76.6
+     - 74.9
+     - 88.0
+   * - CK to Q of bit 15 in the column, rise / fall (ps)
+     -
+     - 558 / 572
+     - 540 / 455
+     -
+     - 914 / 926
+     - 854 / 724
+
+The sizing brought setup plus CLK to Q within 7 % of the kit flop's but not
+to the targets, and the wider driver raised the column's clock energy. Both
+stay open (``release:timing:busk_sdff_1``, ``release:energy:busk_sdff_1``).
+
 CI reruns one point of the report. ``tests/test_kit_reference.py`` measures the
 kit flop's clock energy with data held at tt and fails if it lies more than 2 %
 from the committed figure, or if the report or the figure is missing or cannot
@@ -387,9 +451,9 @@ Time
 
 On this machine (8 cores, 8 workers) the whole library takes about 4 minutes
 from extraction to both Liberty files. The ``make views`` run of 2026-12-20
-after the placement search took 252 s. Each table is one session, so the time
-per cell and corner below, from the same run, is the sum over its tables on
-one thread each.
+after the slice and the driver were sized took 265 s. Each table is one
+session, so the time per cell and corner below, from the same run, is the sum
+over its tables on one thread each.
 
 .. list-table::
    :header-rows: 1
@@ -400,23 +464,24 @@ one thread each.
      - Time
    * - busk_sdff_1
      - lay_tt_025C_1v80
-     - 1536
-     - 799 s
+     - 1693
+     - 628 s
    * - busk_sdff_1
      - lay_ss_100C_1v60
-     - 1637
-     - 660 s
+     - 1793
+     - 607 s
    * - busk_clkdrv
      - lay_tt_025C_1v80
      - 28
-     - 11 s
+     - 12 s
    * - busk_clkdrv
      - lay_ss_100C_1v60
      - 28
-     - 10 s
+     - 12 s
 
-The sessions add up to 1479 s, which on 2 cores is about 12 minutes for one
+The sessions add up to 1259 s, which on 2 cores is about 10.5 minutes for one
 flop and the driver, against the plan's 20 minutes for eight flop cells. The
 characterisation budget line is therefore not met
 (``release:budget:characterisation``). The six setup and hold tables take
-about three quarters of the time.
+about two thirds of the time, and the clock pulse table, now searched over 12 data
+edges, takes 211 s.

@@ -32,7 +32,7 @@ built from ``busk_sdff_1``.
      - no
      - VGND at y 48.96
 
-The column is 12.42 um wide (the widest row) and 51.68 um high. It is a block
+The column is 13.80 um wide (the widest rows, the slices and the driver) and 51.68 um high. It is a block
 (LEF ``CLASS BLOCK``) with its own schematic, Verilog model and LEF. The
 library lists it in ``spec/library.toml`` as a ``[[column]]`` table with the
 slice kind, the drive and the number of bits, and ``make`` builds it after its
@@ -199,7 +199,7 @@ Results
 -------
 
 The figures below are from ``signoff run signoff/busk.toml`` of 2026-12-20
-after the placement search. The kit flop's area is read from the PDK's LEF.
+on commit 8164aa8, after the slice and the driver were sized. The kit flop's area is read from the PDK's LEF.
 
 .. list-table:: Area per bit
    :header-rows: 1
@@ -210,32 +210,32 @@ after the placement search. The kit flop's area is read from the PDK's LEF.
      - Per bit (um2)
      - Against the kit flop
    * - busk_sdff_1 slice
-     - 33.78
-     - 33.78
-     - 1.27
-   * - busk_sdff_1_col16, 12.42 x 51.68 um boundary
-     - 641.87
-     - 40.12
-     - 1.50
+     - 37.54
+     - 37.54
+     - 1.41
+   * - busk_sdff_1_col16, 13.80 x 51.68 um boundary
+     - 713.18
+     - 44.57
+     - 1.67
    * - busk_sdff_1_col16, sign-off's area figure
-     - 667.65
-     - 41.73
-     - 1.56
+     - 739.63
+     - 46.23
+     - 1.73
    * - Column overhead (end caps and driver), within the boundary
-     - 101.35
-     - 6.33
+     - 112.61
+     - 7.04
      -
    * - sky130_fd_sc_hd__sdfxtp_1 with its tap share (about 1.6 %)
      - 26.70
      - 26.70
      - 1
 
-Sign-off's lvs figure for the column, ``busk_sdff_1_col16.area_um2=667.65``,
-is the box around every drawn shape, 12.80 x 52.16 um. It is larger than the
+Sign-off's lvs figure for the column, ``busk_sdff_1_col16.area_um2=739.63``,
+is the box around every drawn shape, 14.18 x 52.16 um. It is larger than the
 boundary because the n-well reaches 0.19 um past each side and the met1 rails
 reach 0.24 um past the bottom and top edges. The cell table of ``README.md``
 gives this figure. The column overhead is three rows (two end caps and the
-driver) of the full 12.42 um width, shared by 16 bits.
+driver) of the full 13.80 um width, shared by 16 bits.
 
 .. list-table:: Sign-off of busk_sdff_1_col16
    :header-rows: 1
@@ -249,13 +249,13 @@ driver) of the full 12.42 um width, shared by 16 bits.
      - No violation in either deck. Density and antenna rules were not run.
    * - lvs
      - pass
-     - 476 devices and 39 ports match, flat, with VPWR and VGND taken as joined
+     - 486 devices and 39 ports match, flat, with VPWR and VGND taken as joined
    * - pex
      - pass
-     - 300.5 fF of wiring
+     - 307.4 fF of wiring
    * - lef
      - pass
-     - 12.42 by 51.68 um, 39 pins, all metal covered
+     - 13.80 by 51.68 um, 39 pins, all metal covered
    * - original
      - pass
      - It differs from all 1170 kit cells.

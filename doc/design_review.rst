@@ -28,7 +28,7 @@ under ``release`` are the project's own list of parts that are not built yet.
      - On 2 cores, 8 min of characterisation becomes 32 min and leaves 28 min for every other step. A 16-bit kit scan chain over 40 cycles took 274 s at a 5 ps step, and the scan test needs 16 such runs.
      - high
      - CI has a budget for each step on 2 cores. The kit reference is measured once by ``make kit-reference`` and committed as a short report, and CI reruns one point of it. The dropped contact fault characterises only the damaged cell.
-     - ``.ci/run`` prints the time of each step, characterisation as a step of its own. Characterisation of one flop and the driver takes about 11 minutes on 2 cores, over its share of the 20 minute line, so ``release:budget:characterisation`` stays open. The dropped contact fault (``dropped_contact_liberty``) runs ``make liberty CELLS=busk_sdff_1`` and stops at the extraction gate. The column scan test and the kit reference are not built yet (``release:benches:column_scan``, ``release:benches:kit_reference``).
+     - ``.ci/run`` prints the time of each step, characterisation as a step of its own. Characterisation of one flop and the driver takes about 11 minutes on 2 cores, over its share of the 20 minute line, so ``release:budget:characterisation`` stays open. The dropped contact fault (``dropped_contact_liberty``) runs ``make liberty CELLS=busk_sdff_1 CORNERS=lay_tt_025C_1v80 TABLES=leakage``, which stops at the extraction gate, so sign-off's clean run of it no longer characterises the whole cell a second time. ``make kit-reference`` measures the kit comparison once and commits it in ``doc/kit_reference.rst``, and ``tests/test_kit_reference.py`` reruns one point of it in CI in about 8 s. The column scan test is not built yet (``release:benches:column_scan``).
    * - 3
      - An sdff in row r and an sedff in row r+1, offset by one site, put CLKB of one on CLK of the other at the shared edge. DRC stays clean because the shapes merge, and routed LVS fails.
      - high
@@ -58,17 +58,17 @@ under ``release`` are the project's own list of parts that are not built yet.
      - A column is 19 rows (2 end caps, the driver and 16 bits), so its area per bit is 1.19 times the slice. At the kit's densest packing sdff needs 20 sites, or 29.7 um2 per bit in a column, against 27.1 um2 for the kit flop with its tap share.
      - medium
      - Area is budgeted per slice against the kit flop plus its share of tap cells. The column overhead is a separate reported figure.
-     - Sign-off's lvs check reports ``busk_sdff_1.area_um2``, which was 33.78 um2 in 27 sites in ``signoff run signoff/busk.toml`` of 2026-12-20, after the placement search. That misses the target of at most 21 sites (26.3 um2), so ``release:area:busk_sdff_1`` stays open. ``busk_sdff_1_col16`` is 12.42 x 51.68 um, 40.12 um2 per bit with the slice, as ``doc/columns.rst`` reports.
+     - Sign-off's lvs check reports ``busk_sdff_1.area_um2``, which was 37.54 um2 in 30 sites in ``signoff run signoff/busk.toml`` of 2026-12-20, after the placement search and the sizing of the data path (27 sites before the sizing). That misses the target of at most 21 sites (26.3 um2), so ``release:area:busk_sdff_1`` stays open. ``busk_sdff_1_col16`` is 13.80 x 51.68 um, as ``doc/columns.rst`` reports.
    * - 9
      - The kit's CLK to Q is 211 ps, 64 ps of it to its internal clock. A 16-bit column with a 2 to 3 finger driver gave 295 to 341 ps from CK, and 16 fingers still gave 225 ps.
      - medium
      - Kit figures are comparisons only. The slice's setup plus CLK to Q is compared with the kit flop's, and the driver's latency, slew and skew have their own limits.
-     - ``benches/kit_point.py`` runs busk_sdff_1 and sdfxtp_1 in the same bench at one grid point: at tt the slice's CLK to Q is 282 and 255 ps against the kit's 327 and 324 ps, and setup plus CLK to Q is 575 and 998 ps against 460 and 529 ps (run on the build of 2026-12-20 after the placement search) (``doc/characterisation.rst``), which leaves ``release:timing:busk_sdff_1`` open. The driver's latency, slew and skew are in the driver bench (``busk:spec`` rows). The full kit comparison is ``release:benches:kit_reference``.
+     - ``make kit-reference`` runs busk_sdff_1 and sdfxtp_1 in the same benches at 50 ps slews and 5 fF (``doc/kit_reference.rst``, run of 2026-12-20 on commit 335c211). At tt the slice's CLK to Q is 252 and 185 ps against the kit's 323 and 324 ps, and setup plus CLK to Q is 485 and 557 ps against 456 and 529 ps, which leaves ``release:timing:busk_sdff_1`` open. Behind the driver in the extracted column, CK to Q of bit 15 is 540 and 455 ps. The driver's latency, slew and skew are in the driver bench (``busk:spec`` rows).
    * - 10
      - The plan's 22 fJ reference came from the kit's plain SPICE netlist. Extracted from the kit's layout the same cell takes 48.9 fJ, and the plan's own per-bit load is already 20.3 fJ.
      - low
      - Extracted cells are compared with extracted cells in the same bench (kit sdfxtp_1 about 49 fJ at tt).
-     - The clock report (``release:benches:clock_report``) and the kit comparison (``release:benches:kit_reference``), where CI reruns one kit point.
+     - ``make kit-reference`` runs both extracted cells in the same benches, and the kit's sdfxtp_1 takes 48.6 fJ per cycle at tt with data held (``doc/clock_report.rst``, run of 2026-12-20 on commit 335c211). ``tests/test_kit_reference.py`` reruns that point in CI and fails if it moves by more than 2 %.
 
 Faults found in the changed plan
 --------------------------------
@@ -106,7 +106,7 @@ schematic netlists. The table gives the five faults it showed.
      - An ideal clock source takes most of its charge back on the falling edge, so its net energy per cycle is 0.49 fJ on the kit flop's 1.33 fF pin where CV^2 is 4.3 fJ, while busk pays its clock load through the driver's VPWR. A target of 0.6 times the kit figure also makes the kit a pass mark.
      - medium
      - Each clock source is counted as VDD times the charge it delivers on rising edges, for both cells. Every target is an absolute figure from a hand budget (at most 30 fJ per bit at tt).
-     - Not built yet (``release:benches:clock_report``, ``release:review:clock_energy``).
+     - ``make kit-reference`` writes ``doc/clock_report.rst`` by this definition, for busk's extracted column behind its driver and for the kit flop alike (``busk.clock_report``). ``tests/test_clock_report.py`` checks on made-up waveforms that a source's charge is counted only in its own high half-cycles, that VPWR is counted less leakage, and that a missing or garbled output fails. In the run of 2026-12-20 on commit 335c211 the column takes 44.4 fJ per bit at tt with data held, against the kit flop's 48.6 fJ, and misses the 30 fJ target (``release:energy:busk_sdff_1``). The run also checks busk's ideal-pair energy against (C_CLK + C_CLKB) VDD^2 from its pin capacitances and found a ratio of 1.000 at both corners.
    * - 15
      - About 745 runs per flop cell and corner for eight flop cells at two corners is 35 to 72 min on 2 cores against 20 min, before skewed setup and hold runs.
      - high
@@ -135,7 +135,7 @@ Cases from a second review of the plan
 --------------------------------------
 
 A second pass over the plan found three more cases. Each part must follow the
-rule given here when it is built. Only the driver bench is built so far.
+rule given here when it is built. The driver bench and the clock energy are built so far.
 
 .. list-table:: Cases from a second review of the plan
    :header-rows: 1
@@ -147,8 +147,8 @@ rule given here when it is built. Only the driver bench is built so far.
      - Pending row
    * - With CLK and CLKB driven by bench sources, the clock energy per bit leaves out the clock load, the driver and the spines, so a column can miss the 0.6 target that the bench reports as met.
      - Clock energy per bit is the VPWR energy of the extracted column, driver included, plus the energy of the CK source, divided by 16. The kit flop's figure counts the energy of its clock source too.
-     - not built yet
-     - ``release:review:clock_energy``
+     - built in ``make kit-reference``; 44.4 fJ per bit at tt against 30 fJ
+     - ``release:energy:busk_sdff_1``
    * - The driver's skew limit covers only CLK rise against CLKB fall. The two branches differ, so the other edge can overlap master and slave gates even when the first one is matched.
      - The same skew limits apply to CLK fall against CLKB rise. Both edges are measured with the driver loaded by the extracted 16-bit column.
      - built in ``benches/clkdrv.sp``; not met (-55.5 ps at tt, -139.4 ps at ss)

@@ -283,10 +283,11 @@ Results
 -------
 
 The areas below are the figures printed by ``signoff run signoff/busk.toml``
-of 2026-12-20 on the layouts that the placement search draws
-(``busk_sdff_1.area_um2=33.782 busk_clkdrv.area_um2=28.778
+of 2026-12-20 on commit 8164aa8, after the sdff's data path and the driver were
+sized (``busk_sdff_1.area_um2=37.536 busk_clkdrv.area_um2=37.536
 busk_endcap.area_um2=23.773``). The earlier hand-written column orders gave
-28 sites for busk_sdff_1 and 24 for busk_clkdrv. The kit flop's size and
+28 sites for busk_sdff_1 and 24 for busk_clkdrv, and the placement search
+with every data device at the minimum width gave 27 and 23. The kit flop's size and
 transistor count are read from the PDK's LEF and SPICE netlist under
 ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd``.
 
@@ -300,15 +301,15 @@ transistor count are read from the PDK's LEF and SPICE netlist under
      - Area (um2)
      - Transistors
    * - busk_sdff_1
-     - 12.42 x 2.72
-     - 27
-     - 33.78
+     - 13.80 x 2.72
+     - 30
+     - 37.54
      - 28
    * - busk_clkdrv
-     - 10.58 x 2.72
-     - 23
-     - 28.78
-     - 28
+     - 13.80 x 2.72
+     - 30
+     - 37.54
+     - 38
    * - busk_endcap
      - 8.74 x 2.72
      - 19
@@ -322,7 +323,7 @@ transistor count are read from the PDK's LEF and SPICE netlist under
 
 The kit flop's 32 transistors include its own two clock inverters, which a
 busk slice leaves to the column's driver. With its share of tap cells (about
-1.6 %) the kit flop takes about 26.70 um2, so busk_sdff_1 is about 1.27 times
+1.6 %) the kit flop takes about 26.70 um2, so busk_sdff_1 is about 1.41 times
 the kit flop. The target for the slice is at most 21 sites (26.3 um2), so the
 area is an open item (``release:area:busk_sdff_1`` in ``signoff/pending``).
 The width of the slice is set by the router rather than by the devices:
@@ -335,8 +336,8 @@ The width of the slice is set by the router rather than by the devices:
   router finds none that routes at 21 sites. The kit's own cells reach their
   density with bent poly and bent li1, which the stick diagram does not draw.
 
-The verdict of ``signoff run signoff/busk.toml`` of 2026-12-20 on these
-layouts was ``SIGNOFF OPEN busk (not signed off): 12 passed; open: spec; not
+The verdict of ``signoff run signoff/busk.toml`` of 2026-12-20 on commit
+8164aa8 was ``SIGNOFF OPEN busk (not signed off): 12 passed; open: spec; not
 applicable: lock, goals``. ``doc/columns.rst`` gives the column's own results,
 and ``doc/characterisation.rst`` the Liberty figures and the driver bench.
 
@@ -363,7 +364,7 @@ and ``doc/characterisation.rst`` the Liberty figures and the driver bench.
      - pass
      - pass
      - pass
-     - 28 devices and 8 ports (sdff), 28 devices and 5 ports (clkdrv), 0 devices and 2 ports (endcap), port order as configured
+     - 28 devices and 8 ports (sdff), 38 devices and 5 ports (clkdrv), 0 devices and 2 ports (endcap), port order as configured
    * - pex
      - pass
      - pass
@@ -408,7 +409,7 @@ and ``doc/characterisation.rst`` the Liberty figures and the driver bench.
      - no bench
      - open
      - no bench
-     - The driver bench misses 10 of its 12 rows with the extracted column as its load (``busk:spec`` rows in ``signoff/pending``).
+     - The driver bench meets 5 of its 12 rows with the extracted column as its load and misses six slew rows and the fall skew at tt (``busk:spec`` rows in ``signoff/pending``).
 
 The lock and goals checks had nothing to judge, because there is no lock file
 and the configuration has no goal.
@@ -544,6 +545,10 @@ in full on both of its nets. Its total over the cell, each capacitor counted
 once, is sign-off's ``CELL.wiring_fF``: on the netlists of ``signoff run
 signoff/busk.toml`` of 2026-12-20 it gave 18.27 and 13.59 fF, where sign-off
 reported ``busk_sdff_1.wiring_fF=18.274`` and ``busk_clkdrv.wiring_fF=13.585``.
+These figures and the tables below are from the layouts before the sdff's data
+path and the driver were sized. After the sizing, sign-off reported
+``busk_sdff_1.wiring_fF=18.567`` and ``busk_clkdrv.wiring_fF=18.298`` (run of
+2026-12-20 on commit 8164aa8).
 Its tests check each sum against a hand sum of a small netlist in
 ``tests/cases/wiring/``. The tables compare the extraction
 of commit cb63883, whose stick diagrams came from hand-written column orders

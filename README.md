@@ -17,32 +17,33 @@ The cells that a full build writes are listed in `spec/library.toml`.
 
 ## Slices and columns
 
-Every cell is drawn and passes the drc, lvs, pex, lef, logic and rebuilt checks of sign-off. The row cells pass abutment, and every cell with devices passes original. `busk_sdff_1`, `busk_clkdrv` and `busk_endcap` pass the liberty and arcs checks at both corners. Sign-off's original check does not compare a cell without devices, so the end cap is compared with the kit by the project's own `python -m busk.original`, and that item stays on `signoff/pending` as a `tool:` row. Every row cell also routes in `busk_block` and passes sign-off's routed check (see Routed block). The clock driver misses its slew and skew limits in its own bench (see below). The areas are from `signoff run signoff/busk.toml` of 2026-12-20, after the stick diagrams were found by search, and the kit flop's figures from the PDK's LEF and SPICE netlist.
+Every cell is drawn and passes the drc, lvs, pex, lef, logic and rebuilt checks of sign-off. The row cells pass abutment, and every cell with devices passes original. `busk_sdff_1`, `busk_clkdrv` and `busk_endcap` pass the liberty and arcs checks at both corners. Sign-off's original check does not compare a cell without devices, so the end cap is compared with the kit by the project's own `python -m busk.original`, and that item stays on `signoff/pending` as a `tool:` row. Every row cell also routes in `busk_block` and passes sign-off's routed check (see Routed block). The clock driver misses six slew rows and one skew row in its own bench (see below). The areas are from `signoff run signoff/busk.toml` of 2026-12-20 on commit 8164aa8, after the slice's data path and the driver were sized, and the kit flop's figures from the PDK's LEF and SPICE netlist.
 
 | Cell | Size (um) | Area (um2) | Per bit (um2) | Transistors |
 |---|---|---|---|---|
-| `busk_sdff_1` | 12.42 x 2.72 | 33.78 | 33.78 | 28 |
-| `busk_clkdrv` | 10.58 x 2.72 | 28.78 | | 28 |
+| `busk_sdff_1` | 13.80 x 2.72 | 37.54 | 37.54 | 28 |
+| `busk_clkdrv` | 13.80 x 2.72 | 37.54 | | 38 |
 | `busk_endcap` | 8.74 x 2.72 | 23.77 | | 0 |
-| `busk_sdff_1_col16` | 12.42 x 51.68 (drawn shapes 12.80 x 52.16) | 667.65 | 41.73 | 476 |
+| `busk_sdff_1_col16` | 13.80 x 51.68 (drawn shapes 14.18 x 52.16) | 739.63 | 46.23 | 486 |
 | `sky130_fd_sc_hd__sdfxtp_1` | 9.66 x 2.72 | 26.28 | 26.70 with its tap share | 32 |
 
-`busk_sdff_1` misses the plan's slice target of at most 21 sites (26.3 um2), and that row stays open in `signoff/pending` with what limits it. The search puts the sdff in 27 sites and the clock driver in 23, where the earlier hand-written column orders gave 28 and 24. `doc/characterisation.rst` gives the timing, capacitance, leakage and the kit flop beside the slice in the same bench. The kit flop's count includes the two clock inverters that a busk slice leaves to the column's driver. `doc/slices.rst` describes the template, the ports of each cell, the full results and the stick diagram format, and `doc/columns.rst` the column, its ports, its faults and the per-slice LVS.
+`busk_sdff_1` misses the plan's slice target of at most 21 sites (26.3 um2), and that row stays open in `signoff/pending` with what limits it. The search put the sdff in 27 sites and the clock driver in 23, where the earlier hand-written column orders gave 28 and 24. Sizing the sdff's data path for setup and CLK to Q then cost three sites, and the driver was sized to fill the same 30 sites. `doc/characterisation.rst` gives the timing, capacitance and leakage, and `doc/kit_reference.rst` and `doc/clock_report.rst` the slice and its column beside the kit flop in the same benches. The kit flop's count includes the two clock inverters that a busk slice leaves to the column's driver. `doc/slices.rst` describes the template, the ports of each cell, the full results and the stick diagram format, and `doc/columns.rst` the column, its ports, its faults and the per-slice LVS.
 
 busk checks its inputs before it writes anything. A bad option, an unknown slice, a drive that the slice does not have, or a template or library file that does not load makes `busk` exit with status 2 and print one line that starts with `busk:`, and nothing is written.
 
 ### Clock driver bench
 
-Sign-off runs `benches/clkdrv.sp` at both corners over the CK slews of the Liberty grid. The bench drives the CK port of an extracted `busk_sdff_1_col16`, so the driver carries the spines of all 16 slices. The driver misses its limits, and the rows stay open in `signoff/pending` until it is sized for the column. The figures are the worst over the CK slews in `signoff run signoff/busk.toml` of 2026-12-20, on the slice and driver that the placement search drew.
+Sign-off runs `benches/clkdrv.sp` at both corners over the CK slews of the Liberty grid. The bench drives the CK port of an extracted `busk_sdff_1_col16`, so the driver carries the spines of all 16 slices. The driver is sized within the column's 30 sites. It meets both skew rows at ss, the rise skew at tt and the CLKB fall slews, and misses the other slews and the fall skew at tt, which stay open in `signoff/pending`. A driver that met every row was 115 sites wide (see `signoff/pending`). The figures are the worst over the CK slews in `signoff run signoff/busk.toml` of 2026-12-20 on commit 8164aa8.
 
 | Figure | Limit tt / ss | tt | ss |
 |---|---|---|---|
-| CLK rise slew, 20 to 80 % | 80 / 150 ps | 242.2 ps | 293.4 ps |
-| CLK fall slew | 80 / 150 ps | 131.3 ps | 175.9 ps |
-| CLKB rise slew | 80 / 150 ps | 200.7 ps | 270.4 ps |
-| CLKB fall slew | 80 / 150 ps | 74.1 ps | 113.1 ps |
-| skew, CLKB fall to CLK rise | within 25 / 40 ps | -102.2 ps | -127.9 ps |
-| skew, CLKB rise to CLK fall | within 25 / 40 ps | -53.4 ps | -132.1 ps |
+| CLK rise slew, 20 to 80 % | 80 / 150 ps | 193.9 ps | 254.9 ps |
+| CLK fall slew | 80 / 150 ps | 131.5 ps | 166.6 ps |
+| CLKB rise slew | 80 / 150 ps | 174.6 ps | 242.8 ps |
+| CLKB fall slew | 80 / 150 ps | 69.5 ps | 105.5 ps |
+| skew, CLKB fall to CLK rise | within 25 / 40 ps | 10.4 to 16.8 ps | 14.9 to 24.7 ps |
+| skew, CLKB rise to CLK fall | within 25 / 40 ps | -3.3 to 32.4 ps | -38.4 to -5.5 ps |
+| CK to CLK, rise / fall, CK slew 0.01 ns | | 220.5 / 303.2 ps | |
 
 ## Routed block
 
