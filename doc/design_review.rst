@@ -28,7 +28,7 @@ under ``release`` are the project's own list of parts that are not built yet.
      - On 2 cores, 8 min of characterisation becomes 32 min and leaves 28 min for every other step. A 16-bit kit scan chain over 40 cycles took 274 s at a 5 ps step, and the scan test needs 16 such runs.
      - high
      - CI has a budget for each step on 2 cores. The kit reference is measured once by ``make kit-reference`` and committed as a short report, and CI reruns one point of it. The dropped contact fault characterises only the damaged cell.
-     - ``.ci/run`` prints the time of each step, characterisation as a step of its own. Characterisation of one flop and the driver takes about 11 minutes on 2 cores, over its share of the 20 minute line, so ``release:budget:characterisation`` stays open. The dropped contact fault (``dropped_contact_liberty``) runs ``make liberty CELLS=busk_sdff_1 CORNERS=lay_tt_025C_1v80 TABLES=leakage``, which stops at the extraction gate, so sign-off's clean run of it no longer characterises the whole cell a second time. ``make kit-reference`` measures the kit comparison once and commits it in ``doc/kit_reference.rst``, and ``tests/test_kit_reference.py`` reruns one point of it in CI in about 8 s. The column scan test is not built yet (``release:benches:column_scan``).
+     - ``.ci/run`` prints the time of each step, characterisation as a step of its own. Characterisation of one flop and the driver took 605 s on 2 cores in the CI run of commit 85376f3, over its share of the 18 minute line, so ``release:budget:characterisation`` stays open. The whole run took 1886 s on 2 cores, within the plan's 50 minutes, with pytest over its 3 minutes (``release:budget:ci``). The dropped contact fault (``dropped_contact_liberty``) runs ``make liberty CELLS=busk_sdff_1 CORNERS=lay_tt_025C_1v80 TABLES=leakage``, which stops at the extraction gate, so sign-off's clean run of it no longer characterises the whole cell a second time. ``make kit-reference`` measures the kit comparison once and commits it in ``doc/kit_reference.rst``, and ``tests/test_kit_reference.py`` reruns one point of it in CI in about 8 s. The column scan test is not built yet (``release:benches:column_scan``).
    * - 3
      - An sdff in row r and an sedff in row r+1, offset by one site, put CLKB of one on CLK of the other at the shared edge. DRC stays clean because the shapes merge, and routed LVS fails.
      - high
@@ -111,7 +111,7 @@ schematic netlists. The table gives the five faults it showed.
      - About 745 runs per flop cell and corner for eight flop cells at two corners is 35 to 72 min on 2 cores against 20 min, before skewed setup and hold runs.
      - high
      - The grid and search effort are set from the cost per point on an extracted slice. Searches start from the neighbouring point, skewed runs cover only the worst arc of each pin, and drives of one kind share setup and hold where a CI bench shows them within 1 ps.
-     - Characterisation of one flop and the driver takes about 11 minutes on 2 cores (``release:budget:characterisation``, ``doc/characterisation.rst``).
+     - Characterisation of one flop and the driver took 605 s on 2 cores in the CI run of commit 85376f3 (``release:budget:characterisation``, ``doc/characterisation.rst``).
 
 The review also worked four cases of the placement by search without
 finding a fault. This is where each now stands:

@@ -194,19 +194,19 @@ Generation is deterministic. `tests/test_rebuild.py` builds the library twice an
 
 ## CI
 
-CI runs `.ci/run` from a fresh clone. The script first installs `patch` from Debian's packages where it is missing, then checks that `python3.11`, `make`, `timeout`, `patch`, Magic, Netgen, KLayout, ngspice, Icarus Verilog (`iverilog` and `vvp`), Yosys, OpenROAD and `signoff` are on the PATH, that `$PDK_ROOT/sky130A` exists and that `$FLOW_HOME` holds OpenROAD-flow-scripts' Makefile, and stops with one line that names whatever is missing. It then runs `make build/built` (venv and layout build), `make` (characterisation), `make block` (the routed block) and `make check`, prints `signoff/pending`, and prints the time of each step and the total. Two runs of commit dfd9d2a on clean clones with an empty HOME, side by side on this 8-core machine, one held to cores 0 and 1 with `taskset -c 0,1` and one to the other six, took:
+CI runs `.ci/run` from a fresh clone. The script first installs `patch` from Debian's packages where it is missing, then checks that `python3.11`, `make`, `timeout`, `patch`, Magic, Netgen, KLayout, ngspice, Icarus Verilog (`iverilog` and `vvp`), Yosys, OpenROAD and `signoff` are on the PATH, that `$PDK_ROOT/sky130A` exists and that `$FLOW_HOME` holds OpenROAD-flow-scripts' Makefile, and stops with one line that names whatever is missing. It then runs `make build/built` (venv and layout build), `make` (characterisation), `make block` (the routed block) and `make check`, prints `signoff/pending`, and prints the time of each step and the total. A run of commit 85376f3 on a clean clone with an empty HOME, held to cores 0 and 1 of this 8-core machine with `taskset -c 0,1`, took the times below. The earlier 2-core run of commit dfd9d2a, before the slice and the driver were sized, is given beside it.
 
-| Step | 2 cores (s) | 6 cores (s) | Plan's line on 2 cores |
+| Step | 2 cores, 85376f3 (s) | 2 cores, dfd9d2a (s) | Plan's line on 2 cores |
 |---|---|---|---|
-| venv and build | 96 | 97 | 2 min |
-| characterisation | 730 | 292 | 18 min |
-| routed block | 97 | 98 | 3 min |
-| pytest | 632 | 570 | 3 min |
-| per-slice LVS | 5 | 6 | |
-| sign-off | 1646 | 811 | 24 min |
-| total | 3207 | 1874 | 50 min |
+| venv and build | 79 | 96 | 2 min |
+| characterisation | 605 | 730 | 18 min |
+| routed block | 87 | 97 | 3 min |
+| pytest | 408 | 632 | 3 min |
+| per-slice LVS | 3 | 5 | |
+| sign-off | 704 | 1646 | 24 min |
+| total | 1886 | 3207 | 50 min |
 
-On 2 cores the run ends within the 60 minutes of CI but over the plan's 50, because the placement search makes every library build take about 46 s: pytest builds the library or its slices about a dozen times, and sign-off's faults build it five times. That stays open in `signoff/pending` as `release:budget:ci`. CI is stopped with an error if it runs past 60 minutes.
+Sign-off's time fell because the dropped contact fault now reaches the extraction gate with one table at one corner, so its clean run no longer characterises the whole cell again. The total is within the plan's 50 minutes. pytest is still over its 3 minutes, because the placement search makes every library build take about 46 s and the tests build the library or its slices about a dozen times, so `release:budget:ci` stays open in `signoff/pending`. CI is stopped with an error if it runs past 60 minutes.
 
 Caches are kept in a temporary folder, so the script works with an empty HOME. You can run it the way CI does:
 
