@@ -480,7 +480,7 @@ over its tables on one thread each.
      - 12 s
 
 The sessions add up to 1259 s, which on 2 cores is about 10.5 minutes for one
-flop and the driver, against the plan's 20 minutes for eight flop cells. The
+flop and the driver, against the plan's 18 minutes for eight flop cells and the driver. The
 characterisation budget line is therefore not met
 (``release:budget:characterisation``). The six setup and hold tables take
 about two thirds of the time, and the clock pulse table, now searched over 12 data
