@@ -135,7 +135,7 @@ ramp takes slew / 0.6 from rail to rail. Delays are taken at 50 %, slews from
      - least margin at which the flop captures cleanly, with its CLK to Q at most 10 % over the delay with the data 3 ns away, worst over the side states
      - 2 CLK slews x 2 data slews, each data edge
    * - CLK pulse width, high and low
-     - least 50 % to 50 % width with the same capture rule
+     - least 50 % to 50 % width with the same capture rule, worst over the 12 data edges that change Q
      - 2 CLK slews
    * - pin capacitance
      - charge into the pin over the swing, mean over the states that hold Q
