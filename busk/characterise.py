@@ -187,15 +187,9 @@ class Job:
     settings: Settings
 
 
-def flop_jobs(cell, corner, folder, deck_path, settings) -> list:
-    flop = benches.SDFF
-    tables = ["clock_to_q", "pins", "leakage", "pulse"]
-    tables += [f"{kind}_{pin}" for pin in flop.inputs for kind in ("setup", "hold")]
-    return [Job(cell, "sdff", corner.name, table, str(deck_path), str(folder / table), settings) for table in tables]
-
-
-def driver_jobs(cell, corner, folder, deck_path, settings) -> list:
-    return [Job(cell, "clkdrv", corner.name, table, str(deck_path), str(folder / table), settings) for table in ("arcs", "pins")]
+def jobs_of(cell, kind, corner, folder, deck_path, settings) -> list:
+    """One job for each table of a cell at one corner."""
+    return [Job(cell, kind, corner.name, table, str(deck_path), str(folder / table), settings) for table in table_names(cell)]
 
 
 def run_job(job: Job) -> tuple:
@@ -384,10 +378,13 @@ def kind_of(cell: str) -> str:
 
 
 def table_names(cell: str) -> list:
-    """Tables that characterise one cell."""
-    if kind_of(cell) == "clkdrv":
+    """Tables that characterise one cell; a cell without logic has none."""
+    kind = kind_of(cell)
+    if kind == "clkdrv":
         return list(DRIVER_TABLES)
-    return [*FLOP_TABLES, *(f"{kind}_{pin}" for pin in benches.SDFF.inputs for kind in ("setup", "hold"))]
+    if kind == "endcap":
+        return []
+    return [*FLOP_TABLES, *(f"{check}_{pin}" for pin in benches.SDFF.inputs for check in ("setup", "hold"))]
 
 
 def characterise(cells, settings: Settings, build: Path, out: Path, pdk_root: str, say=_say, tables=None) -> list:
@@ -417,10 +414,9 @@ def characterise(cells, settings: Settings, build: Path, out: Path, pdk_root: st
             folder.mkdir(parents=True)
             if driver:
                 path = deck(cell, corner, folder, binding, ["CK"], ["CLK", "CLKB"], {}, pdk_root)
-                jobs += driver_jobs(cell, corner, folder, path, settings)
             else:
                 path = deck(cell, corner, folder, binding, ["D", "SI", "SE", "CLK", "CLKB"], ["Q"], {"CLKB": corner.vdd}, pdk_root)
-                jobs += flop_jobs(cell, corner, folder, path, settings)
+            jobs += jobs_of(cell, kinds[cell], corner, folder, path, settings)
 
     # Keep the named tables only
     if tables is not None:
@@ -500,7 +496,7 @@ def main(argv=None) -> int:
             settings = dataclasses.replace(settings, corners=tuple(known[name] for name in arguments.corners))
         tables = None
         if arguments.tables:
-            offered = {table for cell in cells if kind_of(cell) != "endcap" for table in table_names(cell)}
+            offered = {table for cell in cells for table in table_names(cell)}
             unknown = [table for table in arguments.tables if table not in offered]
             if unknown:
                 raise CharacterisationError(f"no such table of {', '.join(cells)}: {', '.join(unknown)}")

@@ -562,17 +562,21 @@ def prepare(build: Path, settings, pdk_root: str, say=_say) -> tuple:
         deck = clock_report.column_deck(COLUMN, netlists[COLUMN], corner, folder / COLUMN / name, pdk_root, LOAD)
         jobs += [Job(COLUMN, name, table, str(deck), str(folder / COLUMN / name / table), settings) for table in COLUMN_TABLES]
     for cell in (FLOP, KIT_FLOP):
-        flop, nodes, wells, _ = FLOPS[cell]
-        binding = characterise.bind(cell, netlists[cell], folder / cell, nodes)
-        inputs = [pin for pin in (flop.clock, flop.clock_bar, *flop.inputs) if pin]
+        binding = characterise.bind(cell, netlists[cell], folder / cell, FLOPS[cell][1])
         for name in CORNERS:
-            corner = Corner.parse(name)
             corner_folder = folder / cell / name
             corner_folder.mkdir(parents=True)
-            levels = {flop.clock_bar: corner.vdd} if flop.clock_bar else {}
-            deck = characterise.deck(cell, corner, corner_folder, binding, inputs, [flop.output], levels, pdk_root, wells=wells)
+            deck = flop_deck(cell, binding, Corner.parse(name), corner_folder, pdk_root)
             jobs += [Job(cell, name, table, str(deck), str(corner_folder / table), settings) for table in FLOP_TABLES]
     return jobs, netlists
+
+
+def flop_deck(cell: str, binding: Path, corner: Corner, folder: Path, pdk_root: str) -> Path:
+    """Bench deck of one flop at one corner, with CLKB held high where there is one."""
+    flop, _, wells, _ = FLOPS[cell]
+    inputs = [pin for pin in (flop.clock, flop.clock_bar, *flop.inputs) if pin]
+    levels = {flop.clock_bar: corner.vdd} if flop.clock_bar else {}
+    return characterise.deck(cell, corner, folder, binding, inputs, [flop.output], levels, pdk_root, wells=wells)
 
 
 def run_jobs(jobs: list, workers: int, say=_say) -> tuple:
@@ -659,14 +663,12 @@ def rerun_kit_energy(build: Path, corner_name: str = CORNERS[0], pdk_root=None) 
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     netlist = characterise.extract(KIT_FLOP, build)
-    flop, nodes, wells, _ = FLOPS[KIT_FLOP]
-    binding = characterise.bind(KIT_FLOP, netlist, folder, nodes)
+    binding = characterise.bind(KIT_FLOP, netlist, folder, FLOPS[KIT_FLOP][1])
     corner = Corner.parse(corner_name)
-    inputs = [flop.clock, *flop.inputs]
-    deck = characterise.deck(KIT_FLOP, corner, folder, binding, inputs, [flop.output], {}, pdk_root, wells=wells)
+    deck = flop_deck(KIT_FLOP, binding, corner, folder, pdk_root)
     settings = characterise.load_settings()
     with Session(deck, folder / "run", limit=TRANSIENT_LIMIT) as session:
-        bench = benches.FlopBench(session, flop, corner.vdd, settings.pushout, settings.limit)
+        bench = benches.FlopBench(session, FLOPS[KIT_FLOP][0], corner.vdd, settings.pushout, settings.limit)
         return clock_report.flop_cycles(bench, False, SLEW, LOAD)["total"]
 
 

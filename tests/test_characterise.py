@@ -229,8 +229,9 @@ def test_command_line_refuses_unknown_corners_and_tables(tmp_path, capsys):
 
 
 def test_tables_of_each_kind():
-    print("tables: the flop's ten and the driver's two")
+    print("tables: the flop's ten, the driver's two and none for the end cap")
     flop = characterise.table_names("busk_sdff_1")
     assert flop[:4] == ["clock_to_q", "pins", "leakage", "pulse"]
     assert sorted(flop[4:]) == sorted(f"{kind}_{pin}" for pin in ("D", "SI", "SE") for kind in ("setup", "hold"))
     assert characterise.table_names("busk_clkdrv") == ["arcs", "pins"]
+    assert characterise.table_names("busk_endcap") == []
