@@ -1,5 +1,6 @@
 """Placement of the pfet and nfet rows."""
 
+import bisect
 import math
 import random
 from dataclasses import dataclass
@@ -292,6 +293,8 @@ class _Estimate:
             self.anchors.setdefault(net, []).append(nm(x))
         self.internals = {net for net in uses if net not in ports and net not in SUPPLIES and uses[net] == 2}
         self.opening = SUPPLIES + self.first_nets
+        self.free_firsts = set(SUPPLIES) | set(self.first_nets)
+        self.orientations = {}
 
     @property
     def first_nets(self):
@@ -302,7 +305,9 @@ class _Estimate:
 
     def __call__(self, columns):
         columns = columns[: _filled(columns)]
-        oriented = {row: orient_row([c.device(row) for c in columns], self.opening) for row in ROWS}
+        oriented = {"p": self._orient([c.p for c in columns]), "n": self._orient([c.n for c in columns])}
+        p_ends, n_ends = oriented["p"], oriented["n"]
+        internals = self.internals
 
         # Step from column to column by what each row needs between them
         x = ESTIMATE_START
@@ -313,48 +318,45 @@ class _Estimate:
         facing = {}
         ties = {}
         half = ESTIMATE_STEP["contact"] // 2
-        for index in range(len(columns)):
+        last = len(columns) - 1
+        previous = None
+        for index, column in enumerate(columns):
+            p, n = column.p, column.n
             if index:
-                kinds = [self._between(oriented[row], index) for row in ROWS]
-                if "break" in kinds:
-                    step = ESTIMATE_STEP["break"]
-                elif "contact" in kinds:
-                    step = ESTIMATE_STEP["contact"]
+                x += _STEPS[max(_between(p_ends, index, internals), _between(n_ends, index, internals))]
+            if p is not None and n is not None:
+                if p.gate == n.gate:
+                    if previous is not None and previous.p is not None and previous.n is not None and previous.p.gate == previous.n.gate == p.gate:
+                        links += 1
                 else:
-                    step = ESTIMATE_STEP["stack"]
-                x += step
-            column = columns[index]
-            if index and _full(column) and _full(columns[index - 1]) and column.p.gate == columns[index - 1].p.gate:
-                links += 1
-            if column.p is None or column.n is None:
+                    splits.append((x, p.gate, n.gate))
+                    facing.setdefault(p.gate, set()).add("p")
+                    facing.setdefault(n.gate, set()).add("n")
+            else:
                 singles += 1
-            if column.p and column.n and column.p.gate != column.n.gate:
-                splits.append((x, column.p.gate, column.n.gate))
-                facing.setdefault(column.p.gate, set()).add("p")
-                facing.setdefault(column.n.gate, set()).add("n")
-            for row in ROWS:
-                device = column.device(row)
+            previous = column
+            for device, ends in ((p, p_ends), (n, n_ends)):
                 if device is None:
                     continue
                 if device.gate in SUPPLIES:
                     ties.setdefault(device.gate, []).append(x)
                 else:
                     places.setdefault(device.gate, []).append(x)
-                left, right = oriented[row][index]
-                before = oriented[row][index - 1] if index else None
-                after = oriented[row][index + 1] if index + 1 < len(columns) else None
+                left, right = ends[index]
+                before = ends[index - 1] if index else None
+                after = ends[index + 1] if index < last else None
 
                 # A net shared with the neighbour needs no wire when it is internal
-                if before is None or before[1] != left or left not in self.internals:
+                if before is None or before[1] != left or left not in internals:
                     places.setdefault(left, []).append(x - half)
-                if after is None or after[0] != right or right not in self.internals:
+                if after is None or after[0] != right or right not in internals:
                     places.setdefault(right, []).append(x + half)
         width = x - ESTIMATE_START + 2 * ESTIMATE_STEP["contact"]
 
         # Charge a first contact that is not a rail, since its strap must
         # stand clear of the data pins
-        firsts = {oriented[row][0][0] for row in ROWS if oriented[row] and oriented[row][0]}
-        lead = 0 if firsts <= set(SUPPLIES) | set(self.first_nets) else LEAD_COST
+        firsts = {ends[0][0] for ends in (p_ends, n_ends) if ends and ends[0]}
+        lead = 0 if firsts <= self.free_firsts else LEAD_COST
 
         # Weigh each net's span, with its fixed anchors. A net takes met1 where
         # it reaches a fixed place or crosses a split column, whose two gate
@@ -362,41 +364,67 @@ class _Estimate:
         wire = 0.0
         metal = []
         local = []
-        rails = {supply: places.get(supply, []) for supply in SUPPLIES}
+        short = self.hints.short
         for net, found in places.items():
             if net in SUPPLIES:
                 continue
-            anchors = self.anchors.get(net, [])
-            span = found + anchors
-            low, high = min(span), max(span)
-            weight = 3.0 if net in self.hints.short else 1.0
-            wire += weight * (high - low)
+            anchors = self.anchors.get(net)
+            low, high = min(found), max(found)
+            if anchors:
+                low, high = min(low, *anchors), max(high, *anchors)
+            wire += (3.0 if net in short else 1.0) * (high - low)
             if high == low:
                 continue
-            walled = any(low < at < high and net not in gates for at, *gates in splits)
+            walled = any(low < at < high and net != p_gate and net != n_gate for at, p_gate, n_gate in splits)
             copies = max(len(facing.get(net, ())), 1)
             target = metal if anchors or walled or copies > 1 else local
             target += [(low, high)] * copies
 
         # Reach each gate tied to a rail from the nearest contact of that rail
         for supply, gates in ties.items():
+            rail = sorted(places.get(supply, ()))
             for at in gates:
-                nearest = min((abs(at - x) for x in rails[supply] if x != at), default=LEAD_COST * 4)
+                nearest = _nearest(rail, at)
                 wire += 3.0 * nearest
-                local.append((min(at, at + nearest), max(at, at + nearest)))
+                local.append((at, at + nearest))
         crowding = _excess(metal, self.profile.tracks_free) + _excess(local, LI1_LEVELS_FREE)
         both = sum(1 for sides in facing.values() if len(sides) == 2)
         profile = self.profile
         cost = width + lead - LINK_BONUS * links + profile.single * singles + profile.split * len(splits) + profile.both_ways * both
         return cost + profile.density * crowding + profile.wire / 100 * wire, oriented
 
-    def _between(self, row, index):
-        before, here = row[index - 1], row[index]
-        if before is None or here is None:
-            return "contact"
-        if before[1] != here[0]:
-            return "break"
-        return "stack" if here[0] in self.internals else "contact"
+    def _orient(self, devices_):
+        # Orient each row once, because a move often leaves one row as it was
+        key = tuple(map(id, devices_))
+        found = self.orientations.get(key)
+        if found is None:
+            found = self.orientations[key] = orient_row(devices_, self.opening)
+        return list(found)
+
+
+# Pitch of the estimate for each kind of step: stack, contact, break
+_STEPS = (ESTIMATE_STEP["stack"], ESTIMATE_STEP["contact"], ESTIMATE_STEP["break"])
+
+
+def _between(row, index, internals):
+    before, here = row[index - 1], row[index]
+    if before is None or here is None:
+        return 1
+    if before[1] != here[0]:
+        return 2
+    return 0 if here[0] in internals else 1
+
+
+def _nearest(rail, at):
+    # Distance from at to the closest sorted rail place other than at itself
+    below = bisect.bisect_left(rail, at)
+    above = bisect.bisect_right(rail, at)
+    distances = []
+    if below:
+        distances.append(at - rail[below - 1])
+    if above < len(rail):
+        distances.append(rail[above] - at)
+    return min(distances, default=LEAD_COST * 4)
 
 
 def _full(column):
@@ -404,11 +432,16 @@ def _full(column):
 
 
 def _excess(spans, free):
-    # Sum, over the places where spans begin, of the spans past the free count
+    # Sum, over the places where spans begin, of the spans past the free
+    # count. A span holds a place when it begins at or before it and ends
+    # past it, so the count is the spans begun less the spans ended.
+    lows = sorted(low for low, _ in spans)
+    highs = sorted(high for _, high in spans)
     excess = 0
     for start, _ in spans:
-        crossing = sum(1 for low, high in spans if low <= start < high)
-        excess += max(0, crossing - free)
+        crossing = bisect.bisect_right(lows, start) - bisect.bisect_right(highs, start)
+        if crossing > free:
+            excess += crossing - free
     return excess
 
 
@@ -422,29 +455,30 @@ def orient_row(devices_: list, opening=SUPPLIES) -> list:
     present = [d for d in devices_ if d is not None]
     if not present:
         return [None] * len(devices_)
-    options = [((d.source, d.drain), (d.drain, d.source)) for d in present]
     breaking = 4 * (len(present) + 1)
-    first = options[0]
-    cost_0, cost_1 = 2 * (first[0][0] not in opening), 1 + 2 * (first[1][0] not in opening)
+    first = present[0]
+    cost_0 = 2 * (first.source not in opening)
+    cost_1 = 1 + 2 * (first.drain not in opening)
     choices = []
-    for index in range(1, len(present)):
-        (_, right_0), (_, right_1) = options[index - 1]
-        (here_0, _), (here_1, _) = options[index]
-
-        # Keep the cheaper way in from either orientation of the device before
-        from_0 = cost_0 + breaking * (right_0 != here_0), 0
-        from_1 = cost_1 + breaking * (right_1 != here_0), 1
-        best_0 = min(from_0, from_1)
-        from_0 = cost_0 + breaking * (right_0 != here_1), 0
-        from_1 = cost_1 + breaking * (right_1 != here_1), 1
-        best_1 = min(from_0, from_1)
-        cost_0, cost_1 = best_0[0], best_1[0] + 1
-        choices.append((best_0[1], best_1[1]))
+    previous = first
+    for device in present[1:]:
+        # Keep the cheaper way in from either orientation of the device
+        # before, the unturned one on a tie
+        source, drain = device.source, device.drain
+        from_0 = cost_0 + breaking * (previous.drain != source)
+        from_1 = cost_1 + breaking * (previous.source != source)
+        best_0, way_0 = (from_0, 0) if from_0 <= from_1 else (from_1, 1)
+        from_0 = cost_0 + breaking * (previous.drain != drain)
+        from_1 = cost_1 + breaking * (previous.source != drain)
+        best_1, way_1 = (from_0, 0) if from_0 <= from_1 else (from_1, 1)
+        cost_0, cost_1 = best_0, best_1 + 1
+        choices.append((way_0, way_1))
+        previous = device
     picked = [0 if cost_0 <= cost_1 else 1]
     for row_choices in reversed(choices):
         picked.append(row_choices[picked[-1]])
     picked.reverse()
-    chosen = iter(options[index][number] for index, number in enumerate(picked))
+    chosen = iter((d.source, d.drain) if way == 0 else (d.drain, d.source) for d, way in zip(present, picked))
     return [next(chosen) if d is not None else None for d in devices_]
 
 
