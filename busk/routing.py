@@ -686,9 +686,10 @@ class Geometry:
         if "blocked" not in shapes:
             shapes["blocked"] = {}
         if net not in shapes["blocked"]:
-            shapes["blocked"][net] = any(
-                too_close(shape, rect, LI_SPACE) for owner, rect in self.static if owner != net for shape in shapes["li1"]
-            )
+            # Pass over the fixed shapes that are clear of every li1 shape of the choice
+            bounds = _bounds(shapes, "li1")
+            near = [rect for owner, rect in self.static if owner != net and too_close(bounds, rect, LI_SPACE)]
+            shapes["blocked"][net] = any(too_close(shape, rect, LI_SPACE) for rect in near for shape in shapes["li1"])
         return shapes["blocked"][net]
 
     def compatible(self, net, option, other, other_option):
@@ -712,8 +713,11 @@ class Geometry:
                     for other_low, other_high in other_shapes["pads"]:
                         if low < other_high + MET1_SPACE and other_low < high + MET1_SPACE:
                             return False
-        if too_close(_bounds(shapes, "li1"), _bounds(other_shapes, "li1"), LI_SPACE):
+        other_bounds = _bounds(other_shapes, "li1")
+        if too_close(_bounds(shapes, "li1"), other_bounds, LI_SPACE):
             for shape in shapes["li1"]:
+                if not too_close(shape, other_bounds, LI_SPACE):
+                    continue
                 for other_shape in other_shapes["li1"]:
                     if too_close(shape, other_shape, LI_SPACE) and not (same and touch(shape, other_shape)):
                         return False
@@ -804,6 +808,4 @@ def touch(a, b):
 
 
 def too_close(a, b, space):
-    dx = max(a[0] - b[2], b[0] - a[2])
-    dy = max(a[1] - b[3], b[1] - a[3])
-    return dx < space and dy < space
+    return a[0] - b[2] < space and b[0] - a[2] < space and a[1] - b[3] < space and b[1] - a[3] < space
