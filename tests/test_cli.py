@@ -159,9 +159,8 @@ def test_missing_library(busk_inline, tmp_path):
 
 # Builds
 
-def test_one_slice(busk, tmp_path):
-    out = tmp_path / "out"
-    result = busk("--slice", "clkdrv", "--out", out)
+def test_one_slice(clkdrv_build):
+    out, result = clkdrv_build.out, clkdrv_build.result
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
     for step in ("netlist", "sticks", "layout", "views", "write"):
@@ -187,17 +186,15 @@ def test_build_needs_the_typical_liberty(busk, tmp_path):
     assert not (tmp_path / "build").exists()
 
 
-def test_views_copied(busk, tmp_path):
-    shutil.copytree(REPOSITORY / "spec", tmp_path / "spec")
-    shutil.copytree(REPOSITORY / "lib", tmp_path / "lib")
-    result = busk("--out", "build", "--views", cwd=tmp_path)
+def test_views_copied(library_build):
+    project, result = library_build.folder, library_build.result
     assert result.returncode == 0, result.stderr
 
     # Only the committed kinds of view are copied
     copied = sorted(
-        str(path.relative_to(tmp_path))
+        str(path.relative_to(project))
         for folder in ("cdl", "sticks", "lef", "verilog")
-        for path in (tmp_path / folder).iterdir()
+        for path in (project / folder).iterdir()
     )
     assert copied == [
         "cdl/busk.cdl",
@@ -213,10 +210,10 @@ def test_views_copied(busk, tmp_path):
         "verilog/busk_sdff_1.v",
         "verilog/busk_sdff_1_col16.v",
     ]
-    assert not (tmp_path / "gds").exists()
-    assert not (tmp_path / "svg").exists()
+    assert not (project / "gds").exists()
+    assert not (project / "svg").exists()
     for name in copied:
-        assert (tmp_path / name).read_bytes() == (tmp_path / "build" / name).read_bytes()
+        assert (project / name).read_bytes() == (project / "build" / name).read_bytes()
 
 
 # Atomic writes

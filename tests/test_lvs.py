@@ -2,8 +2,6 @@
 
 import os
 import shutil
-import subprocess
-import sys
 import time
 from pathlib import Path
 
@@ -295,16 +293,11 @@ def test_command_line_lines(tmp_path, capsys):
 
 
 @pytest.fixture(scope="module")
-def fresh_build(tmp_path_factory):
-    build = tmp_path_factory.mktemp("fresh") / "build"
-    command = [sys.executable, "-m", "busk", "--out", str(build), "--slice", "sdff", "--drive", "1"]
-    environment = dict(os.environ)
-    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(REPOSITORY), environment.get("PYTHONPATH")]))
-    print("build:", " ".join(command[2:]))
-    result = subprocess.run(command, cwd=REPOSITORY, env=environment, capture_output=True, text=True, timeout=900)
-    print(result.stdout, end="")
-    assert result.returncode == 0, result.stderr
-    return build
+def fresh_build(library_build):
+    # Read the session's build of the whole library, which holds busk_sdff_1
+    print("build:", library_build.build)
+    assert library_build.result.returncode == 0, library_build.result.stderr
+    return library_build.build
 
 
 def test_sdff_passes(fresh_build, tmp_path):

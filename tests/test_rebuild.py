@@ -37,11 +37,12 @@ def gds_times(data):
     raise AssertionError("no BGNLIB record in GDS")
 
 
-def test_rebuild_is_identical(busk, tmp_path):
-    first, second = tmp_path / "first", tmp_path / "second"
-    for out in (first, second):
-        result = busk("--out", out)
-        assert result.returncode == 0, result.stderr
+def test_rebuild_is_identical(library_build, busk, tmp_path):
+    # Build a second time, in the repository, beside the session's build
+    first, second = library_build.build, tmp_path / "second"
+    assert library_build.result.returncode == 0, library_build.result.stderr
+    result = busk("--out", second)
+    assert result.returncode == 0, result.stderr
     files = built_files(first)
 
     # Expect every view of every library cell
@@ -62,9 +63,8 @@ def test_rebuild_is_identical(busk, tmp_path):
         assert again[name] == data, f"{name} differs between two builds"
 
 
-def test_gds_time_is_fixed(busk, tmp_path):
-    out = tmp_path / "out"
-    result = busk("--slice", "clkdrv", "--out", out)
+def test_gds_time_is_fixed(clkdrv_build):
+    out, result = clkdrv_build.out, clkdrv_build.result
     assert result.returncode == 0, result.stderr
     times = gds_times((out / "gds" / "busk_clkdrv.gds").read_bytes())
     # GDS counts years from 1900
