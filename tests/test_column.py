@@ -20,12 +20,17 @@ def kit_template():
 
 
 @pytest.fixture(scope="module")
-def parts(kit_template):
+def parts(kit_template, slice_cache):
     cells = {}
     for kind, drive in (("sdff", 1), ("clkdrv", None), ("endcap", None)):
         cell = cli.Cell(kind, drive, circuits.cell_name(kind, drive))
         print(f"build {cell.name}")
-        cli._build(cell, kit_template)
+
+        # Take the stick diagram that the session generated, since the search is deterministic
+        generated = slice_cache(kind, drive)[1]
+        with pytest.MonkeyPatch.context() as patch:
+            patch.setattr(cli, "generate_sticks", lambda module, template: generated)
+            cli._build(cell, kit_template)
         cells[cell.name] = cell
     return cells
 
