@@ -45,10 +45,11 @@ def test_rail_strap_passes_per_slice_lvs(tmp_path):
     applied = subprocess.run(["patch", "-p1", "-i", str(REPOSITORY / "tests" / "faults" / "rail_strap.patch")], cwd=copy, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
 
-    # Build each slice, and the column GDS alone, because the LEF writer refuses the strapped column
+    # Build each slice, and the column GDS alone from the slices' stick
+    # diagrams, because the LEF writer refuses the strapped column
     for kind in ("sdff", "clkdrv", "endcap"):
         assert run([sys.executable, "-m", "busk", "--slice", kind, "--out", "build"], copy).returncode == 0
-    assert run([sys.executable, "tests/faults/column_layout.py"], copy).returncode == 0
+    assert run([sys.executable, "tests/faults/column_layout.py", "--sticks", "build/sticks"], copy).returncode == 0
     refused = run([sys.executable, "-m", "busk", "--out", "full"], copy)
     assert refused.returncode == 2 and "is under both VPWR and VGND" in refused.stderr
 
