@@ -76,23 +76,20 @@ def slice_cache():
     return get
 
 
-# Builds that several tests read
+# Runs that tests read
 
 
-class SharedBuild:
-    """One run of the command line, made once in the background for every test that reads it."""
+class Background:
+    """Commands run once, one after another, beside the tests, for the tests that read their results."""
 
-    def __init__(self, name, arguments, inside=False, prepare=None):
-        # The arguments are given the build's folder. The command runs in
-        # that folder when inside is set, or else in the repository.
+    def __init__(self, name, steps, prepare=None):
+        # steps(folder) gives each command as (arguments, cwd, environment)
         self.name = name
-        self.arguments = arguments
-        self.inside = inside
+        self.steps = steps
         self.prepare = prepare
         self.folder = None
-        self.command = None
         self.process = None
-        self.result = None
+        self.results = []
         self.stopped = False
         self.lock = threading.Lock()
         self.done = threading.Event()
@@ -104,42 +101,45 @@ class SharedBuild:
                 self.prepare(self.folder)
 
     def run(self):
-        command, environment = command_line(self.arguments(self.folder))
-        cwd = self.folder if self.inside else REPOSITORY
-        self.command = f"{' '.join(command[2:])} in {cwd}"
         try:
-            with self.lock:
-                if self.stopped:
-                    raise RuntimeError("the session ended first")
-                self.process = subprocess.Popen(command, cwd=cwd, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-            try:
-                stdout, stderr = self.process.communicate(timeout=TIMEOUT)
-            except subprocess.TimeoutExpired:
-                self.process.kill()
-                stdout, stderr = self.process.communicate()
-                stderr += f"\n{self.name}: stopped after {TIMEOUT} s"
-            self.result = SimpleNamespace(returncode=self.process.returncode, stdout=stdout, stderr=stderr)
+            for arguments, cwd, environment in self.steps(self.folder):
+                command = " ".join(map(str, arguments))
+                with self.lock:
+                    if self.stopped:
+                        raise RuntimeError("the session ended first")
+                    self.process = subprocess.Popen(arguments, cwd=cwd, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+                try:
+                    stdout, stderr = self.process.communicate(timeout=TIMEOUT)
+                except subprocess.TimeoutExpired:
+                    self.process.kill()
+                    stdout, stderr = self.process.communicate()
+                    stderr += f"\n{self.name}: stopped after {TIMEOUT} s"
+                self.results.append(SimpleNamespace(command=f"{command} in {cwd}", returncode=self.process.returncode, stdout=stdout, stderr=stderr))
         except Exception as error:
-            self.result = SimpleNamespace(returncode=None, stdout="", stderr=f"{self.name}: {error}\n")
+            self.results.append(SimpleNamespace(command=self.name, returncode=None, stdout="", stderr=f"{self.name}: {error}\n"))
         finally:
             self.done.set()
 
     def wait(self, tmp_path_factory):
-        # Build here if no background run was started, as for a test picked by name
+        # Run here if the session did not start it, as for a test picked by name
         if self.folder is None:
             self.set_up(tmp_path_factory)
             self.run()
-        print(f"{self.name}: wait for busk {' '.join(map(str, self.arguments(self.folder)))}")
+        print(f"{self.name}: wait for the background run")
         self.done.wait()
-        print(f"{self.name}: ran {self.command}")
-        report(self.result)
-        return SimpleNamespace(folder=self.folder, result=self.result)
+        return self.results
 
     def stop(self):
         with self.lock:
             self.stopped = True
             if self.process is not None and self.process.poll() is None:
                 self.process.kill()
+
+
+def show(result):
+    # Print one step of a background run as the test reads it
+    print("ran:", result.command)
+    return report(result)
 
 
 def copy_inputs(folder):
@@ -149,38 +149,82 @@ def copy_inputs(folder):
     shutil.copytree(REPOSITORY / "lib", folder / "lib")
 
 
-SHARED = {
-    "library_build": SharedBuild("library", lambda folder: ["--out", "build", "--views"], inside=True, prepare=copy_inputs),
-    "clkdrv_build": SharedBuild("clkdrv", lambda folder: ["--slice", "clkdrv", "--out", folder / "out"]),
+def strap_copy(folder):
+    # Copy what a build and the per-slice LVS read, for tests/test_faults.py
+    for name in ("busk", "spec", "magic", "netgen", "tests/faults", "cdl", "lib"):
+        shutil.copytree(REPOSITORY / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+
+
+def busk_step(arguments, cwd=REPOSITORY):
+    command, environment = command_line(arguments)
+    return command, cwd, environment
+
+
+def strap_steps(copy):
+    # Patch the copy, build each slice, draw the column GDS alone from the
+    # slices' stick diagrams, then try the full build that the LEF writer refuses
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    steps = [(["patch", "-p1", "-i", str(REPOSITORY / "tests" / "faults" / "rail_strap.patch")], copy, environment)]
+    for kind in ("sdff", "clkdrv", "endcap"):
+        steps.append(([sys.executable, "-m", "busk", "--slice", kind, "--out", "build"], copy, environment))
+    steps.append(([sys.executable, "tests/faults/column_layout.py", "--sticks", "build/sticks"], copy, environment))
+    steps.append(([sys.executable, "-m", "busk", "--out", "full"], copy, environment))
+    return steps
+
+
+# In the order that the tests first read them
+BACKGROUND = {
+    "clkdrv_build": Background("clkdrv", lambda folder: [busk_step(["--slice", "clkdrv", "--out", folder / "out"])]),
+    "library_build": Background("library", lambda folder: [busk_step(["--out", "build", "--views"], folder)], prepare=copy_inputs),
+    "strapped_copy": Background("strapped", strap_steps, prepare=strap_copy),
+    "second_build": Background("second", lambda folder: [busk_step(["--out", folder / "build"])]),
 }
 
 
 @pytest.fixture(scope="session", autouse=True)
-def start_shared_builds(request, tmp_path_factory):
-    # Run the shared builds that the selected tests read one after another
+def start_background(request, tmp_path_factory):
+    # Run the background runs that the selected tests read one after another
     # beside the tests, and stop any still running when the session ends
-    wanted = sorted({name for item in request.session.items for name in getattr(item, "fixturenames", ()) if name in SHARED})
-    builds = [SHARED[name] for name in wanted]
-    for build in builds:
-        build.set_up(tmp_path_factory)
-        print(f"{build.name}: build in the background")
-    worker = threading.Thread(target=lambda: [build.run() for build in builds], daemon=True)
+    wanted = {name for item in request.session.items for name in getattr(item, "fixturenames", ()) if name in BACKGROUND}
+    runs = [run for name, run in BACKGROUND.items() if name in wanted]
+    for run in runs:
+        run.set_up(tmp_path_factory)
+        print(f"{run.name}: run in the background")
+    worker = threading.Thread(target=lambda: [run.run() for run in runs], daemon=True)
     worker.start()
     yield
-    for build in builds:
-        build.stop()
+    for run in runs:
+        run.stop()
     worker.join()
 
 
 @pytest.fixture(scope="session")
 def library_build(tmp_path_factory):
     """The whole library, built with --views in a folder that holds copies of spec/ and lib/."""
-    shared = SHARED["library_build"].wait(tmp_path_factory)
-    return SimpleNamespace(folder=shared.folder, build=shared.folder / "build", result=shared.result)
+    (result,) = BACKGROUND["library_build"].wait(tmp_path_factory)
+    show(result)
+    folder = BACKGROUND["library_build"].folder
+    return SimpleNamespace(folder=folder, build=folder / "build", result=result)
+
+
+@pytest.fixture(scope="session")
+def second_build(tmp_path_factory):
+    """The whole library, built again from the repository."""
+    (result,) = BACKGROUND["second_build"].wait(tmp_path_factory)
+    show(result)
+    return SimpleNamespace(build=BACKGROUND["second_build"].folder / "build", result=result)
 
 
 @pytest.fixture(scope="session")
 def clkdrv_build(tmp_path_factory):
     """busk_clkdrv alone, built with --slice clkdrv into an empty folder."""
-    shared = SHARED["clkdrv_build"].wait(tmp_path_factory)
-    return SimpleNamespace(out=shared.folder / "out", result=shared.result)
+    (result,) = BACKGROUND["clkdrv_build"].wait(tmp_path_factory)
+    show(result)
+    return SimpleNamespace(out=BACKGROUND["clkdrv_build"].folder / "out", result=result)
+
+
+@pytest.fixture(scope="session")
+def strapped_copy(tmp_path_factory):
+    """A copy of the project with tests/faults/rail_strap.patch applied, and the results of its builds in order."""
+    steps = BACKGROUND["strapped_copy"].wait(tmp_path_factory)
+    return SimpleNamespace(copy=BACKGROUND["strapped_copy"].folder, steps=steps)

@@ -1,7 +1,6 @@
 """Fault patches against the project's own checks."""
 
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,16 +11,7 @@ import pytest
 from busk import template
 
 REPOSITORY = Path(__file__).resolve().parents[1]
-SOURCES = ("busk", "spec", "magic", "netgen", "tests/faults")
 FAULTS = sorted((REPOSITORY / "tests" / "faults").glob("*.patch"))
-
-
-def copy_project(target: Path) -> Path:
-    for folder in SOURCES:
-        shutil.copytree(REPOSITORY / folder, target / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(REPOSITORY / "cdl", target / "cdl")
-    shutil.copytree(REPOSITORY / "lib", target / "lib")
-    return target
 
 
 def run(command, cwd):
@@ -29,9 +19,19 @@ def run(command, cwd):
     environment = dict(os.environ, PYTHONPATH=str(cwd))
     print("run:", " ".join(map(str, command)), flush=True)
     result = subprocess.run(command, cwd=cwd, env=environment, capture_output=True, text=True, timeout=900)
+    return shown(result)
+
+
+def shown(result):
     print(result.stdout, end="")
     print(result.stderr, end="", file=sys.stderr)
     return result
+
+
+def step(result):
+    # Print one step that the session ran in the background
+    print("ran:", result.command, flush=True)
+    return shown(result)
 
 
 @pytest.mark.parametrize("patch", FAULTS, ids=lambda path: path.stem)
@@ -40,17 +40,17 @@ def test_patch_says_it_is_a_test_bug(patch):
     assert first.startswith("Deliberate test bug:"), first
 
 
-def test_rail_strap_passes_per_slice_lvs(tmp_path):
-    copy = copy_project(tmp_path / "copy")
-    applied = subprocess.run(["patch", "-p1", "-i", str(REPOSITORY / "tests" / "faults" / "rail_strap.patch")], cwd=copy, capture_output=True, text=True)
+def test_rail_strap_passes_per_slice_lvs(strapped_copy):
+    copy = strapped_copy.copy
+    applied, *built, drawn, refused = map(step, strapped_copy.steps)
     assert applied.returncode == 0, applied.stdout + applied.stderr
 
     # Build each slice, and the column GDS alone from the slices' stick
     # diagrams, because the LEF writer refuses the strapped column
-    for kind in ("sdff", "clkdrv", "endcap"):
-        assert run([sys.executable, "-m", "busk", "--slice", kind, "--out", "build"], copy).returncode == 0
-    assert run([sys.executable, "tests/faults/column_layout.py", "--sticks", "build/sticks"], copy).returncode == 0
-    refused = run([sys.executable, "-m", "busk", "--out", "full"], copy)
+    assert len(built) == 3
+    for result in built:
+        assert result.returncode == 0
+    assert drawn.returncode == 0
     assert refused.returncode == 2 and "is under both VPWR and VGND" in refused.stderr
 
     # See the strap in the copy's column, beside its right edge

@@ -37,12 +37,11 @@ def gds_times(data):
     raise AssertionError("no BGNLIB record in GDS")
 
 
-def test_rebuild_is_identical(library_build, busk, tmp_path):
-    # Build a second time, in the repository, beside the session's build
-    first, second = library_build.build, tmp_path / "second"
-    assert library_build.result.returncode == 0, library_build.result.stderr
-    result = busk("--out", second)
-    assert result.returncode == 0, result.stderr
+def test_rebuild_is_identical(library_build, second_build):
+    # Compare the session's two builds, one in a copy of the inputs and one in the repository
+    first, second = library_build.build, second_build.build
+    for result in (library_build.result, second_build.result):
+        assert result.returncode == 0, result.stderr
     files = built_files(first)
 
     # Expect every view of every library cell
