@@ -365,6 +365,7 @@ class _Estimate:
         metal = []
         local = []
         short = self.hints.short
+        split_xs = [at for at, _, _ in splits]
         for net, found in places.items():
             if net in SUPPLIES:
                 continue
@@ -375,7 +376,9 @@ class _Estimate:
             wire += (3.0 if net in short else 1.0) * (high - low)
             if high == low:
                 continue
-            walled = any(low < at < high and net != p_gate and net != n_gate for at, p_gate, n_gate in splits)
+            # Splits stand in x order, so only those strictly inside the span are looked at
+            inside = splits[bisect.bisect_right(split_xs, low) : bisect.bisect_left(split_xs, high)]
+            walled = any(net != p_gate and net != n_gate for _, p_gate, n_gate in inside)
             copies = max(len(facing.get(net, ())), 1)
             target = metal if anchors or walled or copies > 1 else local
             target += [(low, high)] * copies
