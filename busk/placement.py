@@ -187,24 +187,31 @@ def _chain(devices_, shuffler):
 def _align(p_chain, n_chain):
     """Columns that pair the two chains, by the fewest split and single columns."""
     rows = len(p_chain), len(n_chain)
-    cost = {(0, 0): (0, None)}
+    cost = [[None] * (rows[1] + 1) for _ in range(rows[0] + 1)]
+    cost[0][0] = (0, None)
     for i in range(rows[0] + 1):
         for j in range(rows[1] + 1):
-            if (i, j) == (0, 0):
+            if i == 0 and j == 0:
                 continue
+
+            # On a tie keep the pair, then the lone pfet, then the lone nfet
             best = None
             if i and j:
                 pair = 0 if p_chain[i - 1].gate == n_chain[j - 1].gate else ALIGN_SPLIT
-                best = min(best or (math.inf, None), (cost[(i - 1, j - 1)][0] + pair, (i - 1, j - 1)))
+                best = (cost[i - 1][j - 1][0] + pair, (i - 1, j - 1))
             if i:
-                best = min(best or (math.inf, None), (cost[(i - 1, j)][0] + ALIGN_SINGLE, (i - 1, j)))
+                value = cost[i - 1][j][0] + ALIGN_SINGLE
+                if best is None or value < best[0]:
+                    best = (value, (i - 1, j))
             if j:
-                best = min(best or (math.inf, None), (cost[(i, j - 1)][0] + ALIGN_SINGLE, (i, j - 1)))
-            cost[(i, j)] = best
+                value = cost[i][j - 1][0] + ALIGN_SINGLE
+                if best is None or value < best[0]:
+                    best = (value, (i, j - 1))
+            cost[i][j] = best
     columns = []
     at = rows
     while at != (0, 0):
-        before = cost[at][1]
+        before = cost[at[0]][at[1]][1]
         p = p_chain[at[0] - 1] if before[0] < at[0] else None
         n = n_chain[at[1] - 1] if before[1] < at[1] else None
         columns.append(Column(p, n))
@@ -323,7 +330,18 @@ class _Estimate:
         for index, column in enumerate(columns):
             p, n = column.p, column.n
             if index:
-                x += _STEPS[max(_between(p_ends, index, internals), _between(n_ends, index, internals))]
+                # Take the widest step that either row needs: a break, a contact or a stack
+                step = 0
+                for ends in (p_ends, n_ends):
+                    before, here = ends[index - 1], ends[index]
+                    if before is None or here is None:
+                        step = max(step, 1)
+                    elif before[1] != here[0]:
+                        step = 2
+                        break
+                    elif here[0] not in internals:
+                        step = 1
+                x += _STEPS[step]
             if p is not None and n is not None:
                 if p.gate == n.gate:
                     if previous is not None and previous.p is not None and previous.n is not None and previous.p.gate == previous.n.gate == p.gate:
@@ -409,15 +427,6 @@ class _Estimate:
 _STEPS = (ESTIMATE_STEP["stack"], ESTIMATE_STEP["contact"], ESTIMATE_STEP["break"])
 
 
-def _between(row, index, internals):
-    before, here = row[index - 1], row[index]
-    if before is None or here is None:
-        return 1
-    if before[1] != here[0]:
-        return 2
-    return 0 if here[0] in internals else 1
-
-
 def _nearest(rail, at):
     # Distance from at to the closest sorted rail place other than at itself
     below = bisect.bisect_left(rail, at)
@@ -481,8 +490,11 @@ def orient_row(devices_: list, opening=SUPPLIES) -> list:
     for row_choices in reversed(choices):
         picked.append(row_choices[picked[-1]])
     picked.reverse()
-    chosen = iter((d.source, d.drain) if way == 0 else (d.drain, d.source) for d, way in zip(present, picked))
-    return [next(chosen) if d is not None else None for d in devices_]
+    chosen = [(d.source, d.drain) if way == 0 else (d.drain, d.source) for d, way in zip(present, picked)]
+    if len(present) == len(devices_):
+        return chosen
+    chosen.reverse()
+    return [chosen.pop() if d is not None else None for d in devices_]
 
 
 # Walk
