@@ -374,18 +374,18 @@ def search(order, options, geometry, spine_ends):
     The most constrained net goes next, and each choice strikes the choices
     of the other nets that it rules out, so a dead end shows at once.
     """
+    # Each option belongs to one net and lives through the search, so a pair
+    # of options is known by their ids
     pair_cache = {}
-    indices = {net: {id(option): number for number, option in enumerate(options[net])} for net in options}
     rank = {net: number for number, net in enumerate(order)}
 
     def fits(net, option, other, other_option):
-        key = (net, indices[net][id(option)], other, indices[other][id(other_option)])
-        if key not in pair_cache:
-            pair_cache[key] = geometry.compatible(net, option, other, other_option) and _spine_order(
-                net, option, other, other_option, spine_ends
-            )
-            pair_cache[(key[2], key[3], key[0], key[1])] = pair_cache[key]
-        return pair_cache[key]
+        key = (id(option), id(other_option))
+        found = pair_cache.get(key)
+        if found is None:
+            found = geometry.compatible(net, option, other, other_option) and _spine_order(net, option, other, other_option, spine_ends)
+            pair_cache[key] = pair_cache[(key[1], key[0])] = found
+        return found
 
     steps = [0]
 
@@ -436,6 +436,7 @@ class Geometry:
     def __init__(self, sticks, template):
         self.sticks = sticks
         self.template = template
+        self.track_ys = {}
         self.height = nm(template.site.height)
         self.n_bottom = nm(template.devices.nfet_band_bottom)
         self.p_top = nm(template.devices.pfet_band_top)
@@ -451,6 +452,12 @@ class Geometry:
                 gate.group = members
 
     def track_y(self, track):
+        found = self.track_ys.get(track)
+        if found is None:
+            found = self.track_ys[track] = self._track_y(track)
+        return found
+
+    def _track_y(self, track):
         if track < 0:
             return nm(self.template.tracks.met1_offset) + (-track) * nm(self.template.tracks.met1_pitch) // 2
         return nm(self.template.met1_track_y(track))
@@ -693,9 +700,11 @@ class Geometry:
         return shapes["blocked"][net]
 
     def compatible(self, net, option, other, other_option):
-        return all(
-            self.compatible_parts(net, part, other, other_part) for part in option.parts for other_part in other_option.parts
-        )
+        for part in option.parts:
+            for other_part in other_option.parts:
+                if not self.compatible_parts(net, part, other, other_part):
+                    return False
+        return True
 
     def compatible_parts(self, net, part, other, other_part):
         track, shapes = part.track, part.shapes
@@ -718,8 +727,16 @@ class Geometry:
             for shape in shapes["li1"]:
                 if not too_close(shape, other_bounds, LI_SPACE):
                     continue
+                x0, y0, x1, y1 = shape
                 for other_shape in other_shapes["li1"]:
-                    if too_close(shape, other_shape, LI_SPACE) and not (same and touch(shape, other_shape)):
+                    # Inline too_close, since this loop is the router's hottest
+                    if (
+                        x0 - other_shape[2] < LI_SPACE
+                        and other_shape[0] - x1 < LI_SPACE
+                        and y0 - other_shape[3] < LI_SPACE
+                        and other_shape[1] - y1 < LI_SPACE
+                        and not (same and touch(shape, other_shape))
+                    ):
                         return False
         if same:
             return True
@@ -779,14 +796,19 @@ def check_npc(sticks, geometry):
 
 def _bounds(shapes, layer):
     # Keep the box around a part's shapes of one layer with the shapes
-    key = f"{layer} bounds"
-    if key not in shapes:
+    key = _BOUNDS_KEYS[layer]
+    found = shapes.get(key)
+    if found is None:
         rects = shapes[layer]
         if rects:
-            shapes[key] = (min(r[0] for r in rects), min(r[1] for r in rects), max(r[2] for r in rects), max(r[3] for r in rects))
+            found = (min(r[0] for r in rects), min(r[1] for r in rects), max(r[2] for r in rects), max(r[3] for r in rects))
         else:
-            shapes[key] = (0, -10**9, 0, -10**9)
-    return shapes[key]
+            found = (0, -10**9, 0, -10**9)
+        shapes[key] = found
+    return found
+
+
+_BOUNDS_KEYS = {"li1": "li1 bounds", "poly": "poly bounds"}
 
 
 def npc_box(x, centre):
