@@ -172,13 +172,26 @@ def strap_steps(copy):
     return steps
 
 
+def bench_step(folder):
+    command, environment = command_line([])
+    return [([sys.executable, "-m", "busk.bench_generate", "--rounds", "1", "--out", folder], REPOSITORY, environment)]
+
+
 # In the order that the tests first read them
 BACKGROUND = {
+    "bench_round": Background("bench", bench_step),
     "clkdrv_build": Background("clkdrv", lambda folder: [busk_step(["--slice", "clkdrv", "--out", folder / "out"])]),
     "library_build": Background("library", lambda folder: [busk_step(["--out", "build", "--views"], folder)], prepare=copy_inputs),
     "strapped_copy": Background("strapped", strap_steps, prepare=strap_copy),
     "second_build": Background("second", lambda folder: [busk_step(["--out", folder / "build"])]),
 }
+
+
+def pytest_collection_modifyitems(session, config, items):
+    # Run the tests that read a background run last, in their own order, so
+    # that the runs go on beside every other test
+    waiting = [item for item in items if BACKGROUND.keys() & set(getattr(item, "fixturenames", ()))]
+    items[:] = [item for item in items if item not in waiting] + waiting
 
 
 @pytest.fixture(scope="session", autouse=True)
@@ -196,6 +209,14 @@ def start_background(request, tmp_path_factory):
     for run in runs:
         run.stop()
     worker.join()
+
+
+@pytest.fixture(scope="session")
+def bench_round(tmp_path_factory):
+    """One round of python -m busk.bench_generate, kept in its own folder."""
+    (result,) = BACKGROUND["bench_round"].wait(tmp_path_factory)
+    show(result)
+    return SimpleNamespace(out=BACKGROUND["bench_round"].folder, result=result)
 
 
 @pytest.fixture(scope="session")
