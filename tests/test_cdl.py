@@ -11,6 +11,7 @@ from sky130_hdl21.pdk_data import MosParams
 from sky130_hdl21.primitives import NMOS_1p8V_LOW, NMOS_1p8V_STD, PMOS_1p8V_STD
 
 from busk import cdl, circuits
+from busk.corners import Corner, model_lines
 
 DEVICE_LINE = re.compile(r"^M\S+ \S+ \S+ \S+ \S+ sky130_fd_pr__(nfet_01v8|pfet_01v8_hvt) W=[0-9.]+ L=[0-9.]+$")
 
@@ -167,10 +168,11 @@ def test_netgen_reads_devices_and_sizes(tmp_path, cell):
 
 def test_ngspice_runs_subcircuit_form(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    library = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+    # Include the tt section's files directly, which ngspice reads far faster than .lib
+    models = "\n".join(model_lines(Corner.parse("lay_tt_025C_1v80"), os.environ["PDK_ROOT"]))
     (tmp_path / "busk.spi").write_text(library_text("X"))
     deck = f"""* busk CDL operating point
-.lib {library} tt
+{models}
 .include busk.spi
 vvpwr VPWR 0 1.8
 vvgnd VGND 0 0
