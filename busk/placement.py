@@ -302,6 +302,7 @@ class _Estimate:
         self.opening = SUPPLIES + self.first_nets
         self.free_firsts = set(SUPPLIES) | set(self.first_nets)
         self.orientations = {}
+        self.costs = {}
 
     @property
     def first_nets(self):
@@ -311,9 +312,20 @@ class _Estimate:
         return net in self.internals
 
     def __call__(self, columns):
+        # Estimate each order once, because a move often leaves the filled
+        # columns as they were or returns to an order seen before
         columns = columns[: _filled(columns)]
-        oriented = {"p": self._orient([c.p for c in columns]), "n": self._orient([c.n for c in columns])}
-        p_ends, n_ends = oriented["p"], oriented["n"]
+        p_devices = [c.p for c in columns]
+        n_devices = [c.n for c in columns]
+        p_key = tuple(map(id, p_devices))
+        n_key = tuple(map(id, n_devices))
+        found = self.costs.get((p_key, n_key))
+        if found is None:
+            found = self.costs[(p_key, n_key)] = self._cost(columns, self._orient(p_key, p_devices), self._orient(n_key, n_devices))
+        cost, p_ends, n_ends = found
+        return cost, {"p": list(p_ends), "n": list(n_ends)}
+
+    def _cost(self, columns, p_ends, n_ends):
         internals = self.internals
 
         # Step from column to column by what each row needs between them
@@ -412,15 +424,14 @@ class _Estimate:
         both = sum(1 for sides in facing.values() if len(sides) == 2)
         profile = self.profile
         cost = width + lead - LINK_BONUS * links + profile.single * singles + profile.split * len(splits) + profile.both_ways * both
-        return cost + profile.density * crowding + profile.wire / 100 * wire, oriented
+        return cost + profile.density * crowding + profile.wire / 100 * wire, p_ends, n_ends
 
-    def _orient(self, devices_):
+    def _orient(self, key, devices_):
         # Orient each row once, because a move often leaves one row as it was
-        key = tuple(map(id, devices_))
         found = self.orientations.get(key)
         if found is None:
             found = self.orientations[key] = orient_row(devices_, self.opening)
-        return list(found)
+        return found
 
 
 # Pitch of the estimate for each kind of step: stack, contact, break
