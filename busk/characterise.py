@@ -4,6 +4,7 @@ import argparse
 import dataclasses
 import multiprocessing
 import os
+import queue
 import re
 import shutil
 import subprocess
@@ -16,7 +17,7 @@ from pathlib import Path
 from busk import benches, circuits, liberty
 from busk.benches import NS, PS
 from busk.corners import Corner, model_lines
-from busk.measure import MeasureError, SearchError, search, worst
+from busk.measure import Bracket, MeasureError, SearchError, converge, pushout_margin, search, worst
 from busk.spice import OPTIONS, Session, SimulationError
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -185,14 +186,36 @@ class Job:
     deck: str
     folder: str
     settings: Settings
+    source: str = ""
+    brackets: dict = None
 
 
-def jobs_of(cell, kind, corner, folder, deck_path, settings) -> list:
-    """One job for each table of a cell at one corner."""
-    return [Job(cell, kind, corner.name, table, str(deck_path), str(folder / table), settings) for table in table_names(cell)]
+@dataclass
+class Outcome:
+    cell: str
+    corner: str
+    table: str
+    result: dict
+    transients: int
+    seconds: float
+    brackets: dict
+    lines: list
 
 
-def run_job(job: Job) -> tuple:
+# Tables that a further drive of a flop kind may take from the kind's first drive
+SHAREABLE = ("pulse", *(f"{check}_{pin}" for pin in benches.SDFF.inputs for check in ("setup", "hold")))
+
+
+def jobs_of(cell, kind, corner, folder, deck_path, settings, source="") -> list:
+    """One job for each table of a cell at one corner; shareable tables name the drive they may take."""
+    settings = dataclasses.replace(settings, loads=tuple(load * drive_of(cell) for load in settings.loads))
+    return [
+        Job(cell, kind, corner.name, table, str(deck_path), str(folder / table), settings, source if table in SHAREABLE else "")
+        for table in table_names(cell)
+    ]
+
+
+def run_job(job: Job) -> Outcome:
     """Run one table in one ngspice session."""
     try:
         return _run_job(job)
@@ -200,9 +223,10 @@ def run_job(job: Job) -> tuple:
         raise CharacterisationError(f"{job.cell} {job.corner} {job.table}: {error}") from None
 
 
-def _run_job(job: Job) -> tuple:
+def _run_job(job: Job) -> Outcome:
     started = time.monotonic()
     corner = Corner.parse(job.corner)
+    brackets, lines = {}, []
     with Session(Path(job.deck), Path(job.folder), limit=TRANSIENT_LIMIT) as session:
         if job.kind == "clkdrv":
             bench = benches.DriverBench(session, benches.CLKDRV, corner.vdd)
@@ -210,12 +234,75 @@ def _run_job(job: Job) -> tuple:
         else:
             bench = benches.FlopBench(session, benches.SDFF, corner.vdd, job.settings.pushout, job.settings.limit)
             table, _, pin = job.table.partition("_")
-            if table in ("setup", "hold"):
-                result = constraint_table(bench, job.settings, table, pin)
+            if job.brackets is not None:
+                result = shared_table(bench, job, lines)
+            elif table in ("setup", "hold"):
+                result = constraint_table(bench, job.settings, table, pin, brackets)
+            elif table == "pulse":
+                result = pulse_table(bench, job.settings, brackets)
             else:
                 result = FLOP_TABLES[job.table](bench, job.settings)
         count = session.count
-    return job.cell, job.corner, job.table, result, count, time.monotonic() - started
+    return Outcome(job.cell, job.corner, job.table, result, count, time.monotonic() - started, brackets, lines)
+
+
+# Drive bench: a further drive at the first drive's last pass and fail
+
+
+def shared_table(bench, job: Job, lines: list) -> dict:
+    """Take the first drive's value at each point where this drive passes at its pass and fails at its fail.
+
+    Elsewhere this drive is searched itself, from the first drive's value.
+    """
+    settings = job.settings
+    table, _, pin = job.table.partition("_")
+    result = {}
+    for key, (passing, failing, label) in job.brackets.items():
+        if table == "pulse":
+            high, slew = key
+            cases = [(f"{before} to {after}", pulse_margin(bench, settings, high, slew, before, after)) for before, after in bench.pulse_cases()]
+            where = f"{'high' if high else 'low'} pulse, clock {slew / NS:g} ns"
+        else:
+            rising, clock_slew, data_slew = key
+            cases = [
+                (str(side), constraint_margin(bench, settings, table, pin, rising, side, clock_slew, data_slew))
+                for side in bench.flop.sensitive(pin)
+            ]
+            where = f"{'rising' if rising else 'falling'} {pin}, clock {clock_slew / NS:g} ns, data {data_slew / NS:g} ns"
+
+        # Try the first drive's worst case first at the fail point
+        cases.sort(key=lambda case: case[0] != label)
+        at_pass = [margin(passing) for _, margin in cases]
+        passes = all(value is not None and value <= 0 for value in at_pass)
+        at_fail = []
+        if passes:
+            for _, margin in cases:
+                at_fail.append(margin(failing))
+                if at_fail[-1] is None or at_fail[-1] > 0:
+                    break
+        fails = bool(at_fail) and (at_fail[-1] is None or at_fail[-1] > 0)
+        if passes and fails:
+            result[key] = passing
+            verdict = "shared"
+        else:
+            found = [find(margin, passing, settings) for _, margin in cases]
+            result[key] = max(bracket.passing for bracket in found)
+            verdict = f"searched itself: {result[key] / PS:.1f} ps"
+        lines.append(
+            f"{job.cell} {job.corner} {job.table} {where}: {job.source} passes at {passing / PS:.1f} ps and fails at {failing / PS:.1f} ps; "
+            f"here at {passing / PS:.1f} ps {_pushout_text(at_pass, settings.pushout)} and at {failing / PS:.1f} ps "
+            f"{_pushout_text(at_fail, settings.pushout)}, so {verdict}"
+        )
+    return result
+
+
+def _pushout_text(margins, pushout) -> str:
+    """The largest CLK to Q push-out behind some search margins, as a percentage."""
+    if not margins:
+        return "not run"
+    if any(margin is None for margin in margins):
+        return "no capture"
+    return f"CLK to Q {1 / (1 / pushout - max(margins)):+.1%}"
 
 
 def clock_to_q_table(bench, settings) -> dict:
@@ -234,52 +321,128 @@ def clock_to_q_table(bench, settings) -> dict:
     return table
 
 
-def constraint_table(bench, settings, kind: str, pin: str) -> dict:
+def find(margin, start, settings, method="secant", slope=None, known=True) -> Bracket:
+    """Search one constraint by secant steps, or by bisection from the first step for comparison.
+
+    A start that is only a guess takes four times the first step.
+    """
+    if method == "secant":
+        step = settings.first_step if known else 4 * settings.first_step
+        return converge(margin, start, step, settings.resolution, settings.limit, slope)
+    if method != "bisection":
+        raise CharacterisationError(f"no search method {method}")
+    seen = {}
+
+    def passes(value):
+        seen[value] = margin(value)
+        return seen[value] is not None and seen[value] <= 0
+
+    found = search(passes, start, settings.first_step, settings.resolution, settings.limit)
+    failing = max(value for value, result in seen.items() if value < found and (result is None or result > 0))
+    return Bracket(found, failing, len(seen))
+
+
+def predict(known: dict, point: tuple, fallback: float) -> tuple:
+    """Start of a search: a point already found, moved by the steps seen between the levels of each factor that differs.
+
+    known maps tuples of factor levels (edge, side state, slews) to results.
+    A step of one factor is the mean over pairs of known points that differ
+    in that factor alone. The point chosen is the one with the fewest
+    factors whose step is unknown, then the fewest differing factors, and
+    of those the latest. It returns the start and whether every step that it
+    needed was known.
+    """
+    best = None
+    for key, value in known.items():
+        moves = [_step(known, index, key[index], point[index]) for index in range(len(point)) if key[index] != point[index]]
+        score = (sum(move is None for move in moves), len(moves))
+        if best is None or score <= best[0]:
+            best = (score, value + sum(move for move in moves if move is not None))
+    return (fallback, False) if best is None else (best[1], best[0][0] == 0)
+
+
+def _step(known: dict, index: int, source, target):
+    steps = [
+        known[after] - known[before]
+        for before in known
+        for after in known
+        if before[index] == source and after[index] == target and all(before[i] == after[i] for i in range(len(before)) if i != index)
+    ]
+    return sum(steps) / len(steps) if steps else None
+
+
+def constraint_table(bench, settings, kind: str, pin: str, brackets=None, method="secant") -> dict:
+    """Setup or hold of one pin, worst over its side states; brackets, when given, gets each point's pass and fail."""
     table = {}
-    start = 0.0
+    known = {}
+    slope = None
     for rising in (True, False):
         for clock_slew in settings.constraint_slews:
             for data_slew in settings.constraint_slews:
-                values = []
+                found = []
                 for side in bench.flop.sensitive(pin):
-                    reference = bench.constraint(pin, kind, rising, side, clock_slew, data_slew, settings.limit)
-                    if reference is None:
-                        raise MeasureError(f"{kind} of {pin}: no clean capture even {settings.limit / NS:g} ns from the clock")
-                    bound = reference * (1 + settings.pushout)
+                    margin = constraint_margin(bench, settings, kind, pin, rising, side, clock_slew, data_slew)
 
-                    def passes(value, side=side, bound=bound):
-                        delay = bench.constraint(pin, kind, rising, side, clock_slew, data_slew, value)
-                        return delay is not None and delay <= bound
-
-                    value = search(passes, start, settings.first_step, settings.resolution, settings.limit)
-                    values.append((value, str(side)))
-                    start = value
-                table[(rising, clock_slew, data_slew)] = worst(values)[0]
+                    # Start from the points already found
+                    point = (rising, str(side), clock_slew, data_slew)
+                    start, sure = predict(known, point, 0.0)
+                    bracket = find(margin, start, settings, method, slope, sure)
+                    known[point], slope = bracket.passing, bracket.slope or slope
+                    found.append((bracket, str(side)))
+                index = worst((bracket.passing, number) for number, (bracket, _) in enumerate(found))[1]
+                table[(rising, clock_slew, data_slew)] = found[index][0].passing
+                if brackets is not None:
+                    brackets[(rising, clock_slew, data_slew)] = (found[index][0].passing, found[index][0].failing, found[index][1])
     return table
 
 
-def pulse_table(bench, settings) -> dict:
+def constraint_margin(bench, settings, kind, pin, rising, side, clock_slew, data_slew):
+    """The push-out margin of one side state, against a capture with the pin's edge at the search limit."""
+    reference = bench.constraint(pin, kind, rising, side, clock_slew, data_slew, settings.limit)
+    if reference is None:
+        raise MeasureError(f"{kind} of {pin}: no clean capture even {settings.limit / NS:g} ns from the clock")
+
+    def margin(value):
+        return pushout_margin(bench.constraint(pin, kind, rising, side, clock_slew, data_slew, value), reference, settings.pushout)
+
+    return margin
+
+
+def pulse_table(bench, settings, brackets=None, method="secant") -> dict:
     """Narrowest clock pulse of each level and slew, worst over every data edge that changes Q."""
     table = {}
     cases = list(bench.pulse_cases())
+    known = {}
+    slope = None
     for high in (True, False):
-        start = 0.3 * NS
         for slew in settings.constraint_slews:
-            widths = []
+            found = []
             for before, after in cases:
-                reference = bench.pulse(high, slew, settings.limit, before, after)
-                if reference is None:
-                    raise MeasureError(f"no clean capture of {after} with a {settings.limit / NS:g} ns clock pulse")
-                bound = reference * (1 + settings.pushout)
+                margin = pulse_margin(bench, settings, high, slew, before, after)
 
-                def passes(width, high=high, slew=slew, bound=bound, before=before, after=after):
-                    delay = bench.pulse(high, slew, width, before, after)
-                    return delay is not None and delay <= bound
-
-                start = search(passes, start, settings.first_step, settings.resolution, settings.limit)
-                widths.append((start, str(after)))
-            table[(high, slew)] = worst(widths)[0]
+                # Start from the points already found
+                point = (high, f"{before} to {after}", slew)
+                start, sure = predict(known, point, 0.3 * NS)
+                bracket = find(margin, start, settings, method, slope, sure)
+                known[point], slope = bracket.passing, bracket.slope or slope
+                found.append((bracket, f"{before} to {after}"))
+            index = worst((bracket.passing, number) for number, (bracket, _) in enumerate(found))[1]
+            table[(high, slew)] = found[index][0].passing
+            if brackets is not None:
+                brackets[(high, slew)] = (found[index][0].passing, found[index][0].failing, found[index][1])
     return table
+
+
+def pulse_margin(bench, settings, high, slew, before, after):
+    """The push-out margin of one data edge, against a capture through a pulse as wide as the search limit."""
+    reference = bench.pulse(high, slew, settings.limit, before, after)
+    if reference is None:
+        raise MeasureError(f"no clean capture of {after} with a {settings.limit / NS:g} ns clock pulse")
+
+    def margin(width):
+        return pushout_margin(bench.pulse(high, slew, width, before, after), reference, settings.pushout)
+
+    return margin
 
 
 def pins_table(bench, settings) -> dict:
@@ -369,6 +532,24 @@ def cell_area(cell: str, lef_folder: Path) -> float:
     return float(match.group(1)) * float(match.group(2))
 
 
+def drive_of(cell: str) -> int:
+    """The drive of a cell, 1 for a cell without drives."""
+    for kind, entry in circuits.SLICES.items():
+        for drive in entry.drives:
+            if circuits.cell_name(kind, drive) == cell:
+                return drive or 1
+    raise CharacterisationError(f"{cell} is no cell of the library")
+
+
+def source_of(cell: str, cells) -> str:
+    """The first drive of the cell's flop kind among cells, when the cell is a further drive of it."""
+    kind = kind_of(cell)
+    if kind in ("clkdrv", "endcap"):
+        return ""
+    first = next(other for other in cells if kind_of(other) == kind)
+    return "" if first == cell else first
+
+
 def kind_of(cell: str) -> str:
     for kind, entry in circuits.SLICES.items():
         for drive in entry.drives:
@@ -416,25 +597,56 @@ def characterise(cells, settings: Settings, build: Path, out: Path, pdk_root: st
                 path = deck(cell, corner, folder, binding, ["CK"], ["CLK", "CLKB"], {}, pdk_root)
             else:
                 path = deck(cell, corner, folder, binding, ["D", "SI", "SE", "CLK", "CLKB"], ["Q"], {"CLKB": corner.vdd}, pdk_root)
-            jobs += jobs_of(cell, kinds[cell], corner, folder, path, settings)
+            jobs += jobs_of(cell, kinds[cell], corner, folder, path, settings, source_of(cell, list(netlists)))
 
     # Keep the named tables only
     if tables is not None:
         jobs = [job for job in jobs if job.table in tables]
 
+    # Hold back each shared table until its first drive's table is done
+    waiting = {}
+    for job in jobs:
+        if job.source:
+            waiting.setdefault((job.source, job.corner, job.table), []).append(job)
+    searched = {(job.cell, job.corner, job.table) for job in jobs}
+    for key, held in list(waiting.items()):
+        if key not in searched:
+            for job in held:
+                job.source = ""
+            del waiting[key]
+    ready = [job for job in jobs if not job.source]
+
     # Run the tables on a fixed count of workers
     say(f"characterise: {len(jobs)} tables on {settings.workers} workers")
     results = {}
+    costs = []
     if jobs:
         context = multiprocessing.get_context("fork")
+        finished = queue.SimpleQueue()
         with context.Pool(settings.workers) as pool:
-            try:
-                for cell, corner, table, result, count, seconds in pool.imap_unordered(run_job, jobs):
-                    results[(cell, corner, table)] = result
-                    say(f"{cell} {corner} {table}: {count} transients in {seconds:.1f} s")
-            except CharacterisationError as error:
-                pool.terminate()
-                raise CharacterisationError(f"characterisation stopped at {error}") from None
+            for job in ready:
+                pool.apply_async(run_job, (job,), callback=finished.put, error_callback=finished.put)
+            outstanding = len(ready)
+            while outstanding:
+                outcome = finished.get()
+                outstanding -= 1
+                if isinstance(outcome, BaseException):
+                    pool.terminate()
+                    if isinstance(outcome, CharacterisationError):
+                        raise CharacterisationError(f"characterisation stopped at {outcome}") from None
+                    raise outcome
+                results[(outcome.cell, outcome.corner, outcome.table)] = outcome.result
+                costs.append((outcome.cell, outcome.corner, outcome.table, outcome.transients, outcome.seconds))
+                for line in outcome.lines:
+                    say(line)
+                say(f"{outcome.cell} {outcome.corner} {outcome.table}: {outcome.transients} transients in {outcome.seconds:.1f} s")
+
+                # Start the further drives that take this table
+                for job in waiting.pop((outcome.cell, outcome.corner, outcome.table), []):
+                    job.brackets = outcome.brackets
+                    pool.apply_async(run_job, (job,), callback=finished.put, error_callback=finished.put)
+                    outstanding += 1
+        say_costs(costs, say)
 
     # A library needs every table, so a run of some tables writes none
     if tables is not None:
@@ -448,11 +660,24 @@ def characterise(cells, settings: Settings, build: Path, out: Path, pdk_root: st
         entries = []
         for cell in cells:
             tables = {table: value for (name, corner_name, table), value in results.items() if name == cell and corner_name == corner.name}
-            entries.append(liberty.Cell(cell, kinds[cell], cell_area(cell, lef_folder), tables))
+            entries.append(liberty.Cell(cell, kinds[cell], cell_area(cell, lef_folder), tables, drive_of(cell)))
         text = liberty.write(corner, entries, settings)
         written.append(write_atomic(Path(out) / f"busk__{corner.liberty_name}.lib", text))
         say(f"liberty: {written[-1]}")
     return written
+
+
+def say_costs(costs, say=_say) -> None:
+    """Print the transients and one-thread seconds of each cell's tables, summed over the corners."""
+    cells = sorted({cost[0] for cost in costs})
+    for cell in cells:
+        mine = [cost for cost in costs if cost[0] == cell]
+        corners = len({cost[1] for cost in mine})
+        for table in dict.fromkeys(cost[2] for cost in mine):
+            rows = [cost for cost in mine if cost[2] == table]
+            say(f"cost: {cell} {table}: {sum(row[3] for row in rows)} transients, {sum(row[4] for row in rows):.0f} s over {corners} corners")
+        say(f"cost: {cell}: {sum(row[3] for row in mine)} transients, {sum(row[4] for row in mine):.0f} s")
+    say(f"cost: all: {sum(cost[3] for cost in costs)} transients, {sum(cost[4] for cost in costs):.0f} s of one-thread sessions")
 
 
 def write_atomic(path: Path, text: str) -> Path:

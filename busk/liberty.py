@@ -23,6 +23,7 @@ class Cell:
     kind: str
     area: float
     tables: dict
+    drive: int = 1
 
 
 def _numbers(values, scale) -> str:
@@ -90,7 +91,8 @@ def flop(cell: Cell, settings) -> list:
     for needed in ("clock_to_q", "pins", "leakage", "pulse", "setup_D", "hold_D", "setup_SI", "hold_SI", "setup_SE", "hold_SE"):
         if needed not in tables:
             raise LibertyError(f"{cell.name}: table {needed} is missing")
-    slews, loads, constraint = settings.slews, settings.loads, settings.constraint_slews
+    slews, constraint = settings.slews, settings.constraint_slews
+    loads = tuple(load * cell.drive for load in settings.loads)
     pins = tables["pins"]
     lines = [f'    cell ("{cell.name}") {{', f"        area : {cell.area:.4f};"]
 

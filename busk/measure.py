@@ -1,5 +1,8 @@
 """Waveform measurements and constraint searches."""
 
+import math
+from dataclasses import dataclass
+
 import numpy
 
 
@@ -136,3 +139,158 @@ def search(passes, start, step, resolution, limit):
         else:
             low = middle
     return high
+
+
+def pushout_margin(delay, reference, pushout):
+    """Margin of a capture against a CLK to Q push-out limit, for the secant search.
+
+    It is 1/pushout less reference/(delay - reference): at most 0 where the
+    delay lies within the push-out, above 0 beyond it, and None for no
+    capture. A push-out that grows as 1/(x - c) towards a cliff at c makes it
+    a straight line in x, so secant steps on it land close to the crossing.
+    Far from the crossing the push-out does not follow that curve, so a
+    push-out under a third or over three times the limit gives minus or plus
+    infinity, which the search reads as a pass or a fail with no slope.
+    """
+    if delay is None:
+        return None
+    excess = delay / reference - 1
+    if excess < pushout / 3:
+        return -math.inf
+    if excess > 3 * pushout:
+        return math.inf
+    return 1 / pushout - 1 / excess
+
+
+@dataclass(frozen=True)
+class Bracket:
+    """The last pass and fail of a constraint search, and the transients it took."""
+
+    passing: float
+    failing: float
+    probes: int
+    slope: float = None
+
+
+def converge(margin, start, step, resolution, limit, slope=None):
+    """Least passing value of a constraint, with the failing value next to it.
+
+    margin(x) is at most 0 for a pass and above 0 for a fail, and None for a
+    capture that failed outright, as pushout_margin gives it. It must rise as
+    x falls. The search probes the start (the neighbouring grid
+    point's result), steps towards the other side, and then takes secant
+    steps on the margin, aiming each probe just past the estimated crossing so
+    that the next probe can close the bracket. After three probes in a row
+    that each leave more than half of the bracket, it bisects, so the search
+    never takes many more probes than bisection would. It ends with a pass
+    and a fail at most resolution apart, and stops with an error when no pass
+    and fail pair lies within plus or minus limit. slope, the margin's slope
+    at the neighbouring point's crossing, lets the first step from a start
+    with a finite margin be a secant step too; the bracket returns the slope
+    at its own crossing.
+    """
+    if step <= 0 or resolution <= 0 or limit <= 0:
+        raise SearchError("step, resolution and limit must be positive")
+    if abs(start) > limit:
+        raise SearchError(f"start {start:.4g} lies outside plus or minus {limit:.4g}")
+    seen = {}
+
+    def probe(x):
+        x = min(max(x, -limit), limit)
+        if x not in seen:
+            seen[x] = margin(x)
+        return x
+
+    def passes(x):
+        return seen[x] is not None and seen[x] <= 0
+
+    # Bracket outward from the start, with secant steps once two margins lie on one side
+    probe(start)
+    distance = step
+    while True:
+        passing = [x for x in seen if passes(x)]
+        failing = [x for x in seen if not passes(x)]
+        if passing and failing:
+            break
+        finite = [x for x in seen if seen[x] is not None and math.isfinite(seen[x])]
+        if len(seen) == 1 and finite and slope is not None and slope < 0:
+            # Step from the start along the neighbouring point's slope
+            estimate = start - seen[start] / slope
+            offset = 0.5 * resolution if passing else -0.5 * resolution
+            target = min(max(estimate - offset, start - 4 * distance), start + 4 * distance)
+            if abs(target - start) >= resolution:
+                probe(target)
+                continue
+        if passing:
+            low = min(passing)
+            if low <= -limit:
+                raise SearchError(f"still passes at {-limit:.4g}, so no bracket within plus or minus {limit:.4g}")
+            target = low - distance
+            estimate = _secant(seen, sorted(x for x in passing if math.isfinite(seen[x]))[:2])
+            if estimate is not None and estimate < low:
+                target = max(estimate - 0.5 * resolution, low - 4 * distance)
+        else:
+            high = max(failing)
+            if high >= limit:
+                raise SearchError(f"still fails at {limit:.4g}, so no bracket within plus or minus {limit:.4g}")
+            target = high + distance
+            estimate = _secant(seen, sorted(x for x in failing if seen[x] is not None and math.isfinite(seen[x]))[-2:])
+            if estimate is not None and estimate > high:
+                target = min(estimate + 0.5 * resolution, high + 4 * distance)
+        probe(target)
+        distance *= 2
+
+    # Close the bracket by secant steps, guarded by bisection
+    high = min(passing)
+    low = max(x for x in seen if not passes(x) and x < high)
+    stalls = 0
+    while high - low > resolution:
+        span = high - low
+        target = 0.5 * (low + high)
+        estimate = _crossing(seen, low, high) if span > 2 * resolution and stalls < 3 else None
+        if estimate is not None:
+            # Aim just past the estimate, so that the next probe can close the bracket
+            if high - estimate <= 1.5 * resolution:
+                target = high - resolution
+            elif estimate - low <= 1.5 * resolution:
+                target = low + resolution
+            else:
+                target = estimate + 0.5 * resolution
+        x = probe(min(max(target, low + 0.5 * resolution), high - 0.5 * resolution))
+        if passes(x):
+            high = x
+        else:
+            low = x
+        stalls = stalls + 1 if high - low > 0.5 * span else 0
+    return Bracket(high, low, len(seen), _slope(seen))
+
+
+def _secant(seen, pair):
+    """Where the line through two margins crosses zero, or None."""
+    if len(pair) < 2 or any(seen[x] is None or not math.isfinite(seen[x]) for x in pair):
+        return None
+    (x0, m0), (x1, m1) = ((x, seen[x]) for x in pair)
+    if m0 == m1:
+        return None
+    return x0 - m0 * (x1 - x0) / (m1 - m0)
+
+
+def _slope(seen):
+    """Slope of the margin between the two finite margins nearest zero, or None."""
+    known = sorted((abs(seen[x]), x) for x in seen if seen[x] is not None and math.isfinite(seen[x]))
+    if len(known) < 2 or known[0][1] == known[1][1]:
+        return None
+    (x0, x1) = (known[0][1], known[1][1])
+    result = (seen[x1] - seen[x0]) / (x1 - x0)
+    return result if result < 0 else None
+
+
+def _crossing(seen, low, high):
+    """Secant estimate of the crossing inside a bracket, from the two margins nearest zero."""
+    known = sorted((abs(seen[x]), x) for x in seen if seen[x] is not None and math.isfinite(seen[x]))
+    if len(known) < 2:
+        return None
+    estimate = _secant(seen, [known[0][1], known[1][1]])
+    if estimate is None or not low < estimate < high:
+        return None
+    return estimate

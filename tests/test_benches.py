@@ -192,3 +192,54 @@ def test_pulse_table_stops_without_a_clean_reference():
     print("pulse table: no capture even with a 3 ns pulse")
     with pytest.raises(MeasureError, match="no clean capture"):
         characterise.pulse_table(FakePulseBench({}, reference=None), settings())
+
+
+def shared_job(table, brackets):
+    return characterise.Job("busk_sdff_2", "sdff", "lay_tt_025C_1v80", table, "", "", settings(), "busk_sdff_1", brackets)
+
+
+def first_drive_brackets(thresholds):
+    brackets = {}
+    characterise.constraint_table(FakeFlopBench(thresholds), settings(), "setup", "D", brackets)
+    return brackets
+
+
+@pytest.mark.parametrize("shift, shared", [(0.0, True), (2 * PS, False), (-2 * PS, False)])
+def test_a_further_drive_shares_only_where_it_passes_and_fails_at_the_same_points(shift, shared):
+    print(f"drive bench: the further drive's setup lies {shift / PS:+.0f} ps from the first drive's")
+    first = {("D", "setup", rising, si): value for rising in (True, False) for si, value in ((False, 120.4 * PS), (True, 180.4 * PS))}
+    brackets = first_drive_brackets(first)
+    second = {key: value + shift for key, value in first.items()}
+    lines = []
+    table = characterise.shared_table(FakeFlopBench(second), shared_job("setup_D", brackets), lines)
+    for line in lines:
+        print(line)
+    assert all(line.endswith("so shared") for line in lines) == shared
+    for key, value in table.items():
+        assert second[("D", "setup", key[0], True)] <= value <= second[("D", "setup", key[0], True)] + 1 * PS
+        if shared:
+            assert value == brackets[key][0]
+
+
+@pytest.mark.parametrize("first, second", [(120.4 * PS, 180.4 * PS), (180.4 * PS, 120.4 * PS)])
+def test_the_drive_bench_tries_every_side_state_in_either_order(first, second):
+    print(f"drive bench: side states of the further drive at {first / PS:.1f} and {second / PS:.1f} ps, the first drive's worst at 180.4")
+    brackets = first_drive_brackets({("D", "setup", rising, si): 180.4 * PS if si else 120.4 * PS for rising in (True, False) for si in (False, True)})
+    thresholds = {("D", "setup", rising, si): value for rising in (True, False) for si, value in ((False, first), (True, second))}
+    lines = []
+    characterise.shared_table(FakeFlopBench(thresholds), shared_job("setup_D", brackets), lines)
+    assert all(line.endswith("so shared") for line in lines)
+
+
+def test_the_drive_bench_shares_a_pulse_width():
+    print("drive bench: pulse widths equal to the first drive's are shared, one 2 ps wider is searched")
+    scan = tuple(sorted({"D": True, "SI": False, "SE": True}.items()))
+    brackets = {}
+    characterise.pulse_table(FakePulseBench({scan: 210.3 * PS}), settings(), brackets)
+    lines = []
+    table = characterise.shared_table(FakePulseBench({scan: 210.3 * PS}), shared_job("pulse", brackets), lines)
+    assert all(line.endswith("so shared") for line in lines) and table == {key: value[0] for key, value in brackets.items()}
+    lines = []
+    table = characterise.shared_table(FakePulseBench({scan: 212.3 * PS}), shared_job("pulse", brackets), lines)
+    assert not any(line.endswith("so shared") for line in lines)
+    assert all(212.3 * PS <= value <= 213.3 * PS for value in table.values())

@@ -1,5 +1,8 @@
 """Waveform measurements and constraint searches."""
 
+import math
+import random
+
 import numpy
 import pytest
 
@@ -135,3 +138,101 @@ def test_search_does_not_read_an_error_as_a_failing_point():
 
     with pytest.raises(RuntimeError, match="aborted"):
         measure.search(aborted, 0.0, 20.0, 1.0, 3000.0)
+
+
+def pushout(constraint, cliff_gap=20.0, calls=None, shape="hyperbolic"):
+    """Search margin of a capture that slows as the margin shrinks and fails outright at a cliff.
+
+    CLK to Q is 250 before the push-out and 275, 10 % more, at the constraint.
+    """
+    cliff = constraint - cliff_gap
+
+    def margin(value):
+        if calls is not None:
+            calls.append(value)
+        if value <= cliff:
+            return None
+        if shape == "hyperbolic":
+            delay = 250.0 + 25.0 * cliff_gap / (value - cliff)
+        else:
+            delay = 250.0 + 25.0 * math.log(1 + 3 * cliff_gap / (value - cliff)) / math.log(4)
+        return measure.pushout_margin(delay, 250.0, 0.1)
+
+    return margin
+
+
+@pytest.mark.parametrize("delay, passes", [(274.9, True), (275.1, False), (250.0, True), (240.0, True)])
+def test_pushout_margin_just_inside_and_past_ten_percent(delay, passes):
+    print(f"pushout margin: CLK to Q {delay} against 250 and a 10 % push-out")
+    assert (measure.pushout_margin(delay, 250.0, 0.1) <= 0) == passes
+    assert measure.pushout_margin(None, 250.0, 0.1) is None
+
+
+@pytest.mark.parametrize("start", [-500.0, 0.0, 137.0, 900.0])
+@pytest.mark.parametrize("constraint", [-1234.5, -3.0, 0.0, 88.8, 2999.0])
+def test_converge_ends_with_a_pass_and_a_fail_one_resolution_apart(start, constraint):
+    print(f"converge: constraint {constraint} from {start}")
+    calls = []
+    found = measure.converge(pushout(constraint, calls=calls), start, 20.0, 1.0, 3000.0)
+
+    # Allow rounding at the constraint itself, where CLK to Q is 10 % over to the last bit
+    assert found.failing < constraint + 1e-9 and constraint - 1e-9 <= found.passing
+    assert found.passing - found.failing <= 1.0
+    assert found.passing in calls and found.failing in calls
+    assert found.probes == len(set(calls))
+
+
+def test_converge_reads_a_failed_capture_as_a_fail():
+    print("converge: a step threshold with no margin values, as a bisection")
+    found = measure.converge(lambda value: -1.0 if value >= 88.8 else None, 0.0, 20.0, 1.0, 3000.0)
+    assert found.failing < 88.8 <= found.passing <= found.failing + 1.0
+
+
+@pytest.mark.parametrize("shape", ["hyperbolic", "logarithmic"])
+def test_converge_takes_fewer_probes_than_bisection(shape):
+    print(f"converge: 200 {shape} push-out curves from a fixed seed, secant against bisection")
+    generator = random.Random(7)
+    secant = bisection = 0
+    for _ in range(200):
+        constraint = generator.uniform(-300.0, 900.0)
+        gap = generator.uniform(5.0, 60.0)
+        start = constraint + generator.uniform(-60.0, 60.0)
+        calls = []
+        secant += measure.converge(pushout(constraint, gap, shape=shape), start, 20.0, 1.0, 3000.0).probes
+        margin = pushout(constraint, gap, calls, shape)
+
+        def passes(value, margin=margin):
+            result = margin(value)
+            return result is not None and result <= 0
+
+        measure.search(passes, start, 20.0, 1.0, 3000.0)
+        bisection += len(calls)
+    print(f"converge: {secant / 200:.2f} probes a point against {bisection / 200:.2f} by bisection")
+    assert secant < 0.7 * bisection
+
+
+def test_converge_stops_just_past_the_limit():
+    print("converge: a constraint 1 past plus or minus the limit has no bracket")
+    with pytest.raises(SearchError, match="still fails at 3000"):
+        measure.converge(pushout(3001.0), 0.0, 20.0, 1.0, 3000.0)
+    with pytest.raises(SearchError, match="still passes at -3000"):
+        measure.converge(pushout(-3001.0, cliff_gap=5000.0), 0.0, 20.0, 1.0, 3000.0)
+
+
+def test_converge_at_the_limit_itself_is_found():
+    print("converge: a constraint exactly at plus 3000 is found")
+    assert measure.converge(lambda value: -1.0 if value >= 3000.0 else None, 0.0, 20.0, 1.0, 3000.0).passing == 3000.0
+
+
+def test_converge_refuses_bad_settings_and_stops_on_an_error():
+    print("converge: zero step, a start beyond the limit, and an aborted run")
+    with pytest.raises(SearchError):
+        measure.converge(pushout(0.0), 0.0, 0.0, 1.0, 3000.0)
+    with pytest.raises(SearchError):
+        measure.converge(pushout(0.0), 3001.0, 20.0, 1.0, 3000.0)
+
+    def aborted(value):
+        raise RuntimeError("ngspice aborted")
+
+    with pytest.raises(RuntimeError, match="aborted"):
+        measure.converge(aborted, 0.0, 20.0, 1.0, 3000.0)
