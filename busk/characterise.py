@@ -285,7 +285,13 @@ def shared_table(bench, job: Job, lines: list) -> dict:
             result[key] = passing
             verdict = "shared"
         else:
-            found = [find(margin, passing, settings) for _, margin in cases]
+            # Search each case from the first drive's pass, with the runs already made
+            found = []
+            for index, (_, margin) in enumerate(cases):
+                known = {passing: at_pass[index]}
+                if index < len(at_fail):
+                    known[failing] = at_fail[index]
+                found.append(converge(margin, passing, settings.first_step, settings.resolution, settings.limit, known=known))
             result[key] = max(bracket.passing for bracket in found)
             verdict = f"searched itself: {result[key] / PS:.1f} ps"
         lines.append(

@@ -172,7 +172,7 @@ class Bracket:
     slope: float = None
 
 
-def converge(margin, start, step, resolution, limit, slope=None):
+def converge(margin, start, step, resolution, limit, slope=None, known=None):
     """Least passing value of a constraint, with the failing value next to it.
 
     margin(x) is at most 0 for a pass and above 0 for a fail, and None for a
@@ -187,13 +187,15 @@ def converge(margin, start, step, resolution, limit, slope=None):
     and fail pair lies within plus or minus limit. slope, the margin's slope
     at the neighbouring point's crossing, lets the first step from a start
     with a finite margin be a secant step too; the bracket returns the slope
-    at its own crossing.
+    at its own crossing. known maps values already simulated to their
+    margins, which the search uses without simulating them again.
     """
     if step <= 0 or resolution <= 0 or limit <= 0:
         raise SearchError("step, resolution and limit must be positive")
     if abs(start) > limit:
         raise SearchError(f"start {start:.4g} lies outside plus or minus {limit:.4g}")
-    seen = {}
+    seen = dict(known or {})
+    simulated = len(seen)
 
     def probe(x):
         x = min(max(x, -limit), limit)
@@ -213,7 +215,7 @@ def converge(margin, start, step, resolution, limit, slope=None):
         if passing and failing:
             break
         finite = [x for x in seen if seen[x] is not None and math.isfinite(seen[x])]
-        if len(seen) == 1 and finite and slope is not None and slope < 0:
+        if len(seen) == 1 and start in seen and finite and slope is not None and slope < 0:
             # Step from the start along the neighbouring point's slope
             estimate = start - seen[start] / slope
             offset = 0.5 * resolution if passing else -0.5 * resolution
@@ -262,7 +264,7 @@ def converge(margin, start, step, resolution, limit, slope=None):
         else:
             low = x
         stalls = stalls + 1 if high - low > 0.5 * span else 0
-    return Bracket(high, low, len(seen), _slope(seen))
+    return Bracket(high, low, len(seen) - simulated, _slope(seen))
 
 
 def _secant(seen, pair):

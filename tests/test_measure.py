@@ -236,3 +236,12 @@ def test_converge_refuses_bad_settings_and_stops_on_an_error():
 
     with pytest.raises(RuntimeError, match="aborted"):
         measure.converge(aborted, 0.0, 20.0, 1.0, 3000.0)
+
+
+def test_converge_uses_known_runs_without_simulating_them_again():
+    print("converge: a known pass and a known fail 1 apart need no probe; a known pass alone needs the fail below it")
+    calls = []
+    found = measure.converge(pushout(88.8, calls=calls), 89.0, 20.0, 1.0, 3000.0, known={89.0: -0.5, 88.0: 0.5})
+    assert (found.passing, found.failing, found.probes, calls) == (89.0, 88.0, 0, [])
+    found = measure.converge(pushout(88.8, calls=calls), 89.0, 20.0, 1.0, 3000.0, known={89.0: -0.5})
+    assert 89.0 not in calls and found.probes == len(calls) and found.failing < 88.8 <= found.passing
