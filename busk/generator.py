@@ -2,8 +2,8 @@
 
 import hdl21 as h
 
-from busk import placement, routing
-from busk.placement import Column, Hints
+from busk import circuits, placement, routing
+from busk.placement import ROWS, Column, Hints
 from busk.rules import LI_HALF, LI_SPACE
 from busk.sticks import (
     EMPTY,
@@ -49,6 +49,14 @@ def generate(module: h.Module, template) -> Sticks:
     ports = {port.name for port in module.ports.values()}
     slice_hints = hints(kind, template)
 
+    # Take a further drive's order from the first drive's, because the
+    # drives differ only in the fingers of the output stage
+    first = _first_drive(kind, module.name)
+    if first is not None:
+        sticks = _from_first_drive(module.name, first, found, template, ports, slice_hints, kind)
+        if sticks is not None:
+            return sticks
+
     # Route the orders of the placement search from the narrowest they could
     # become, and stop once no order left can beat those that routed
     narrowest = [nm(template.devices.gate_pitch) // 2]
@@ -84,7 +92,83 @@ def generate(module: h.Module, template) -> Sticks:
         key = (sticks.width, routing_cost(sticks), rank)
         if best is None or key < best[0]:
             best = (key, sticks)
+    _ORDERS[_search_key(module.name, found, template)] = [(gate.p, gate.n) for gate in best[1].gates]
     return best[1]
+
+
+# Column orders that the search found, by cell, devices and template
+_ORDERS = {}
+
+
+def _search_key(cell, found, template):
+    return cell, tuple(sorted(found.items())), template
+
+
+def _first_drive(kind, cell):
+    drives = circuits.SLICES[kind].drives if kind in circuits.SLICES else ()
+    if len(drives) < 2 or cell == circuits.cell_name(kind, drives[0]):
+        return None
+    return drives[0]
+
+
+def _from_first_drive(cell, drive, found, template, ports, slice_hints, kind):
+    """The narrowest cell of the first drive's order with the further fingers beside their stage."""
+    module = circuits.build(kind, drive)
+    key = _search_key(module.name, devices(module), template)
+    if key not in _ORDERS:
+        generate(module, template)
+    opening = placement.SUPPLIES + tuple(net for net, _ in slice_hints.first_contact)
+    best = None
+    for rank, columns in enumerate(widened(_ORDERS[key], found)):
+        oriented = {row: placement.orient_row([column.device(row) for column in columns], opening) for row in ROWS}
+        try:
+            wide = widest(cell, columns, oriented, found, template, ports, slice_hints, kind)
+            sticks = fit(cell, columns, oriented, found, template, ports, slice_hints, kind, wide.lead)
+        except SticksError:
+            continue
+        ranking = (sticks.width, routing_cost(sticks), rank)
+        if best is None or ranking < best[0]:
+            best = (ranking, sticks)
+    return None if best is None else best[1]
+
+
+def widened(order, found) -> list:
+    """Column orders of found from another drive's order, with each further finger after or before its stage."""
+    fingers = {}
+    for device in sorted(found.values(), key=lambda device: device.name):
+        fingers.setdefault(placement.signature(device), []).append(device)
+    orders = []
+    for side in ("after", "before"):
+        left = {signature: list(devices_) for signature, devices_ in fingers.items()}
+        columns = []
+        for p, n in order:
+            pair = []
+            for device in (p, n):
+                if device is None:
+                    pair.append(None)
+                    continue
+                matching = left.get(placement.signature(device))
+                if not matching:
+                    return []
+                pair.append(matching.pop(0))
+            columns.append(Column(*pair))
+
+        # Put the fingers left over beside the last or first column of their stage
+        extra = [device for devices_ in left.values() for device in devices_]
+        while extra:
+            device = extra[0]
+            signature = placement.signature(device)
+            places = [index for index, column in enumerate(columns) if placement.signature(column.device(device.row)) == signature]
+            if not places:
+                return []
+            partner = next((other for other in extra[1:] if other.row != device.row and other.gate == device.gate), None)
+            added = Column(device, partner) if device.row == "p" else Column(partner, device)
+            at = places[-1] + 1 if side == "after" else places[0]
+            columns.insert(at, added)
+            extra = [other for other in extra if other not in (device, partner)]
+        if all(placement.order_key(columns) != placement.order_key(other) for other in orders):
+            orders.append(columns)
+    return orders
 
 
 # Orders of the placement search that are narrowed, of those that route

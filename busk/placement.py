@@ -113,7 +113,7 @@ def search(found: dict, hints: Hints, template, ports: set) -> list:
         seen = {}
         columns = _pair(rows, count)
         cost, oriented = estimate(columns)
-        seen.setdefault(_key(columns), (cost, list(columns), oriented))
+        seen.setdefault(order_key(columns), (cost, list(columns), oriented))
         temperature = 2000.0
         cooling = (20.0 / temperature) ** (1.0 / MOVES)
         for _ in range(MOVES):
@@ -121,7 +121,7 @@ def search(found: dict, hints: Hints, template, ports: set) -> list:
             trial_cost, trial_oriented = estimate(trial)
             if trial_cost <= cost or shuffler.random() < math.exp((cost - trial_cost) / temperature):
                 columns, cost, oriented = trial, trial_cost, trial_oriented
-                key = _key(columns)
+                key = order_key(columns)
                 if key not in seen:
                     seen[key] = (cost, list(columns), oriented)
             temperature *= cooling
@@ -147,7 +147,7 @@ def search(found: dict, hints: Hints, template, ports: set) -> list:
     for p_chain in chains["p"]:
         for n_chain in chains["n"]:
             columns = _align(p_chain, n_chain)
-            key = _key(columns)
+            key = order_key(columns)
             if key not in taken and key not in aligned:
                 aligned[key] = (estimate(columns), columns)
     ranked = sorted(aligned.items(), key=lambda item: (item[1][0][0], item[0]))
@@ -223,13 +223,13 @@ def _uses(found):
     return uses
 
 
-def _key(columns):
+def order_key(columns):
     # Fingers of one stage are interchangeable, so an order is known by what
     # its devices do, not by their names
-    return tuple((_signature(c.p), _signature(c.n)) for c in columns if c.p or c.n)
+    return tuple((signature(c.p), signature(c.n)) for c in columns if c.p or c.n)
 
 
-def _signature(device):
+def signature(device):
     if device is None:
         return ()
     return (device.gate, *sorted((device.source, device.drain)), device.width)
