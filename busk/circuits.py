@@ -52,7 +52,7 @@ class Slice:
 
 
 SLICES = {
-    "sdff": Slice("sdff", (1,), ("D", "SI", "SE", "CLK", "CLKB", "Q", "VPWR", "VGND"), "SE ? SI : D", ("Q",)),
+    "sdff": Slice("sdff", (1, 2), ("D", "SI", "SE", "CLK", "CLKB", "Q", "VPWR", "VGND"), "SE ? SI : D", ("Q",)),
     "clkdrv": Slice("clkdrv", (None,), ("CK", "CLK", "CLKB", "VPWR", "VGND"), "CLK = CK, CLKB = !CK", ("CLK", "CLKB")),
     "endcap": Slice("endcap", (None,), ("VPWR", "VGND"), "", ()),
 }

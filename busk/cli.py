@@ -272,6 +272,12 @@ def _build(cell: Cell, template, timing=None) -> None:
     cell.layout = layout.draw(cell.drawn, template)
     top = _top(cell.layout, cell.name)
 
+    # Write a cell that the typical Liberty does not hold yet without a
+    # specify block, so that it can be built and then characterised
+    if timing is not None and not timing.holds(cell.name):
+        _say(f"{cell.name}: {timing.path} has no {cell.name}, so its model has no specify block")
+        timing = None
+
     _say(f"{cell.name}: views")
     slice_ = circuits.SLICES[cell.kind]
     ports = slice_.ports

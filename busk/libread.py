@@ -107,6 +107,9 @@ class Library:
             raise LibertyError(f"{self.root.where}: unknown time_unit '{unit}'")
         return scale
 
+    def holds(self, name: str) -> bool:
+        return self.root.find("cell", name) is not None
+
     def cell(self, name: str) -> Group:
         cell = self.root.find("cell", name)
         if cell is None:

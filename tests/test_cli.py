@@ -30,14 +30,14 @@ def test_unknown_slice(busk, tmp_path):
 
 def test_unknown_drive(busk, tmp_path):
     out = tmp_path / "out"
-    assert_refused(busk("--slice", "sdff", "--drive", "2", "--out", out), out, "busk: sdff has no drive X2")
+    assert_refused(busk("--slice", "sdff", "--drive", "4", "--out", out), out, "busk: sdff has no drive X4")
 
 
 @pytest.mark.parametrize(
     "kind, drive, message",
     [
         ("sdff", "X3", "busk: sdff has no drive X3"),
-        ("sdff", "x2", "busk: sdff has no drive X2"),
+        ("sdff", "x4", "busk: sdff has no drive X4"),
         ("sdff", "0", "busk: sdff has no drive X0"),
         ("clkdrv", "1", "busk: clkdrv has no drive X1"),
         ("sdff", "fast", "busk: bad drive 'fast', give a number such as 1 or X1"),
@@ -126,8 +126,8 @@ def test_missing_template(busk_inline, tmp_path):
         ("", "no [[cell]] tables"),
         ('cell = [1]\n', "cell 1: expected a table, got 1"),
         ('[[cell]]\nkind = "sdfx"\ndrive = 1\n', "cell 1: unknown slice 'sdfx'"),
-        ('[[cell]]\nkind = "sdff"\ndrive = 2\n', "cell 1: sdff has no drive X2"),
-        ('[[cell]]\nkind = "sdff"\n', "cell 1: sdff needs a drive (X1)"),
+        ('[[cell]]\nkind = "sdff"\ndrive = 4\n', "cell 1: sdff has no drive X4"),
+        ('[[cell]]\nkind = "sdff"\n', "cell 1: sdff needs a drive (X1, X2)"),
         ('[[cell]]\nkind = "clkdrv"\ndrive = 1\n', "cell 1: clkdrv has no drive X1"),
         ('[[cell]]\nkind = "sdff"\ndrive = "1"\n', "cell 1: drive must be a whole number"),
         ('[[cell]]\nkind = "sdff"\ndrive = true\n', "cell 1: drive must be a whole number"),

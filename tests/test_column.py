@@ -256,7 +256,7 @@ endmodule
         (Column("sdff", 1, 1), "bits must be a whole number of at least 2, not 1"),
         (Column("sdff", 1, True), "bits must be a whole number of at least 2, not True"),
         (Column("sdff", 1, "16"), "bits must be a whole number of at least 2, not '16'"),
-        (Column("sdff", 2, 16), "column of sdff has no drive X2"),
+        (Column("sdff", 4, 16), "column of sdff has no drive X4"),
         (Column("clkdrv", None, 16), "only a scan slice with D, SI and Q can be stitched"),
         (Column("nokit", 1, 16), "column of unknown slice 'nokit'"),
     ],

@@ -13,6 +13,7 @@ from busk.sticks_text import read_text, write_text
 
 SLICES = {
     "sdff": (("sdff", 1), ("D", "SI", "SE", "CLK", "CLKB", "Q", "VPWR", "VGND")),
+    "sdff_2": (("sdff", 2), ("D", "SI", "SE", "CLK", "CLKB", "Q", "VPWR", "VGND")),
     "clkdrv": (("clkdrv", None), ("CK", "CLK", "CLKB", "VPWR", "VGND")),
     "endcap": (("endcap", None), ("VPWR", "VGND")),
 }

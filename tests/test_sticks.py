@@ -16,7 +16,7 @@ from busk.sticks_text import read_text, write_text
 REPOSITORY = Path(__file__).resolve().parents[1]
 COMMITTED = REPOSITORY / "sticks" / "busk_sdff_1.sticks"
 
-SLICES = {"sdff": ("sdff", 1), "clkdrv": ("clkdrv", None)}
+SLICES = {"sdff": ("sdff", 1), "sdff_2": ("sdff", 2), "clkdrv": ("clkdrv", None)}
 
 
 @pytest.fixture(scope="module")
@@ -140,6 +140,22 @@ def test_tied_gates_reach_rail_contact(generated):
         assert rails, device.name
         wires = [w for w in diagram.wires if w.net == net and w.track == track and covers(w, ("gate", gate.x, gate.x + gate.shift))]
         assert any(covers(wire, ("contact", rail.x)) for wire in wires for rail in rails), device.name
+
+
+def test_x2_follows_x1_order(generated):
+    _, first = generated("sdff")
+    _, second = generated("sdff_2")
+    print(f"{second.cell}: {len(second.gates)} gate columns in {second.width} nm, {first.cell}: {len(first.gates)} in {first.width} nm")
+
+    # Double the output column of X1 and keep every other column in its place
+    stage = lambda device: None if device is None else device.name.rstrip("0123456789")
+    expected = []
+    for gate in first.gates:
+        expected.append((stage(gate.p), stage(gate.n)))
+        if gate.p and gate.p.name == "mp_out":
+            expected.append((stage(gate.p), stage(gate.n)))
+    assert [(stage(gate.p), stage(gate.n)) for gate in second.gates] == expected
+    assert second.width <= first.width + 460
 
 
 def test_spines_on_met2_grid(built, kit_template):

@@ -146,7 +146,7 @@ def test_rebuild_is_byte_identical():
     assert verilog.write("clkdrv") == verilog.write("clkdrv")
 
 
-@pytest.mark.parametrize("kind, drive", [("latch", 1), ("sdff", 2), ("sdff", None), ("clkdrv", 1)])
+@pytest.mark.parametrize("kind, drive", [("latch", 1), ("sdff", 4), ("sdff", None), ("clkdrv", 1)])
 def test_unknown_cell_fails(kind, drive):
     with pytest.raises(verilog.VerilogError):
         verilog.write(kind, drive)
