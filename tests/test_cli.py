@@ -205,13 +205,18 @@ def test_views_copied(busk, tmp_path):
         "lef/busk_endcap.lef",
         "lef/busk_sdff_1.lef",
         "lef/busk_sdff_1_col16.lef",
+        "lef/busk_sdff_2.lef",
+        "lef/busk_sdff_2_col16.lef",
         "sticks/busk_clkdrv.sticks",
         "sticks/busk_endcap.sticks",
         "sticks/busk_sdff_1.sticks",
+        "sticks/busk_sdff_2.sticks",
         "verilog/busk_clkdrv.v",
         "verilog/busk_endcap.v",
         "verilog/busk_sdff_1.v",
         "verilog/busk_sdff_1_col16.v",
+        "verilog/busk_sdff_2.v",
+        "verilog/busk_sdff_2_col16.v",
     ]
     assert not (tmp_path / "gds").exists()
     assert not (tmp_path / "svg").exists()

@@ -199,6 +199,26 @@ def test_column_lef(built):
     assert "LAYER li1 ;" in block and "LAYER met2 ;" in block and "DIRECTION OUTPUT ;" in block
 
 
+def test_x2_column(parts, kit_template):
+    # Take the X2 slice from the X1 order already searched for parts
+    cell = cli.Cell("sdff", 2, "busk_sdff_2")
+    print(f"build {cell.name}")
+    cli._build(cell, kit_template)
+    build = cli.ColumnBuild(Column("sdff", 2, 16))
+    print(f"tile {build.column.name}")
+    cli._build_column(build, {**parts, cell.name: cell}, kit_template)
+
+    # Keep the size of the X1 column and tile the X2 slice in every bit
+    width = max(part.sticks.width for part in (*parts.values(), cell)) / 1000
+    assert f"SIZE {width:.3f} BY 51.680 ;" in build.files["lef/busk_sdff_2_col16.lef"]
+    lines = cdl.write([cell.module, parts["busk_clkdrv"].module, parts["busk_endcap"].module, build.module]).splitlines()
+    start = lines.index(next(line for line in lines if line.startswith(".SUBCKT busk_sdff_2_col16 ")))
+    body = lines[start + 1 : lines.index(".ENDS busk_sdff_2_col16")]
+    assert body[2] == "Xbit0 D[0] SI SE CLK CLKB Q[0] VPWR VGND busk_sdff_2"
+    assert sum(line.endswith(" busk_sdff_2") for line in body) == 16
+    assert "busk_sdff_2 bit15 (" in build.files["verilog/busk_sdff_2_col16.v"]
+
+
 def test_column_verilog_shifts(tmp_path, built):
     iverilog = shutil.which("iverilog")
     assert iverilog, "iverilog is not on PATH"

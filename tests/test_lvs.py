@@ -297,7 +297,7 @@ def test_command_line_lines(tmp_path, capsys):
 @pytest.fixture(scope="module")
 def fresh_build(tmp_path_factory):
     build = tmp_path_factory.mktemp("fresh") / "build"
-    command = [sys.executable, "-m", "busk", "--out", str(build), "--slice", "sdff", "--drive", "1"]
+    command = [sys.executable, "-m", "busk", "--out", str(build), "--slice", "sdff"]
     environment = dict(os.environ)
     environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(REPOSITORY), environment.get("PYTHONPATH")]))
     print("build:", " ".join(command[2:]))
@@ -323,6 +323,14 @@ def test_sdff_passes(fresh_build, tmp_path):
     assert "ext2spice hierarchy on" in script and "{CELL}" not in script and "{GDS}" not in script
     assert lvs.subckt_ports((folder / f"{SDFF}.spice").read_text(), SDFF) == SDFF_PORTS
     assert lvs.count_devices((folder / f"{SDFF}.cdl").read_text(), SDFF) == 28
+    assert "Property errors" not in (folder / "comp.out").read_text()
+
+
+def test_sdff_2_passes(fresh_build, tmp_path):
+    print("lvs: busk_sdff_2 from a fresh build")
+    assert run_one(fresh_build, tmp_path / "lvs", "busk_sdff_2") == (True, "busk_sdff_2 [ LVS OK ]")
+    folder = tmp_path / "lvs" / "busk_sdff_2"
+    assert lvs.count_devices((folder / "busk_sdff_2.cdl").read_text(), "busk_sdff_2") == 30
     assert "Property errors" not in (folder / "comp.out").read_text()
 
 
