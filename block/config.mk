@@ -8,7 +8,7 @@ export VERILOG_FILES = $(BLOCK_DIR)/busk_block.v
 export SDC_FILE = $(BLOCK_DIR)/busk_block.sdc
 
 # Take the slices as they are built now, with the typical Liberty
-BUSK_CELLS = busk_sdff_1 busk_clkdrv busk_endcap
+BUSK_CELLS = busk_sdff_1 busk_sdff_2 busk_clkdrv busk_endcap
 export ADDITIONAL_LEFS = $(foreach cell,$(BUSK_CELLS),$(BUSK_ROOT)/build/lef/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(BUSK_CELLS),$(BUSK_ROOT)/build/gds/$(cell).gds)
 export ADDITIONAL_LIBS = $(BUSK_ROOT)/lib/busk__tt_025C_1v80.lib
