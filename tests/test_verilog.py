@@ -281,6 +281,17 @@ def test_specify_rebuild_is_byte_identical():
     assert verilog.write("sdff", 1, verilog.read_timing(GRIDDED)) == verilog.write("sdff", 1, verilog.read_timing(GRIDDED))
 
 
+def test_build_writes_new_cell_without_specify(busk_inline, tmp_path):
+    print("build: busk_endcap with a typical Liberty that does not hold it")
+    shutil.copytree(REPOSITORY / "spec", tmp_path / "spec")
+    (tmp_path / "lib").mkdir()
+    shutil.copyfile(CASES / "points.lib", tmp_path / verilog.TYPICAL_LIBERTY)
+    result = busk_inline("--out", tmp_path / "out", "--slice", "endcap", cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert f"busk_endcap: {verilog.TYPICAL_LIBERTY} has no busk_endcap, so its model has no specify block" in result.stdout.splitlines()
+    assert (tmp_path / "out" / "verilog" / "busk_endcap.v").read_text() == verilog.write("endcap")
+
+
 @pytest.mark.parametrize("name", [None, "unclosed_group.lib"])
 def test_build_stops_without_liberty(busk_inline, tmp_path, name):
     print(f"build: typical Liberty {name or 'missing'}")
