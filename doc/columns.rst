@@ -4,8 +4,12 @@ Columns
 A busk column stacks one slice kind at one drive into a register of 16 bits,
 with the clock driver at the bottom and an end cap at each end. Every row is
 one bit pitch high, and each odd row is mirrored about the x axis, so
-neighbouring rows share a rail. The first column is ``busk_sdff_1_col16``,
-built from ``busk_sdff_1``.
+neighbouring rows share a rail. Two columns are built, ``busk_sdff_1_col16``
+from ``busk_sdff_1`` and ``busk_sdff_2_col16`` from ``busk_sdff_2``. They
+differ only in the slice of bits 0 to 15. The driver, the end caps, the
+spines, the scan stitches and the ports are the same, so what this guide
+says of busk_sdff_1_col16 holds for busk_sdff_2_col16 with busk_sdff_2 in
+place of busk_sdff_1.
 
 .. list-table:: Rows of busk_sdff_1_col16, bottom to top
    :header-rows: 1
@@ -143,7 +147,9 @@ lone slice cannot show this, because netgen matches its pins by name.
 
 ``verilog/busk_sdff_1_col16.v`` instantiates the models of busk_clkdrv and
 busk_sdff_1, so you compile it together with ``verilog/busk_clkdrv.v``,
-``verilog/busk_sdff_1.v`` and ``verilog/busk_endcap.v``.
+``verilog/busk_sdff_1.v`` and ``verilog/busk_endcap.v``. For
+``verilog/busk_sdff_2_col16.v`` you take ``verilog/busk_sdff_2.v`` instead
+of ``verilog/busk_sdff_1.v``.
 
 Verification
 ------------
@@ -164,6 +170,7 @@ the schematic's order, and a port that only the layout has (a promoted port,
 such as one from floating poly) fails the cell. Each cell prints one line::
 
    busk_sdff_1 [ LVS OK ]
+   busk_sdff_2 [ LVS OK ]
    busk_clkdrv [ LVS OK ]
    busk_endcap [ LVS OK ]
 
@@ -176,7 +183,8 @@ shorted ports.
 
 Three faults of the column are planted by sign-off in a copy of the project.
 Each patch in ``tests/faults/`` says in its first lines that it is a
-deliberate test bug.
+deliberate test bug. They are planted in busk_sdff_1_col16 only, because the
+two columns are tiled by the same code.
 
 .. list-table:: Faults of the column
    :header-rows: 1
@@ -272,3 +280,49 @@ took 271 s of it, drc 7 s, lvs and pex 2 s each. The four faults of
 ``signoff/busk.toml`` that existed then took 21 s together in a CI run. These
 times were measured for commit d1b4a82, on the layouts before the placement
 search, and were not measured again.
+
+busk_sdff_2_col16
+~~~~~~~~~~~~~~~~~
+
+busk_sdff_2_col16 has the size of busk_sdff_1_col16, 13.80 x 51.68 um,
+because busk_sdff_2 keeps the 30 sites of busk_sdff_1. It holds 518
+transistors, 30 in each of the 16 bits and 38 in the driver, and its area
+per bit is that of busk_sdff_1_col16 in the table above. The figures below
+are from a trial run of ``signoff run signoff/busk.toml --only
+drc,abutment,lvs,pex,lef,original,logic,routed,liberty,arcs -j 3`` of
+2026-12-20, with a Liberty holding busk_sdff_2 written by the present
+characteriser into ``lib/``. That Liberty is not committed yet (row
+``release:views:busk_sdff_2_liberty`` of ``signoff/pending``).
+
+.. list-table:: Sign-off of busk_sdff_2_col16, trial run
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Check
+     - Result
+     - Notes
+   * - drc
+     - pass
+     - No violation in either deck
+   * - lvs
+     - pass
+     - 518 devices and 39 ports match, flat, with VPWR and VGND taken as joined. Sign-off's area figure is 739.63 um2.
+   * - pex
+     - pass
+     - 309.6 fF of wiring, against 307.4 fF in busk_sdff_1_col16
+   * - lef
+     - pass
+     - 13.80 by 51.68 um, 39 pins, all metal covered
+   * - original
+     - pass
+     - It differs from all 1170 kit cells.
+   * - logic
+     - pass
+     - Extracted column against the Verilog model at tt and ss, 225 steps on each Q, on a sample of the input vectors
+   * - rebuilt
+     - pass
+     - Committed LEF and Verilog equal the rebuilt ones, in a run with the same Liberty.
+
+The logic check of every cell took 1012 s of that run on three cores, most
+of it in the two columns. Each column's logic check costs about the same,
+so the second column adds about as much to sign-off's time as the first.

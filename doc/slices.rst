@@ -18,10 +18,11 @@ bridge over each junction (see ``doc/columns.rst``). CLK and CLKB are
 produced once per column by the clock driver, and no slice has a clock
 inverter of its own.
 
-Three row cells are built so far: the mux-scan flip-flop ``busk_sdff_1``, the
-column clock driver ``busk_clkdrv`` and the end cap ``busk_endcap``. They are
-tiled into the column ``busk_sdff_1_col16``, which ``doc/columns.rst``
-describes.
+Four row cells are built so far: the mux-scan flip-flop at X1 and X2 drive
+(``busk_sdff_1`` and ``busk_sdff_2``), the column clock driver
+``busk_clkdrv`` and the end cap ``busk_endcap``. They are tiled into the
+columns ``busk_sdff_1_col16`` and ``busk_sdff_2_col16``, which
+``doc/columns.rst`` describes.
 
 Template
 --------
@@ -176,6 +177,58 @@ gives. The remaining devices are W 0.42.
 
 The DE and RESET_B spines pass through the slice unconnected.
 
+busk_sdff_2
+-----------
+
+busk_sdff_2 is the same flip-flop at X2 drive. Its output inverter has two
+fingers, each an nfet of W 0.65 um and a pfet of W 1.0 um, so the slice has
+30 transistors. Every other device, the function and the ports are those of
+busk_sdff_1, and its port table above applies unchanged.
+
+The placement search is not run for X2. The generator takes the column order
+that the search found for busk_sdff_1 and puts the second output finger in a
+new gate column next to the first, then routes and narrows that one order as
+it does the best orders of a search. In busk_sdff_1 the output inverter's Q
+contact is followed by a diffusion break before the slave inverter. The
+second finger shares the Q contact with the first and a rail contact with
+the slave inverter, so it fills that break, and the cell keeps the 30 sites
+(13.80 um) of busk_sdff_1. A poly bar joins the gates of both fingers to the
+s2 gate of the slave feedback inverter, and Q runs on met1 track 5 from the
+shared contact to stitch line B, as in busk_sdff_1.
+
+.. list-table:: busk_sdff_2 against busk_sdff_1
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - busk_sdff_1
+     - busk_sdff_2
+   * - Output inverter, nfet / pfet W (um)
+     - 0.65 / 1.0
+     - 2 x 0.65 / 2 x 1.0
+   * - Transistors
+     - 28
+     - 30
+   * - Gate columns
+     - 16
+     - 17
+   * - Sites
+     - 30
+     - 30
+   * - Area (um2)
+     - 37.54
+     - 37.54
+   * - Generation, median of ``make bench-generate``
+     - 13.3 s
+     - 0.6 s
+
+The placement search run on the X2 netlist itself, at the same effort, finds
+no order that routes. In a library build busk_sdff_2 takes the order that
+busk_sdff_1's search kept in the same run, so it costs well under a second.
+Built alone (``busk --slice sdff --drive 2``) it runs busk_sdff_1's search
+first. busk_sdff_1's sticks, GDS and LEF are byte-identical to those of the
+build before busk_sdff_2 was added.
+
 busk_clkdrv
 -----------
 
@@ -305,6 +358,11 @@ transistor count are read from the PDK's LEF and SPICE netlist under
      - 30
      - 37.54
      - 28
+   * - busk_sdff_2
+     - 13.80 x 2.72
+     - 30
+     - 37.54
+     - 30
    * - busk_clkdrv
      - 13.80 x 2.72
      - 30
@@ -413,6 +471,57 @@ and ``doc/characterisation.rst`` the Liberty figures and the driver bench.
 
 The lock and goals checks had nothing to judge, because there is no lock file
 and the configuration has no goal.
+
+busk_sdff_2 was added after that run. In a trial run of ``signoff run
+signoff/busk.toml --only
+drc,abutment,lvs,pex,lef,original,logic,routed,liberty,arcs -j 3`` of
+2026-12-20, with a Liberty holding busk_sdff_2 written by the present
+characteriser into ``lib/``, it passed every check that it was given, as the
+table below lists. That Liberty is not committed yet. Until ``make views``
+writes it, sign-off's liberty and rebuilt checks fail for busk_sdff_2 and
+``make block`` stops in synthesis (row ``release:views:busk_sdff_2_liberty``
+of ``signoff/pending``).
+
+.. list-table:: Sign-off checks of busk_sdff_2, trial run of 2026-12-20
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Check
+     - Result
+     - Notes
+   * - drc
+     - pass
+     - No violation in either deck
+   * - abutment
+     - pass
+     - 84 side-by-side junctions in 14 rows, with busk_sdff_2 among the cells
+   * - lvs
+     - pass
+     - 30 devices and 8 ports, port order as configured. Sign-off's area figure is 37.536 um2.
+   * - pex
+     - pass
+     - 18.71 fF of wiring, against 18.57 fF in busk_sdff_1
+   * - lef
+     - pass
+     - 13.80 by 2.72 um, 8 pins, all metal covered
+   * - original
+     - pass
+     - It differs from all 1170 kit cells.
+   * - logic
+     - pass
+     - 148 steps on Q agree with Liberty and Verilog at tt and ss, with CLK and CLKB driven as a pair
+   * - liberty
+     - pass
+     - Pins, area, senses and specify values agree at both corners.
+   * - arcs
+     - pass
+     - Delays and slews, constraints, capacitance, leakage and energy at both corners, as for busk_sdff_1
+   * - rebuilt
+     - pass
+     - In a run with the same Liberty
+   * - routed
+     - pass
+     - Bits 4 to 7 of ``busk_block`` are busk_sdff_2, and the block's GDS passes DRC and LVS (558 devices).
 
 Sizing
 ------
@@ -759,6 +868,14 @@ on Q puts its first contact on stitch line B.
    group have no contact and the band beside them stays free.
 5. The width is rounded up to a whole number of sites.
 
+A further drive of a slice (busk_sdff_2) has no search of its own, because
+the drives differ only in the fingers of the output stage. Each of its
+devices is matched by gate, source, drain and width with a device of the
+first drive's order, and each finger left over is put in a new column beside
+the last column of its stage, or before the first. Those orders are routed
+and narrowed as in step 2, and the narrowest is kept. Where none routes, the
+further drive is searched as the first drive is.
+
 The rules that placement, routing and drawing share are one table,
 ``RULES`` in ``busk/rules.py``, each named by the kit's rule name. The
 router applies li.3 between li1 of two nets, poly.2 between gate pads, m1.2
@@ -853,8 +970,8 @@ with ``busk:``, with nothing written:
 
 .. code-block:: text
 
-   $ .venv/bin/busk --slice sdff --drive 2 --out build
-   busk: sdff has no drive X2
+   $ .venv/bin/busk --slice sdff --drive 4 --out build
+   busk: sdff has no drive X4
 
 A file that cannot be written makes busk exit with status 1. Each file is
 written beside its target and then renamed, so a failed write leaves the

@@ -11,20 +11,24 @@ The cells that a full build writes are listed in `spec/library.toml`.
 | Cell | Function | Pins |
 |---|---|---|
 | `busk_sdff_1` | Mux-scan flip-flop at X1 drive. On the rising edge of CLK it captures Q+ = SE ? SI : D. It is clocked by the complementary pair CLK and CLKB from the spines. | D, SI, SE, CLK, CLKB, Q, VPWR, VGND |
+| `busk_sdff_2` | The same flop at X2 drive, with an output inverter of two fingers. | D, SI, SE, CLK, CLKB, Q, VPWR, VGND |
 | `busk_clkdrv` | Column clock driver. It takes CK and drives CLK and CLKB onto the column's spines. | CK, CLK, CLKB, VPWR, VGND |
 | `busk_endcap` | End cap that closes a column at each end, with rails, a tap and the spines, and no device. | VPWR, VGND |
 | `busk_sdff_1_col16` | 16-bit register column of `busk_sdff_1`, with a clock driver, two end caps, spine bridges and a scan stitch per bit. It is a block (LEF `CLASS BLOCK`). | CK, SE, DE, RESET_B, SI, D[15:0], Q[15:0], VPWR, VGND |
+| `busk_sdff_2_col16` | The same column of `busk_sdff_2`. | CK, SE, DE, RESET_B, SI, D[15:0], Q[15:0], VPWR, VGND |
 
 ## Slices and columns
 
-Every cell is drawn and passes the drc, lvs, pex, lef, logic and rebuilt checks of sign-off. The row cells pass abutment, and every cell with devices passes original. `busk_sdff_1`, `busk_clkdrv` and `busk_endcap` pass the liberty and arcs checks at both corners. Sign-off's original check does not compare a cell without devices, so the end cap is compared with the kit by the project's own `python -m busk.original`, and that item stays on `signoff/pending` as a `tool:` row. Every row cell also routes in `busk_block` and passes sign-off's routed check (see Routed block). The clock driver misses six slew rows and one skew row in its own bench (see below). The areas are from `signoff run signoff/busk.toml` of 2026-12-20 on commit 8164aa8, after the slice's data path and the driver were sized, and the kit flop's figures from the PDK's LEF and SPICE netlist.
+Every cell is drawn and passes the drc, lvs, pex, lef, logic and rebuilt checks of sign-off. The row cells pass abutment, and every cell with devices passes original. `busk_sdff_1`, `busk_clkdrv` and `busk_endcap` pass the liberty and arcs checks at both corners. Sign-off's original check does not compare a cell without devices, so the end cap is compared with the kit by the project's own `python -m busk.original`, and that item stays on `signoff/pending` as a `tool:` row. Every row cell also routes in `busk_block` and passes sign-off's routed check (see Routed block). The clock driver misses six slew rows and one skew row in its own bench (see below). `busk_sdff_2` and `busk_sdff_2_col16` were added after that run. They passed every check of a trial run with a Liberty from the present characteriser, but that Liberty is not in `lib/` yet, so the build writes `verilog/busk_sdff_2.v` without a specify block, and sign-off's liberty and rebuilt checks and `make block` fail until `make views` writes it (`release:views:busk_sdff_2_liberty` in `signoff/pending`). The areas are from `signoff run signoff/busk.toml` of 2026-12-20 on commit 8164aa8, after the slice's data path and the driver were sized, and the kit flop's figures from the PDK's LEF and SPICE netlist.
 
 | Cell | Size (um) | Area (um2) | Per bit (um2) | Transistors |
 |---|---|---|---|---|
 | `busk_sdff_1` | 13.80 x 2.72 | 37.54 | 37.54 | 28 |
+| `busk_sdff_2` | 13.80 x 2.72 | 37.54 | 37.54 | 30 |
 | `busk_clkdrv` | 13.80 x 2.72 | 37.54 | | 38 |
 | `busk_endcap` | 8.74 x 2.72 | 23.77 | | 0 |
 | `busk_sdff_1_col16` | 13.80 x 51.68 (drawn shapes 14.18 x 52.16) | 739.63 | 46.23 | 486 |
+| `busk_sdff_2_col16` | 13.80 x 51.68 (drawn shapes 14.18 x 52.16) | 739.63 | 46.23 | 518 |
 | `sky130_fd_sc_hd__sdfxtp_1` | 9.66 x 2.72 | 26.28 | 26.70 with its tap share | 32 |
 
 `busk_sdff_1` misses the plan's slice target of at most 21 sites (26.3 um2), and that row stays open in `signoff/pending` with what limits it. The search put the sdff in 27 sites and the clock driver in 23, where the earlier hand-written column orders gave 28 and 24. Sizing the sdff's data path for setup and CLK to Q then cost three sites, and the driver was sized to fill the same 30 sites. `doc/characterisation.rst` gives the timing, capacitance and leakage, and `doc/kit_reference.rst` and `doc/clock_report.rst` the slice and its column beside the kit flop in the same benches. The kit flop's count includes the two clock inverters that a busk slice leaves to the column's driver. `doc/slices.rst` describes the template, the ports of each cell, the full results and the stick diagram format, and `doc/columns.rst` the column, its ports, its faults and the per-slice LVS.
@@ -47,29 +51,30 @@ Sign-off runs `benches/clkdrv.sp` at both corners over the CK slews of the Liber
 
 ## Routed block
 
-`busk_block` shows the row cells in a real block. It is an 8-bit LFSR (x^8 + x^6 + x^5 + x^4 + 1) with a parallel load, whose next state is built from kit hd cells and feeds the D pins of eight `busk_sdff_1` slices. The slices form a scan chain from SI to SO, with SE at a block port, and one `busk_clkdrv` drives CLK and CLKB of every slice from the block's clock CK. The slices stand in a column with the driver below them and a `busk_endcap` at each end, under the met4 stripe of VDD. Bits 4 to 7 sit one site to the right of bits 0 to 3, so that bit4's CLK spine lies over bit3's CLKB spine in the row below.
+`busk_block` shows the row cells in a real block. It is an 8-bit LFSR (x^8 + x^6 + x^5 + x^4 + 1) with a parallel load, whose next state is built from kit hd cells and feeds the D pins of eight slices, `busk_sdff_1` for bits 0 to 3 and `busk_sdff_2` for bits 4 to 7. The slices form a scan chain from SI to SO, with SE at a block port, and one `busk_clkdrv` drives CLK and CLKB of every slice from the block's clock CK. The slices stand in a column with the driver below them and a `busk_endcap` at each end, under the met4 stripe of VDD. Bits 4 to 7 sit one site to the right of bits 0 to 3, so that bit4's CLK spine lies over bit3's CLKB spine in the row below.
 
 `make block` runs OpenROAD-flow-scripts from `$FLOW_HOME` on its sky130hd platform with the design's own `block/config.mk`, `block/busk_block.v` and `block/busk_block.sdc`. The slices come in from `build/lef/` and `build/gds/` and the typical Liberty from `lib/`. The flow's results are in `build/block/`, and each stage's output is in `build/block/STAGE.log`. `make block` prints one line per stage, and stops with one line that names the file if a LEF, GDS or Liberty file of a busk cell is missing, or names the stage and its log if a stage fails. Sign-off's routed check reads `6_final.odb` and `6_final.gds` from `build/block/results/sky130hd/busk_block/base/`.
 
 The end caps have no logic, so synthesis would remove them. `block/column.tcl` adds them as physical cells and places the column before the taps are inserted, so the taps go around it. Clock tree synthesis must not touch CLK and CLKB, because it would buffer CLK and leave CLKB. The flow gives CTS only the net CK, which has the driver as its one sink, so no tree is built, and CLK and CLKB are marked dont-touch for the resizer. After the flow, `make block` reads the final database and stops unless CLK and CLKB each join the driver's output to slice pins and nothing else. It then writes `build/block/report.md`, with the routed skew between CLK and CLKB at the slices from OpenSTA with the typical Liberty and the parasitics extracted by the flow.
 
-The figures below are from `make block` of 2026-12-20 on the layouts that the placement search draws, on this machine with 8 cores. The 2-core times are from the CI run of commit d5d12ce, on the earlier layouts, restricted to two cores with `taskset -c 0,1` and `NUM_CORES=2`, and were not measured again. Both are within the plan's 5 minutes for the block. Utilisation counts every cell but fill, taps included, over the core. Of the 32 kit logic cells, 20 are the buffers that the flow puts on the block's ports.
+The figures below are from `make block` of 2026-12-20 with bits 4 to 7 at X2, on this machine with `NUM_CORES=3` while other jobs shared it. The 8-core times are from the earlier run with eight `busk_sdff_1`, and the 2-core times from the CI run of commit d5d12ce, on the earlier layouts, restricted to two cores with `taskset -c 0,1` and `NUM_CORES=2`. Neither was measured again. All are within the plan's 5 minutes for the block. The routed skews differ from those of the earlier run (-17.3 and -31.0 ps at bit4) because the driver has been sized and characterised again since. The same run with eight `busk_sdff_1` on commit 9bf913f gave 40.7 and 8.6 ps and 1.782 ns of slack, and busk_sdff_2 presents the same CLK and CLKB pin capacitance as busk_sdff_1 (4.34 and 4.28 fF in the typical Liberty). Utilisation counts every cell but fill, taps included, over the core. Of the 32 kit logic cells, 20 are the buffers that the flow puts on the block's ports.
 
 | figure | value |
 |---|---|
 | die | 56.12 x 54.40 um |
 | core | 45.08 x 43.52 um at (5.52, 5.44) |
-| utilisation (cells and taps over the core) | 35.1 % |
-| worst setup slack at the SDC period | 1.413 ns |
-| routed skew, CLKB fall less CLK rise, worst | -17.3 ps at bit4 |
-| routed skew, CLKB rise less CLK fall, worst | -31.0 ps at bit4 |
+| utilisation (cells and taps over the core) | 37.1 % |
+| worst setup slack at the SDC period | 1.741 ns |
+| routed skew, CLKB fall less CLK rise, worst | 40.9 ps at bit0 |
+| routed skew, CLKB rise less CLK fall, worst | 8.8 ps at bit0 |
 
 | cells | count |
 |---|---|
 | busk_clkdrv | 1 |
 | busk_endcap | 2 |
-| busk_sdff_1 | 8 |
-| kit fill | 207 |
+| busk_sdff_1 | 4 |
+| busk_sdff_2 | 4 |
+| kit fill | 208 |
 | kit logic | 32 |
 | kit taps | 23 |
 
@@ -81,10 +86,10 @@ The figures below are from `make block` of 2026-12-20 on the layouts that the pl
 | bit1 | busk_sdff_1 | 6 | 24.38 | R0 | CLK (VDD 31.86 to 33.46), CLKB (VDD 31.86 to 33.46) |
 | bit2 | busk_sdff_1 | 7 | 24.38 | MX | CLK (VDD 31.86 to 33.46), CLKB (VDD 31.86 to 33.46) |
 | bit3 | busk_sdff_1 | 8 | 24.38 | R0 | CLK (VDD 31.86 to 33.46), CLKB (VDD 31.86 to 33.46) |
-| bit4 | busk_sdff_1 | 9 | 24.84 | MX | CLK (VDD 31.86 to 33.46), CLKB (VDD 31.86 to 33.46) |
-| bit5 | busk_sdff_1 | 10 | 24.84 | R0 | CLK (VDD 31.86 to 33.46), CLKB (VDD 31.86 to 33.46) |
-| bit6 | busk_sdff_1 | 11 | 24.84 | MX | CLK (VDD 31.86 to 33.46), CLKB (VDD 31.86 to 33.46) |
-| bit7 | busk_sdff_1 | 12 | 24.84 | R0 | CLK (VDD 31.86 to 33.46), CLKB (VDD 31.86 to 33.46) |
+| bit4 | busk_sdff_2 | 9 | 24.84 | MX | CLK (VDD 31.86 to 33.46), CLKB (VDD 31.86 to 33.46) |
+| bit5 | busk_sdff_2 | 10 | 24.84 | R0 | CLK (VDD 31.86 to 33.46), CLKB (VDD 31.86 to 33.46) |
+| bit6 | busk_sdff_2 | 11 | 24.84 | MX | CLK (VDD 31.86 to 33.46), CLKB (VDD 31.86 to 33.46) |
+| bit7 | busk_sdff_2 | 12 | 24.84 | R0 | CLK (VDD 31.86 to 33.46), CLKB (VDD 31.86 to 33.46) |
 | cap_top | busk_endcap | 13 | 24.38 | MX | CLK (VDD 31.86 to 33.46), CLKB (VDD 31.86 to 33.46) |
 
 | lower | upper | x offset (um) |
@@ -100,16 +105,16 @@ The figures below are from `make block` of 2026-12-20 on the layouts that the pl
 | bit6 | bit7 | +0.00 |
 | bit7 | cap_top | -0.46 |
 
-| Stage | 8 cores (s) | 2 cores (s) |
-|---|---|---|
-| synth | 9 | 11 |
-| floorplan | 12 | 14 |
-| place | 15 | 17 |
-| cts | 8 | 11 |
-| route | 21 | 27 |
-| finish | 18 | 20 |
-| report | 2 | 2 |
-| total | 85 | 104 |
+| Stage | 3 cores, bits 4 to 7 at X2 (s) | 8 cores (s) | 2 cores (s) |
+|---|---|---|---|
+| synth | 10 | 9 | 11 |
+| floorplan | 14 | 12 | 14 |
+| place | 16 | 15 | 17 |
+| cts | 13 | 8 | 11 |
+| route | 31 | 21 | 27 |
+| finish | 20 | 18 | 20 |
+| report | 2 | 2 | 2 |
+| total | 106 | 85 | 104 |
 
 The CLK and CLKB spines of every busk cell in the column lie under the VDD stripe, where the power grid's via stacks land on each rail. The slices' LEF needed no change for the flow other than the shorter spines: the li1 pins D, SI and Q are reached through mcon and met1, and the spines through met2.
 
@@ -188,7 +193,7 @@ The views in `cdl/`, `sticks/`, `lef/`, `verilog/` and `lib/` are committed, and
 make views
 ```
 
-This characterises the whole library and copies the Liberty files into `lib/`, then runs `busk --out build --views`, which builds the whole library again and copies the other four folders into the repository. The Verilog models are written after the Liberty, because their specify blocks are read from `lib/busk__tt_025C_1v80.lib`, and the build stops with one line if that file is missing. Commit the views together with your change.
+This characterises the whole library and copies the Liberty files into `lib/`, then runs `busk --out build --views`, which builds the whole library again and copies the other four folders into the repository. The Verilog models are written after the Liberty, because their specify blocks are read from `lib/busk__tt_025C_1v80.lib`, and the build stops with one line if that file is missing. A new cell that the file does not hold yet is written without a specify block, with one line that says so, so that it can be built and characterised, and `make views` then writes its model again with the new Liberty. Commit the views together with your change.
 
 Generation is deterministic. `tests/test_rebuild.py` builds the library twice and requires every file of the two builds to be byte-identical, GDS included, because the GDS timestamp is fixed. Sign-off's `rebuilt` check compares each committed view that `signoff/busk.toml` names with the one just built.
 
