@@ -294,7 +294,7 @@ def test_command_line_lines(tmp_path, capsys):
 
 @pytest.fixture(scope="module")
 def fresh_build(library_build):
-    # Read the session's build of the whole library, which holds busk_sdff_1
+    # Read the session's build of the whole library, which holds both sdff drives
     print("build:", library_build.build)
     assert library_build.result.returncode == 0, library_build.result.stderr
     return library_build.build
@@ -316,6 +316,14 @@ def test_sdff_passes(fresh_build, tmp_path):
     assert "ext2spice hierarchy on" in script and "{CELL}" not in script and "{GDS}" not in script
     assert lvs.subckt_ports((folder / f"{SDFF}.spice").read_text(), SDFF) == SDFF_PORTS
     assert lvs.count_devices((folder / f"{SDFF}.cdl").read_text(), SDFF) == 28
+    assert "Property errors" not in (folder / "comp.out").read_text()
+
+
+def test_sdff_2_passes(fresh_build, tmp_path):
+    print("lvs: busk_sdff_2 from a fresh build")
+    assert run_one(fresh_build, tmp_path / "lvs", "busk_sdff_2") == (True, "busk_sdff_2 [ LVS OK ]")
+    folder = tmp_path / "lvs" / "busk_sdff_2"
+    assert lvs.count_devices((folder / "busk_sdff_2.cdl").read_text(), "busk_sdff_2") == 30
     assert "Property errors" not in (folder / "comp.out").read_text()
 
 
