@@ -172,14 +172,8 @@ def strap_steps(copy):
     return steps
 
 
-def bench_step(folder):
-    command, environment = command_line([])
-    return [([sys.executable, "-m", "busk.bench_generate", "--rounds", "1", "--out", folder], REPOSITORY, environment)]
-
-
 # In the order that the tests first read them
 BACKGROUND = {
-    "bench_round": Background("bench", bench_step),
     "clkdrv_build": Background("clkdrv", lambda folder: [busk_step(["--slice", "clkdrv", "--out", folder / "out"])]),
     "library_build": Background("library", lambda folder: [busk_step(["--out", "build", "--views"], folder)], prepare=copy_inputs),
     "strapped_copy": Background("strapped", strap_steps, prepare=strap_copy),
@@ -209,14 +203,6 @@ def start_background(request, tmp_path_factory):
     for run in runs:
         run.stop()
     worker.join()
-
-
-@pytest.fixture(scope="session")
-def bench_round(tmp_path_factory):
-    """One round of python -m busk.bench_generate, kept in its own folder."""
-    (result,) = BACKGROUND["bench_round"].wait(tmp_path_factory)
-    show(result)
-    return SimpleNamespace(out=BACKGROUND["bench_round"].folder, result=result)
 
 
 @pytest.fixture(scope="session")

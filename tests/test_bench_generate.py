@@ -1,5 +1,8 @@
 """Generation benchmark tests."""
 
+import os
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -69,12 +72,18 @@ def test_failed_build(capsys, monkeypatch, tmp_path):
 
 
 
-def test_one_round_of_library(bench_round):
+def test_one_round_of_library(tmp_path):
     from busk.cli import load_columns, load_library
     from busk.circuits import cell_name
 
-    # Read the run of the module as make bench-generate does, with the repository importable
-    out, result = bench_round.out, bench_round.result
+    # Run the module as make bench-generate does, with the repository importable
+    command = [sys.executable, "-m", "busk.bench_generate", "--rounds", "1", "--out", str(tmp_path)]
+    print("run:", " ".join(command[1:]))
+    environment = dict(os.environ)
+    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(REPOSITORY), environment.get("PYTHONPATH")]))
+    result = subprocess.run(command, cwd=REPOSITORY, env=environment, capture_output=True, text=True, timeout=900)
+    print(result.stdout, end="")
+    print(result.stderr, end="", file=sys.stderr)
     assert result.returncode == 0, result.stderr
 
     # Check that the table names every cell and column, and the total
@@ -84,4 +93,4 @@ def test_one_round_of_library(bench_round):
     expected = [cell_name(kind, drive) for kind, drive in load_library(LIBRARY)]
     expected += [column.name for column in load_columns(LIBRARY)]
     assert rows == expected + ["library"]
-    assert len(list(out.glob("round1-*/gds/*.gds"))) == len(expected)
+    assert len(list(tmp_path.glob("round1-*/gds/*.gds"))) == len(expected)
