@@ -22,12 +22,12 @@ module busk_sdff_1 (
     specify
         (posedge CLK => (Q +: D)) = (0.225, 0.169);
         $setuphold(posedge CLK, posedge D, 0.233, -0.124);
-        $setuphold(posedge CLK, negedge D, 0.367, -0.202);
+        $setuphold(posedge CLK, negedge D, 0.367, -0.201);
         $setuphold(posedge CLK, posedge SI, 0.236, -0.124);
-        $setuphold(posedge CLK, negedge SI, 0.375, -0.204);
-        $setuphold(posedge CLK, posedge SE, 0.424, -0.134);
+        $setuphold(posedge CLK, negedge SI, 0.375, -0.203);
+        $setuphold(posedge CLK, posedge SE, 0.424, -0.133);
         $setuphold(posedge CLK, negedge SE, 0.377, -0.229);
-        $width(posedge CLK, 0.152);
+        $width(posedge CLK, 0.153);
         $width(negedge CLK, 0.204);
     endspecify
 
