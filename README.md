@@ -211,7 +211,7 @@ CI runs `.ci/run` from a fresh clone. The script first installs `patch` from Deb
 | sign-off | 704 | 1646 | 24 min |
 | total | 1886 | 3207 | 50 min |
 
-Sign-off's time fell because the dropped contact fault now reaches the extraction gate with one table at one corner, so its clean run no longer characterises the whole cell again. The total is within the plan's 50 minutes. pytest is still over its 3 minutes, because the placement search makes every library build take about 46 s and the tests build the library or its slices about a dozen times, so `release:budget:ci` stays open in `signoff/pending`. CI is stopped with an error if it runs past 60 minutes.
+Sign-off's time fell because the dropped contact fault now reaches the extraction gate with one table at one corner, so its clean run no longer characterises the whole cell again. The total is within the plan's 50 minutes. pytest was over its 3 minutes in that run, because every library build took about 46 s and the tests built the library or its slices about a dozen times. The tests now build the library, the lone clock driver, the rebuild's second library and the fault test's patched copy once per session, one after another in the background beside the other tests, and run the tests that read those builds last. With the faster generator, pytest alone took 177 s on cores 0 and 1 with `busk_sdff_2` in the library, against 600 s for the earlier tests in the same conditions, so `release:budget:ci` stays open in `signoff/pending` only until a full `.ci/run` confirms it. CI is stopped with an error if it runs past 60 minutes.
 
 Caches are kept in a temporary folder, so the script works with an empty HOME. You can run it the way CI does:
 
