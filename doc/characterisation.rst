@@ -161,20 +161,74 @@ The grids are:
      - 0.01, 0.04, 0.15, 0.5, 1.5 ns
    * - constraint slews
      - 0.04, 0.5 ns
-   * - X1 output loads
+   * - X1 output loads (an X2 slice takes twice each)
      - 0.5, 2, 6, 20, 60 fF
    * - driver output loads
      - 5, 20, 50, 100, 200 fF
 
-A constraint search starts from the result of the neighbouring grid point,
-steps outward with a doubling step (20 ps first) until it has seen both a pass
-and a failure, and then bisects until the two are within 1 ps. It stops with
-an error if it finds no pass and failure within plus or minus 3 ns. The
-Liberty value is the passing end of the bracket.
+A constraint passes where the flop captures cleanly and CLK to Q grows by at
+most 10 % over a capture with the data edge 3 ns away. The search works on
+the margin ``1/0.1 - 1/e``, where e is that growth as a fraction. A growth
+that rises as 1/(x - c) towards the point c where capture fails makes the
+margin a straight line in x, so a secant step lands close to the crossing. A
+growth under a third or over three times the 10 % counts as a pass or a fail
+with no slope, because far from the crossing the growth does not follow that
+curve (``busk.measure.pushout_margin``).
+
+The search (``busk.measure.converge``):
+
+1. starts from a prediction: a point of the same table already found, moved by
+   the steps seen between the levels of each factor in which it differs (edge,
+   side state or data edge, clock slew, data slew). A start whose steps are not
+   all known is only a guess, and its first step is 80 ps instead of 20 ps;
+2. takes its first step along the slope that the previous search ended with,
+   where the start's margin is finite, and otherwise steps outward with a
+   doubling step until it has seen a pass and a failure, taking secant steps
+   once two finite margins lie on one side;
+3. closes the bracket by secant steps on the two finite margins nearest zero,
+   aiming each just past the estimate so that the next probe can close it,
+   and bisects after three probes in a row that each leave more than half
+   of the bracket.
+
+It ends with a pass and a failure at most 1 ps apart, both simulated, and the
+Liberty value is the passing end. It stops with an error if it finds no pass
+and failure within plus or minus 3 ns.
 
 CLKB is modelled as an input with its own capacitance. In sign-off CLK and
 CLKB are declared a complementary pair, and every bench here drives them
 together.
+
+Drives that share tables
+------------------------
+
+Drives of one flop kind differ only in the output inverter, after the slave
+latch, so a further drive may take the first drive's setup, hold and pulse
+width tables. busk_sdff_2 takes busk_sdff_1's. Its tables wait for busk_sdff_1's
+table of the same name at the same corner, and then the drive bench
+(``busk.characterise.shared_table``) runs busk_sdff_2 at each point:
+
+1. one capture with the data edge 3 ns away in each side state (or data
+   edge, for the pulse width), which sets the 10 % push-out bound;
+2. a capture at busk_sdff_1's last passing value in every side state, which
+   must all pass;
+3. a capture at busk_sdff_1's last failing value, 1 ps below, starting with
+   busk_sdff_1's worst side state, until one fails.
+
+If every capture in step 2 passes and one in step 3 fails, busk_sdff_2's own
+search would end with the same pass and failure, so the value is the same to
+the search's 1 ps, and it is taken. Otherwise busk_sdff_2 is searched itself
+at that point, starting from the runs already made. Sign-off's arcs check
+still simulates each drive's own constraints. The bench prints one line for
+each point, for example::
+
+   busk_sdff_2 lay_tt_025C_1v80 setup_D rising D, clock 0.04 ns, data 0.04 ns:
+   busk_sdff_1 passes at 232.8 ps and fails at 231.8 ps; here at 232.8 ps
+   CLK to Q +9.7% and at 231.8 ps no capture, so shared
+
+If busk_sdff_1 is not characterised in the same run, as with ``make liberty
+CELLS=busk_sdff_2``, busk_sdff_2 is searched itself at every point. Output
+loads scale with the drive: busk_sdff_2's delay tables run at 1, 4, 12, 40 and
+120 fF.
 
 Results
 -------

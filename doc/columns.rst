@@ -290,9 +290,9 @@ transistors, 30 in each of the 16 bits and 38 in the driver, and its area
 per bit is that of busk_sdff_1_col16 in the table above. The figures below
 are from a trial run of ``signoff run signoff/busk.toml --only
 drc,abutment,lvs,pex,lef,original,logic,routed,liberty,arcs -j 3`` of
-2026-12-20, with a Liberty holding busk_sdff_2 written by the present
-characteriser into ``lib/``. That Liberty is not committed yet (row
-``release:views:busk_sdff_2_liberty`` of ``signoff/pending``).
+2026-12-20, with a Liberty holding busk_sdff_2 in ``lib/``. The whole
+``signoff run signoff/busk.toml`` of 2026-12-20 on commit 54c1373, with the
+committed Liberty of both drives, passed the same checks.
 
 .. list-table:: Sign-off of busk_sdff_2_col16, trial run
    :header-rows: 1

@@ -111,7 +111,7 @@ schematic netlists. The table gives the five faults it showed.
      - About 745 runs per flop cell and corner for eight flop cells at two corners is 35 to 72 min on 2 cores against 20 min, before skewed setup and hold runs.
      - high
      - The grid and search effort are set from the cost per point on an extracted slice. Searches start from the neighbouring point, skewed runs cover only the worst arc of each pin, and drives of one kind share setup and hold where a CI bench shows them within 1 ps.
-     - Characterisation of one flop and the driver took 605 s on 2 cores in the CI run of commit 85376f3 (``release:budget:characterisation``, ``doc/characterisation.rst``).
+     - Constraint searches start from a point predicted from those already found and take secant steps (``busk.measure.converge``), and busk_sdff_2 takes busk_sdff_1's constraint tables where the drive bench allows (findings 18 and 20). In ``make views`` of 2026-12-20 on commit d50df60, busk_sdff_1 took 2619 transients at both corners against 3486 in the CI run of commit 9bf913f, and busk_sdff_2 took 1983. Each table prints its transients and seconds, and the run prints the sums per cell. The skewed runs are not built yet (``release:review:skew_uncertainty``). Characterisation is still over its line on 2 cores (``release:budget:characterisation``).
 
 The review also worked four cases of the placement by search without
 finding a fault. This is where each now stands:
@@ -130,6 +130,49 @@ finding a fault. This is where each now stands:
 - The sdff fits 19 or 20 sites. The search reaches 27 sites
   (``release:area:busk_sdff_1``), because the router cannot use the narrow
   orders that it finds.
+
+Faults found in the review of the 2-core budgets
+------------------------------------------------
+
+The Budgets section was rewritten from a CI run held to two cores, and the
+order of work put the second sdff drive and the characterisation budget before
+sedff. A third review worked the measured figures through the whole first
+release and showed five faults. The plan was fixed as the fourth column says.
+
+.. list-table:: Faults found in the review of the 2-core budgets
+   :header-rows: 1
+   :widths: 3 32 7 29 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 16
+     - A scan shift of the extracted 16-bit column over 24 cycles took 236 s at ss on one thread, because its 5 ps print step also capped the time step. Four columns at two corners need about 944 s on 2 cores against 6 minutes.
+     - high
+     - The scan test sets its largest time step from the edges it must resolve, is compared once with a 5 ps run, and its cost per run is measured and budgeted.
+     - Not built yet (``release:benches:column_scan``); it is the next issue's work.
+   * - 17
+     - Sign-off runs the project's own benches, so a bench put there falls inside sign-off's line. Sign-off less the faults' clean characterisation was 381 s, and the scan tests alone would bring it to about 30 minutes.
+     - high
+     - One line covers sign-off with every bench and fault that it runs, sized from measured time per check and per cell.
+     - The README's CI section gives sign-off's time on 2 cores with the driver bench and every fault, and the projection of the whole first release from it (``release:budget:ci``).
+   * - 18
+     - Constraint searches are three quarters of characterisation. Secant steps at four transients a point leave about 175 s per flop, sharing saves nothing when the drive bench repeats the whole constraint grid, and ``.lib ... tt`` costs 7 to 10 s per session.
+     - high
+     - The drive bench runs the other drive only at the first drive's final pass and fail points. Each session includes the corner's model files directly. The characterisation line is set from the levers' measured result.
+     - ``benches/characterisation_cost.py`` ran one point of each table kind of busk_sdff_1 and busk_clkdrv at tt both ways on 2026-12-20: every figure was the same, and loading took 0.4 to 1.0 s against 6.7 to 16.9 s with ``.lib``. At its setup, hold and pulse point the secant search and the bisection ended within 1 ps, with 27 against 44, 27 against 41 and 195 against 270 transients. Over the whole library the secant search moved no constraint of busk_sdff_1 by more than 0.92 ps. The drive bench runs busk_sdff_2 at busk_sdff_1's pass and fail points only, and took 39 of 104 points in ``make views`` of 2026-12-20 (``doc/characterisation.rst``, ``tests/test_benches.py``).
+   * - 19
+     - After sedff and the scan tests CI would take about 50 minutes on 2 cores, and the X4 drives and sdffr's recovery and removal add about 28 more.
+     - medium
+     - The budget is checked against a projection of the whole first release at every step that adds cells, and the projection is printed.
+     - The README's CI section projects the whole first release from the 2-core run of this library, and ``release:budget:ci`` gives the figure and the largest step.
+   * - 20
+     - Two searches that each end with a pass and a fail 1 ps apart can put drives 0.3 ps apart 1.1 ps apart, and drives 1.9 ps apart 0.95 ps apart, so sharing is refused when safe and granted when the second drive fails its own setup.
+     - medium
+     - The other drive must pass at the shared pass point and fail at the shared fail point, which proves its value to the same 1 ps.
+     - ``busk.characterise.shared_table`` takes a point only where busk_sdff_2 passes at busk_sdff_1's pass in every side state and fails at its fail in one. ``tests/test_benches.py`` shares at equal thresholds, searches a drive 2 ps slower and one 2 ps faster, tries the side states in either order, and shares or searches a pulse width.
 
 Cases from a second review of the plan
 --------------------------------------
@@ -151,8 +194,8 @@ rule given here when it is built. The driver bench and the clock energy are buil
      - ``release:energy:busk_sdff_1``
    * - The driver's skew limit covers only CLK rise against CLKB fall. The two branches differ, so the other edge can overlap master and slave gates even when the first one is matched.
      - The same skew limits apply to CLK fall against CLKB rise. Both edges are measured with the driver loaded by the extracted 16-bit column.
-     - built in ``benches/clkdrv.sp``; not met (-55.5 ps at tt, -139.4 ps at ss)
-     - ``busk:spec:fall_skew_tt``, ``busk:spec:fall_skew_ss``
+     - built in ``benches/clkdrv.sp``; met at ss (-38.4 to -5.5 ps), not met at tt (32.4 ps)
+     - ``busk:spec:fall_skew_tt``
    * - Liberty setup and hold assume that CLK and CLKB switch together, while the driver may skew them by up to its limit. Timing analysis sees only CLK, so the extra margin is never checked.
      - Setup and hold are simulated at the driver's skew limit in both directions, and the worst increase at each corner is published as a required clock uncertainty.
      - not built yet

@@ -475,12 +475,11 @@ and the configuration has no goal.
 busk_sdff_2 was added after that run. In a trial run of ``signoff run
 signoff/busk.toml --only
 drc,abutment,lvs,pex,lef,original,logic,routed,liberty,arcs -j 3`` of
-2026-12-20, with a Liberty holding busk_sdff_2 written by the present
-characteriser into ``lib/``, it passed every check that it was given, as the
-table below lists. That Liberty is not committed yet. Until ``make views``
-writes it, sign-off's liberty and rebuilt checks fail for busk_sdff_2 and
-``make block`` stops in synthesis (row ``release:views:busk_sdff_2_liberty``
-of ``signoff/pending``).
+2026-12-20, with a Liberty holding busk_sdff_2 in ``lib/``, it passed every
+check that it was given, as the table below lists. The whole ``signoff run
+signoff/busk.toml`` of 2026-12-20 on commit 54c1373, with the committed
+Liberty of both drives, passed the same checks, and the rebuilt and faults
+checks too.
 
 .. list-table:: Sign-off checks of busk_sdff_2, trial run of 2026-12-20
    :header-rows: 1

@@ -19,7 +19,7 @@ The cells that a full build writes are listed in `spec/library.toml`.
 
 ## Slices and columns
 
-Every cell is drawn and passes the drc, lvs, pex, lef, logic and rebuilt checks of sign-off. The row cells pass abutment, and every cell with devices passes original. `busk_sdff_1`, `busk_clkdrv` and `busk_endcap` pass the liberty and arcs checks at both corners. Sign-off's original check does not compare a cell without devices, so the end cap is compared with the kit by the project's own `python -m busk.original`, and that item stays on `signoff/pending` as a `tool:` row. Every row cell also routes in `busk_block` and passes sign-off's routed check (see Routed block). The clock driver misses six slew rows and one skew row in its own bench (see below). `busk_sdff_2` and `busk_sdff_2_col16` were added after that run. They passed every check of a trial run with a Liberty from the present characteriser, but that Liberty is not in `lib/` yet, so the build writes `verilog/busk_sdff_2.v` without a specify block, and sign-off's liberty and rebuilt checks and `make block` fail until `make views` writes it (`release:views:busk_sdff_2_liberty` in `signoff/pending`). The areas are from `signoff run signoff/busk.toml` of 2026-12-20 on commit 8164aa8, after the slice's data path and the driver were sized, and the kit flop's figures from the PDK's LEF and SPICE netlist.
+Every cell is drawn and passes the drc, lvs, pex, lef, logic and rebuilt checks of sign-off. The row cells pass abutment, and every cell with devices passes original. `busk_sdff_1`, `busk_sdff_2`, `busk_clkdrv` and `busk_endcap` pass the liberty and arcs checks at both corners. Sign-off's original check does not compare a cell without devices, so the end cap is compared with the kit by the project's own `python -m busk.original`, and that item stays on `signoff/pending` as a `tool:` row. Every row cell also routes in `busk_block` and passes sign-off's routed check (see Routed block). The clock driver misses six slew rows and one skew row in its own bench (see below). These verdicts are from `signoff run signoff/busk.toml` of 2026-12-20 on commit 54c1373, which ended `SIGNOFF OPEN busk (not signed off): 12 passed; open: spec; not applicable: lock, goals`. The areas of `busk_sdff_1` and its column are from the run of 2026-12-20 on commit 8164aa8, after the slice's data path and the driver were sized, those of `busk_sdff_2` and its column from its LEF, and the kit flop's figures from the PDK's LEF and SPICE netlist.
 
 | Cell | Size (um) | Area (um2) | Per bit (um2) | Transistors |
 |---|---|---|---|---|
