@@ -548,11 +548,11 @@ def drive_of(cell: str) -> int:
 
 
 def source_of(cell: str, cells) -> str:
-    """The first drive of the cell's flop kind among cells, when the cell is a further drive of it."""
+    """The least drive of the cell's flop kind among cells, when the cell is a further drive of it."""
     kind = kind_of(cell)
     if kind in ("clkdrv", "endcap"):
         return ""
-    first = next(other for other in cells if kind_of(other) == kind)
+    first = min((other for other in cells if kind_of(other) == kind), key=drive_of)
     return "" if first == cell else first
 
 

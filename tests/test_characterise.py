@@ -235,3 +235,21 @@ def test_tables_of_each_kind():
     assert sorted(flop[4:]) == sorted(f"{kind}_{pin}" for pin in ("D", "SI", "SE") for kind in ("setup", "hold"))
     assert characterise.table_names("busk_clkdrv") == ["arcs", "pins"]
     assert characterise.table_names("busk_endcap") == []
+
+
+@pytest.mark.parametrize("cells", [["busk_sdff_1", "busk_sdff_2", "busk_clkdrv"], ["busk_clkdrv", "busk_sdff_2", "busk_sdff_1"]])
+def test_a_further_drive_takes_the_least_drive_in_either_order(cells):
+    print(f"sharing: cells in the order {cells}")
+    assert characterise.source_of("busk_sdff_2", cells) == "busk_sdff_1"
+    assert characterise.source_of("busk_sdff_1", cells) == ""
+    assert characterise.source_of("busk_clkdrv", cells) == ""
+    assert characterise.source_of("busk_sdff_2", ["busk_sdff_2"]) == ""
+
+
+def test_jobs_scale_the_loads_by_the_drive_and_name_the_source():
+    print("jobs: busk_sdff_2's delay tables run at twice the X1 loads, and its constraint tables name busk_sdff_1")
+    settings = characterise.load_settings()
+    jobs = {job.table: job for job in characterise.jobs_of("busk_sdff_2", "sdff", settings.corners[0], Path("f"), Path("d"), settings, "busk_sdff_1")}
+    assert jobs["clock_to_q"].settings.loads == tuple(2 * load for load in settings.loads)
+    assert jobs["clock_to_q"].source == "" and jobs["pins"].source == ""
+    assert {table for table, job in jobs.items() if job.source == "busk_sdff_1"} == set(characterise.SHAREABLE)
