@@ -253,3 +253,30 @@ def test_jobs_scale_the_loads_by_the_drive_and_name_the_source():
     assert jobs["clock_to_q"].settings.loads == tuple(2 * load for load in settings.loads)
     assert jobs["clock_to_q"].source == "" and jobs["pins"].source == ""
     assert {table for table, job in jobs.items() if job.source == "busk_sdff_1"} == set(characterise.SHAREABLE)
+
+
+def test_predict_moves_a_found_point_by_the_steps_seen():
+    print("predict: a start from the points found so far")
+    assert characterise.predict({}, (True, "a", 1, 1), 0.3) == (0.3, False)
+    known = {(True, "a", 1, 1): 100.0, (True, "a", 1, 2): 160.0, (True, "a", 2, 1): 130.0}
+    # Both steps are known from pairs that differ in one factor alone
+    assert characterise.predict(known, (True, "a", 2, 2), 0.0) == (190.0, True)
+    # A side state never seen has no step, so the start is a guess
+    start, sure = characterise.predict(known, (True, "b", 1, 1), 0.0)
+    assert not sure and start == 100.0
+
+
+def test_predict_prefers_the_latest_of_equal_points():
+    print("predict: two points one unknown step away, in either order")
+    for first, second in ((100.0, 200.0), (200.0, 100.0)):
+        known = {(True, "a"): first, (True, "b"): second}
+        assert characterise.predict(known, (True, "c"), 0.0) == (second, False)
+
+
+def test_bisection_for_comparison_returns_its_last_fail():
+    print("find: the bisection of the earlier search ends with a pass and the fail below it")
+    settings = characterise.load_settings()
+    bracket = characterise.find(lambda value: -1.0 if value >= 88.8e-12 else 1.0, 0.0, settings, method="bisection")
+    assert bracket.failing < 88.8e-12 <= bracket.passing <= bracket.failing + settings.resolution
+    with pytest.raises(CharacterisationError, match="no search method"):
+        characterise.find(lambda value: -1.0, 0.0, settings, method="golden")

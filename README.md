@@ -199,19 +199,44 @@ Generation is deterministic. `tests/test_rebuild.py` builds the library twice an
 
 ## CI
 
-CI runs `.ci/run` from a fresh clone. The script first installs `patch` from Debian's packages where it is missing, then checks that `python3.11`, `make`, `timeout`, `patch`, Magic, Netgen, KLayout, ngspice, Icarus Verilog (`iverilog` and `vvp`), Yosys, OpenROAD and `signoff` are on the PATH, that `$PDK_ROOT/sky130A` exists and that `$FLOW_HOME` holds OpenROAD-flow-scripts' Makefile, and stops with one line that names whatever is missing. It then runs `make build/built` (venv and layout build), `make` (characterisation), `make block` (the routed block) and `make check`, prints `signoff/pending`, and prints the time of each step and the total. A run of commit 85376f3 on a clean clone with an empty HOME, held to cores 0 and 1 of this 8-core machine with `taskset -c 0,1`, took the times below. The earlier 2-core run of commit dfd9d2a, before the slice and the driver were sized, is given beside it.
+CI runs `.ci/run` from a fresh clone. The script first installs `patch` from Debian's packages where it is missing, then checks that `python3.11`, `make`, `timeout`, `patch`, Magic, Netgen, KLayout, ngspice, Icarus Verilog (`iverilog` and `vvp`), Yosys, OpenROAD and `signoff` are on the PATH, that `$PDK_ROOT/sky130A` exists and that `$FLOW_HOME` holds OpenROAD-flow-scripts' Makefile, and stops with one line that names whatever is missing. It then runs `make build/built` (venv and layout build), `make` (characterisation), `make block` (the routed block) and `make check`, prints `signoff/pending`, and prints the time of each step and the total. CI is stopped with an error if it runs past 60 minutes.
 
-| Step | 2 cores, 85376f3 (s) | 2 cores, dfd9d2a (s) | Plan's line on 2 cores |
+A run of commit 5e2651e, with both sdff drives, both columns, the driver and the end cap, on a clean clone with an empty HOME, held to cores 0 and 1 of this 8-core machine with `taskset -c 0,1`, took the times below. It passed, and sign-off ended `SIGNOFF OPEN busk (not signed off): 12 passed; open: spec; not applicable: lock, goals`. The run of commit 85376f3, with one flop and one column, is given beside it.
+
+| Step | 2 cores, 5e2651e (s) | 2 cores, 85376f3 (s) | Plan's line on 2 cores |
 |---|---|---|---|
-| venv and build | 79 | 96 | 2 min |
-| characterisation | 605 | 730 | 18 min |
-| routed block | 87 | 97 | 3 min |
-| pytest | 408 | 632 | 3 min |
-| per-slice LVS | 3 | 5 | |
-| sign-off | 704 | 1646 | 24 min |
-| total | 1886 | 3207 | 50 min |
+| venv and build | 98 | 79 | 2 min |
+| characterisation | 1154 | 605 | 18 min |
+| routed block | 107 | 87 | 3 min |
+| pytest | 146 | 408 | 3 min |
+| per-slice LVS | 5 | 3 | |
+| sign-off | 1475 | 704 | 24 min |
+| total | 2986 | 1886 | 50 min; 30 min for this library |
 
-Sign-off's time fell because the dropped contact fault now reaches the extraction gate with one table at one corner, so its clean run no longer characterises the whole cell again. The total is within the plan's 50 minutes. pytest was over its 3 minutes in that run, because every library build took about 46 s and the tests built the library or its slices about a dozen times. The tests now build the library, the lone clock driver, the rebuild's second library and the fault test's patched copy once per session, one after another in the background beside the other tests, and run the tests that read those builds last. With the faster generator, pytest alone took 177 s on cores 0 and 1 with `busk_sdff_2` in the library, against 600 s for the earlier tests in the same conditions, so `release:budget:ci` stays open in `signoff/pending` only until a full `.ci/run` confirms it. CI is stopped with an error if it runs past 60 minutes.
+Sign-off runs its checks side by side, so their times overlap. In the run of 5e2651e they took: logic 1087 s, arcs 1087 s, spec (the driver bench) 589 s, faults 384 s, abutment 90 s, routed 86 s, drc 59 s, and 15 s or less each for the rest. The logic check's time is mostly the two columns: one column at one corner is about 330 s of one core, and the 2 ns step that each column now takes in `signoff/busk.toml` (over twice its slowest CK to Q at ss, 854 ps) saved only about 5 % of it, because sign-off shortens its time step with the vector. Sign-off writes its own options (KLU, Gear, `reltol`, `trtol`) after `spice.options` in every deck, so an option that it sets cannot be changed there: `method=trap` was tried on the logic check, and the written deck still ran Gear, so no option is kept.
+
+Characterisation printed 4658 transients: 2619 for busk_sdff_1, 1983 for busk_sdff_2, which takes busk_sdff_1's constraint tables where the drive bench allows, and 56 for the driver. busk_sdff_1 alone took 3486 before the secant search (`doc/characterisation.rst` gives each table before and after). pytest fell from 408 s to 146 s because each library build is faster with the same output, and the tests now build the library, the lone clock driver, the rebuild's second library and the fault test's patched copy once per session, one after another in the background beside the other tests, and run the tests that read those builds last.
+
+The run misses the issue's 30 minutes for this library by 20 minutes, and characterisation alone is over the plan's 18 minutes for the whole release (`release:budget:ci` and `release:budget:characterisation` in `signoff/pending`).
+
+### Projection of the whole first release on 2 cores
+
+The first release has eight flop cells (sdff X1, X2 and X4; sedff X1, X2 and X4; edff X1; sdffr X1), the driver, the end cap, the tie slice, four columns and the scan test of each column at two corners. The projection below scales each step of the 2-core run of 5e2651e by the work that the release adds. It is an estimate, not a run: the sizes of the new kinds are counted from their inputs, not from drawn cells.
+
+- Characterisation takes 0.248 s of the step per transient. A kind with its own tables costs busk_sdff_1's 2619 transients, scaled by its state count: sedff and sdffr have four inputs against three, which doubles the side states of the delay, pin and leakage tables and about doubles the data edges of the pulse table, so each is taken as twice busk_sdff_1 (sdffr with 400 more for recovery and removal), and edff with two inputs as 0.6 times. A further drive costs busk_sdff_2's 1983, doubled for sedff. That is 27,000 transients, 5.8 times this run.
+- Sign-off's 1475 s on 2 cores are about 2950 s of core time. They are split here as 1420 s for logic (1320 of them the two columns at two corners), 600 for arcs, 300 for the driver bench, 330 for the faults and 300 for the rest; sign-off does not print core time per check, so this split is an assumption, not a reading. Logic grows with the columns (4 against 2) and arcs with the flop cells (11.6 sdff-sized cells against 2, with sedff and sdffr counted double and edff as 0.6). The scan tests add 8 runs of a column, each taken at the 330 s that one column at one corner costs in the logic check, and the faults one LVS for the sedff D and SI fault. The rest is taken twice over for the larger library. That is about 10,100 s of core time.
+
+| Step | 2 cores, 5e2651e (s) | whole first release, projected (s) |
+|---|---|---|
+| venv and build | 98 | 150 |
+| characterisation | 1154 | 6700 |
+| routed block | 107 | 150 |
+| pytest | 146 | 220 |
+| per-slice LVS | 5 | 10 |
+| sign-off | 1475 | 5100 |
+| total | 2986 | 12330, about 3.4 hours |
+
+The whole first release would take about three and a half times CI's 60 minutes on 2 cores, and its largest step is characterisation. The levers of the plan are built and measured here: the corner's model files are included directly, the secant search takes 25 % fewer transients per flop, and a further drive takes the first drive's constraints at 39 of 104 points. They fall far short of the plan's 330 s of one core per flop kind and 250 s per further drive: the step's 2308 s of core time, shared out by transients, give busk_sdff_1 about 1300 s and busk_sdff_2 about 980 s in this run. `release:budget:ci` holds the figure, and the plan's Budgets section needs a new decision before more flops come.
 
 Caches are kept in a temporary folder, so the script works with an empty HOME. You can run it the way CI does:
 
