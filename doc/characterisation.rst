@@ -503,39 +503,260 @@ slice, the driver, the column or the benches change.
 Time
 ----
 
-On this machine (8 cores, 8 workers) the whole library takes about 4 minutes
-from extraction to both Liberty files. The ``make views`` run of 2026-12-20
-after the slice and the driver were sized took 265 s. Each table is one
-session, so the time per cell and corner below, from the same run, is the sum
-over its tables on one thread each.
+Every table prints its transients and the seconds of its session when it
+ends, and the run ends with the sums per table, per cell and in all::
 
-.. list-table::
+   busk_sdff_1 lay_tt_025C_1v80 setup_D: 96 transients in 45.8 s
+   cost: busk_sdff_1 setup_D: 194 transients, 93 s over 2 corners
+   cost: busk_sdff_1: 2619 transients, 1311 s
+   cost: all: 4658 transients, 2416 s of one-thread sessions
+
+The table gives both corners of each table in two CI runs on this machine's
+8 cores, with 8 workers: before the secant search and the drive bench (commit
+9bf913f, which had no busk_sdff_2) and after them (commit bbac814). The seconds
+are those of each session while the others ran beside it, so they add up to
+more than the core time. The transients are exact.
+
+.. list-table:: Transients and session seconds of each table, both corners together
    :header-rows: 1
 
    * - Cell
-     - Corner
-     - Transients
-     - Time
+     - Table
+     - Before: CI run of 9bf913f
+     - After: CI run of bbac814
    * - busk_sdff_1
-     - lay_tt_025C_1v80
-     - 1693
-     - 628 s
+     - clock_to_q
+     - 200, 171 s
+     - 200, 168 s
    * - busk_sdff_1
-     - lay_ss_100C_1v60
-     - 1793
-     - 607 s
+     - pins
+     - 320, 103 s
+     - 320, 109 s
+   * - busk_sdff_1
+     - leakage
+     - 64, 10 s
+     - 64, 11 s
+   * - busk_sdff_1
+     - pulse
+     - 669, 284 s
+     - 667, 315 s
+   * - busk_sdff_1
+     - setup_D
+     - 339, 161 s
+     - 194, 93 s
+   * - busk_sdff_1
+     - hold_D
+     - 346, 190 s
+     - 198, 111 s
+   * - busk_sdff_1
+     - setup_SI
+     - 338, 154 s
+     - 198, 94 s
+   * - busk_sdff_1
+     - hold_SI
+     - 348, 178 s
+     - 208, 117 s
+   * - busk_sdff_1
+     - setup_SE
+     - 432, 197 s
+     - 280, 132 s
+   * - busk_sdff_1
+     - hold_SE
+     - 430, 210 s
+     - 290, 161 s
+   * - busk_sdff_1
+     - all tables
+     - 3486, 1658 s
+     - 2619, 1311 s
+   * - busk_sdff_2
+     - clock_to_q
+     - not built
+     - 200, 182 s
+   * - busk_sdff_2
+     - pins
+     - not built
+     - 320, 97 s
+   * - busk_sdff_2
+     - leakage
+     - not built
+     - 64, 10 s
+   * - busk_sdff_2
+     - pulse
+     - not built
+     - 447, 220 s
+   * - busk_sdff_2
+     - setup_D
+     - not built
+     - 130, 71 s
+   * - busk_sdff_2
+     - hold_D
+     - not built
+     - 125, 77 s
+   * - busk_sdff_2
+     - setup_SI
+     - not built
+     - 125, 70 s
+   * - busk_sdff_2
+     - hold_SI
+     - not built
+     - 138, 91 s
+   * - busk_sdff_2
+     - setup_SE
+     - not built
+     - 224, 121 s
+   * - busk_sdff_2
+     - hold_SE
+     - not built
+     - 210, 131 s
+   * - busk_sdff_2
+     - all tables
+     - not built
+     - 1983, 1068 s
    * - busk_clkdrv
-     - lay_tt_025C_1v80
-     - 28
-     - 12 s
+     - pins
+     - 6, 2 s
+     - 6, 3 s
    * - busk_clkdrv
-     - lay_ss_100C_1v60
-     - 28
-     - 12 s
+     - arcs
+     - 50, 29 s
+     - 50, 34 s
+   * - busk_clkdrv
+     - all tables
+     - 56, 31 s
+     - 56, 37 s
 
-The sessions add up to 1259 s, which on 2 cores is about 10.5 minutes for one
-flop and the driver, against the plan's 18 minutes for eight flop cells and the driver. The
-characterisation budget line is therefore not met
-(``release:budget:characterisation``). The six setup and hold tables take
-about two thirds of the time, and the clock pulse table, now searched over 12 data
-edges, takes 211 s.
+The secant search took 39 % fewer transients over busk_sdff_1's setup and hold
+tables (1368 against 2233). The pulse table is searched over 12 data edges
+whose widths differ by up to 50 ps between neighbours, so its starts are poor
+and it saves nothing. busk_sdff_2's constraint tables took busk_sdff_1's value
+at 39 of 104 points (37 %) and cost 952 transients against busk_sdff_1's 1368;
+at the other points busk_sdff_2 passes or fails 1 ps away from busk_sdff_1,
+because its stronger output stage loads the slave latch. The delay, pin and
+leakage tables, 584 transients a flop, are not shared.
+
+Characterisation took 383 s on 8 cores in the CI run of bbac814 and 1154 s on
+2 cores in the CI run of 5e2651e (``taskset -c 0,1``), against 254 s and 605 s
+for busk_sdff_1 and the driver alone before. The 1154 s are about 2308 s of
+core time, which is over the plan's 18 minutes on 2 cores for the whole release,
+so ``release:budget:characterisation`` stays open. The README projects the
+whole first release from that run.
+
+Model loading and the two searches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/characterisation_cost.py`` checks the two choices that save most
+time, at one point of each table kind of busk_sdff_1 and busk_clkdrv at tt. It
+runs each table once with the corner's model files included directly, as
+characterisation does, and once with the kit's ``.lib ... tt`` section, and
+every figure must be the same. It then runs the setup, hold and pulse point by
+the secant search and by the bisection from a 20 ps step that the secant
+search replaced, and the two must end within 1 ps. It exits with status 1 and
+names each figure that differs. Run it after ``make build/built``::
+
+   PYTHONPATH=. .venv/bin/python benches/characterisation_cost.py --workers 4
+
+The run of 2026-12-20 on commit 8b5c7c7 (4 workers) printed the tables
+below and ended with status 0. Every figure was the same to the last printed
+digit both ways, and loading the models took under 1 s against 7 to 10 s.
+
+.. list-table:: One point of each table kind, tt, models loaded two ways
+   :header-rows: 1
+
+   * - Cell
+     - Table
+     - Figures
+     - Load, files included (s)
+     - Load, ``.lib`` section (s)
+     - Largest relative difference
+   * - busk_sdff_1
+     - clock_to_q
+     - 12
+     - 0.5
+     - 7.2
+     - 0
+   * - busk_sdff_1
+     - pins
+     - 40
+     - 0.6
+     - 7.2
+     - 0
+   * - busk_sdff_1
+     - leakage
+     - 32
+     - 0.6
+     - 7.1
+     - 0
+   * - busk_sdff_1
+     - setup_D
+     - 2
+     - 0.4
+     - 7.3
+     - 0
+   * - busk_sdff_1
+     - hold_D
+     - 2
+     - 0.4
+     - 8.3
+     - 0
+   * - busk_sdff_1
+     - pulse
+     - 2
+     - 0.4
+     - 8.1
+     - 0
+   * - busk_clkdrv
+     - arcs
+     - 24
+     - 0.4
+     - 9.5
+     - 0
+   * - busk_clkdrv
+     - pins
+     - 4
+     - 0.5
+     - 7.3
+     - 0
+
+.. list-table:: The same points by the secant search and by bisection, tt, 0.04 ns slews
+   :header-rows: 1
+
+   * - Table
+     - Edge or pulse
+     - Secant (ps)
+     - Bisection (ps)
+     - Transients of the table, secant / bisection
+   * - setup_D
+     - D rising
+     - 232.8
+     - 232.5
+     - 27 / 44
+   * - setup_D
+     - D falling
+     - 367.6
+     - 366.9
+     - 27 / 44
+   * - hold_D
+     - D rising
+     - -123.9
+     - -124.4
+     - 27 / 41
+   * - hold_D
+     - D falling
+     - -201.1
+     - -201.9
+     - 27 / 41
+   * - pulse
+     - high
+     - 152.8
+     - 152.5
+     - 195 / 270
+   * - pulse
+     - low
+     - 203.7
+     - 203.7
+     - 195 / 270
+
+Each search ends with a pass and a failure at most 1 ps apart, so two searches
+of the same point may end up to 1 ps apart, as here. Over the whole library
+the secant search moved no constraint of busk_sdff_1 by more than 0.92 ps
+from the Liberty of commit 9bf913f, and changed no other figure.

@@ -221,6 +221,28 @@ shared contact to stitch line B, as in busk_sdff_1.
    * - Generation, median of ``make bench-generate``
      - 13.3 s
      - 0.6 s
+   * - CLK to Q, rise / fall, 0.04 ns slew and 6 fF, tt
+     - 255 / 185 ps
+     - 237 / 188 ps
+   * - CLK to Q, rise / fall, 0.04 ns slew and twice the X1 load (12 fF), tt
+     -
+     - 260 / 202 ps
+   * - CLK to Q, rise / fall, 0.04 ns slew and 6 fF, ss
+     - 413 / 291 ps
+     - 389 / 295 ps
+   * - CLK and CLKB capacitance, tt
+     - 4.34 / 4.28 fF
+     - 4.34 / 4.28 fF
+
+The CLK to Q figures are read from the committed Liberty of 2026-12-20
+(commit 54c1373). busk_sdff_2's delay tables run at twice the X1 loads, so
+its figures at 6 fF are interpolated along the load between its 4 and 12 fF
+points. sky130_fd_sc_hd__sdfxtp_2 is 22 sites (10.12 x 2.72 um, 27.53 um2).
+busk_sdff_2 takes busk_sdff_1's setup, hold and pulse width at the points
+where the drive bench allows (``doc/characterisation.rst``). The X2 falling
+edge at 6 fF is 3 ps slower than X1's. busk_sdff_2 was not sized on its own:
+its slave inverter, sized for one output finger, drives two, which is the
+likely cause, though no run has tried a wider slave inverter.
 
 The placement search run on the X2 netlist itself, at the same effort, finds
 no order that routes. In a library build busk_sdff_2 takes the order that
