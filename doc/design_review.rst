@@ -162,7 +162,7 @@ release and showed five faults. The plan was fixed as the fourth column says.
      - Constraint searches are three quarters of characterisation. Secant steps at four transients a point leave about 175 s per flop, sharing saves nothing when the drive bench repeats the whole constraint grid, and ``.lib ... tt`` costs 7 to 10 s per session.
      - high
      - The drive bench runs the other drive only at the first drive's final pass and fail points. Each session includes the corner's model files directly. The characterisation line is set from the levers' measured result.
-     - ``benches/characterisation_cost.py`` ran one point of each table kind of busk_sdff_1 and busk_clkdrv at tt both ways on 2026-12-20: every figure was the same, and loading took 0.4 to 1.0 s against 6.7 to 16.9 s with ``.lib``. At its setup, hold and pulse point the secant search and the bisection ended within 1 ps, with 27 against 44, 27 against 41 and 195 against 270 transients. Over the whole library the secant search moved no constraint of busk_sdff_1 by more than 0.92 ps. The drive bench runs busk_sdff_2 at busk_sdff_1's pass and fail points only, and took 39 of 104 points in ``make views`` of 2026-12-20 (``doc/characterisation.rst``, ``tests/test_benches.py``).
+     - ``benches/characterisation_cost.py`` ran one point of each table kind of busk_sdff_1 and busk_clkdrv at tt both ways on 2026-12-20 (commit 8b5c7c7): every figure was the same, and loading took 0.4 to 0.6 s against 7.1 to 9.5 s with ``.lib``. At its setup, hold and pulse point the secant search and the bisection ended within 1 ps, with 27 against 44, 27 against 41 and 195 against 270 transients. Over the whole library the secant search moved no constraint of busk_sdff_1 by more than 0.92 ps. The drive bench runs busk_sdff_2 at busk_sdff_1's pass and fail points only, and took 39 of 104 points in ``make views`` of 2026-12-20 (``doc/characterisation.rst``, ``tests/test_benches.py``).
    * - 19
      - After sedff and the scan tests CI would take about 50 minutes on 2 cores, and the X4 drives and sdffr's recovery and removal add about 28 more.
      - medium

@@ -201,17 +201,17 @@ Generation is deterministic. `tests/test_rebuild.py` builds the library twice an
 
 CI runs `.ci/run` from a fresh clone. The script first installs `patch` from Debian's packages where it is missing, then checks that `python3.11`, `make`, `timeout`, `patch`, Magic, Netgen, KLayout, ngspice, Icarus Verilog (`iverilog` and `vvp`), Yosys, OpenROAD and `signoff` are on the PATH, that `$PDK_ROOT/sky130A` exists and that `$FLOW_HOME` holds OpenROAD-flow-scripts' Makefile, and stops with one line that names whatever is missing. It then runs `make build/built` (venv and layout build), `make` (characterisation), `make block` (the routed block) and `make check`, prints `signoff/pending`, and prints the time of each step and the total. CI is stopped with an error if it runs past 60 minutes.
 
-A run of commit 5e2651e, with both sdff drives, both columns, the driver and the end cap, on a clean clone with an empty HOME, held to cores 0 and 1 of this 8-core machine with `taskset -c 0,1`, took the times below. It passed, and sign-off ended `SIGNOFF OPEN busk (not signed off): 12 passed; open: spec; not applicable: lock, goals`. The run of commit 85376f3, with one flop and one column, is given beside it.
+A run of commit 5e2651e, with both sdff drives, both columns, the driver and the end cap, on a clean clone with an empty HOME, held to cores 0 and 1 of this 8-core machine with `taskset -c 0,1`, took the times below. It passed, and sign-off ended `SIGNOFF OPEN busk (not signed off): 12 passed; open: spec; not applicable: lock, goals`. The run of commit 85376f3, with one flop and one column, is given beside it, and so is a run of commit bbac814 on all 8 cores, which differs from 5e2651e only in which drive a further drive takes its tables from when the cells are given out of order; it passed with the same verdict.
 
-| Step | 2 cores, 5e2651e (s) | 2 cores, 85376f3 (s) | Plan's line on 2 cores |
-|---|---|---|---|
-| venv and build | 98 | 79 | 2 min |
-| characterisation | 1154 | 605 | 18 min |
-| routed block | 107 | 87 | 3 min |
-| pytest | 146 | 408 | 3 min |
-| per-slice LVS | 5 | 3 | |
-| sign-off | 1475 | 704 | 24 min |
-| total | 2986 | 1886 | 50 min; 30 min for this library |
+| Step | 2 cores, 5e2651e (s) | 2 cores, 85376f3 (s) | Plan's line on 2 cores | 8 cores, bbac814 (s) |
+|---|---|---|---|---|
+| venv and build | 98 | 79 | 2 min | 116 |
+| characterisation | 1154 | 605 | 18 min | 383 |
+| routed block | 107 | 87 | 3 min | 111 |
+| pytest | 146 | 408 | 3 min | 200 |
+| per-slice LVS | 5 | 3 |  | 5 |
+| sign-off | 1475 | 704 | 24 min | 898 |
+| total | 2986 | 1886 | 50 min; 30 min for this library | 1714 |
 
 Sign-off runs its checks side by side, so their times overlap. In the run of 5e2651e they took: logic 1087 s, arcs 1087 s, spec (the driver bench) 589 s, faults 384 s, abutment 90 s, routed 86 s, drc 59 s, and 15 s or less each for the rest. The logic check's time is mostly the two columns: one column at one corner is about 330 s of one core, and the 2 ns step that each column now takes in `signoff/busk.toml` (over twice its slowest CK to Q at ss, 854 ps) saved only about 5 % of it, because sign-off shortens its time step with the vector. Sign-off writes its own options (KLU, Gear, `reltol`, `trtol`) after `spice.options` in every deck, so an option that it sets cannot be changed there: `method=trap` was tried on the logic check, and the written deck still ran Gear, so no option is kept.
 
