@@ -28,7 +28,7 @@ under ``release`` are the project's own list of parts that are not built yet.
      - On 2 cores, 8 min of characterisation becomes 32 min and leaves 28 min for every other step. A 16-bit kit scan chain over 40 cycles took 274 s at a 5 ps step, and the scan test needs 16 such runs.
      - high
      - CI has a budget for each step on 2 cores. The kit reference is measured once by ``make kit-reference`` and committed as a short report, and CI reruns one point of it. The dropped contact fault characterises only the damaged cell.
-     - ``.ci/run`` prints the time of each step, characterisation as a step of its own. Characterisation of one flop and the driver took 605 s on 2 cores in the CI run of commit 85376f3, over its share of the 18 minute line, so ``release:budget:characterisation`` stays open. The whole run took 1886 s on 2 cores, within the plan's 50 minutes, with pytest over its 3 minutes (``release:budget:ci``). The dropped contact fault (``dropped_contact_liberty``) runs ``make liberty CELLS=busk_sdff_1 CORNERS=lay_tt_025C_1v80 TABLES=leakage``, which stops at the extraction gate, so sign-off's clean run of it no longer characterises the whole cell a second time. ``make kit-reference`` measures the kit comparison once and commits it in ``doc/kit_reference.rst``, and ``tests/test_kit_reference.py`` reruns one point of it in CI in about 8 s. The column scan test is not built yet (``release:benches:column_scan``).
+     - ``.ci/run`` prints the time of each step, characterisation as a step of its own. Characterisation of both sdff drives and the driver took 1154 s on 2 cores in the CI run of commit 5e2651e, over the 18 minute line for the whole release, so ``release:budget:characterisation`` stays open. The whole run took 2986 s on 2 cores, within the plan's 50 minutes but over the 30 minutes set for this library (``release:budget:ci``), and the README projects the whole first release from it. The dropped contact fault (``dropped_contact_liberty``) runs ``make liberty CELLS=busk_sdff_1 CORNERS=lay_tt_025C_1v80 TABLES=leakage``, which stops at the extraction gate, so sign-off's clean run of it no longer characterises the whole cell a second time. ``make kit-reference`` measures the kit comparison once and commits it in ``doc/kit_reference.rst``, and ``tests/test_kit_reference.py`` reruns one point of it in CI in about 8 s. The column scan test is not built yet (``release:benches:column_scan``).
    * - 3
      - An sdff in row r and an sedff in row r+1, offset by one site, put CLKB of one on CLK of the other at the shared edge. DRC stays clean because the shapes merge, and routed LVS fails.
      - high
