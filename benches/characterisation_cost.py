@@ -18,7 +18,7 @@ import sys
 import time
 from pathlib import Path
 
-from busk import benches, characterise
+from busk import characterise
 from busk.benches import PS
 from busk.corners import MODEL_LIBRARY, Corner, model_lines
 from busk.spice import Session
@@ -81,18 +81,7 @@ def run(job: Run) -> tuple:
     corner = Corner.parse(job.settings.corners[0].name)
     with Session(Path(job.deck), Path(job.folder), limit=characterise.TRANSIENT_LIMIT) as session:
         loaded = time.monotonic() - started
-        if CELLS[job.cell] == "clkdrv":
-            bench = benches.DriverBench(session, benches.CLKDRV, corner.vdd)
-            result = characterise.DRIVER_TABLES[job.table](bench, job.settings)
-        else:
-            bench = benches.FlopBench(session, benches.SDFF, corner.vdd, job.settings.pushout, job.settings.limit)
-            table, _, pin = job.table.partition("_")
-            if table in ("setup", "hold"):
-                result = characterise.constraint_table(bench, job.settings, table, pin, method=job.method)
-            elif table == "pulse":
-                result = characterise.pulse_table(bench, job.settings, method=job.method)
-            else:
-                result = characterise.FLOP_TABLES[job.table](bench, job.settings)
+        result = characterise.run_table(session, CELLS[job.cell], job.table, job.settings, corner.vdd, method=job.method)
         count = session.count
     return job, flatten(result), loaded, count
 

@@ -228,22 +228,26 @@ def _run_job(job: Job) -> Outcome:
     corner = Corner.parse(job.corner)
     brackets, lines = {}, []
     with Session(Path(job.deck), Path(job.folder), limit=TRANSIENT_LIMIT) as session:
-        if job.kind == "clkdrv":
-            bench = benches.DriverBench(session, benches.CLKDRV, corner.vdd)
-            result = DRIVER_TABLES[job.table](bench, job.settings)
-        else:
+        if job.brackets is not None:
             bench = benches.FlopBench(session, benches.SDFF, corner.vdd, job.settings.pushout, job.settings.limit)
-            table, _, pin = job.table.partition("_")
-            if job.brackets is not None:
-                result = shared_table(bench, job, lines)
-            elif table in ("setup", "hold"):
-                result = constraint_table(bench, job.settings, table, pin, brackets)
-            elif table == "pulse":
-                result = pulse_table(bench, job.settings, brackets)
-            else:
-                result = FLOP_TABLES[job.table](bench, job.settings)
+            result = shared_table(bench, job, lines)
+        else:
+            result = run_table(session, job.kind, job.table, job.settings, corner.vdd, brackets)
         count = session.count
     return Outcome(job.cell, job.corner, job.table, result, count, time.monotonic() - started, brackets, lines)
+
+
+def run_table(session, kind: str, table: str, settings, vdd: float, brackets=None, method="secant") -> dict:
+    """Run one table of a cell in an open session; brackets, when given, gets each searched point's pass and fail."""
+    if kind == "clkdrv":
+        return DRIVER_TABLES[table](benches.DriverBench(session, benches.CLKDRV, vdd), settings)
+    bench = benches.FlopBench(session, benches.SDFF, vdd, settings.pushout, settings.limit)
+    check, _, pin = table.partition("_")
+    if check in ("setup", "hold"):
+        return constraint_table(bench, settings, check, pin, brackets, method)
+    if check == "pulse":
+        return pulse_table(bench, settings, brackets, method)
+    return FLOP_TABLES[table](bench, settings)
 
 
 # Drive bench: a further drive at the first drive's last pass and fail

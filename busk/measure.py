@@ -277,22 +277,23 @@ def _secant(seen, pair):
     return x0 - m0 * (x1 - x0) / (m1 - m0)
 
 
+def _nearest_zero(seen) -> list:
+    """The two values whose finite margins lie nearest zero, or fewer."""
+    return [x for _, x in sorted((abs(seen[x]), x) for x in seen if seen[x] is not None and math.isfinite(seen[x]))[:2]]
+
+
 def _slope(seen):
     """Slope of the margin between the two finite margins nearest zero, or None."""
-    known = sorted((abs(seen[x]), x) for x in seen if seen[x] is not None and math.isfinite(seen[x]))
-    if len(known) < 2 or known[0][1] == known[1][1]:
+    pair = _nearest_zero(seen)
+    if len(pair) < 2:
         return None
-    (x0, x1) = (known[0][1], known[1][1])
-    result = (seen[x1] - seen[x0]) / (x1 - x0)
+    result = (seen[pair[1]] - seen[pair[0]]) / (pair[1] - pair[0])
     return result if result < 0 else None
 
 
 def _crossing(seen, low, high):
     """Secant estimate of the crossing inside a bracket, from the two margins nearest zero."""
-    known = sorted((abs(seen[x]), x) for x in seen if seen[x] is not None and math.isfinite(seen[x]))
-    if len(known) < 2:
-        return None
-    estimate = _secant(seen, [known[0][1], known[1][1]])
+    estimate = _secant(seen, _nearest_zero(seen))
     if estimate is None or not low < estimate < high:
         return None
     return estimate
