@@ -15,11 +15,17 @@ from busk.generator import generate as generate_sticks
 from busk.sticks_text import read_text as read_sticks
 from busk.sticks_text import write_text as write_sticks
 from busk.sticks_svg import to_svg
+from busk.template import DEFAULT_PATH as DEFAULT_TEMPLATE
 from busk.template import load as load_template
 
 # Stamp every GDS with one fixed time, because gdstk writes the current time
 # by default and a rebuild must give the same bytes
 GDS_TIMESTAMP = datetime.datetime(2000, 1, 1, 0, 0, 0)
+
+# The defaults and the committed views belong to the checkout that holds
+# the package, so the command works from any folder
+REPOSITORY = Path(__file__).resolve().parents[1]
+DEFAULT_LIBRARY = REPOSITORY / "spec" / "library.toml"
 
 COMMITTED_FOLDERS = ("cdl", "sticks", "lef", "verilog")
 CDL_FILE = "cdl/busk.cdl"
@@ -93,6 +99,12 @@ def run(argv=None) -> int:
     requested = _requested(arguments, library)
     timing = verilog.read_timing()
 
+    # Make sure that every folder to be written takes files
+    _prepare_folder(out, "output folder")
+    if arguments.views:
+        for folder in COMMITTED_FOLDERS:
+            _prepare_folder(REPOSITORY / folder, "view folder")
+
     # Build every view in memory before the first file is written
     cells = [Cell(kind, drive, circuits.cell_name(kind, drive)) for kind, drive in requested]
     for cell in cells:
@@ -120,20 +132,20 @@ def run(argv=None) -> int:
         for path in written:
             relative = path.relative_to(out)
             if relative.parts[0] in COMMITTED_FOLDERS:
-                _replace(relative, lambda name, source=path: shutil.copyfile(source, name))
+                _replace(REPOSITORY / relative, lambda name, source=path: shutil.copyfile(source, name))
                 copied += 1
-        _say(f"busk: {copied} views copied into {', '.join(f'{folder}/' for folder in COMMITTED_FOLDERS)}")
+        _say(f"busk: {copied} views copied into {', '.join(f'{folder}/' for folder in COMMITTED_FOLDERS)} of {REPOSITORY}")
     return 0
 
 
 def _parser() -> argparse.ArgumentParser:
     parser = _Parser(prog="busk", description="Generate busk bit slices for sky130A.")
-    parser.add_argument("--template", default="spec/template.toml", help="slice template (default %(default)s)")
-    parser.add_argument("--library", default="spec/library.toml", help="library cell list (default %(default)s)")
+    parser.add_argument("--template", default=str(DEFAULT_TEMPLATE), help="slice template (default: spec/template.toml of the repository)")
+    parser.add_argument("--library", default=str(DEFAULT_LIBRARY), help="library cell list (default: spec/library.toml of the repository)")
     parser.add_argument("--out", default="build", help="output folder (default %(default)s)")
     parser.add_argument("--slice", metavar="KIND", help="build this slice only")
     parser.add_argument("--drive", metavar="N", help="drive of --slice, such as 1 or X1 (default: every drive)")
-    parser.add_argument("--views", action="store_true", help="copy cdl, sticks, lef and verilog views into the repository")
+    parser.add_argument("--views", action="store_true", help=f"copy cdl, sticks, lef and verilog views into the repository ({REPOSITORY})")
     return parser
 
 
@@ -320,6 +332,24 @@ def _top(library, name: str):
     if len(top) != 1:
         raise BuildError(f"layout of {name} has {len(top)} cells named {name}, expected 1")
     return top[0]
+
+
+def _prepare_folder(folder: Path, role: str) -> None:
+    # Create the folder and write a probe file into it, because a mode or a
+    # mount can refuse files where os.access says yes, as it does for root
+    created = [path for path in (folder, *folder.parents) if not path.exists()]
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        handle, probe = tempfile.mkstemp(dir=folder, prefix=".busk-", suffix=".probe")
+        os.close(handle)
+        os.unlink(probe)
+    except OSError as error:
+        for path in created:
+            try:
+                path.rmdir()
+            except OSError:
+                pass
+        raise UsageError(f"{folder}: cannot write the {role}: {error.strerror or error}") from error
 
 
 def _write_text(path: Path, text: str) -> Path:

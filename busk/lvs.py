@@ -398,7 +398,7 @@ def _record(folder: Path, name: str, text: str) -> None:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m busk.lvs", description="Run LVS on every busk slice.")
     parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to check (default: every slice of the library)")
-    parser.add_argument("--library", default="spec/library.toml", help="library cell list (default %(default)s)")
+    parser.add_argument("--library", default=str(LIBRARY), help="library cell list (default: spec/library.toml of the repository)")
     parser.add_argument("--build", default="build", help="build folder with gds/ (default %(default)s)")
     parser.add_argument("--out", default="build/lvs", help="folder for the runs (default %(default)s)")
     arguments = parser.parse_args(argv)

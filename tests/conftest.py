@@ -143,10 +143,24 @@ def show(result):
 
 
 def copy_inputs(folder):
-    # Give the build its own spec and typical Liberty, so that --views copies
-    # into this folder and not into the repository
-    shutil.copytree(REPOSITORY / "spec", folder / "spec")
-    shutil.copytree(REPOSITORY / "lib", folder / "lib")
+    # Give the build its own package, spec and typical Liberty, so that
+    # --views copies into this folder and not into the repository
+    for name in ("busk", "spec", "lib"):
+        shutil.copytree(REPOSITORY / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+
+
+def copy_steps(folder):
+    # Import the copy's package, which sends the views into the copy
+    environment = dict(os.environ, PYTHONPATH=str(folder))
+    return [([sys.executable, "-m", "busk", "--out", "build", "--views"], folder, environment)]
+
+
+def installed_steps(folder):
+    # Run the installed command from a folder outside the repository, as a
+    # new user would, with nothing on PYTHONPATH
+    environment = {name: value for name, value in os.environ.items() if name != "PYTHONPATH"}
+    command = Path(sys.executable).parent / "busk"
+    return [([str(command), "--slice", "clkdrv", "--out", "out"], folder, environment)]
 
 
 def strap_copy(folder):
@@ -174,8 +188,8 @@ def strap_steps(copy):
 
 # In the order that the tests first read them
 BACKGROUND = {
-    "clkdrv_build": Background("clkdrv", lambda folder: [busk_step(["--slice", "clkdrv", "--out", folder / "out"])]),
-    "library_build": Background("library", lambda folder: [busk_step(["--out", "build", "--views"], folder)], prepare=copy_inputs),
+    "clkdrv_build": Background("clkdrv", installed_steps),
+    "library_build": Background("library", copy_steps, prepare=copy_inputs),
     "strapped_copy": Background("strapped", strap_steps, prepare=strap_copy),
     "second_build": Background("second", lambda folder: [busk_step(["--out", folder / "build"])]),
 }
@@ -207,7 +221,7 @@ def start_background(request, tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def library_build(tmp_path_factory):
-    """The whole library, built with --views in a folder that holds copies of spec/ and lib/."""
+    """The whole library, built with --views in a folder that holds copies of busk/, spec/ and lib/."""
     (result,) = BACKGROUND["library_build"].wait(tmp_path_factory)
     show(result)
     folder = BACKGROUND["library_build"].folder
@@ -224,7 +238,7 @@ def second_build(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def clkdrv_build(tmp_path_factory):
-    """busk_clkdrv alone, built with --slice clkdrv into an empty folder."""
+    """busk_clkdrv alone, built by the installed busk command run from an empty folder outside the repository."""
     (result,) = BACKGROUND["clkdrv_build"].wait(tmp_path_factory)
     show(result)
     return SimpleNamespace(out=BACKGROUND["clkdrv_build"].folder / "out", result=result)

@@ -1,6 +1,9 @@
 """Command line tests."""
 
+import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -177,13 +180,76 @@ def test_one_slice(clkdrv_build):
     assert ".SUBCKT busk_clkdrv " in (out / "cdl" / "busk.cdl").read_text()
 
 
-def test_build_needs_the_typical_liberty(busk, tmp_path):
-    print("build: no lib/ in the working folder")
-    shutil.copytree(REPOSITORY / "spec", tmp_path / "spec")
-    result = busk("--out", "build", cwd=tmp_path)
+def test_one_slice_outside_the_repository(clkdrv_build):
+    print("build: installed busk command in", clkdrv_build.out.parent)
+    assert clkdrv_build.result.command.startswith(str(Path(sys.executable).parent / "busk") + " ")
+    assert REPOSITORY not in clkdrv_build.out.parents
+    assert not (clkdrv_build.out.parent / "spec").exists()
+
+
+def test_build_needs_the_typical_liberty(tmp_path):
+    print("build: a copy of the package with no lib/ beside it")
+    for name in ("busk", "spec"):
+        shutil.copytree(REPOSITORY / name, tmp_path / name, ignore=shutil.ignore_patterns("__pycache__"))
+    result = subprocess.run(
+        [sys.executable, "-m", "busk", "--out", "build"],
+        cwd=tmp_path, env=dict(os.environ, PYTHONPATH=str(tmp_path)), capture_output=True, text=True, timeout=300,
+    )
+    print(result.stdout, result.stderr)
     assert result.returncode != 0
-    assert "lib/busk__tt_025C_1v80.lib" in result.stderr
+    assert str(tmp_path / "lib" / "busk__tt_025C_1v80.lib") in result.stderr
     assert not (tmp_path / "build").exists()
+
+
+# Output folder
+
+def test_out_under_a_file(busk_inline, tmp_path):
+    blocker = tmp_path / "blocker"
+    blocker.write_text("keep\n")
+    out = blocker / "out"
+    result = busk_inline("--slice", "endcap", "--out", out)
+    assert result.returncode == 2
+    assert result.stderr.splitlines() == [f"busk: {out}: cannot write the output folder: Not a directory"]
+    assert result.stdout == ""
+    assert blocker.read_text() == "keep\n"
+    assert sorted(tmp_path.iterdir()) == [blocker]
+
+
+def without_file_permission_override(arguments):
+    # Drop the capabilities that let root write into any folder, so that a
+    # folder's mode holds for this run as it does for other users
+    return ["setpriv", "--bounding-set=-dac_override,-dac_read_search", "--inh-caps=-all", "--", *arguments]
+
+
+@pytest.mark.parametrize("where", ["below", "itself"])
+def test_out_in_a_read_only_folder(tmp_path, where):
+    locked = tmp_path / "locked"
+    locked.mkdir()
+    (locked / "old.txt").write_text("keep\n")
+    out = locked / "out" / "build" if where == "below" else locked
+    print("build: --out", out, "with", locked, "read-only")
+    locked.chmod(0o555)
+    try:
+        result = subprocess.run(
+            without_file_permission_override([sys.executable, "-m", "busk", "--slice", "endcap", "--out", str(out)]),
+            cwd=tmp_path, env=dict(os.environ, PYTHONPATH=str(REPOSITORY)), capture_output=True, text=True, timeout=300,
+        )
+    finally:
+        locked.chmod(0o755)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 2
+    assert result.stderr.splitlines() == [f"busk: {out}: cannot write the output folder: Permission denied"]
+    assert result.stdout == ""
+    assert sorted(path.name for path in locked.iterdir()) == ["old.txt"]
+
+
+def test_probe_refuses_a_read_only_folder(tmp_path):
+    print("probe: the permission override is dropped for the read-only tests")
+    locked = tmp_path / "locked"
+    locked.mkdir(mode=0o555)
+    script = "import os, sys\ntry:\n    os.mkdir(sys.argv[1])\nexcept PermissionError:\n    sys.exit(3)\n"
+    result = subprocess.run(without_file_permission_override([sys.executable, "-c", script, str(locked / "x")]), capture_output=True, text=True)
+    assert result.returncode == 3, result.stderr
 
 
 def test_views_copied(library_build):

@@ -35,6 +35,15 @@ Every cell is drawn and passes the drc, lvs, pex, lef, logic and rebuilt checks 
 
 busk checks its inputs before it writes anything. A bad option, an unknown slice, a drive that the slice does not have, or a template or library file that does not load makes `busk` exit with status 2 and print one line that starts with `busk:`, and nothing is written.
 
+You can run the installed `busk` command (`.venv/bin/busk`) from any folder. It reads `spec/template.toml`, `spec/library.toml` and `lib/busk__tt_025C_1v80.lib` from the checkout that holds the package, and `--template` and `--library` take other files. `--out` is relative to your current folder, and `--views` copies into the checkout. For one slice:
+
+```sh
+cd /tmp
+/path/to/busk/.venv/bin/busk --slice sdff --drive 1 --out sdff_1
+```
+
+The output folder is created and a probe file is written into it and removed before any cell is generated. If the folder cannot be created or written, for example because its path runs through a file or it lies in a read-only folder, `busk` prints one line that names the folder (`busk: /tmp/locked/out: cannot write the output folder: Permission denied`) and exits with status 2, and nothing is written. With `--views`, the four view folders of the checkout are checked in the same way.
+
 ### Clock driver bench
 
 Sign-off runs `benches/clkdrv.sp` at both corners over the CK slews of the Liberty grid. The bench drives the CK port of an extracted `busk_sdff_1_col16`, so the driver carries the spines of all 16 slices. The driver is sized within the column's 30 sites. It meets both skew rows at ss, the rise skew at tt and the CLKB fall slews, and misses the other slews and the fall skew at tt, which stay open in `signoff/pending`. A driver that met every row was 115 sites wide (see `signoff/pending`). The figures are the worst over the CK slews in `signoff run signoff/busk.toml` of 2026-12-20 on commit 8164aa8.
@@ -199,7 +208,7 @@ Generation is deterministic. `tests/test_rebuild.py` builds the library twice an
 
 ## CI
 
-CI runs `.ci/run` from a fresh clone. The script first installs `patch` from Debian's packages where it is missing, then checks that `python3.11`, `make`, `timeout`, `patch`, Magic, Netgen, KLayout, ngspice, Icarus Verilog (`iverilog` and `vvp`), Yosys, OpenROAD and `signoff` are on the PATH, that `$PDK_ROOT/sky130A` exists and that `$FLOW_HOME` holds OpenROAD-flow-scripts' Makefile, and stops with one line that names whatever is missing. It then runs `make build/built` (venv and layout build), `make` (characterisation), `make block` (the routed block) and `make check`, prints `signoff/pending`, and prints the time of each step and the total. CI is stopped with an error if it runs past 60 minutes.
+CI runs `.ci/run` from a fresh clone. The script first installs `patch` from Debian's packages where it is missing, then checks that `python3.11`, `make`, `timeout`, `patch`, `setpriv` (from util-linux, which the read-only folder tests use to drop root's file permission override), Magic, Netgen, KLayout, ngspice, Icarus Verilog (`iverilog` and `vvp`), Yosys, OpenROAD and `signoff` are on the PATH, that `$PDK_ROOT/sky130A` exists and that `$FLOW_HOME` holds OpenROAD-flow-scripts' Makefile, and stops with one line that names whatever is missing. It then runs `make build/built` (venv and layout build), `make` (characterisation), `make block` (the routed block) and `make check`, prints `signoff/pending`, and prints the time of each step and the total. CI is stopped with an error if it runs past 60 minutes.
 
 A run of commit 5e2651e, with both sdff drives, both columns, the driver and the end cap, on a clean clone with an empty HOME, held to cores 0 and 1 of this 8-core machine with `taskset -c 0,1`, took the times below. It passed, and sign-off ended `SIGNOFF OPEN busk (not signed off): 12 passed; open: spec; not applicable: lock, goals`. The run of commit 85376f3, with one flop and one column, is given beside it, and so is a run of commit bbac814 on all 8 cores, which differs from 5e2651e only in which drive a further drive takes its tables from when the cells are given out of order; it passed with the same verdict.
 
