@@ -474,7 +474,10 @@ def pins_table(bench, settings) -> dict:
     for slew in settings.slews:
         runs = [bench.clock_edges(state, slew) for state in flop.states()]
         table[(flop.clock, slew)] = _mean_edges(runs, vdd)
-        table[(flop.clock_bar, slew)] = _mean_edges(runs, vdd, charge="charge_bar")
+
+        # Name CLKB's edges by its own sense, because it falls while CLK rises
+        bar = _mean_edges(runs, vdd, charge="charge_bar")
+        table[(flop.clock_bar, slew)] = {"rise": bar["fall"], "fall": bar["rise"]}
     return table
 
 

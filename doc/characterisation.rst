@@ -415,6 +415,54 @@ gates, whose channel forms for part of the swing only. For these reasons the
 AC comparison allows 20 % and the hand sum 25 %, and both still catch a factor
 of 2.
 
+Clock capacitance by integrated charge
+--------------------------------------
+
+The clock pin capacitance in the Liberty is checked by a second bench,
+``benches/clock_capacitance.py``, which sign-off runs as the command benches
+``cap_sdff_1``, ``cap_sdff_2`` and ``cap_clkdrv`` of ``signoff/busk.toml`` at
+both corners, on the netlists that it extracts. The bench shares no code with
+the characteriser. It writes its own deck, lets ngspice integrate the source
+current with ``.meas tran ... integ``, and reads the Liberty with
+``busk.libread``, which the characteriser does not use.
+
+For a slice, CLK and CLKB are driven together by straight ramps in antiphase,
+because the two spines couple and that charge moves through twice the swing.
+One copy of the slice is placed for each state of its data inputs (eight for
+sdff), with Q open, and all copies share the clock sources. After a fast edge
+that sets the state, CLK falls and then rises with the 0.04 ns slew at which
+the characteriser takes its pin capacitance. The charge of each source is
+integrated over 1 ns from the start of each edge and divided by the swing and
+by the number of copies. The driver's CK is switched in the same way, with
+5 fF on CLK and on CLKB. Each row compares the mean of the rising and falling
+edge with the Liberty's ``capacitance`` and must lie within 10 %.
+
+The bench also sums the gate and wiring capacitance of each clock net from the
+extracted netlist, in the same way as the hand sum above, with the wiring to
+the opposite clock counted twice. The row ``cap_sdff_1_clk_hand`` holds the
+hand sum of busk_sdff_1's CLK within 25 % of the integrated charge.
+
+CAPACITANCE_TABLE
+
+You can run the bench by hand on the netlist of ``signoff extract``, with the
+kit's combined model library loaded by ``.lib``::
+
+   signoff extract signoff/busk.toml busk_sdff_1
+   PYTHONPATH=. .venv/bin/python benches/clock_capacitance.py busk_sdff_1 --corner lay_ss_100C_1v60
+
+It prints the integrated, listed and hand-summed figures of each pin and a
+last line such as ``capacitance: busk_sdff_1 at lay_ss_100C_1v60: PASS``, and
+exits with status 1 when a pin lies outside 10 %.
+
+CLKB moves against CLK, so the charge that CLKB takes while CLK rises belongs
+to CLKB's falling edge. The characteriser had filed it under CLKB's rising
+edge, which swapped CLKB's ``rise_capacitance`` and ``fall_capacitance`` in
+the Liberty by about 0.3 %. The bench's per-edge figures showed the swap
+(CLKB rising 4.270 fF and falling 4.277 fF against 4.283 and 4.270 fF
+listed), and the pins table now names each CLKB edge by its own sense
+(``tests/test_characterise.py``). A swap this small is far inside the 10 %
+rows, so only the per-edge figures that the bench prints show it.
+
 Kit reference and clock report
 ------------------------------
 

@@ -181,7 +181,7 @@ does not compare a cell without devices, so for busk_endcap the verdict rests
 on the port check, a device count of zero on both sides and Magic's report of
 shorted ports.
 
-Three faults of the column are planted by sign-off in a copy of the project.
+Four faults of the column are planted by sign-off in a copy of the project.
 Each patch in ``tests/faults/`` says in its first lines that it is a
 deliberate test bug. They are planted in busk_sdff_1_col16 only, because the
 two columns are tiled by the same code.
@@ -202,6 +202,96 @@ two columns are tiled by the same code.
    * - d_si_swap
      - Only the ``.subckt`` line of busk_sdff_1 in the written CDL lists SI where D was and D where SI was.
      - Sign-off's flat lvs of the column. The lone slice still matches, because netgen pairs its pins by name.
+   * - scan_stitch
+     - The column generator leaves out the met2 stitch from Q of bit 7 to SI of bit 8, in the layout only.
+     - The scan test of the column (row ``scan_sdff_1_mismatches``). Flat LVS sees it too: ``signoff extract`` of the patched copy reports that Q[7] lacks two gates and that the layout has one unmatched net.
+
+Scan test
+---------
+
+The scan test shifts a pattern through the extracted column in ngspice and
+compares every sampled output, bit by bit, with Icarus Verilog run on the
+Verilog models. Sign-off runs it as the command benches ``scan_sdff_1`` and
+``scan_sdff_2`` of ``signoff/busk.toml``, at ``lay_tt_025C_1v80`` and
+``lay_ss_100C_1v60``, on the netlist that it extracts from each column. The
+column's own clock driver therefore drives every bit, and CK comes from a
+straight ramp at the slowest slew of the delay tables (1.5 ns, a full ramp of
+2.5 ns).
+
+``benches/column_scan.py`` draws the stimulus once from a fixed seed
+(20261221) and writes it to ``stimulus.txt`` in the run's folder. The PWL
+sources of the ngspice deck and the testbench of Icarus Verilog are both
+written from it. For a 16-bit column it has 33 cycles:
+
+.. list-table:: Cycles of the stimulus
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Cycle
+     - SE
+     - Action
+   * - 0
+     - low
+     - Loads a random word from D, so that every Q is known after the first edge.
+   * - 1 to 31
+     - high
+     - Shifts. SI carries a random 16-bit pattern and then random bits, until the pattern's last bit has left Q[15]. D takes a new random word every cycle.
+   * - 32
+     - low
+     - Loads a second random word from D in parallel.
+
+A column whose slice has DE gets three more cycles with DE and SE low while D
+toggles, then one more load, so the test also shows that the column holds its
+data while DE is low. In the sdff columns DE and RESET_B are tied to VPWR.
+
+.. list-table:: Timing of one cycle
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Event
+     - Time
+   * - Cycle length
+     - 8 ns
+   * - CK rise and fall ramps
+     - 2.5 ns each, the fall starting 4 ns after the rise
+   * - SE, SI and D change
+     - 3 ns after the CK rise starts, with 250 ps ramps
+   * - Q sampled
+     - 100 ps before the next CK rise starts, and once more after the last cycle
+
+Icarus switches each input and CK at the middle of its ngspice ramp, and runs
+with ``-gspecify``, so the delays of the specify blocks apply. Each run
+compares 33 samples of 16 bits. A sample at or above 90 % of the supply is a 1,
+one at or below 10 % is a 0, and anything between is undecided. The rows
+``scan_sdff_1_mismatches`` and ``scan_sdff_1_undecided`` (and those of
+``scan_sdff_2``) allow none, and ``scan_sdff_1_samples`` requires all 528
+bits to be compared. A bit that Icarus gives as x or z counts as a mismatch.
+The bench exits with status 2, and sign-off fails the row, if ngspice,
+iverilog or vvp fail or are missing, or if a sample is missing, repeated or
+garbled in either output.
+
+The deck runs ``.tran 5p STOP 0 250p``. Every edge that the bench drives is a
+PWL corner that ngspice steps onto, and the edges inside the column are held
+by its truncation error control, so the largest step is set to the fastest
+ramp that the bench drives (250 ps). ngspice's default cap, the 5 ps print
+step, made each run about 14 times slower. One run of busk_sdff_1_col16 at
+``lay_tt_025C_1v80`` was compared with a run at a 5 ps step:
+
+.. code-block:: sh
+
+   signoff extract signoff/busk.toml busk_sdff_1_col16
+   PYTHONPATH=. .venv/bin/python benches/column_scan.py busk_sdff_1_col16 --out build/scan
+   PYTHONPATH=. .venv/bin/python benches/column_scan.py busk_sdff_1_col16 --out build/scan5 --step 5 \
+       --against build/scan/busk_sdff_1_col16/lay_tt_025C_1v80/samples.txt
+
+STEP_CHECK
+
+Without ``--signoff`` the script runs by hand on ``build/extracted/COLUMN.spice``
+with the corner's models, prints the same figures and a last line such as
+``scan: busk_sdff_1_col16: PASS``, and exits with status 1 when a bit is wrong.
+Its decks, logs and samples are kept in ``build/scan/COLUMN/CORNER/``.
+
+SCAN_COST
 
 Results
 -------

@@ -280,3 +280,28 @@ def test_bisection_for_comparison_returns_its_last_fail():
     assert bracket.failing < 88.8e-12 <= bracket.passing <= bracket.failing + settings.resolution
     with pytest.raises(CharacterisationError, match="no search method"):
         characterise.find(lambda value: -1.0, 0.0, settings, method="golden")
+
+
+def test_pins_table_names_each_clock_pin_edge_by_its_own_sense():
+    print("pins: CLKB takes more charge while it rises, which is while CLK falls")
+    from types import SimpleNamespace
+
+    from busk.benches import SDFF
+
+    class Bench:
+        flop = SDFF
+        vdd = 2.0
+
+        def clock_edges(self, state, slew):
+            edge = lambda clock, bar: {"charge": clock, "charge_bar": bar, "energy": 0.0}
+            return {"rise": edge(4e-15, 2e-15), "fall": edge(6e-15, 8e-15)}
+
+        def input_edges(self, pin, state, clock, slew):
+            return {"rise": {"charge": 1e-15, "energy": 0.0}, "fall": {"charge": 1e-15, "energy": 0.0}}
+
+    table = characterise.pins_table(Bench(), SimpleNamespace(slews=(0.04e-9,)))
+    clock, bar = table[("CLK", 0.04e-9)], table[("CLKB", 0.04e-9)]
+    assert clock["rise"]["capacitance"] == pytest.approx(2e-15)
+    assert clock["fall"]["capacitance"] == pytest.approx(3e-15)
+    assert bar["rise"]["capacitance"] == pytest.approx(4e-15)
+    assert bar["fall"]["capacitance"] == pytest.approx(1e-15)

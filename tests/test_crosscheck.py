@@ -1,5 +1,6 @@
 """Liberty cross-checks."""
 
+import importlib.util
 import math
 import os
 import re
@@ -10,6 +11,12 @@ import pytest
 
 from busk import block, libread
 from busk.corners import Corner, model_lines
+
+# The hand sum is the clock capacitance bench's own
+SPEC = importlib.util.spec_from_file_location("clock_capacitance", Path(__file__).resolve().parents[1] / "benches" / "clock_capacitance.py")
+clock_capacitance = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(clock_capacitance)
+hand_capacitance = clock_capacitance.hand_capacitance
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "crosscheck"
@@ -80,13 +87,6 @@ ENERGY_TOLERANCE = 0.10
 BLOCK_FACTS = REPOSITORY / "build" / "block" / "facts.txt"
 SKEW_TOLERANCE = 5 * PS
 SKEW_CK_SLEW = 0.01 * NS
-
-# Oxide capacitance per area of the tt models, 3.9 eps0 over toxe
-EPSILON_OXIDE = 3.9 * 8.854e-12
-OXIDE = {
-    "sky130_fd_pr__nfet_01v8": EPSILON_OXIDE / 4.148e-9,
-    "sky130_fd_pr__pfet_01v8_hvt": EPSILON_OXIDE / 4.23e-9,
-}
 
 MEASURE = re.compile(r"(?im)^\s*\.meas(?:ure)?\s+(?:tran|ac|dc)\s+(\w+)")
 REPORTED = re.compile(r"(?m)^(\w+)\s*=\s*(\S+)")
@@ -279,72 +279,6 @@ def show(report):
 
 def agrees(measured, listed, tolerance):
     return abs(measured - listed) <= tolerance * abs(listed)
-
-
-# Sum pin capacitance by hand
-
-
-def subcircuit_lines(path, cell):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CrosscheckError(f"{Path(path).name}: {error.strerror}") from None
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    inside = None
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            inside = []
-        elif inside is not None and words and words[0].lower() == ".ends":
-            return inside
-        elif inside is not None and words:
-            inside.append(line)
-    raise CrosscheckError(f"{Path(path).name}: no whole subcircuit {cell}")
-
-
-def hand_capacitance(path, cell, net, opposite=()):
-    """Gate and wiring capacitance on a net, counting wiring to the opposite nets twice."""
-    name = Path(path).name
-    gate = wiring = 0.0
-    for line in subcircuit_lines(path, cell):
-        words = line.split()
-        kind = words[0][0].upper()
-        if kind == "X":
-            if len(words) < 6:
-                raise CrosscheckError(f"{name}: unreadable device line: {line}")
-            if words[2] != net:
-                continue
-            model = words[5]
-            if model not in OXIDE:
-                raise CrosscheckError(f"{name}: {words[0]} is a {model}, whose oxide capacitance is not known")
-            sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-            try:
-                width, length = float(sizes["w"]), float(sizes["l"])
-            except (KeyError, ValueError):
-                raise CrosscheckError(f"{name}: {words[0]} has no readable w and l") from None
-
-            # Magic writes w and l in um
-            gate += width * length * 1e-12 * OXIDE[model]
-        elif kind == "C":
-            if len(words) < 4:
-                raise CrosscheckError(f"{name}: unreadable capacitor line: {line}")
-            first, second = words[1:3]
-            if net not in (first, second):
-                continue
-            try:
-                value = float(words[3])
-            except ValueError:
-                raise CrosscheckError(f"{name}: {words[0]} has the value {words[3]!r}") from None
-            other = second if first == net else first
-            wiring += value * (2 if other in opposite else 1)
-    if gate == 0.0 and wiring == 0.0:
-        raise CrosscheckError(f"{name}: {cell} has no gate or wiring capacitance on {net}")
-    return gate, wiring
 
 
 # Run the shared decks once
@@ -643,41 +577,6 @@ def test_liberty_point_off_the_grid(library):
         constraint_value(library, "D", "setup_rising", "rise", (0.05 * NS, SLEW))
     with pytest.raises(CrosscheckError, match="0 hold_falling timings of D"):
         constraint_value(library, "D", "hold_falling", "rise", (SLEW, SLEW))
-
-
-# Test the hand sum
-
-
-def test_hand_sum():
-    print("hand sum: gates and wiring on one net")
-    gate, wiring = hand_capacitance(CASES / "hand.spice", "pair", "A")
-    assert gate == pytest.approx(0.5 * 0.15e-12 * OXIDE["sky130_fd_pr__nfet_01v8"] + 0.15e-12 * OXIDE["sky130_fd_pr__pfet_01v8_hvt"])
-    assert wiring == pytest.approx(3e-16)
-    assert hand_capacitance(CASES / "hand.spice", "pair", "A", ("Y",))[1] == pytest.approx(4e-16)
-
-
-@pytest.mark.parametrize(
-    "cell, net, message",
-    [
-        ("pair", "B", "hand.spice: pair has no gate or wiring capacitance on B"),
-        ("unsized", "A", "hand.spice: X0 has no readable w and l"),
-        ("thick", "A", "hand.spice: X0 is a sky130_fd_pr__nfet_g5v0d10v5, whose oxide capacitance is not known"),
-        ("smudged", "A", "hand.spice: Cw0 has the value '1e-16x'"),
-        ("open", "A", "hand.spice: no whole subcircuit open"),
-        ("absent", "A", "hand.spice: no whole subcircuit absent"),
-    ],
-)
-def test_hand_sum_refuses(cell, net, message):
-    print(f"hand sum: {cell} {net}")
-    with pytest.raises(CrosscheckError) as error:
-        hand_capacitance(CASES / "hand.spice", cell, net)
-    assert str(error.value) == message
-
-
-def test_hand_sum_missing_netlist():
-    print("hand sum: no netlist")
-    with pytest.raises(CrosscheckError, match="absent.spice: No such file or directory"):
-        hand_capacitance(CASES / "absent.spice", "pair", "A")
 
 
 # Routed skew of the block
