@@ -13,6 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from busk import circuits, cli
+from busk.characterise import CharacterisationError, subcircuit_ports
 from busk.corners import Corner, model_lines
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -151,17 +152,10 @@ def node(port: str) -> str:
 
 
 def column_ports(netlist: Path, cell: str) -> list:
-    lines = Path(netlist).read_text().splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            ports = words[2:]
-            for following in lines[index + 1 :]:
-                if not following.startswith("+"):
-                    break
-                ports += following[1:].split()
-            return [port for port in ports if "=" not in port]
-    raise ScanError(f"{Path(netlist).name}: no subcircuit {cell}")
+    try:
+        return subcircuit_ports(netlist, cell)
+    except CharacterisationError as error:
+        raise ScanError(str(error)) from None
 
 
 def bind(ports: list, driven, bits: int) -> list:

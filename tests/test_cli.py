@@ -187,20 +187,6 @@ def test_one_slice_outside_the_repository(clkdrv_build):
     assert not (clkdrv_build.out.parent / "spec").exists()
 
 
-def test_build_needs_the_typical_liberty(tmp_path):
-    print("build: a copy of the package with no lib/ beside it")
-    for name in ("busk", "spec"):
-        shutil.copytree(REPOSITORY / name, tmp_path / name, ignore=shutil.ignore_patterns("__pycache__"))
-    result = subprocess.run(
-        [sys.executable, "-m", "busk", "--out", "build"],
-        cwd=tmp_path, env=dict(os.environ, PYTHONPATH=str(tmp_path)), capture_output=True, text=True, timeout=300,
-    )
-    print(result.stdout, result.stderr)
-    assert result.returncode != 0
-    assert str(tmp_path / "lib" / "busk__tt_025C_1v80.lib") in result.stderr
-    assert not (tmp_path / "build").exists()
-
-
 # Output folder
 
 def test_out_under_a_file(busk_inline, tmp_path):

@@ -1,8 +1,10 @@
 """Verilog model tests."""
 
+import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -281,31 +283,47 @@ def test_specify_rebuild_is_byte_identical():
     assert verilog.write("sdff", 1, verilog.read_timing(GRIDDED)) == verilog.write("sdff", 1, verilog.read_timing(GRIDDED))
 
 
-def test_build_writes_new_cell_without_specify(busk_inline, tmp_path):
+def package_copy(folder, liberty=None):
+    """A copy of the package and spec/, with this file as its typical Liberty, for builds that must not touch lib/."""
+    for name in ("busk", "spec"):
+        shutil.copytree(REPOSITORY / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+    typical = folder / verilog.TYPICAL_LIBERTY.relative_to(REPOSITORY)
+    if liberty is not None:
+        typical.parent.mkdir()
+        shutil.copyfile(liberty, typical)
+    return typical
+
+
+def build_copy(folder, *arguments):
+    # Import the copy's package, which reads the copy's lib/
+    result = subprocess.run(
+        [sys.executable, "-m", "busk", *map(str, arguments)],
+        cwd=folder, env=dict(os.environ, PYTHONPATH=str(folder)), capture_output=True, text=True, timeout=300,
+    )
+    print(result.stdout, result.stderr)
+    return result
+
+
+def test_build_writes_new_cell_without_specify(tmp_path):
     print("build: busk_endcap with a typical Liberty that does not hold it")
-    shutil.copytree(REPOSITORY / "spec", tmp_path / "spec")
-    (tmp_path / "lib").mkdir()
-    shutil.copyfile(CASES / "points.lib", tmp_path / verilog.TYPICAL_LIBERTY)
-    result = busk_inline("--out", tmp_path / "out", "--slice", "endcap", cwd=tmp_path)
+    typical = package_copy(tmp_path, CASES / "points.lib")
+    result = build_copy(tmp_path, "--out", tmp_path / "out", "--slice", "endcap")
     assert result.returncode == 0, result.stderr
-    assert f"busk_endcap: {verilog.TYPICAL_LIBERTY} has no busk_endcap, so its model has no specify block" in result.stdout.splitlines()
+    assert f"busk_endcap: {typical} has no busk_endcap, so its model has no specify block" in result.stdout.splitlines()
     assert (tmp_path / "out" / "verilog" / "busk_endcap.v").read_text() == verilog.write("endcap")
 
 
 @pytest.mark.parametrize("name", [None, "unclosed_group.lib"])
-def test_build_stops_without_liberty(busk_inline, tmp_path, name):
+def test_build_stops_without_liberty(tmp_path, name):
     print(f"build: typical Liberty {name or 'missing'}")
-    shutil.copytree(REPOSITORY / "spec", tmp_path / "spec")
-    if name:
-        (tmp_path / "lib").mkdir()
-        shutil.copyfile(CASES / name, tmp_path / verilog.TYPICAL_LIBERTY)
+    typical = package_copy(tmp_path, CASES / name if name else None)
     out = tmp_path / "out"
-    result = busk_inline("--out", out, cwd=tmp_path)
+    result = build_copy(tmp_path, "--out", out)
     assert result.returncode == 2
     lines = result.stderr.splitlines()
     assert len(lines) == 1, lines
     if name:
-        assert lines[0] == f"busk: {verilog.TYPICAL_LIBERTY}:2: unbalanced braces, library (busk__tt_025C_1v80) is not closed"
+        assert lines[0] == f"busk: {typical}:2: unbalanced braces, library (busk__tt_025C_1v80) is not closed"
     else:
-        assert lines[0] == f"busk: {verilog.TYPICAL_LIBERTY}: cannot read: No such file or directory"
+        assert lines[0] == f"busk: {typical}: cannot read: No such file or directory"
     assert not out.exists()
