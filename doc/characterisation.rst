@@ -442,7 +442,82 @@ extracted netlist, in the same way as the hand sum above, with the wiring to
 the opposite clock counted twice. The row ``cap_sdff_1_clk_hand`` holds the
 hand sum of busk_sdff_1's CLK within 25 % of the integrated charge.
 
-CAPACITANCE_TABLE
+.. list-table:: Clock pin capacitance, CI run of commit 5972d80 (fF)
+   :header-rows: 1
+   :widths: 26 10 16 16 14 18
+
+   * - Pin
+     - Corner
+     - Liberty
+     - Integrated
+     - Ratio
+     - Hand sum
+   * - busk_sdff_1 CLK
+     - tt
+     - 4.337
+     - 4.334
+     - 0.9993
+     - 4.941
+   * - busk_sdff_1 CLK
+     - ss
+     - 4.298
+     - 4.295
+     - 0.9993
+     - 4.941
+   * - busk_sdff_1 CLKB
+     - tt
+     - 4.276
+     - 4.273
+     - 0.9994
+     - 4.878
+   * - busk_sdff_1 CLKB
+     - ss
+     - 4.235
+     - 4.232
+     - 0.9993
+     - 4.878
+   * - busk_sdff_2 CLK
+     - tt
+     - 4.337
+     - 4.334
+     - 0.9994
+     - 4.941
+   * - busk_sdff_2 CLK
+     - ss
+     - 4.298
+     - 4.295
+     - 0.9993
+     - 4.941
+   * - busk_sdff_2 CLKB
+     - tt
+     - 4.276
+     - 4.274
+     - 0.9994
+     - 4.879
+   * - busk_sdff_2 CLKB
+     - ss
+     - 4.235
+     - 4.232
+     - 0.9994
+     - 4.879
+   * - busk_clkdrv CK
+     - tt
+     - 7.187
+     - 7.186
+     - 0.9998
+     - 6.376
+   * - busk_clkdrv CK
+     - ss
+     - 7.086
+     - 7.080
+     - 0.9991
+     - 6.376
+
+Every pin agrees with the Liberty within 0.1 %, far inside the 10 % of the
+rows. The hand sum of busk_sdff_1's CLK lies 14.0 % over the integrated charge
+at tt and 15.0 % at ss, within the 25 % of ``cap_sdff_1_clk_hand``, and it
+uses the typical oxide at both corners. The hand sum of CK lies 11.3 % under,
+because it leaves out the Miller charge of the input inverter's overlap.
 
 You can run the bench by hand on the netlist of ``signoff extract``, with the
 kit's combined model library loaded by ``.lib``::
@@ -457,10 +532,12 @@ exits with status 1 when a pin lies outside 10 %.
 CLKB moves against CLK, so the charge that CLKB takes while CLK rises belongs
 to CLKB's falling edge. The characteriser had filed it under CLKB's rising
 edge, which swapped CLKB's ``rise_capacitance`` and ``fall_capacitance`` in
-the Liberty by about 0.3 %. The bench's per-edge figures showed the swap
-(CLKB rising 4.270 fF and falling 4.277 fF against 4.283 and 4.270 fF
-listed), and the pins table now names each CLKB edge by its own sense
-(``tests/test_characterise.py``). A swap this small is far inside the 10 %
+the Liberty by about 0.3 %. The bench's per-edge figures showed the swap in
+a run by hand at ``lay_tt_025C_1v80`` on the build of commit 71687a4 (CLKB
+rising 4.270 fF and falling 4.277 fF against 4.283 and 4.270 fF listed). The
+pins table now names each CLKB edge by its own sense
+(``tests/test_characterise.py``), and the Liberty of commit e9f42a3 lists
+4.270 and 4.283 fF. A swap this small is far inside the 10 %
 rows, so only the per-edge figures that the bench prints show it.
 
 Kit reference and clock report

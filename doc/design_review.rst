@@ -28,7 +28,7 @@ under ``release`` are the project's own list of parts that are not built yet.
      - On 2 cores, 8 min of characterisation becomes 32 min and leaves 28 min for every other step. A 16-bit kit scan chain over 40 cycles took 274 s at a 5 ps step, and the scan test needs 16 such runs.
      - high
      - CI has a budget for each step on 2 cores. The kit reference is measured once by ``make kit-reference`` and committed as a short report, and CI reruns one point of it. The dropped contact fault characterises only the damaged cell.
-     - ``.ci/run`` prints the time of each step, characterisation as a step of its own. Characterisation of both sdff drives and the driver took 1154 s on 2 cores in the CI run of commit 5e2651e, over the 18 minute line for the whole release, so ``release:budget:characterisation`` stays open. The whole run took 2986 s on 2 cores, within the plan's 50 minutes but over the 30 minutes set for this library (``release:budget:ci``), and the README projects the whole first release from it. The dropped contact fault (``dropped_contact_liberty``) runs ``make liberty CELLS=busk_sdff_1 CORNERS=lay_tt_025C_1v80 TABLES=leakage``, which stops at the extraction gate, so sign-off's clean run of it no longer characterises the whole cell a second time. ``make kit-reference`` measures the kit comparison once and commits it in ``doc/kit_reference.rst``, and ``tests/test_kit_reference.py`` reruns one point of it in CI in about 8 s. The column scan test is not built yet (``release:benches:column_scan``).
+     - ``.ci/run`` prints the time of each step, characterisation as a step of its own. Characterisation of both sdff drives and the driver took 1154 s on 2 cores in the CI run of commit 5e2651e, over the 18 minute line for the whole release, so ``release:budget:characterisation`` stays open. The whole run took 2986 s on 2 cores, within the plan's 50 minutes but over the 30 minutes set for this library (``release:budget:ci``), and the README projects the whole first release from it. The dropped contact fault (``dropped_contact_liberty``) runs ``make liberty CELLS=busk_sdff_1 CORNERS=lay_tt_025C_1v80 TABLES=leakage``, which stops at the extraction gate, so sign-off's clean run of it no longer characterises the whole cell a second time. ``make kit-reference`` measures the kit comparison once and commits it in ``doc/kit_reference.rst``, and ``tests/test_kit_reference.py`` reruns one point of it in CI in about 8 s. The column scan tests run in sign-off, one run of about a minute on one core per column and corner (``doc/columns.rst``).
    * - 3
      - An sdff in row r and an sedff in row r+1, offset by one site, put CLKB of one on CLK of the other at the shared edge. DRC stays clean because the shapes merge, and routed LVS fails.
      - high
@@ -53,7 +53,7 @@ under ``release`` are the project's own list of parts that are not built yet.
      - With the transmission gate fed straight from CK, CLKB fall minus CLK rise ranged from -63 to +170 ps at ss over the kit's slew grid. Liberty drives CLK and CLKB together and cannot show the overlap.
      - medium
      - An input inverter regenerates CK's edge before the split. The driver has its own bench with slew and skew limits, and the column scan test runs at the slowest CK slew.
-     - ``busk_clkdrv`` has the input inverter, and ``tests/test_cdl.py`` checks that its pass gate is fed from the regenerated edge (``ckb``) rather than from CK. The driver bench ``benches/clkdrv.sp``, run by sign-off at both corners over the Liberty's CK slews with the extracted column as load, found the skew nearly independent of the CK slew (-104 to -111 ps at tt on the rising edge) but far over its limit, so the rows ``busk:spec:rise_skew_tt`` and the others stay open. The slow CK edge in the column is for ``release:benches:column_scan``.
+     - ``busk_clkdrv`` has the input inverter, and ``tests/test_cdl.py`` checks that its pass gate is fed from the regenerated edge (``ckb``) rather than from CK. The driver bench ``benches/clkdrv.sp``, run by sign-off at both corners over the Liberty's CK slews with the extracted column as load, found the skew nearly independent of the CK slew (-104 to -111 ps at tt on the rising edge) but far over its limit, so the rows ``busk:spec:rise_skew_tt`` and the others stay open. The column scan test drives CK at the slowest slew of the grid, 1.5 ns, through the column's own driver, and both columns pass it at tt and ss (``doc/columns.rst``).
    * - 8
      - A column is 19 rows (2 end caps, the driver and 16 bits), so its area per bit is 1.19 times the slice. At the kit's densest packing sdff needs 20 sites, or 29.7 um2 per bit in a column, against 27.1 um2 for the kit flop with its tap share.
      - medium
@@ -152,12 +152,12 @@ release and showed five faults. The plan was fixed as the fourth column says.
      - A scan shift of the extracted 16-bit column over 24 cycles took 236 s at ss on one thread, because its 5 ps print step also capped the time step. Four columns at two corners need about 944 s on 2 cores against 6 minutes.
      - high
      - The scan test sets its largest time step from the edges it must resolve, is compared once with a 5 ps run, and its cost per run is measured and budgeted.
-     - Not built yet (``release:benches:column_scan``); it is the next issue's work.
+     - ``benches/column_scan.py`` caps the step at its 250 ps data ramp, the fastest edge that the bench drives, and leaves the column's inner edges to ngspice's truncation error control. On 2026-12-21 one run of busk_sdff_1_col16 at tt decided all 528 sampled bits as a run at a 5 ps step did, with at most 0.004 mV between any two samples, in 54.7 s against 718.3 s of ngspice (``doc/columns.rst``). Sign-off runs it for both columns at both corners, and the README's CI section gives its time and budgets it in the projection of the whole first release.
    * - 17
      - Sign-off runs the project's own benches, so a bench put there falls inside sign-off's line. Sign-off less the faults' clean characterisation was 381 s, and the scan tests alone would bring it to about 30 minutes.
      - high
      - One line covers sign-off with every bench and fault that it runs, sized from measured time per check and per cell.
-     - The README's CI section gives sign-off's time on 2 cores with the driver bench and every fault, and the projection of the whole first release from it (``release:budget:ci``).
+     - The README's CI section gives sign-off's time on 2 cores with the driver bench, the scan tests, the clock capacitance benches and every fault, and the projection of the whole first release from it (``release:budget:ci``).
    * - 18
      - Constraint searches are three quarters of characterisation. Secant steps at four transients a point leave about 175 s per flop, sharing saves nothing when the drive bench repeats the whole constraint grid, and ``.lib ... tt`` costs 7 to 10 s per session.
      - high

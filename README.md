@@ -33,6 +33,8 @@ Every cell is drawn and passes the drc, lvs, pex, lef, logic and rebuilt checks 
 
 `busk_sdff_1` misses the plan's slice target of at most 21 sites (26.3 um2), and that row stays open in `signoff/pending` with what limits it. The search put the sdff in 27 sites and the clock driver in 23, where the earlier hand-written column orders gave 28 and 24. Sizing the sdff's data path for setup and CLK to Q then cost three sites, and the driver was sized to fill the same 30 sites. `doc/characterisation.rst` gives the timing, capacitance and leakage, and `doc/kit_reference.rst` and `doc/clock_report.rst` the slice and its column beside the kit flop in the same benches. The kit flop's count includes the two clock inverters that a busk slice leaves to the column's driver. `doc/slices.rst` describes the template, the ports of each cell, the full results and the stick diagram format, and `doc/columns.rst` the column, its ports, its faults and the per-slice LVS.
 
+Both columns pass the specification's two acceptance benches, which sign-off runs at both corners. The extracted column, with its own driver and CK at the slowest slew of the grid, shifts a 16-bit pattern from SI out of Q[15] and loads D in parallel, and all 528 sampled bits of each run equal Icarus Verilog on the Verilog models (`doc/columns.rst`). The clock pin capacitance of busk_sdff_1, busk_sdff_2 and busk_clkdrv, found again by integrating the charge of a full swing, lies within 0.1 % of the Liberty at both corners against the 10 % allowed (`doc/characterisation.rst`). Both are from the CI run of commit 5972d80 on 8 cores.
+
 busk checks its inputs before it writes anything. A bad option, an unknown slice, a drive that the slice does not have, or a template or library file that does not load makes `busk` exit with status 2 and print one line that starts with `busk:`, and nothing is written.
 
 You can run the installed `busk` command (`.venv/bin/busk`) from any folder. It reads `spec/template.toml`, `spec/library.toml` and `lib/busk__tt_025C_1v80.lib` from the checkout that holds the package, and `--template` and `--library` take other files. `--out` is relative to your current folder, and `--views` copies into the checkout. For one slice:
@@ -190,7 +192,7 @@ The last line that sign-off prints is its verdict. Only `SIGNOFF PASS` means tha
 | `spec/characterisation.toml` | Corners, grids, search effort and worker count of the characteriser |
 | `lib/` | Liberty files, committed |
 | `block/` | The routed block: Verilog, SDC, the flow's design configuration and the Tcl that places the column and reads the final database |
-| `benches/` | The clock driver bench that sign-off runs, `clkdrv_corners.py`, which runs it at sf and fs against the typical limits, and `sdff_sizing.py`, which draws, extracts and times the sdff at several data path widths |
+| `benches/` | The benches that sign-off runs: the clock driver bench `clkdrv.sp`, the column scan test `column_scan.py` and the clock capacitance bench `clock_capacitance.py`. Also `clkdrv_corners.py`, which runs the driver bench at sf and fs against the typical limits, `sdff_sizing.py`, which draws, extracts and times the sdff at several data path widths, and `characterisation_cost.py`, which runs one point of each table kind with both ways of loading the models and both searches |
 | `doc/design_review.rst` | Findings of the design review and the test or run that covers each |
 | `tests/` | pytest tests. Inputs written for them are in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`, and fault patches in `tests/faults/`. |
 
