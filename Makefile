@@ -55,7 +55,8 @@ $(BLOCK_STAMP): $(BUILD_STAMP) $(BLOCK_SOURCES) lib/busk__tt_025C_1v80.lib
 	$(VENV)/bin/python -m busk.block
 	@touch $@
 
-# Run the tests, the per-slice LVS, then sign-off, and fail if any failed
+# Run the tests, the per-slice LVS, then sign-off with every item and its
+# figure printed, and fail if any failed
 check: $(LIBERTY_STAMP) $(BLOCK_STAMP)
 	@status=0; \
 	start=$$(date +%s); echo "check: pytest"; \
@@ -64,8 +65,8 @@ check: $(LIBERTY_STAMP) $(BLOCK_STAMP)
 	start=$$(date +%s); echo "check: per-slice lvs"; \
 	$(VENV)/bin/python -m busk.lvs --build build --out build/lvs || status=1; \
 	echo "check: per-slice lvs took $$(($$(date +%s) - start)) s"; \
-	start=$$(date +%s); echo "check: $(SIGNOFF) run signoff/busk.toml"; \
-	$(SIGNOFF) run signoff/busk.toml || status=1; \
+	start=$$(date +%s); echo "check: $(SIGNOFF) run signoff/busk.toml -v"; \
+	$(SIGNOFF) run signoff/busk.toml -v || status=1; \
 	echo "check: sign-off took $$(($$(date +%s) - start)) s"; \
 	if [ $$status -ne 0 ]; then echo "check: failed"; fi; \
 	exit $$status

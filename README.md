@@ -151,7 +151,7 @@ make
 make check
 ```
 
-`make` creates the venv in `.venv` with `python3.11 -m venv`, installs `requirements.txt` and then busk itself (editable, without dependencies), builds every cell and column into `build/` with `.venv/bin/python -m busk --out build`, and then characterises every cell into `build/lib/` with `.venv/bin/python -m busk.characterise`. Characterisation runs `signoff extract` for each cell and stops, writing nothing, if the layout does not match its schematic. It took 383 s on 8 cores in the CI run of commit bbac814, with both sdff drives. `make check` builds the routed block if it is not built (about 2 minutes on 8 cores), then runs the tests with `.venv/bin/pytest -q`, the per-slice LVS and then `signoff run signoff/busk.toml`. It fails if any of them fails, and it runs each step even after an earlier one failed.
+`make` creates the venv in `.venv` with `python3.11 -m venv`, installs `requirements.txt` and then busk itself (editable, without dependencies), builds every cell and column into `build/` with `.venv/bin/python -m busk --out build`, and then characterises every cell into `build/lib/` with `.venv/bin/python -m busk.characterise`. Characterisation runs `signoff extract` for each cell and stops, writing nothing, if the layout does not match its schematic. It took 330 s on 8 cores in the CI run of commit 5972d80, with both sdff drives. `make check` builds the routed block if it is not built (about 2 minutes on 8 cores), then runs the tests with `.venv/bin/pytest -q`, the per-slice LVS and then `signoff run signoff/busk.toml -v`, which prints every item with its figure, so the scan tests' and the capacitance benches' figures appear in the log. It fails if any of them fails, and it runs each step even after an earlier one failed.
 
 The venv is created again from scratch whenever `requirements.txt` or `pyproject.toml` changes. The build runs again whenever a file in `busk/` or `spec/` changes.
 
