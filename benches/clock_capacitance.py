@@ -127,7 +127,7 @@ def joined_lines(netlist: Path) -> list:
 
 
 def edge_times() -> dict:
-    # The clock starts low, is set high, then falls and rises under measure
+    # Start the clock low, set it high, then let it fall and rise under measure
     fall = FIRST_EDGE
     rise = FIRST_EDGE + WINDOW
     return {"fall": fall, "rise": rise, "stop": rise + WINDOW}
@@ -148,7 +148,7 @@ def deck(cell: str, ports: list, pins: Pins, vdd: float, header: list) -> tuple:
     for index, pin in enumerate(pins.switched):
         lines.append(clock_source(pin.lower(), pin.lower(), index == 0, vdd))
 
-    # One copy in each state of the held inputs, with its outputs open
+    # Place one copy in each state of the held inputs, with its outputs open
     states = list(itertools.product((0, 1), repeat=len(pins.held)))
     for copy, state in enumerate(states):
         levels = dict(zip(pins.held, state))

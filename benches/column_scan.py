@@ -212,7 +212,7 @@ def deck(cell: str, ports: list, cycles: list, bits: int, vdd: float, ramp: int,
     stop = times[-1] + SAMPLE_LEAD // 2
     lines = [f"* busk column scan test of {cell}", *header, OPTIONS, SHUNT, ""]
 
-    # Supply and inputs
+    # Drive the supply and the inputs
     lines.append(f"vvpwr vpwr 0 {vdd:g}")
     lines.append(f"vck ck 0 pwl({pwl(ck_points(len(cycles), ramp, vdd))})")
     for name, values in levels.items():

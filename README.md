@@ -212,42 +212,42 @@ Generation is deterministic. `tests/test_rebuild.py` builds the library twice an
 
 CI runs `.ci/run` from a fresh clone. The script first installs `patch` from Debian's packages where it is missing, then checks that `python3.11`, `make`, `timeout`, `patch`, `setpriv` (from util-linux, which the read-only folder tests use to drop root's file permission override), Magic, Netgen, KLayout, ngspice, Icarus Verilog (`iverilog` and `vvp`), Yosys, OpenROAD and `signoff` are on the PATH, that `$PDK_ROOT/sky130A` exists and that `$FLOW_HOME` holds OpenROAD-flow-scripts' Makefile, and stops with one line that names whatever is missing. It then runs `make build/built` (venv and layout build), `make` (characterisation), `make block` (the routed block) and `make check`, prints `signoff/pending`, and prints the time of each step and the total. CI is stopped with an error if it runs past 60 minutes.
 
-A run of commit 5e2651e, with both sdff drives, both columns, the driver and the end cap, on a clean clone with an empty HOME, held to cores 0 and 1 of this 8-core machine with `taskset -c 0,1`, took the times below. It passed, and sign-off ended `SIGNOFF OPEN busk (not signed off): 12 passed; open: spec; not applicable: lock, goals`. The run of commit 85376f3, with one flop and one column, is given beside it, and so is a run of commit bbac814 on all 8 cores, which differs from 5e2651e only in which drive a further drive takes its tables from when the cells are given out of order; it passed with the same verdict.
+A run of commit 8e1a773, with both sdff drives, both columns, the driver, the end cap, the scan tests and the clock capacitance benches, on a clean clone with an empty HOME, held to cores 0 and 1 of this 8-core machine with `taskset -c 0,1`, took the times below on 2026-12-21 with nothing else running. It passed, and sign-off ended `SIGNOFF OPEN busk (not signed off): 12 passed; open: spec; not applicable: lock, goals`, with pytest at 1083 passed and 1 expected failure (the listed miss `test_halves_joined_at_gate`). The CI run of commit 5972d80 on all 8 cores passed with the same verdict; it differs from 8e1a773 only in documents and in `make check` printing every sign-off item (`-v`). The 2-core run of commit 5e2651e, before the two benches, is given for comparison.
 
-| Step | 2 cores, 5e2651e (s) | 2 cores, 85376f3 (s) | Plan's line on 2 cores | 8 cores, bbac814 (s) |
+| Step | 2 cores, 8e1a773 (s) | 8 cores, 5972d80 (s) | 2 cores, 5e2651e (s) | Plan's line for the whole first release, 2 / 8 cores |
 |---|---|---|---|---|
-| venv and build | 98 | 79 | 2 min | 116 |
-| characterisation | 1154 | 605 | 18 min | 383 |
-| routed block | 107 | 87 | 3 min | 111 |
-| pytest | 146 | 408 | 3 min | 200 |
-| per-slice LVS | 5 | 3 |  | 5 |
-| sign-off | 1475 | 704 | 24 min | 898 |
-| total | 2986 | 1886 | 50 min; 30 min for this library | 1714 |
+| venv and build | 89 | 84 | 98 | 3 / 2 min |
+| characterisation | 1044 | 330 | 1154 | 19 / 6 min |
+| routed block | 112 | 99 | 107 | 2 / 1 min |
+| pytest | 179 | 184 | 146 | 3 / 2 min |
+| per-slice LVS | 6 | 5 | 5 | |
+| sign-off | 1517 | 858 | 1475 | 33 / 14 min |
+| total | 2948 | 1561 | 2986 | 60 / 25 min |
 
-Sign-off runs its checks side by side, so their times overlap. In the run of 5e2651e they took: logic 1087 s, arcs 1087 s, spec (the driver bench) 589 s, faults 384 s, abutment 90 s, routed 86 s, drc 59 s, and 15 s or less each for the rest. The logic check's time is mostly the two columns: one column at one corner is about 330 s of one core, and the 2 ns step that each column now takes in `signoff/busk.toml` (over twice its slowest CK to Q at ss, 854 ps) saved only about 5 % of it, because sign-off shortens its time step with the vector. Sign-off writes its own options (KLU, Gear, `reltol`, `trtol`) after `spice.options` in every deck, so an option that it sets cannot be changed there: `method=trap` was tried on the logic check, and the written deck still ran Gear, so no option is kept.
+Sign-off runs its checks side by side, so their times overlap. On 2 cores they took: spec 1076 s, arcs 1042 s, logic 913 s, faults 439 s, drc 83 s, abutment 66 s, routed 43 s, and 13 s or less each for the rest. The logic check's time is mostly the two columns. Sign-off writes its own options (KLU, Gear, `reltol`, `trtol`) after `spice.options` in every deck, so an option that it sets cannot be changed there.
 
-Characterisation printed 4658 transients: 2619 for busk_sdff_1, 1983 for busk_sdff_2, which takes busk_sdff_1's constraint tables where the drive bench allows, and 56 for the driver. busk_sdff_1 alone took 3486 before the secant search (`doc/characterisation.rst` gives each table before and after). pytest fell from 408 s to 146 s because each library build is faster with the same output, and the tests now build the library, the lone clock driver, the rebuild's second library and the fault test's patched copy once per session, one after another in the background beside the other tests, and run the tests that read those builds last.
+The spec check holds the driver bench, the four scan test runs and the six clock capacitance runs. Run alone with `signoff run signoff/busk.toml --only spec` on the same clone, held to 2 cores with nothing else running, it took 213 s and 419 s of processor time. ngspice took 44.8 and 39.0 s for busk_sdff_1_col16 at tt and ss and 54.5 and 45.7 s for busk_sdff_2_col16, 184 s for the four, and the driver bench takes about 77 s (the plan's Budgets section). The fault `scan_stitch` adds a build of the patched copy and two scan runs to the faults check, which took 439 s against 384 s in the run of 5e2651e.
 
-The run misses the issue's 30 minutes for this library by 20 minutes, and characterisation alone is over the plan's 18 minutes for the whole release (`release:budget:ci` and `release:budget:characterisation` in `signoff/pending`).
+Characterisation printed the same 4658 transients as in the run of 5e2651e, 0.224 s of the step per transient on 2 cores. The plan's Budgets section measured 668 s for the same step of commit 5e20980 on 2 cores, so the machine of this run was about 1.5 times slower, and every figure here should be read with that in mind.
 
-### Projection of the whole first release on 2 cores
+### Projection of the whole first release
 
-The first release has eight flop cells (sdff X1, X2 and X4; sedff X1, X2 and X4; edff X1; sdffr X1), the driver, the end cap, the tie slice, four columns and the scan test of each column at two corners. The projection below scales each step of the 2-core run of 5e2651e by the work that the release adds. It is an estimate, not a run: the sizes of the new kinds are counted from their inputs, not from drawn cells.
+The first release has eight flop cells (sdff X1, X2 and X4; sedff X1, X2 and X4; edff X1; sdffr X1), the driver, the end cap, the tie slice, four columns with their scan tests at two corners, and every fault. The projection scales each step of the 2-core run of 8e1a773 by the work that the release adds. It is an estimate, not a run, and it is for the machine of that run.
 
-- Characterisation takes 0.248 s of the step per transient. A kind with its own tables costs busk_sdff_1's 2619 transients, scaled by its state count: sedff and sdffr have four inputs against three, which doubles the side states of the delay, pin and leakage tables and about doubles the data edges of the pulse table, so each is taken as twice busk_sdff_1 (sdffr with 400 more for recovery and removal), and edff with two inputs as 0.6 times. A further drive costs busk_sdff_2's 1983, doubled for sedff. That is 27,000 transients, 5.8 times this run.
-- Sign-off's 1475 s on 2 cores are about 2950 s of core time. They are split here as 1420 s for logic (1320 of them the two columns at two corners), 600 for arcs, 300 for the driver bench, 330 for the faults and 300 for the rest; sign-off does not print core time per check, so this split is an assumption, not a reading. Logic grows with the columns (4 against 2) and arcs with the flop cells (11.6 sdff-sized cells against 2, with sedff and sdffr counted double and edff as 0.6). The scan tests add 8 runs of a column, each taken at the 330 s that one column at one corner costs in the logic check, and the faults one LVS for the sedff D and SI fault. The rest is taken twice over for the larger library. That is about 10,100 s of core time.
+- Generation adds three searched kinds (sedff, edff, sdffr) of about 15 s each, so venv and build take about 150 s.
+- Characterisation scales with the transients. Counted as in the earlier projection (sedff and sdffr twice busk_sdff_1, edff 0.6 times, a further drive as busk_sdff_2's 1983, doubled for sedff), the release takes about 27,000 transients, 5.8 times this run: about 6050 s on 2 cores and 1900 s on 8.
+- Sign-off's 1517 s on 2 cores are about 3030 s of processor time: the spec check's measured 419 s, and logic about 1780 s, faults 600 s, arcs 130 s and 100 s for the rest, taken from the plan's one-at-a-time figures scaled by the 1.5 of this machine. That split is an assumption, because sign-off prints wall time only. For the release, the scan tests double to eight runs and a sedff run costs about 1.3 times an sdff run (four more cycles and 38 against 28 transistors a bit), about 420 s; the capacitance benches grow from three cells to nine, about 550 s with the driver bench; logic grows with the columns, about 3900 s; arcs with the flop cells, about 750 s; faults by the sedff D and SI fault, about 650 s; the rest about 200 s. That is about 6,600 s of processor time: about 3300 s on 2 cores and 900 s on 8.
 
-| Step | 2 cores, 5e2651e (s) | whole first release, projected (s) |
-|---|---|---|
-| venv and build | 98 | 150 |
-| characterisation | 1154 | 6700 |
-| routed block | 107 | 150 |
-| pytest | 146 | 220 |
-| per-slice LVS | 5 | 10 |
-| sign-off | 1475 | 5100 |
-| total | 2986 | 12330, about 3.4 hours |
+| Step | 2 cores, 8e1a773 (s) | whole first release, 2 cores (s) | whole first release, 8 cores (s) | Plan's line, 2 / 8 cores (s) |
+|---|---|---|---|---|
+| venv and build | 89 | 150 | 130 | 180 / 120 |
+| characterisation | 1044 | 6050 | 1900 | 1140 / 360 |
+| routed block | 112 | 150 | 120 | 120 / 60 |
+| pytest and per-slice LVS | 185 | 240 | 240 | 180 / 120 |
+| sign-off | 1517 | 3300 | 900 | 1980 / 840 |
+| total | 2948 | 9890, about 2.7 hours | 3290, about 55 minutes | 3600 / 1500 |
 
-The whole first release would take about three and a half times CI's 60 minutes on 2 cores, and its largest step is characterisation. The levers of the plan are built and measured here: the corner's model files are included directly, the secant search takes 25 % fewer transients per flop, and a further drive takes the first drive's constraints at 39 of 104 points. They fall far short of the plan's 330 s of one core per flop kind and 250 s per further drive: the step's 2308 s of core time, shared out by transients, give busk_sdff_1 about 1300 s and busk_sdff_2 about 980 s in this run. `release:budget:ci` holds the figure, and the plan's Budgets section needs a new decision before more flops come.
+The scan tests of all four columns at two corners fit the budget: about 420 s of processor time, 3.5 minutes on 2 cores inside sign-off's 33. The whole first release does not. Characterisation is its largest step, about 5.3 times its line on 2 cores, and sign-off is 1.7 times its line, mostly from the logic check of the columns. `release:budget:ci` and `release:budget:characterisation` hold the figures.
 
 Caches are kept in a temporary folder, so the script works with an empty HOME. You can run it the way CI does:
 
