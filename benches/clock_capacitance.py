@@ -11,8 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from busk import libread
-
-REPOSITORY = Path(__file__).resolve().parents[1]
+from busk.repository import REPOSITORY
 
 # The grid's second slew, at which the Liberty's pin capacitance is taken
 SLEW_NS = 0.04

@@ -8,16 +8,16 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from busk import circuits, cli
-from busk.characterise import CharacterisationError, subcircuit_ports
+from busk.characterise import CharacterisationError, load_settings, subcircuit_ports
 from busk.corners import Corner, model_lines
+from busk.repository import LIBRARY, REPOSITORY, SETTINGS
+from busk.spice import SPICEINIT
+from busk.stimulus import ramp
 
-REPOSITORY = Path(__file__).resolve().parents[1]
-GRID = REPOSITORY / "spec" / "characterisation.toml"
 MODELS = REPOSITORY / "verilog"
 
 SEED = 20261221
@@ -131,10 +131,10 @@ def sample_times(cycles: list) -> list:
     return [edge_start(index) - SAMPLE_LEAD for index in range(1, len(cycles) + 1)]
 
 
-def input_levels(cycles: list, bits: int) -> dict:
+def input_levels(cycles: list) -> dict:
     """Level of each input node in every cycle."""
     levels = {}
-    for index, cycle in enumerate(cycles):
+    for cycle in cycles:
         for name, value in cycle.inputs.items():
             if name == "D":
                 for bit, level in enumerate(value):
@@ -206,7 +206,7 @@ def level_points(levels: list, vdd: float) -> list:
 
 
 def deck(cell: str, ports: list, cycles: list, bits: int, vdd: float, ramp: int, header: list, step: int = LARGEST_STEP) -> str:
-    levels = input_levels(cycles, bits)
+    levels = input_levels(cycles)
     nodes = bind(ports, levels, bits)
     times = sample_times(cycles)
     stop = times[-1] + SAMPLE_LEAD // 2
@@ -268,7 +268,7 @@ def read_samples(output: str, bits: int, count: int) -> list:
 
 
 def testbench(cell: str, cycles: list, bits: int, ramp: int) -> str:
-    levels = input_levels(cycles, bits)
+    levels = input_levels(cycles)
     events = []
 
     # Switch each input and CK at the middle of its ngspice ramp
@@ -335,6 +335,15 @@ def read_icarus(output: str, bits: int, count: int) -> list:
 # Verdict
 
 
+def decide(value: float, vdd: float) -> str:
+    """The bit that a sampled level stands for, or undecided between the thresholds."""
+    if value >= HIGH * vdd:
+        return "1"
+    if value <= LOW * vdd:
+        return "0"
+    return "undecided"
+
+
 def compare(volts: list, expected: list, vdd: float) -> list:
     """Every bit of every sample that is undecided or differs from Icarus."""
     if len(volts) != len(expected):
@@ -344,14 +353,10 @@ def compare(volts: list, expected: list, vdd: float) -> list:
         if len(row) != len(reference):
             raise ScanError(f"sample {sample} has {len(row)} bits from ngspice and {len(reference)} from vvp")
         for bit, (value, want) in enumerate(zip(row, reference)):
-            if value >= HIGH * vdd:
-                got = "1"
-            elif value <= LOW * vdd:
-                got = "0"
-            else:
-                wrong.append(Mismatch(sample, bit, value, want, "undecided"))
-                continue
-            if want not in "01":
+            got = decide(value, vdd)
+            if got == "undecided":
+                wrong.append(Mismatch(sample, bit, value, want, got))
+            elif want not in "01":
                 wrong.append(Mismatch(sample, bit, value, want, f"Icarus gave {want}"))
             elif got != want:
                 wrong.append(Mismatch(sample, bit, value, want, "differs"))
@@ -381,26 +386,25 @@ def compare_runs(volts: list, reference: list, vdd: float) -> tuple:
     """Bits that two runs decide differently, and the largest difference in volts."""
     if len(volts) != len(reference) or any(len(row) != len(other) for row, other in zip(volts, reference)):
         raise ScanError("the two runs have different samples")
-    decide = lambda value: "1" if value >= HIGH * vdd else "0" if value <= LOW * vdd else "undecided"
     pairs = [(value, other) for row, others in zip(volts, reference) for value, other in zip(row, others)]
-    differ = sum(1 for value, other in pairs if decide(value) != decide(other))
+    differ = sum(1 for value, other in pairs if decide(value, vdd) != decide(other, vdd))
     return differ, max(abs(value - other) for value, other in pairs)
 
 
 # Runs
 
 
-def slowest_ck_ramp(grid: Path = GRID) -> int:
+def slowest_ck_ramp(settings: Path = SETTINGS) -> int:
     """Full ramp in ps of the slowest slew of the delay tables."""
     try:
-        slews = tomllib.loads(Path(grid).read_text())["slews_ns"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise ScanError(f"{Path(grid).name}: no slews_ns ({error})") from None
-    return round(max(slews) * 1000 / 0.6)
+        slews = load_settings(settings).slews
+    except CharacterisationError as error:
+        raise ScanError(str(error)) from None
+    return round(ramp(max(slews)) * 1e12)
 
 
 def find_column(cell: str):
-    for column in cli.load_columns(cli.DEFAULT_LIBRARY):
+    for column in cli.load_columns(LIBRARY):
         if column.name == cell:
             return column
     raise ScanError(f"{cell} is not a column of spec/library.toml")
@@ -408,18 +412,18 @@ def find_column(cell: str):
 
 def run_ngspice(text: str, folder: Path) -> tuple:
     (folder / "scan.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     started = time.monotonic()
     try:
         result = subprocess.run(["ngspice", "-b", "scan.sp"], cwd=folder, capture_output=True, text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
     except FileNotFoundError:
         raise ScanError("ngspice is not on the PATH") from None
-    seconds = time.monotonic() - started
+    elapsed = time.monotonic() - started
     output = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(output)
     if result.returncode != 0:
         raise ScanError(f"ngspice exited with status {result.returncode}; see {folder / 'ngspice.log'}")
-    return output, seconds
+    return output, elapsed
 
 
 def run_icarus(text: str, column, folder: Path) -> str:
@@ -458,7 +462,7 @@ def scan(cell: str, netlist: Path, header: list, vdd: float, folder: Path, step:
 
     say(f"scan: {cell}, ngspice on {Path(netlist).name}, {len(cycles)} cycles of {PERIOD / 1000:g} ns, CK ramp {ramp} ps, largest step {step} ps")
     text = deck(cell, column_ports(netlist, cell), cycles, column.bits, vdd, ramp, header + [f".include {Path(netlist).resolve()}"], step)
-    output, seconds = run_ngspice(text, folder)
+    output, elapsed = run_ngspice(text, folder)
     volts = read_samples(output, column.bits, len(cycles))
     (folder / "samples.txt").write_text("".join(f"{sample} {' '.join(f'{value:.6f}' for value in row)}\n" for sample, row in enumerate(volts, 1)))
 
@@ -469,7 +473,7 @@ def scan(cell: str, netlist: Path, header: list, vdd: float, folder: Path, step:
         "samples": len(volts) * column.bits,
         "mismatches": sum(1 for item in wrong if item.reason != "undecided"),
         "undecided": sum(1 for item in wrong if item.reason == "undecided"),
-        "seconds": seconds,
+        "seconds": elapsed,
         "cycles": len(cycles),
     }
 

@@ -18,11 +18,9 @@ from busk import benches, circuits, liberty
 from busk.benches import NS, PS
 from busk.corners import Corner, model_lines
 from busk.measure import Bracket, MeasureError, SearchError, converge, pushout_margin, search, worst
+from busk.repository import LIBRARY, REPOSITORY, SETTINGS
 from busk.spice import OPTIONS, Session, SimulationError
 
-REPOSITORY = Path(__file__).resolve().parents[1]
-SETTINGS = REPOSITORY / "spec" / "characterisation.toml"
-LIBRARY = REPOSITORY / "spec" / "library.toml"
 CONFIG = "signoff/busk.toml"
 
 # Transients that one table may run before it is stopped as a runaway search

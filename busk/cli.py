@@ -15,17 +15,12 @@ from busk.generator import generate as generate_sticks
 from busk.sticks_text import read_text as read_sticks
 from busk.sticks_text import write_text as write_sticks
 from busk.sticks_svg import to_svg
-from busk.template import DEFAULT_PATH as DEFAULT_TEMPLATE
+from busk.repository import LIBRARY, REPOSITORY, TEMPLATE
 from busk.template import load as load_template
 
 # Stamp every GDS with one fixed time, because gdstk writes the current time
 # by default and a rebuild must give the same bytes
 GDS_TIMESTAMP = datetime.datetime(2000, 1, 1, 0, 0, 0)
-
-# The defaults and the committed views belong to the checkout that holds
-# the package, so the command works from any folder
-REPOSITORY = Path(__file__).resolve().parents[1]
-DEFAULT_LIBRARY = REPOSITORY / "spec" / "library.toml"
 
 COMMITTED_FOLDERS = ("cdl", "sticks", "lef", "verilog")
 CDL_FILE = "cdl/busk.cdl"
@@ -140,8 +135,8 @@ def run(argv=None) -> int:
 
 def _parser() -> argparse.ArgumentParser:
     parser = _Parser(prog="busk", description="Generate busk bit slices for sky130A.")
-    parser.add_argument("--template", default=str(DEFAULT_TEMPLATE), help="slice template (default: spec/template.toml of the repository)")
-    parser.add_argument("--library", default=str(DEFAULT_LIBRARY), help="library cell list (default: spec/library.toml of the repository)")
+    parser.add_argument("--template", default=str(TEMPLATE), help="slice template (default: spec/template.toml of the repository)")
+    parser.add_argument("--library", default=str(LIBRARY), help="library cell list (default: spec/library.toml of the repository)")
     parser.add_argument("--out", default="build", help="output folder (default %(default)s)")
     parser.add_argument("--slice", metavar="KIND", help="build this slice only")
     parser.add_argument("--drive", metavar="N", help="drive of --slice, such as 1 or X1 (default: every drive)")

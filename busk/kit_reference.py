@@ -18,9 +18,9 @@ from busk.benches import NS, PS
 from busk.characterise import CharacterisationError, write_atomic
 from busk.corners import Corner
 from busk.measure import MeasureError, SearchError, worst
+from busk.repository import REPOSITORY
 from busk.spice import Session, SimulationError
 
-REPOSITORY = Path(__file__).resolve().parents[1]
 REPORT = REPOSITORY / "doc" / "kit_reference.rst"
 CLOCK_REPORT = REPOSITORY / "doc" / "clock_report.rst"
 

@@ -13,9 +13,7 @@ from pathlib import Path
 
 from busk import cdl, circuits
 from busk.cli import LibraryError, load_library
-
-REPOSITORY = Path(__file__).resolve().parents[1]
-LIBRARY = REPOSITORY / "spec" / "library.toml"
+from busk.repository import LIBRARY, REPOSITORY
 MAGIC_TEMPLATE = REPOSITORY / "magic" / "lvs.tcl"
 NETGEN_SETUP = REPOSITORY / "netgen" / "busk_setup.tcl"
 

@@ -5,10 +5,9 @@ import functools
 import math
 import tomllib
 from dataclasses import dataclass, fields, is_dataclass
-from pathlib import Path
 from typing import ClassVar, NewType, get_args, get_origin
 
-DEFAULT_PATH = Path(__file__).resolve().parents[1] / "spec" / "template.toml"
+from busk.repository import TEMPLATE as DEFAULT_PATH
 
 # Value kinds: a Length must be positive, an Interval must run from low to high
 Length = NewType("Length", float)

@@ -104,11 +104,16 @@ def test_samples_lie_clear_of_every_edge():
 
 
 def test_the_grid_must_give_slews(tmp_path):
-    print("times: a grid without slews")
-    (tmp_path / "grid.toml").write_text("loads_pf = [0.001]\n")
-    with pytest.raises(ScanError, match="no slews_ns"):
-        scan.slowest_ck_ramp(tmp_path / "grid.toml")
-    with pytest.raises(ScanError, match="no slews_ns"):
+    print("times: settings without slews, with garbled slews and missing")
+    text = (REPOSITORY / "spec" / "characterisation.toml").read_text()
+    assert "slews_ns = [0.01, 0.04, 0.15, 0.5, 1.5]" in text
+    (tmp_path / "none.toml").write_text(text.replace("slews_ns = [0.01, 0.04, 0.15, 0.5, 1.5]", ""))
+    with pytest.raises(ScanError, match="missing slews_ns"):
+        scan.slowest_ck_ramp(tmp_path / "none.toml")
+    (tmp_path / "garbled.toml").write_text(text.replace("slews_ns = [0.01, 0.04, 0.15, 0.5, 1.5]", "slews_ns = [1.5, 0.01]"))
+    with pytest.raises(ScanError, match="slews_ns must rise"):
+        scan.slowest_ck_ramp(tmp_path / "garbled.toml")
+    with pytest.raises(ScanError, match="No such file"):
         scan.slowest_ck_ramp(tmp_path / "absent.toml")
 
 

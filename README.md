@@ -37,14 +37,14 @@ Both columns pass the specification's two acceptance benches, which sign-off run
 
 busk checks its inputs before it writes anything. A bad option, an unknown slice, a drive that the slice does not have, or a template or library file that does not load makes `busk` exit with status 2 and print one line that starts with `busk:`, and nothing is written.
 
-You can run the installed `busk` command (`.venv/bin/busk`) from any folder. It reads `spec/template.toml`, `spec/library.toml` and `lib/busk__tt_025C_1v80.lib` from the checkout that holds the package, and `--template` and `--library` take other files. `--out` is relative to your current folder, and `--views` copies into the checkout. For one slice:
+You can run the installed `busk` command (`.venv/bin/busk`) from any folder. It reads `spec/template.toml`, `spec/library.toml` and `lib/busk__tt_025C_1v80.lib` from the checkout that holds the package (`busk/repository.py` names them), and `--template` and `--library` take other files. `--out` is relative to your current folder, and `--views` copies into the checkout. For one slice:
 
 ```sh
-cd /tmp
-/path/to/busk/.venv/bin/busk --slice sdff --drive 1 --out sdff_1
+mkdir -p build && cd build
+../.venv/bin/busk --slice sdff --drive 1 --out sdff_1
 ```
 
-The output folder is created and a probe file is written into it and removed before any cell is generated. If the folder cannot be created or written, for example because its path runs through a file or it lies in a read-only folder, `busk` prints one line that names the folder (`busk: /tmp/locked/out: cannot write the output folder: Permission denied`) and exits with status 2, and nothing is written. With `--views`, the four view folders of the checkout are checked in the same way.
+The output folder is created and a probe file is written into it and removed before any cell is generated. If the folder cannot be created or written, for example because its path runs through a file or it lies in a read-only folder, `busk` prints one line that names the folder (`busk: locked/out: cannot write the output folder: Permission denied`) and exits with status 2, and nothing is written. With `--views`, the four view folders of the checkout are checked in the same way.
 
 ### Clock driver bench
 
