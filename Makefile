@@ -12,7 +12,7 @@ BLOCK_SOURCES := $(wildcard block/*)
 SOURCES := $(wildcard busk/*.py) $(wildcard spec/*.toml) $(wildcard lib/*.lib)
 
 .DELETE_ON_ERROR:
-.PHONY: all venv block check views lvs liberty bench-generate kit-reference clean
+.PHONY: all venv block check views lvs liberty bench-generate bench-characterise kit-reference clean
 
 all: $(LIBERTY_STAMP)
 
@@ -87,6 +87,17 @@ views: $(BUILD_STAMP)
 # only when a build fails, never on time.
 bench-generate: $(VENV_STAMP)
 	$(VENV)/bin/python -m busk.bench_generate
+
+# Characterise every cell into build/bench-characterise and print the cost
+# of each cell, corner and table: transients, CPU seconds and transients a
+# constraint point. It is a benchmark, so it fails only when characterisation
+# fails, never on time.
+bench-characterise: $(BUILD_STAMP)
+	@mkdir -p build/bench-characterise
+	@status=0; \
+	$(VENV)/bin/python -m busk.characterise --build build --out build/bench-characterise > build/bench-characterise/run.txt 2>&1 || status=$$?; \
+	grep -E '^(cost|characterise):|busk:' build/bench-characterise/run.txt; \
+	exit $$status
 
 # Measure busk_sdff_1, alone and in its column, beside the kit's sdfxtp_1 and
 # write doc/kit_reference.rst and doc/clock_report.rst. WORKERS sets the

@@ -29,6 +29,10 @@ INPUT_SETTLE = 2 * NS
 # Largest simulation step
 STEP = 10 * PS
 
+# Largest step of a constraint search's transients, which decide only a pass
+# or a fail; at twice STEP no entry of a setup, hold or pulse table moved
+SEARCH_STEP = 20 * PS
+
 
 @dataclass(frozen=True)
 class Flop:
@@ -59,6 +63,23 @@ class Flop:
 
 SDFF = Flop(("D", "SI", "SE"), "CLK", "CLKB", "Q", lambda state: state["SI"] if state["SE"] else state["D"])
 
+# Time from the start of a transient whose state is set by initial conditions to its first edge
+LEAD = 50 * PS
+
+# Time that a state-setting run gives the flop after its last input edge
+HISTORY = 2 * NS
+
+
+def state_parameter(net: str) -> str:
+    return f"busk_ic_{net.lower()}"
+
+
+def state_lines(instance: str, nets, output: str) -> list:
+    """Deck lines that set every internal net of a flop and its output from one parameter each, at the start of a transient."""
+    names = [*(f"{instance}.{net}" for net in nets), output]
+    parameters = [state_parameter(net) for net in (*nets, output)]
+    return [f".param {' '.join(f'{parameter}=0' for parameter in parameters)}", f".ic {' '.join(f'v({name.lower()})={{{parameter}}}' for name, parameter in zip(names, parameters))}"]
+
 
 @dataclass(frozen=True)
 class Driver:
@@ -76,14 +97,29 @@ def settle(load: float) -> float:
 
 
 class FlopBench:
-    """Transients of one flop in one ngspice session."""
+    """Transients of one flop in one ngspice session.
 
-    def __init__(self, session, flop: Flop, vdd: float, pushout: float, limit: float = 3 * NS):
+    With nets, the internal nets of the flop, and state, a session on a deck
+    with state_lines that set them, a transient starts from the state that
+    its clocking in leaves. That state is simulated once for each way of
+    clocking it in, on the plain deck from its own operating point, every
+    net is read at its end, and later transients start from those levels as
+    initial conditions in the state session, their first edge LEAD after
+    the start. Without, as for a netlist whose nets are not known, each
+    transient clocks its state in itself.
+    """
+
+    def __init__(self, session, flop: Flop, vdd: float, pushout: float, limit: float = 3 * NS, nets=None, state=None):
         self.session = session
+        self.state_session = state
         self.flop = flop
         self.vdd = vdd
         self.pushout = pushout
         self.limit = limit
+        self.nets = list(nets or [])
+        self.states = bool(self.nets) and state is not None
+        self.state = {}
+        self.histories = {}
         pins = tuple(pin for pin in (flop.clock, flop.clock_bar, *flop.inputs) if pin)
         self.signals = [f"v({pin})" for pin in pins] + [f"v({flop.output})", "i(vvpwr)"] + [f"i(v{pin})" for pin in pins]
         self.signals = [signal.lower() for signal in self.signals]
@@ -108,16 +144,68 @@ class FlopBench:
             if waves[pin].level != self.level(state[pin]):
                 waves[pin].edge(start, duration, self.level(state[pin]))
 
-    def run(self, waves: dict, load: float, stop: float, largest=None):
+    def run(self, waves: dict, load: float, stop: float, largest=None, plain=False, nets=False, step=STEP):
+        """Run one transient, from a set state unless plain."""
         settings = [wave.alter(f"v{pin.lower()}") for pin, wave in waves.items()]
         settings.append(f"alter cload_{self.flop.output.lower()} = {load:.6g}")
-        result = self.session.transient(STEP, stop, settings, self.signals, largest=largest)
-        return _Probe(result, self.vdd, self.flop)
+        signals = self.signals + ([f"v(xdut.{net.lower()})" for net in self.nets] if nets else [])
+        session = self.state_session if self.states and not plain else self.session
+        return _Probe(session.transient(step, stop, settings, signals, largest=largest), self.vdd, self.flop)
+
+    def begin(self, key, waves: dict, until: float) -> dict:
+        """Start the next transient from the state that waves leave at until, and return the waves' final levels.
+
+        The state is simulated the first time that key is asked for.
+        """
+        if key not in self.histories:
+            probe = self.run(waves, 0.0, until, plain=True, nets=True)
+            levels = {net: float(probe.waves[f"v(xdut.{net.lower()})"][-1]) for net in self.nets}
+            levels[self.flop.output] = float(probe.output[-1])
+            self.histories[key] = levels
+        levels = self.histories[key]
+        changed = [f"alterparam {state_parameter(net)}={level:.6g}" for net, level in levels.items() if self.state.get(net) != level]
+        if changed:
+            self.state_session.command([*changed, "reset"], what="setting the flop's state")
+            self.state = dict(levels)
+        return {pin: wave.level for pin, wave in waves.items()}
+
+    def resume(self, levels: dict) -> dict:
+        """Waves that hold the levels that a state-setting run ended with."""
+        return {pin: Wave(level) for pin, level in levels.items()}
+
+    def check_start(self, probe, level: bool):
+        if abs(float(probe.output[0]) - self.level(level)) > 0.1 * self.vdd:
+            raise MeasureError(f"the output starts at {float(probe.output[0]):.3g} V, not at the level that the initial conditions set")
 
     # Capture edges
 
     def clock_to_output(self, rise_state: dict, fall_state: dict, slew: float, load: float) -> dict:
         """One rising and one falling output edge, with their VPWR energy."""
+        if not self.states:
+            return self._clock_to_output_cycles(rise_state, fall_state, slew, load)
+        duration = ramp(slew)
+        window = duration + settle(load)
+        result = {}
+        for edge, rising in (("rise", True), ("fall", False)):
+            # Clock in the falling state and then the rising one, and give the master the next
+            history = self.waves(fall_state)
+            self.clock_edge(history, 0.2 * NS, FAST_RAMP, True)
+            self.clock_edge(history, 0.6 * NS, FAST_RAMP, False)
+            self.set_inputs(history, rise_state, 0.7 * NS)
+            until = 0.7 * NS + INPUT_SETTLE
+            if not rising:
+                self.clock_edge(history, until, FAST_RAMP, True)
+                self.clock_edge(history, until + SETTLE, FAST_RAMP, False)
+                self.set_inputs(history, fall_state, until + SETTLE + 0.1 * NS)
+                until += SETTLE + 0.1 * NS + INPUT_SETTLE
+            waves = self.resume(self.begin(("clock to output", edge, str(rise_state), str(fall_state)), history, until))
+            self.clock_edge(waves, LEAD, duration, True)
+            probe = self.run(waves, load, LEAD + window)
+            self.check_start(probe, not rising)
+            result[edge] = self._output_edge(probe, edge, LEAD, LEAD + window, rising, load)
+        return result
+
+    def _clock_to_output_cycles(self, rise_state, fall_state, slew, load) -> dict:
         duration = ramp(slew)
         window = settle(load)
         waves = self.waves(fall_state)
@@ -133,16 +221,15 @@ class FlopBench:
         self.clock_edge(waves, second, duration, True)
         stop = second + duration + window
         probe = self.run(waves, load, stop)
+        return {edge: self._output_edge(probe, edge, start, end, rising, load) for edge, start, end, rising in (("rise", first, fall, True), ("fall", second, stop, False))}
 
-        result = {}
-        for edge, start, end, rising in (("rise", first, fall, True), ("fall", second, stop, False)):
-            delay = probe.delay(start, rising)
-            slew_out = probe.transition(start, rising)
-            if delay is None or slew_out is None:
-                raise MeasureError(f"the output made no {edge} edge at the clock edge near {start / NS:.3g} ns")
-            energy = probe.energy(start, end) - (load * self.vdd**2 if rising else 0.0)
-            result[edge] = {"delay": delay, "slew": slew_out, "energy": energy}
-        return result
+    def _output_edge(self, probe, edge: str, start: float, end: float, rising: bool, load: float) -> dict:
+        delay = probe.delay(start, rising)
+        slew_out = probe.transition(start, rising)
+        if delay is None or slew_out is None:
+            raise MeasureError(f"the output made no {edge} edge at the clock edge near {start / NS:.3g} ns")
+        energy = probe.energy(start, end) - (load * self.vdd**2 if rising else 0.0)
+        return {"delay": delay, "slew": slew_out, "energy": energy}
 
     def constraint(self, pin: str, kind: str, rising: bool, side: dict, clock_slew: float, data_slew: float, value: float):
         """Delay of a capture with pin's edge at value from the clock edge, or None on failure."""
@@ -151,25 +238,27 @@ class FlopBench:
         after = {**side, pin: rising}
         if abs(value) > self.limit:
             raise MeasureError(f"{kind} margin {value / NS:.4g} ns lies beyond the bench's {self.limit / NS:g} ns")
-        if kind == "setup":
-            start_state, captured = before, self.flop.next_state(after)
-            reference = 0.9 * NS + self.limit + data_ramp + 0.5 * clock_ramp
-            data_middle = reference - value
-        else:
-            start_state, captured = after, self.flop.next_state(before)
-            reference = 1.1 * NS + self.limit + data_ramp + 0.5 * clock_ramp
-            data_middle = reference + value
+        setup = kind == "setup"
+        captured = self.flop.next_state(after if setup else before)
 
         # Start from the opposite output, so the capture is an output edge
-        waves = self.waves(start_state)
+        waves = self.waves(before if setup else after)
         self.clock_edge(waves, 0.2 * NS, FAST_RAMP, True)
         self.clock_edge(waves, 0.6 * NS, FAST_RAMP, False)
-        if kind == "hold":
+        if not setup:
             self.set_inputs(waves, before, 0.8 * NS)
+        if self.states:
+            waves = self.resume(self.begin((kind, pin, rising, str(side)), waves, 0.8 * NS + HISTORY))
+            reference = LEAD + max(0.5 * clock_ramp, (value if setup else -value) + 0.5 * data_ramp)
+        else:
+            reference = (0.9 if setup else 1.1) * NS + self.limit + data_ramp + 0.5 * clock_ramp
+        data_middle = reference - value if setup else reference + value
         self.clock_edge(waves, reference - 0.5 * clock_ramp, clock_ramp, True)
         waves[pin].middle(data_middle, data_ramp, self.level(rising))
         stop = max(reference, data_middle) + clock_ramp + data_ramp + settle(0.0)
-        probe = self.run(waves, 0.0, stop)
+        probe = self.run(waves, 0.0, stop, step=SEARCH_STEP if self.states else STEP)
+        if self.states:
+            self.check_start(probe, not captured)
         return probe.capture(reference - 0.5 * clock_ramp, captured)
 
     def pulse_cases(self):
@@ -188,22 +277,29 @@ class FlopBench:
         if width <= duration + FAST_RAMP:
             return None
         waves = self.waves(before)
+        self.clock_edge(waves, 0.2 * NS, FAST_RAMP, True)
         if high:
-            self.clock_edge(waves, 0.2 * NS, FAST_RAMP, True)
             self.clock_edge(waves, 0.6 * NS, FAST_RAMP, False)
             self.set_inputs(waves, after, 0.8 * NS)
-            edge = 0.8 * NS + INPUT_SETTLE + duration
+            start = 0.8 * NS + INPUT_SETTLE
+        else:
+            self.set_inputs(waves, after, 0.5 * NS)
+            start = 0.5 * NS + INPUT_SETTLE - 0.5 * duration
+        if self.states:
+            waves = self.resume(self.begin(("pulse", high, str(before), str(after)), waves, start))
+            start = LEAD
+        if high:
+            edge = start + 0.5 * duration
             self.clock_edge(waves, edge - 0.5 * duration, duration, True)
             self.clock_edge(waves, edge + width - 0.5 * duration, duration, False)
         else:
-            self.clock_edge(waves, 0.2 * NS, FAST_RAMP, True)
-            self.set_inputs(waves, after, 0.5 * NS)
-            fall = 0.5 * NS + INPUT_SETTLE
-            self.clock_edge(waves, fall - 0.5 * duration, duration, False)
-            edge = fall + width
+            self.clock_edge(waves, start, duration, False)
+            edge = start + 0.5 * duration + width
             self.clock_edge(waves, edge - 0.5 * duration, duration, True)
         stop = edge + width + 2 * duration + settle(0.0)
-        probe = self.run(waves, 0.0, stop)
+        probe = self.run(waves, 0.0, stop, step=SEARCH_STEP if self.states else STEP)
+        if self.states:
+            self.check_start(probe, self.flop.next_state(before))
         return probe.capture(edge - 0.5 * duration, self.flop.next_state(after))
 
     # Pins and leakage
@@ -218,6 +314,9 @@ class FlopBench:
         if not clock:
             self.clock_edge(waves, 0.6 * NS, FAST_RAMP, False)
         rise = 1.4 * NS
+        if self.states:
+            waves = self.resume(self.begin(("input", pin, str(prepare), clock), waves, rise))
+            rise = LEAD
         waves[pin].edge(rise, duration, self.vdd)
         fall = rise + window
         waves[pin].edge(fall, duration, 0.0)
@@ -239,6 +338,9 @@ class FlopBench:
         waves = self.waves(state)
         self.clock_edge(waves, 0.2 * NS, FAST_RAMP, True)
         fall = 1.2 * NS
+        if self.states:
+            waves = self.resume(self.begin(("clock", str(state)), waves, fall))
+            fall = LEAD
         self.clock_edge(waves, fall, duration, False)
         rise = fall + window
         self.clock_edge(waves, rise, duration, True)
@@ -265,7 +367,7 @@ class FlopBench:
             self.clock_edge(waves, 0.6 * NS, FAST_RAMP, False)
         self.set_inputs(waves, state, 1.0 * NS)
         stop = 1.0 * NS + LEAKAGE_TAIL
-        probe = self.run(waves, 0.0, stop, largest=LEAKAGE_WINDOW)
+        probe = self.run(waves, 0.0, stop, largest=LEAKAGE_WINDOW, plain=True)
         if not probe.settled(output, stop - LEAKAGE_WINDOW):
             raise MeasureError(f"the output left its state in leakage state {state}")
         return probe.static_power()

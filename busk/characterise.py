@@ -1,7 +1,9 @@
 """Liberty characterisation from extracted netlists."""
 
 import argparse
+import contextlib
 import dataclasses
+import math
 import multiprocessing
 import os
 import queue
@@ -153,11 +155,11 @@ def bind(cell: str, netlist: Path, folder: Path, nodes) -> Path:
     return path
 
 
-def deck(cell: str, corner: Corner, folder: Path, binding: Path, inputs, outputs, levels: dict, pdk_root: str, wells=False) -> Path:
-    """Write the bench deck of one cell and corner."""
+def deck(cell: str, corner: Corner, folder: Path, binding: Path, inputs, outputs, levels: dict, pdk_root: str, wells=False, state=(), name="bench.sp") -> Path:
+    """Write the bench deck of one cell and corner; state holds the lines that set a flop's nets."""
     lines = [f"* busk characterisation of {cell} at {corner.name}"]
     lines += model_lines(corner, pdk_root)
-    lines += [f".temp {corner.temperature:g}", f".param vdd={corner.vdd:g}", f".include {Path(binding).resolve()}"]
+    lines += [f".temp {corner.temperature:g}", f".param vdd={corner.vdd:g}", f".include {Path(binding).resolve()}", *state]
     lines += [f"vvpwr vpwr 0 {corner.vdd:g}", "vvgnd vgnd 0 0"]
     if wells:
         lines += [f"vvpb vpb 0 {corner.vdd:g}", "vvnb vnb 0 0"]
@@ -167,9 +169,37 @@ def deck(cell: str, corner: Corner, folder: Path, binding: Path, inputs, outputs
     for pin in outputs:
         lines.append(f"cload_{pin.lower()} {pin.lower()} 0 1f")
     lines += [OPTIONS, ".end"]
-    path = folder / "bench.sp"
+    path = folder / name
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def subcircuit_nets(netlist: Path, cell: str) -> set:
+    """Every net that a subcircuit's devices or ports name, by the netlist's own spelling."""
+    nets, inside = set(), False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) >= 2 and words[1] == cell:
+            inside = True
+            nets.update(word for word in words[2:] if "=" not in word)
+        elif head == ".ends":
+            inside = False
+        elif inside and head[0] in "xmcr":
+            # Take the words before the model name, and for a capacitor or resistor its two nodes
+            count = 2 if head[0] in "cr" else len([word for word in words[1:] if "=" not in word]) - 1
+            nets.update(words[1 : 1 + count])
+    if not nets:
+        raise CharacterisationError(f"{netlist}: no subcircuit {cell}")
+    return nets
+
+
+def internal_nets(netlist: Path, cell: str) -> list:
+    """The nets of a subcircuit that are not its ports, whose levels set a flop's state."""
+    ports = {port.lower() for port in subcircuit_ports(netlist, cell)}
+    return sorted(net for net in subcircuit_nets(netlist, cell) if net.lower() not in ports and net != "0")
 
 
 # Tables
@@ -185,7 +215,9 @@ class Job:
     folder: str
     settings: Settings
     source: str = ""
-    brackets: dict = None
+    after: tuple = None
+    nets: tuple = ()
+    first: "Outcome" = None
 
 
 @dataclass
@@ -198,19 +230,58 @@ class Outcome:
     seconds: float
     brackets: dict
     lines: list
+    crossings: dict = None
+    points: int = 0
+    cpu: float = 0.0
+    slopes: dict = None
+    references: dict = None
+    cases: int = 0
 
 
-# Tables that a further drive of a flop kind may take from the kind's first drive
-SHAREABLE = ("pulse", *(f"{check}_{pin}" for pin in benches.SDFF.inputs for check in ("setup", "hold")))
+# Tables that a further drive of a flop kind takes from the kind's first
+# drive where the drive bench shows them equal: those of the input side,
+# which the output stage does not change
+SHAREABLE = ("pins", *(f"{check}_{pin}" for pin in benches.SDFF.inputs for check in ("setup", "hold")))
+
+# Searched tables, whose searches start from a prior table's crossings
+SEARCHED = ("pulse", *(f"{check}_{pin}" for pin in benches.SDFF.inputs for check in ("setup", "hold")))
+
+# Tables of the first corner that start from a sibling pin's, whose mux path is the same
+SIBLINGS = {"setup_SI": "setup_D", "hold_SI": "hold_D"}
+
+# Deck of a flop's transients that start from a set state
+STATE_DECK = "bench_state.sp"
+
+# Tables whose transients clock their state in themselves
+PLAIN = ("leakage",)
+
+# Largest relative difference of a shared figure, as sign-off's rebuilt check allows
+SHARE_TOLERANCE = 0.01
+
+# Least difference of a shared time that is always allowed
+SHARE_FLOOR = 0.5 * PS
 
 
-def jobs_of(cell, kind, corner, folder, deck_path, settings, source="") -> list:
-    """One job for each table of a cell at one corner; shareable tables name the drive they may take."""
+def jobs_of(cell, kind, corner, folder, deck_path, settings, source="", first_corner=None, nets=()) -> list:
+    """One job for each table of a cell at one corner, each naming the table that it waits for.
+
+    A further drive's shared and searched tables wait for the first
+    drive's. A first drive's searched table waits for the same table at the
+    first corner, or at the first corner for a sibling pin's.
+    """
     settings = dataclasses.replace(settings, loads=tuple(load * drive_of(cell) for load in settings.loads))
-    return [
-        Job(cell, kind, corner.name, table, str(deck_path), str(folder / table), settings, source if table in SHAREABLE else "")
-        for table in table_names(cell)
-    ]
+    first_corner = first_corner or corner.name
+    jobs = []
+    for table in table_names(cell):
+        after = None
+        if source and table in SHAREABLE + SEARCHED:
+            after = (source, corner.name, table)
+        elif not source and table in SEARCHED and corner.name != first_corner:
+            after = (cell, first_corner, table)
+        elif not source and table in SIBLINGS:
+            after = (cell, corner.name, SIBLINGS[table])
+        jobs.append(Job(cell, kind, corner.name, table, str(deck_path), str(folder / table), settings, source if after and after[0] == source else "", after, tuple(nets)))
+    return jobs
 
 
 def run_job(job: Job) -> Outcome:
@@ -222,86 +293,142 @@ def run_job(job: Job) -> Outcome:
 
 
 def _run_job(job: Job) -> Outcome:
-    started = time.monotonic()
+    started, own = time.monotonic(), time.process_time()
     corner = Corner.parse(job.corner)
     brackets, lines = {}, []
-    with Session(Path(job.deck), Path(job.folder), limit=TRANSIENT_LIMIT) as session:
-        if job.brackets is not None:
-            bench = benches.FlopBench(session, benches.SDFF, corner.vdd, job.settings.pushout, job.settings.limit)
-            result = shared_table(bench, job, lines)
+    search = Search()
+    if job.first is not None:
+        scaled = job.first.corner != job.corner
+        search = Search(prior=job.first.crossings, prior_slopes=job.first.slopes, prior_references=job.first.references, scaled=scaled)
+    with contextlib.ExitStack() as stack:
+        session = stack.enter_context(Session(Path(job.deck), Path(job.folder), limit=TRANSIENT_LIMIT))
+        sessions = [session]
+
+        # Run the transients that start from a set state on the deck that sets it
+        if job.nets and job.table not in PLAIN:
+            sessions.append(stack.enter_context(Session(Path(job.deck).with_name(STATE_DECK), Path(job.folder) / "state", limit=TRANSIENT_LIMIT)))
+        if job.first is not None and job.source and job.table in SHAREABLE:
+            result = drive_bench(sessions, job, corner.vdd, brackets, search, lines)
         else:
-            result = run_table(session, job.kind, job.table, job.settings, corner.vdd, brackets)
-        count = session.count
-    return Outcome(job.cell, job.corner, job.table, result, count, time.monotonic() - started, brackets, lines)
+            result = run_table(session, job.kind, job.table, job.settings, corner.vdd, brackets, search=search, nets=job.nets, state=sessions[-1])
+        count = sum(one.count for one in sessions)
+    cpu = sum(one.cpu for one in sessions) + time.process_time() - own
+    return Outcome(
+        job.cell,
+        job.corner,
+        job.table,
+        result,
+        count,
+        time.monotonic() - started,
+        brackets,
+        lines,
+        dict(search.known),
+        search.points,
+        cpu,
+        dict(search.slopes),
+        dict(search.references),
+        search.cases,
+    )
 
 
-def run_table(session, kind: str, table: str, settings, vdd: float, brackets=None, method="secant") -> dict:
-    """Run one table of a cell in an open session; brackets, when given, gets each searched point's pass and fail."""
+def run_table(session, kind: str, table: str, settings, vdd: float, brackets=None, method="secant", search=None, nets=(), state=None) -> dict:
+    """Run one table of a cell in an open session; brackets, when given, gets each searched point's pass, fail and worst case.
+
+    nets, the flop's internal nets, and state, a session on the deck that
+    sets them, let each transient start from its state.
+    """
     if kind == "clkdrv":
         return DRIVER_TABLES[table](benches.DriverBench(session, benches.CLKDRV, vdd), settings)
-    bench = benches.FlopBench(session, benches.SDFF, vdd, settings.pushout, settings.limit)
+    bench = benches.FlopBench(session, benches.SDFF, vdd, settings.pushout, settings.limit, nets if state is not None and state is not session else (), state)
     check, _, pin = table.partition("_")
+    search = Search() if search is None else search
     if check in ("setup", "hold"):
-        return constraint_table(bench, settings, check, pin, brackets, method)
+        return constraint_table(bench, settings, check, pin, brackets, method, search)
     if check == "pulse":
-        return pulse_table(bench, settings, brackets, method)
+        return pulse_table(bench, settings, brackets, method, search)
     return FLOP_TABLES[table](bench, settings)
 
 
-# Drive bench: a further drive at the first drive's last pass and fail
+# Drive bench: a further drive's table against the first drive's at one point
 
 
-def shared_table(bench, job: Job, lines: list) -> dict:
-    """Take the first drive's value at each point where this drive passes at its pass and fails at its fail.
+def drive_bench(sessions, job: Job, vdd: float, brackets: dict, search, lines: list) -> dict:
+    """Take the first drive's table where this drive equals it at one point, else run the table itself.
 
-    Elsewhere this drive is searched itself, from the first drive's value.
+    A constraint table is tested at its entry of least magnitude, where the
+    tolerance is tightest: this drive must pass in every case at the first
+    drive's pass moved up by the tolerance, and fail in one at its fail
+    moved down by it, which bounds this drive's own entry to within the
+    tolerance on the search's grid. The pin table is run at the slew of the
+    pin capacitance, and every capacitance and energy there must lie within
+    the tolerance.
     """
-    settings = job.settings
-    table, _, pin = job.table.partition("_")
-    result = {}
-    for key, (passing, failing, label) in job.brackets.items():
-        if table == "pulse":
-            high, slew = key
-            cases = [(f"{before} to {after}", pulse_margin(bench, settings, high, slew, before, after)) for before, after in bench.pulse_cases()]
-            where = f"{'high' if high else 'low'} pulse, clock {slew / NS:g} ns"
-        else:
-            rising, clock_slew, data_slew = key
-            cases = [
-                (str(side), constraint_margin(bench, settings, table, pin, rising, side, clock_slew, data_slew))
-                for side in bench.flop.sensitive(pin)
-            ]
-            where = f"{'rising' if rising else 'falling'} {pin}, clock {clock_slew / NS:g} ns, data {data_slew / NS:g} ns"
-
-        # Try the first drive's worst case first at the fail point
-        cases.sort(key=lambda case: case[0] != label)
-        at_pass = [margin(passing) for _, margin in cases]
-        passes = all(value is not None and value <= 0 for value in at_pass)
-        at_fail = []
-        if passes:
-            for _, margin in cases:
-                at_fail.append(margin(failing))
-                if at_fail[-1] is None or at_fail[-1] > 0:
-                    break
-        fails = bool(at_fail) and (at_fail[-1] is None or at_fail[-1] > 0)
-        if passes and fails:
-            result[key] = passing
-            verdict = "shared"
-        else:
-            # Search each case from the first drive's pass, with the runs already made
-            found = []
-            for index, (_, margin) in enumerate(cases):
-                known = {passing: at_pass[index]}
-                if index < len(at_fail):
-                    known[failing] = at_fail[index]
-                found.append(converge(margin, passing, settings.first_step, settings.resolution, settings.limit, known=known))
-            result[key] = max(bracket.passing for bracket in found)
-            verdict = f"searched itself: {result[key] / PS:.1f} ps"
-        lines.append(
-            f"{job.cell} {job.corner} {job.table} {where}: {job.source} passes at {passing / PS:.1f} ps and fails at {failing / PS:.1f} ps; "
-            f"here at {passing / PS:.1f} ps {_pushout_text(at_pass, settings.pushout)} and at {failing / PS:.1f} ps "
-            f"{_pushout_text(at_fail, settings.pushout)}, so {verdict}"
+    settings, first = job.settings, job.first
+    bench = benches.FlopBench(sessions[0], benches.SDFF, vdd, settings.pushout, settings.limit, job.nets if len(sessions) > 1 else (), sessions[-1])
+    check, _, pin = job.table.partition("_")
+    where = f"{job.cell} {job.corner} {job.table}"
+    if check == "pins":
+        slew = settings.slews[1]
+        here = pins_table(bench, dataclasses.replace(settings, slews=(slew,)))
+        worst = max(
+            (_relative(here[key][edge][quantity], first.result[key][edge][quantity]), f"{key[0]} {edge} {quantity}")
+            for key in here
+            for edge in ("rise", "fall")
+            for quantity in ("capacitance", "energy")
         )
-    return result
+        equal = worst[0] <= SHARE_TOLERANCE
+        lines.append(
+            f"{where}: at {slew / NS:g} ns the largest difference from {job.source} is {worst[0]:.2%} ({worst[1]}), "
+            + (f"within {SHARE_TOLERANCE:.0%}, so the table is taken" if equal else f"over {SHARE_TOLERANCE:.0%}, so the table is run here")
+        )
+        if equal:
+            return first.result
+        rest = pins_table(bench, dataclasses.replace(settings, slews=tuple(value for value in settings.slews if value != slew)))
+        return {**rest, **here}
+
+    # Test the entry of least magnitude
+    points = {key: value for key, value in first.brackets.items()}
+    key = min(points, key=lambda point: (abs(points[point][0]), point))
+    passing, failing, label = points[key]
+    rising, clock_slew, data_slew = key
+    allowed = max(SHARE_TOLERANCE * abs(passing), SHARE_FLOOR)
+    steps = math.floor(allowed / settings.resolution + 1e-9) * settings.resolution
+    references = {}
+    cases = [(str(side), constraint_margin(bench, settings, check, pin, rising, side, clock_slew, data_slew, references)) for side in bench.flop.sensitive(pin)]
+    cases.sort(key=lambda case: case[0] != label)
+    high, low = passing + steps, failing - steps
+    at_high = [margin(high) for _, margin in cases]
+    passes = all(value is not None and value <= 0 for value in at_high)
+    at_low = []
+    if passes:
+        for _, margin in cases:
+            at_low.append(margin(low))
+            if at_low[-1] is None or at_low[-1] > 0:
+                break
+    fails = bool(at_low) and (at_low[-1] is None or at_low[-1] > 0)
+    equal = passes and fails
+    lines.append(
+        f"{where} {'rising' if rising else 'falling'} {pin}, clock {clock_slew / NS:g} ns, data {data_slew / NS:g} ns: "
+        f"{job.source} passes at {passing / PS:.0f} ps and fails at {failing / PS:.0f} ps; here at {high / PS:.0f} ps "
+        f"{_pushout_text(at_high, settings.pushout)} and at {low / PS:.0f} ps {_pushout_text(at_low, settings.pushout)}, "
+        + (f"so within {allowed / PS:.2f} ps and the table is taken" if equal else "so the table is searched here")
+    )
+    if equal:
+        brackets.update(first.brackets)
+        search.known.update(first.crossings)
+        search.slopes.update(first.slopes)
+        search.references.update(first.references)
+        return dict(first.result)
+    return constraint_table(bench, settings, check, pin, brackets, "secant", search)
+
+
+def _relative(value, reference) -> float:
+    """Difference of a figure from the first drive's, relative to the first drive's, as the rebuilt check reads it."""
+    if value == reference:
+        return 0.0
+    if reference == 0:
+        return math.inf
+    return abs(value - reference) / abs(reference)
 
 
 def _pushout_text(margins, pushout) -> str:
@@ -310,7 +437,14 @@ def _pushout_text(margins, pushout) -> str:
         return "not run"
     if any(margin is None for margin in margins):
         return "no capture"
-    return f"CLK to Q {1 / (1 / pushout - max(margins)):+.1%}"
+    worst = max(margins)
+
+    # Name the growths that the margin clips, past three times or under a third of the push-out
+    if worst == math.inf:
+        return f"CLK to Q over {3 * pushout:+.0%}"
+    if worst == -math.inf:
+        return f"CLK to Q under {pushout / 3:+.1%}"
+    return f"CLK to Q {1 / (1 / pushout - worst):+.1%}"
 
 
 def clock_to_q_table(bench, settings) -> dict:
@@ -329,13 +463,18 @@ def clock_to_q_table(bench, settings) -> dict:
     return table
 
 
+# First step from a start that rests on known steps or a prior table
+SURE_STEP = 4 * PS
+
+
 def find(margin, start, settings, method="secant", slope=None, known=True) -> Bracket:
     """Search one constraint by secant steps, or by bisection from the first step for comparison.
 
-    A start that is only a guess takes four times the first step.
+    A start that rests on known steps takes a short first step, and one that
+    is only a guess four times the settings' first step.
     """
     if method == "secant":
-        step = settings.first_step if known else 4 * settings.first_step
+        step = SURE_STEP if known else 4 * settings.first_step
         return converge(margin, start, step, settings.resolution, settings.limit, slope)
     if method != "bisection":
         raise CharacterisationError(f"no search method {method}")
@@ -347,7 +486,7 @@ def find(margin, start, settings, method="secant", slope=None, known=True) -> Br
 
     found = search(passes, start, settings.first_step, settings.resolution, settings.limit)
     failing = max(value for value, result in seen.items() if value < found and (result is None or result > 0))
-    return Bracket(found, failing, len(seen))
+    return Bracket(found, failing, len(seen), crossing=0.5 * (found + failing))
 
 
 def predict(known: dict, point: tuple, fallback: float) -> tuple:
@@ -379,77 +518,217 @@ def _step(known: dict, index: int, source, target):
     return sum(steps) / len(steps) if steps else None
 
 
-def constraint_table(bench, settings, kind: str, pin: str, brackets=None, method="secant") -> dict:
-    """Setup or hold of one pin, worst over its side states; brackets, when given, gets each point's pass and fail."""
+@dataclass
+class Search:
+    """What the searches of one table have found so far, and what a prior table found.
+
+    Crossings, slopes and reference delays are kept by point, a tuple of
+    factor levels whose second is the case. scaled marks a prior at another
+    corner.
+    """
+
+    known: dict = dataclasses.field(default_factory=dict)
+    prior: dict = None
+    slope: float = None
+    slopes: dict = dataclasses.field(default_factory=dict)
+    prior_slopes: dict = None
+    references: dict = dataclasses.field(default_factory=dict)
+    prior_references: dict = None
+    scaled: bool = False
+    searched: int = 0
+    tried: int = 0
+    points: int = 0
+    cases: int = 0
+
+
+def entries(crossings: dict) -> dict:
+    """The worst crossing of each table entry, from crossings by entry and case, whose case is the second factor."""
+    result = {}
+    for point, value in crossings.items():
+        entry = (point[0], *point[2:])
+        result[entry] = max(value, result.get(entry, value))
+    return result
+
+
+def start_of(search: Search, point: tuple, fallback: float) -> tuple:
+    """Predicted crossing of a point and whether it rests on known steps.
+
+    A prior table, where there is one, gives the entry's worst crossing. The
+    same table at the first corner is mapped by a straight line fitted to
+    the entries of the same edge or level that both have found (an offset
+    from one), or before any by the ratio of the two corners' reference
+    captures. A sibling pin's or the first drive's is moved by the mean
+    difference of the entries that both have found.
+    Without one, the prediction comes from this table's own points.
+    """
+    prior = entries(search.prior or {})
+    entry = (point[0], *point[2:])
+    if entry not in prior:
+        return predict(search.known, point, fallback)
+    found = entries(search.known)
+    both = [key for key in found if key in prior]
+    if search.scaled:
+        # Fit the entries of the same edge or level where there are any
+        alike = [key for key in both if key[0] == entry[0]] or both
+        if not alike:
+            pairs = [(search.references[key], search.prior_references[key]) for key in search.references if key in (search.prior_references or {})]
+            scale = sum(own / other for own, other in pairs) / len(pairs) if pairs else 1.0
+            return prior[entry] * scale, True
+        mean_prior = sum(prior[key] for key in alike) / len(alike)
+        mean_found = sum(found[key] for key in alike) / len(alike)
+        spread = sum((prior[key] - mean_prior) ** 2 for key in alike)
+        slope = 1.0
+        if len(alike) >= 2 and spread > 0:
+            slope = sum((prior[key] - mean_prior) * (found[key] - mean_found) for key in alike) / spread
+            slope = min(max(slope, 0.5), 3.0)
+        return mean_found + slope * (prior[entry] - mean_prior), True
+    offset = sum(found[key] - prior[key] for key in both) / len(both) if both else 0.0
+    return prior[entry] + offset, True
+
+
+def slope_of(search: Search, point: tuple):
+    """The margin's slope at the known point that shares the most factor levels with this one, else at the prior table's entry."""
+    best = None
+    for key, slope in search.slopes.items():
+        score = sum(key[index] == point[index] for index in range(len(point)) if index != 1)
+        if best is None or score >= best[0]:
+            best = (score, slope)
+    if best is not None and best[0] == len(point) - 1:
+        return best[1]
+    entry = (point[0], *point[2:])
+    for key, slope in (search.prior_slopes or {}).items():
+        if (key[0], *key[2:]) == entry:
+            return slope
+    return best[1] if best is not None else search.slope
+
+
+def worst_case(cases, point, search: Search, settings, method="secant", fallback=0.0) -> tuple:
+    """The worst of several cases of one table entry, as its bracket and label.
+
+    The case predicted worst is searched first. Each other case is then run
+    once at that case's pass: a pass there means that its own least pass lies
+    no higher, so only a case that fails is searched itself, from there.
+    The result is the same, to the search's grid, as searching every case.
+    """
+    search.cases += len(cases)
+
+    # Run one reference first where a prior corner's crossings are scaled by it
+    if search.scaled and not search.known and not search.references:
+        label, margin = cases[0]
+        search.references[point(label)] = margin.reference()
+    predictions = {}
+    for label, _ in cases:
+        start, sure = start_of(search, point(label), fallback)
+        predictions[label] = (min(max(start, -settings.limit), settings.limit), sure)
+
+    # Order the cases by the prior's crossings where it has the same cases, else by this table's
+    def rank(index):
+        label = cases[index][0]
+        if search.prior and point(label) in search.prior:
+            return -search.prior[point(label)]
+        return -predict(search.known, point(label), predictions[label][0])[0]
+
+    order = sorted(range(len(cases)), key=rank)
+    worst = None
+    for index in order:
+        label, margin = cases[index]
+        slope = slope_of(search, point(label))
+        if worst is None:
+            start, sure = predictions[label]
+            bracket = find(margin, start, settings, method, slope, sure)
+        else:
+            value = margin(worst[0].passing)
+            search.tried += 1
+            if value is not None and value <= 0:
+                continue
+            bracket = converge(margin, worst[0].passing, SURE_STEP, settings.resolution, settings.limit, slope, known={worst[0].passing: value})
+        search.searched += 1
+        search.references[point(label)] = margin.reference()
+        search.known[point(label)] = bracket.crossing
+        if bracket.slope:
+            search.slopes[point(label)] = bracket.slope
+        search.slope = bracket.slope or search.slope
+        if worst is None or bracket.passing > worst[0].passing:
+            worst = (bracket, label)
+    return worst
+
+
+def constraint_table(bench, settings, kind: str, pin: str, brackets=None, method="secant", search=None) -> dict:
+    """Setup or hold of one pin, worst over its side states; brackets, when given, gets each point's pass, fail and worst case."""
     table = {}
-    known = {}
-    slope = None
+    search = Search() if search is None else search
+    references = {}
     for rising in (True, False):
         for clock_slew in settings.constraint_slews:
             for data_slew in settings.constraint_slews:
-                found = []
-                for side in bench.flop.sensitive(pin):
-                    margin = constraint_margin(bench, settings, kind, pin, rising, side, clock_slew, data_slew)
-
-                    # Start from the points already found
-                    point = (rising, str(side), clock_slew, data_slew)
-                    start, sure = predict(known, point, 0.0)
-                    bracket = find(margin, start, settings, method, slope, sure)
-                    known[point], slope = bracket.passing, bracket.slope or slope
-                    found.append((bracket, str(side)))
-                index = worst((bracket.passing, number) for number, (bracket, _) in enumerate(found))[1]
-                table[(rising, clock_slew, data_slew)] = found[index][0].passing
+                cases = [
+                    (str(side), constraint_margin(bench, settings, kind, pin, rising, side, clock_slew, data_slew, references))
+                    for side in bench.flop.sensitive(pin)
+                ]
+                bracket, label = worst_case(cases, lambda label: (rising, label, clock_slew, data_slew), search, settings, method)
+                table[(rising, clock_slew, data_slew)] = bracket.passing
                 if brackets is not None:
-                    brackets[(rising, clock_slew, data_slew)] = (found[index][0].passing, found[index][0].failing, found[index][1])
+                    brackets[(rising, clock_slew, data_slew)] = (bracket.passing, bracket.failing, label)
+    search.points += len(table)
     return table
 
 
-def constraint_margin(bench, settings, kind, pin, rising, side, clock_slew, data_slew):
-    """The push-out margin of one side state, against a capture with the pin's edge at the search limit."""
-    reference = bench.constraint(pin, kind, rising, side, clock_slew, data_slew, settings.limit)
-    if reference is None:
-        raise MeasureError(f"{kind} of {pin}: no clean capture even {settings.limit / NS:g} ns from the clock")
+def constraint_margin(bench, settings, kind, pin, rising, side, clock_slew, data_slew, references=None):
+    """The push-out margin of one side state, against a capture with the pin's edge at the search limit.
+
+    The reference capture does not depend on the data slew, whose edge lies
+    the search limit away from the clock, so references, when given, keeps
+    it for the table's other data slews. It is run when first needed.
+    """
+    key = (kind, pin, rising, str(side), clock_slew)
+    cache = {} if references is None else references
+
+    def reference():
+        if key not in cache:
+            cache[key] = bench.constraint(pin, kind, rising, side, clock_slew, data_slew, settings.limit)
+            if cache[key] is None:
+                raise MeasureError(f"{kind} of {pin}: no clean capture even {settings.limit / NS:g} ns from the clock")
+        return cache[key]
 
     def margin(value):
-        return pushout_margin(bench.constraint(pin, kind, rising, side, clock_slew, data_slew, value), reference, settings.pushout)
+        delay = reference()
+        return pushout_margin(bench.constraint(pin, kind, rising, side, clock_slew, data_slew, value), delay, settings.pushout)
 
+    margin.reference = reference
     return margin
 
 
-def pulse_table(bench, settings, brackets=None, method="secant") -> dict:
+def pulse_table(bench, settings, brackets=None, method="secant", search=None) -> dict:
     """Narrowest clock pulse of each level and slew, worst over every data edge that changes Q."""
     table = {}
-    cases = list(bench.pulse_cases())
-    known = {}
-    slope = None
+    search = Search() if search is None else search
     for high in (True, False):
         for slew in settings.constraint_slews:
-            found = []
-            for before, after in cases:
-                margin = pulse_margin(bench, settings, high, slew, before, after)
-
-                # Start from the points already found
-                point = (high, f"{before} to {after}", slew)
-                start, sure = predict(known, point, 0.3 * NS)
-                bracket = find(margin, start, settings, method, slope, sure)
-                known[point], slope = bracket.passing, bracket.slope or slope
-                found.append((bracket, f"{before} to {after}"))
-            index = worst((bracket.passing, number) for number, (bracket, _) in enumerate(found))[1]
-            table[(high, slew)] = found[index][0].passing
+            cases = [(f"{before} to {after}", pulse_margin(bench, settings, high, slew, before, after)) for before, after in bench.pulse_cases()]
+            bracket, label = worst_case(cases, lambda label: (high, label, slew), search, settings, method, fallback=0.3 * NS)
+            table[(high, slew)] = bracket.passing
             if brackets is not None:
-                brackets[(high, slew)] = (found[index][0].passing, found[index][0].failing, found[index][1])
+                brackets[(high, slew)] = (bracket.passing, bracket.failing, label)
+    search.points += len(table)
     return table
 
 
 def pulse_margin(bench, settings, high, slew, before, after):
-    """The push-out margin of one data edge, against a capture through a pulse as wide as the search limit."""
-    reference = bench.pulse(high, slew, settings.limit, before, after)
-    if reference is None:
-        raise MeasureError(f"no clean capture of {after} with a {settings.limit / NS:g} ns clock pulse")
+    """The push-out margin of one data edge, against a capture through a pulse as wide as the search limit, run when first needed."""
+    cache = []
+
+    def reference():
+        if not cache:
+            cache.append(bench.pulse(high, slew, settings.limit, before, after))
+            if cache[0] is None:
+                raise MeasureError(f"no clean capture of {after} with a {settings.limit / NS:g} ns clock pulse")
+        return cache[0]
 
     def margin(width):
-        return pushout_margin(bench.pulse(high, slew, width, before, after), reference, settings.pushout)
+        delay = reference()
+        return pushout_margin(bench.pulse(high, slew, width, before, after), delay, settings.pushout)
 
+    margin.reference = reference
     return margin
 
 
@@ -594,6 +873,7 @@ def characterise(cells, settings: Settings, build: Path, out: Path, pdk_root: st
 
     # Bind each cell once, then write one deck per corner
     jobs = []
+    nets = {cell: internal_nets(netlist, cell) for cell, netlist in netlists.items() if kinds[cell] != "clkdrv"}
     for cell, netlist in netlists.items():
         cell_folder = build / "char" / cell
         if cell_folder.exists():
@@ -607,25 +887,27 @@ def characterise(cells, settings: Settings, build: Path, out: Path, pdk_root: st
             if driver:
                 path = deck(cell, corner, folder, binding, ["CK"], ["CLK", "CLKB"], {}, pdk_root)
             else:
-                path = deck(cell, corner, folder, binding, ["D", "SI", "SE", "CLK", "CLKB"], ["Q"], {"CLKB": corner.vdd}, pdk_root)
-            jobs += jobs_of(cell, kinds[cell], corner, folder, path, settings, source_of(cell, list(netlists)))
+                pins = (["D", "SI", "SE", "CLK", "CLKB"], ["Q"], {"CLKB": corner.vdd}, pdk_root)
+                path = deck(cell, corner, folder, binding, *pins)
+                deck(cell, corner, folder, binding, *pins, state=benches.state_lines("xdut", nets[cell], benches.SDFF.output), name=STATE_DECK)
+            jobs += jobs_of(cell, kinds[cell], corner, folder, path, settings, source_of(cell, list(netlists)), settings.corners[0].name, nets.get(cell, ()))
 
     # Keep the named tables only
     if tables is not None:
         jobs = [job for job in jobs if job.table in tables]
 
-    # Hold back each shared table until its first drive's table is done
+    # Hold back each table until the table that it starts from is done
     waiting = {}
     for job in jobs:
-        if job.source:
-            waiting.setdefault((job.source, job.corner, job.table), []).append(job)
-    searched = {(job.cell, job.corner, job.table) for job in jobs}
+        if job.after:
+            waiting.setdefault(job.after, []).append(job)
+    present = {(job.cell, job.corner, job.table) for job in jobs}
     for key, held in list(waiting.items()):
-        if key not in searched:
+        if key not in present:
             for job in held:
-                job.source = ""
+                job.after, job.source = None, ""
             del waiting[key]
-    ready = [job for job in jobs if not job.source]
+    ready = [job for job in jobs if not job.after]
 
     # Run the tables on a fixed count of workers
     say(f"characterise: {len(jobs)} tables on {settings.workers} workers")
@@ -647,14 +929,14 @@ def characterise(cells, settings: Settings, build: Path, out: Path, pdk_root: st
                         raise CharacterisationError(f"characterisation stopped at {outcome}") from None
                     raise outcome
                 results[(outcome.cell, outcome.corner, outcome.table)] = outcome.result
-                costs.append((outcome.cell, outcome.corner, outcome.table, outcome.transients, outcome.seconds))
+                costs.append(outcome)
                 for line in outcome.lines:
                     say(line)
-                say(f"{outcome.cell} {outcome.corner} {outcome.table}: {outcome.transients} transients in {outcome.seconds:.1f} s")
+                say(f"{outcome.cell} {outcome.corner} {outcome.table}: {outcome.transients} transients, {outcome.cpu:.1f} CPU-s in {outcome.seconds:.1f} s")
 
                 # Start the further drives that take this table
                 for job in waiting.pop((outcome.cell, outcome.corner, outcome.table), []):
-                    job.brackets = outcome.brackets
+                    job.first = outcome
                     pool.apply_async(run_job, (job,), callback=finished.put, error_callback=finished.put)
                     outstanding += 1
         say_costs(costs, say)
@@ -679,16 +961,30 @@ def characterise(cells, settings: Settings, build: Path, out: Path, pdk_root: st
 
 
 def say_costs(costs, say=_say) -> None:
-    """Print the transients and one-thread seconds of each cell's tables, summed over the corners."""
-    cells = sorted({cost[0] for cost in costs})
+    """Print the transients and CPU seconds of each cell, corner and table, and the transients a constraint point.
+
+    A constraint point is one entry of a setup, hold or pulse table, and a
+    case one side state or data edge of an entry. A table that a further
+    drive takes from the first drive after its drive bench has no points.
+    """
+    def per_point(transients, points, cases) -> str:
+        if not points:
+            return ""
+        return f", {transients / points:.1f} transients a point over {points}" + (f" ({transients / cases:.1f} a case over {cases})" if cases else "")
+
+    cells = sorted({cost.cell for cost in costs})
     for cell in cells:
-        mine = [cost for cost in costs if cost[0] == cell]
-        corners = len({cost[1] for cost in mine})
-        for table in dict.fromkeys(cost[2] for cost in mine):
-            rows = [cost for cost in mine if cost[2] == table]
-            say(f"cost: {cell} {table}: {sum(row[3] for row in rows)} transients, {sum(row[4] for row in rows):.0f} s over {corners} corners")
-        say(f"cost: {cell}: {sum(row[3] for row in mine)} transients, {sum(row[4] for row in mine):.0f} s")
-    say(f"cost: all: {sum(cost[3] for cost in costs)} transients, {sum(cost[4] for cost in costs):.0f} s of one-thread sessions")
+        mine = [cost for cost in costs if cost.cell == cell]
+        for cost in sorted(mine, key=lambda cost: (cost.corner, cost.table)):
+            say(f"cost: {cell} {cost.corner} {cost.table}: {cost.transients} transients, {cost.cpu:.1f} CPU-s{per_point(cost.transients, cost.points, cost.cases)}")
+        corners = len({cost.corner for cost in mine})
+        say(f"cost: {cell}: {sum(cost.transients for cost in mine)} transients, {sum(cost.cpu for cost in mine):.0f} CPU-s over {corners} corners")
+    searched = [cost for cost in costs if cost.points]
+    if searched:
+        transients = sum(cost.transients for cost in searched)
+        points, cases = sum(cost.points for cost in searched), sum(cost.cases for cost in searched)
+        say(f"cost: constraint tables: {transients} transients{per_point(transients, points, cases)}")
+    say(f"cost: all: {sum(cost.transients for cost in costs)} transients, {sum(cost.cpu for cost in costs):.0f} CPU-s")
 
 
 def write_atomic(path: Path, text: str) -> Path:

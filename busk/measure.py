@@ -164,107 +164,108 @@ def pushout_margin(delay, reference, pushout):
 
 @dataclass(frozen=True)
 class Bracket:
-    """The last pass and fail of a constraint search, and the transients it took."""
+    """The last pass and fail of a constraint search, the transients it took, and where its margin crosses zero."""
 
     passing: float
     failing: float
     probes: int
     slope: float = None
+    crossing: float = None
 
 
 def converge(margin, start, step, resolution, limit, slope=None, known=None):
-    """Least passing value of a constraint, with the failing value next to it.
+    """Least passing value of a constraint on a grid of the resolution, with the failing value next to it.
 
     margin(x) is at most 0 for a pass and above 0 for a fail, and None for a
     capture that failed outright, as pushout_margin gives it. It must rise as
-    x falls. The search probes the start (the neighbouring grid
-    point's result), steps towards the other side, and then takes secant
-    steps on the margin, aiming each probe just past the estimated crossing so
-    that the next probe can close the bracket. After three probes in a row
-    that each leave more than half of the bracket, it bisects, so the search
-    never takes many more probes than bisection would. It ends with a pass
-    and a fail at most resolution apart, and stops with an error when no pass
-    and fail pair lies within plus or minus limit. slope, the margin's slope
-    at the neighbouring point's crossing, lets the first step from a start
-    with a finite margin be a secant step too; the bracket returns the slope
-    at its own crossing. known maps values already simulated to their
-    margins, which the search uses without simulating them again.
+    x falls. Every probe lies on a multiple of resolution, so the search ends
+    with a pass and a fail one resolution apart whose pass is the least
+    passing multiple, whatever the path that led there. The search probes
+    the grid value just above the start, the predicted crossing, and steps
+    towards the other side: by the straight line through two finite margins,
+    or from one margin along slope, the margin's slope at a neighbouring
+    point's crossing, else by a doubling step. Inside a bracket it aims at
+    the grid value on either side of the estimated crossing, so that one
+    more probe can close it. After three probes in a row that each leave
+    more than half of the bracket, it bisects. It stops with an error when
+    no pass and fail pair lies within plus or minus limit. known maps grid
+    values already simulated to their margins, which the search uses
+    without simulating them again. The bracket returns the slope and the
+    crossing by the straight line between its pass and fail, where both
+    margins are finite, else the middle of the bracket.
     """
     if step <= 0 or resolution <= 0 or limit <= 0:
         raise SearchError("step, resolution and limit must be positive")
     if abs(start) > limit:
         raise SearchError(f"start {start:.4g} lies outside plus or minus {limit:.4g}")
-    seen = dict(known or {})
+    bound = math.floor(limit / resolution + 1e-9)
+    seen = {round(value / resolution): result for value, result in (known or {}).items()}
     simulated = len(seen)
 
-    def probe(x):
-        x = min(max(x, -limit), limit)
-        if x not in seen:
-            seen[x] = margin(x)
-        return x
+    def probe(k):
+        k = min(max(int(k), -bound), bound)
+        if k not in seen:
+            seen[k] = margin(k * resolution)
+        return k
 
-    def passes(x):
-        return seen[x] is not None and seen[x] <= 0
+    def passes(k):
+        return seen[k] is not None and seen[k] <= 0
 
-    # Bracket outward from the start, with secant steps once two margins lie on one side
-    probe(start)
-    distance = step
+    def finite(k):
+        return seen[k] is not None and math.isfinite(seen[k])
+
+    # Probe the grid value just above the predicted crossing
+    probe(math.ceil(start / resolution - 1e-9))
+    distance = max(1, round(step / resolution))
+    unit_slope = slope * resolution if slope is not None and slope < 0 else None
     while True:
-        passing = [x for x in seen if passes(x)]
-        failing = [x for x in seen if not passes(x)]
+        passing = [k for k in seen if passes(k)]
+        failing = [k for k in seen if not passes(k) and (not passing or k < min(passing))]
         if passing and failing:
             break
-        finite = [x for x in seen if seen[x] is not None and math.isfinite(seen[x])]
-        if len(seen) == 1 and start in seen and finite and slope is not None and slope < 0:
-            # Step from the start along the neighbouring point's slope
-            estimate = start - seen[start] / slope
-            offset = 0.5 * resolution if passing else -0.5 * resolution
-            target = min(max(estimate - offset, start - 4 * distance), start + 4 * distance)
-            if abs(target - start) >= resolution:
-                probe(target)
-                continue
+        numbers = sorted(k for k in seen if finite(k))
+        estimate = _secant(seen, _nearest_zero(seen)) if len(numbers) >= 2 else None
+        if estimate is None and len(numbers) == 1 and unit_slope is not None:
+            estimate = numbers[0] - seen[numbers[0]] / unit_slope
         if passing:
             low = min(passing)
-            if low <= -limit:
+            if low <= -bound:
                 raise SearchError(f"still passes at {-limit:.4g}, so no bracket within plus or minus {limit:.4g}")
             target = low - distance
-            estimate = _secant(seen, sorted(x for x in passing if math.isfinite(seen[x]))[:2])
             if estimate is not None and estimate < low:
-                target = max(estimate - 0.5 * resolution, low - 4 * distance)
+                target = min(max(math.ceil(estimate - 1e-9) - 1, low - 4 * distance), low - 1)
         else:
             high = max(failing)
-            if high >= limit:
+            if high >= bound:
                 raise SearchError(f"still fails at {limit:.4g}, so no bracket within plus or minus {limit:.4g}")
             target = high + distance
-            estimate = _secant(seen, sorted(x for x in failing if seen[x] is not None and math.isfinite(seen[x]))[-2:])
             if estimate is not None and estimate > high:
-                target = min(estimate + 0.5 * resolution, high + 4 * distance)
+                target = max(min(math.ceil(estimate - 1e-9), high + 4 * distance), high + 1)
         probe(target)
         distance *= 2
 
-    # Close the bracket by secant steps, guarded by bisection
+    # Close the bracket at the grid values beside the estimated crossing, guarded by bisection
     high = min(passing)
-    low = max(x for x in seen if not passes(x) and x < high)
+    low = max(failing)
     stalls = 0
-    while high - low > resolution:
+    while high - low > 1:
         span = high - low
-        target = 0.5 * (low + high)
-        estimate = _crossing(seen, low, high) if span > 2 * resolution and stalls < 3 else None
+        target = (low + high) // 2
+        estimate = _crossing(seen, low, high) if stalls < 3 else None
         if estimate is not None:
-            # Aim just past the estimate, so that the next probe can close the bracket
-            if high - estimate <= 1.5 * resolution:
-                target = high - resolution
-            elif estimate - low <= 1.5 * resolution:
-                target = low + resolution
-            else:
-                target = estimate + 0.5 * resolution
-        x = probe(min(max(target, low + 0.5 * resolution), high - 0.5 * resolution))
-        if passes(x):
-            high = x
+            above = math.ceil(estimate - 1e-9)
+            target = above if above - estimate < 0.5 else above - 1
+        k = probe(min(max(target, low + 1), high - 1))
+        if passes(k):
+            high = k
         else:
-            low = x
+            low = k
         stalls = stalls + 1 if high - low > 0.5 * span else 0
-    return Bracket(high, low, len(seen) - simulated, _slope(seen))
+    crossing = _secant(seen, [low, high])
+    if crossing is None or not low <= crossing <= high:
+        crossing = 0.5 * (low + high)
+    unit = _slope(seen)
+    return Bracket(high * resolution, low * resolution, len(seen) - simulated, None if unit is None else unit / resolution, crossing * resolution)
 
 
 def _secant(seen, pair):
@@ -282,12 +283,24 @@ def _nearest_zero(seen) -> list:
     return [x for _, x in sorted((abs(seen[x]), x) for x in seen if seen[x] is not None and math.isfinite(seen[x]))[:2]]
 
 
+# Largest margin, either side of zero, that the slope is fitted over
+SLOPE_SPAN = 5.0
+
+
 def _slope(seen):
-    """Slope of the margin between the two finite margins nearest zero, or None."""
-    pair = _nearest_zero(seen)
-    if len(pair) < 2:
+    """Slope of the margin by least squares over the finite margins near zero, or between the two nearest, or None.
+
+    A fit over several points averages out the noise of runs one grid step apart.
+    """
+    near = [x for x in seen if seen[x] is not None and math.isfinite(seen[x]) and abs(seen[x]) <= SLOPE_SPAN]
+    if len(near) < 2:
+        near = _nearest_zero(seen)
+    if len(near) < 2:
         return None
-    result = (seen[pair[1]] - seen[pair[0]]) / (pair[1] - pair[0])
+    mean_x = sum(near) / len(near)
+    mean_m = sum(seen[x] for x in near) / len(near)
+    spread = sum((x - mean_x) ** 2 for x in near)
+    result = sum((x - mean_x) * (seen[x] - mean_m) for x in near) / spread
     return result if result < 0 else None
 
 

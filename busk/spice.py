@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy
@@ -34,6 +35,7 @@ class Session:
         self.log = open(self.folder / "session.log", "w")
         self.limit = limit
         self.count = 0
+        self.cpu = 0.0
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         try:
             self.process = subprocess.Popen(
@@ -90,12 +92,22 @@ class Session:
         return read_waves(path, signals)
 
     def close(self):
+        """Quit ngspice and read the CPU seconds that the process used."""
         if self.process.poll() is None:
             try:
                 self.process.stdin.write("quit\n")
                 self.process.stdin.close()
-                self.process.wait(timeout=30)
-            except (OSError, subprocess.TimeoutExpired):
+            except OSError:
+                pass
+            deadline = time.monotonic() + 30
+            while time.monotonic() < deadline:
+                pid, status, usage = os.wait4(self.process.pid, os.WNOHANG)
+                if pid:
+                    self.process.returncode = os.waitstatus_to_exitcode(status)
+                    self.cpu = usage.ru_utime + usage.ru_stime
+                    break
+                time.sleep(0.01)
+            else:
                 self.process.kill()
                 self.process.wait()
         self.log.close()

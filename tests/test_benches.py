@@ -1,5 +1,6 @@
 """Bench stimulus, capture rules and table assembly."""
 
+import math
 from types import SimpleNamespace
 
 import numpy
@@ -194,52 +195,152 @@ def test_pulse_table_stops_without_a_clean_reference():
         characterise.pulse_table(FakePulseBench({}, reference=None), settings())
 
 
-def shared_job(table, brackets):
-    return characterise.Job("busk_sdff_2", "sdff", "lay_tt_025C_1v80", table, "", "", settings(), "busk_sdff_1", brackets)
+class RecordingBench(FakeFlopBench):
+    """FakeFlopBench that keeps every probe short of the reference capture."""
+
+    def __init__(self, thresholds, reference=250 * PS):
+        super().__init__(thresholds, reference)
+        self.probes = []
+
+    def constraint(self, pin, kind, rising, side, clock_slew, data_slew, value):
+        if value < 3 * NS - 1e-15:
+            self.probes.append((rising, side["SI"], value))
+        return super().constraint(pin, kind, rising, side, clock_slew, data_slew, value)
 
 
-def first_drive_brackets(thresholds):
-    brackets = {}
-    characterise.constraint_table(FakeFlopBench(thresholds), settings(), "setup", "D", brackets)
-    return brackets
+def first_drive(thresholds):
+    """The first drive's outcome of its setup_D table, searched on the fake bench."""
+    brackets, search = {}, characterise.Search()
+    result = characterise.constraint_table(FakeFlopBench(thresholds), settings(), "setup", "D", brackets, search=search)
+    return characterise.Outcome(
+        "busk_sdff_1", "lay_tt_025C_1v80", "setup_D", result, 0, 0.0, brackets, [], dict(search.known), search.points, 0.0, dict(search.slopes), dict(search.references)
+    )
 
 
-@pytest.mark.parametrize("shift, shared", [(0.0, True), (2 * PS, False), (-2 * PS, False)])
-def test_a_further_drive_shares_only_where_it_passes_and_fails_at_the_same_points(shift, shared):
-    print(f"drive bench: the further drive's setup lies {shift / PS:+.0f} ps from the first drive's")
-    first = {("D", "setup", rising, si): value for rising in (True, False) for si, value in ((False, 120.4 * PS), (True, 180.4 * PS))}
-    brackets = first_drive_brackets(first)
-    second = {key: value + shift for key, value in first.items()}
-    lines = []
-    table = characterise.shared_table(FakeFlopBench(second), shared_job("setup_D", brackets), lines)
+def run_drive_bench(monkeypatch, bench, first):
+    """Run the drive bench of busk_sdff_2 against a first drive's outcome, on a fake bench."""
+    monkeypatch.setattr(characterise.benches, "FlopBench", lambda *arguments, **keywords: bench)
+    table = first.table
+    job = characterise.Job("busk_sdff_2", "sdff", "lay_tt_025C_1v80", table, "", "", settings(), "busk_sdff_1", ("busk_sdff_1", first.corner, table), (), first)
+    search = characterise.Search(prior=first.crossings, prior_slopes=first.slopes, prior_references=first.references)
+    brackets, lines = {}, []
+    result = characterise.drive_bench([None], job, VDD, brackets, search, lines)
     for line in lines:
         print(line)
-    assert all(line.endswith("so shared") for line in lines) == shared
-    for key, value in table.items():
-        assert second[("D", "setup", key[0], True)] <= value <= second[("D", "setup", key[0], True)] + 1 * PS
-        if shared:
-            assert value == brackets[key][0]
+    return result, brackets, search, lines
 
 
-@pytest.mark.parametrize("first, second", [(120.4 * PS, 180.4 * PS), (180.4 * PS, 120.4 * PS)])
-def test_the_drive_bench_tries_every_side_state_in_either_order(first, second):
-    print(f"drive bench: side states of the further drive at {first / PS:.1f} and {second / PS:.1f} ps, the first drive's worst at 180.4")
-    brackets = first_drive_brackets({("D", "setup", rising, si): 180.4 * PS if si else 120.4 * PS for rising in (True, False) for si in (False, True)})
-    thresholds = {("D", "setup", rising, si): value for rising in (True, False) for si, value in ((False, first), (True, second))}
-    lines = []
-    characterise.shared_table(FakeFlopBench(thresholds), shared_job("setup_D", brackets), lines)
-    assert all(line.endswith("so shared") for line in lines)
+def setup_thresholds(worst, shift=0.0):
+    """Setup of D by edge and SI: the rising edge worst at SI high, the falling edge 100 ps more."""
+    values = {}
+    for rising, extra in ((True, 0.0), (False, 100 * PS)):
+        values[("D", "setup", rising, False)] = worst - 30 * PS + extra + shift
+        values[("D", "setup", rising, True)] = worst + extra + shift
+    return values
 
 
-def test_the_drive_bench_shares_a_pulse_width():
-    print("drive bench: pulse widths equal to the first drive's are shared, one 2 ps wider is searched")
-    scan = tuple(sorted({"D": True, "SI": False, "SE": True}.items()))
-    brackets = {}
-    characterise.pulse_table(FakePulseBench({scan: 210.3 * PS}), settings(), brackets)
-    lines = []
-    table = characterise.shared_table(FakePulseBench({scan: 210.3 * PS}), shared_job("pulse", brackets), lines)
-    assert all(line.endswith("so shared") for line in lines) and table == {key: value[0] for key, value in brackets.items()}
-    lines = []
-    table = characterise.shared_table(FakePulseBench({scan: 212.3 * PS}), shared_job("pulse", brackets), lines)
-    assert not any(line.endswith("so shared") for line in lines)
-    assert all(212.3 * PS <= value <= 213.3 * PS for value in table.values())
+@pytest.mark.parametrize(
+    "worst, shift, taken",
+    [
+        (60.4, 0, True), (60.4, 1, False), (60.4, -1, False),
+        (180.4, 0, True), (180.4, 1, True), (180.4, -1, True), (180.4, 2, False), (180.4, -2, False),
+        (250.4, 2, True), (250.4, -2, True), (250.4, 3, False), (250.4, -3, False),
+    ],
+)
+def test_a_further_drive_takes_a_constraint_table_only_within_the_tolerance(monkeypatch, worst, shift, taken):
+    steps = math.floor(0.01 * math.ceil(worst))
+    print(f"drive bench: least entry {worst} ps, tolerance {steps} grid steps, the further drive {shift:+d} ps off")
+    first = first_drive(setup_thresholds(worst * PS))
+    here = setup_thresholds(worst * PS, shift * PS)
+    bench = RecordingBench(here)
+    result, brackets, search, lines = run_drive_bench(monkeypatch, bench, first)
+    assert lines[0].endswith("the table is taken" if taken else "the table is searched here")
+
+    # Check that only the entry of least magnitude is tried, at its pass and fail moved out by the tolerance
+    tried = bench.probes if taken else bench.probes[: 2 if shift > 0 else 4]
+    passing = math.ceil(worst)
+    assert {(rising, round(value / PS)) for rising, _, value in tried} <= {(True, passing + steps), (True, passing - 1 - steps)}
+    if taken:
+        assert result == first.result and brackets == first.brackets and search.known == first.crossings
+    else:
+        for (rising, _, _), value in result.items():
+            assert round(value / PS) == math.ceil(here[("D", "setup", rising, True)] / PS)
+            assert brackets[(rising, 40 * PS, 40 * PS)][0] == value
+
+
+@pytest.mark.parametrize("label", [False, True])
+@pytest.mark.parametrize("first_value, second_value", [(120.4, 180.4), (180.4, 120.4)])
+def test_the_drive_bench_tries_every_side_state_at_the_upper_value_in_either_order(monkeypatch, label, first_value, second_value):
+    print(f"drive bench: the first drive's worst side state has SI {'high' if label else 'low'}, the further drive's sides at {first_value} and {second_value} ps")
+    first = first_drive({("D", "setup", rising, si): 180.4 * PS if si == label else 120.4 * PS for rising in (True, False) for si in (False, True)})
+    assert all(entry[2] == str({"SI": label, "SE": False}) for entry in first.brackets.values())
+
+    # Take equal worst values, whichever side state holds them
+    thresholds = {("D", "setup", rising, si): value * PS for rising in (True, False) for si, value in ((False, first_value), (True, second_value))}
+    bench = RecordingBench(thresholds)
+    _, _, _, lines = run_drive_bench(monkeypatch, bench, first)
+    assert lines[0].endswith("the table is taken")
+    assert {si for _, si, value in bench.probes if round(value / PS) == 182} == {False, True}
+
+    # Search a side state that fails at the upper value but is not the first drive's worst
+    thresholds = {("D", "setup", rising, si): (183.4 if si != label else 180.4) * PS for rising in (True, False) for si in (False, True)}
+    result, _, _, lines = run_drive_bench(monkeypatch, RecordingBench(thresholds), first)
+    assert lines[0].endswith("the table is searched here")
+    assert all(round(value / PS) == 184 for value in result.values())
+
+
+class FakePinsBench:
+    """Stands in for FlopBench in the pin table, with one figure scaled."""
+
+    def __init__(self, scaled=None, factor=1.0):
+        self.flop = benches.SDFF
+        self.vdd = VDD
+        self.scaled = scaled
+        self.factor = factor
+        self.slews = []
+
+    def figure(self, pin, edge, quantity, value):
+        return value * self.factor if (pin, edge, quantity) == self.scaled else value
+
+    def input_edges(self, pin, state, clock, slew):
+        self.slews.append(slew)
+        size = 1e-15 * (1 + self.flop.inputs.index(pin)) * (1 + slew / NS)
+        return {edge: {"charge": self.figure(pin, edge, "charge", size), "energy": self.figure(pin, edge, "energy", 3 * size)} for edge in ("rise", "fall")}
+
+    def clock_edges(self, state, slew):
+        self.slews.append(slew)
+        size = 2e-15 * (1 + slew / NS)
+        return {
+            edge: {"charge": self.figure("CLK", edge, "charge", size), "charge_bar": 1.5 * size, "energy": self.figure("CLK", edge, "energy", 5 * size)}
+            for edge in ("rise", "fall")
+        }
+
+
+def pins_first_drive():
+    result = characterise.pins_table(FakePinsBench(), settings())
+    return characterise.Outcome("busk_sdff_1", "lay_tt_025C_1v80", "pins", result, 0, 0.0, {}, [])
+
+
+@pytest.mark.parametrize("figure", [("D", "rise", "charge"), ("CLK", "fall", "energy")])
+@pytest.mark.parametrize(
+    "difference, taken",
+    [
+        (0.0099, True),
+        (-0.0099, True),
+        (-0.0101, False),
+        (0.0101, False),
+    ],
+)
+def test_a_further_drive_takes_the_pin_table_within_one_percent(monkeypatch, figure, difference, taken):
+    print(f"drive bench: the further drive's {' '.join(figure)} lies {difference:+.2%} from the first drive's")
+    first = pins_first_drive()
+    bench = FakePinsBench(figure, 1 + difference)
+    result, _, _, lines = run_drive_bench(monkeypatch, bench, first)
+    slew = settings().slews[1]
+    assert lines[0].endswith("so the table is taken" if taken else "so the table is run here")
+    if taken:
+        assert result == first.result
+        assert set(bench.slews) == {slew}
+    else:
+        assert set(bench.slews) == set(settings().slews)
+        assert result == characterise.pins_table(FakePinsBench(figure, 1 + difference), settings())

@@ -247,12 +247,40 @@ def test_a_further_drive_takes_the_least_drive_in_either_order(cells):
 
 
 def test_jobs_scale_the_loads_by_the_drive_and_name_the_source():
-    print("jobs: busk_sdff_2's delay tables run at twice the X1 loads, and its constraint tables name busk_sdff_1")
+    print("jobs: busk_sdff_2's delay tables run at twice the X1 loads, and its shared and searched tables name busk_sdff_1")
     settings = characterise.load_settings()
-    jobs = {job.table: job for job in characterise.jobs_of("busk_sdff_2", "sdff", settings.corners[0], Path("f"), Path("d"), settings, "busk_sdff_1")}
+    jobs = {job.table: job for job in characterise.jobs_of("busk_sdff_2", "sdff", settings.corners[0], Path("f"), Path("d"), settings, "busk_sdff_1", nets=("s1", "s2"))}
     assert jobs["clock_to_q"].settings.loads == tuple(2 * load for load in settings.loads)
-    assert jobs["clock_to_q"].source == "" and jobs["pins"].source == ""
-    assert {table for table, job in jobs.items() if job.source == "busk_sdff_1"} == set(characterise.SHAREABLE)
+    assert jobs["clock_to_q"].source == "" and jobs["leakage"].source == ""
+    assert {table for table, job in jobs.items() if job.source == "busk_sdff_1"} == set(characterise.SHAREABLE + characterise.SEARCHED)
+    assert all(job.nets == ("s1", "s2") for job in jobs.values())
+
+    # Check that a further drive searches its pulse table and never takes it
+    assert "pulse" in characterise.SEARCHED and "pulse" not in characterise.SHAREABLE
+
+
+@pytest.mark.parametrize("cell, source", [("busk_sdff_1", ""), ("busk_sdff_2", "busk_sdff_1")])
+@pytest.mark.parametrize("corner", [0, 1])
+def test_jobs_wait_for_the_table_that_they_start_from(cell, source, corner):
+    settings = characterise.load_settings()
+    first, here = settings.corners[0].name, settings.corners[corner].name
+    print(f"jobs: {cell} at {here}, after the first corner {first}")
+    jobs = characterise.jobs_of(cell, "sdff", settings.corners[corner], Path("f"), Path("d"), settings, source, first)
+    after = {job.table: job.after for job in jobs}
+    expected = {table: None for table in characterise.table_names(cell)}
+    if source:
+        # Wait for the first drive's same table and corner
+        for table in set(characterise.SHAREABLE + characterise.SEARCHED):
+            expected[table] = (source, here, table)
+    elif corner:
+        # Wait for the first corner's same table
+        for table in characterise.SEARCHED:
+            expected[table] = (cell, first, table)
+    else:
+        # Wait for the D sibling of each SI table
+        expected.update({"setup_SI": (cell, first, "setup_D"), "hold_SI": (cell, first, "hold_D")})
+    assert after == expected
+    assert {job.table for job in jobs if job.source} == ({table for table, key in expected.items() if key} if source else set())
 
 
 def test_predict_moves_a_found_point_by_the_steps_seen():
@@ -305,3 +333,156 @@ def test_pins_table_names_each_clock_pin_edge_by_its_own_sense():
     assert clock["fall"]["capacitance"] == pytest.approx(3e-15)
     assert bar["rise"]["capacitance"] == pytest.approx(4e-15)
     assert bar["fall"]["capacitance"] == pytest.approx(1e-15)
+
+
+PS = 1e-12
+
+
+def straight_case(label, threshold, calls, captures=True):
+    """A case whose margin falls 0.1 a ps through zero at threshold, with no capture below it unless captures."""
+
+    def margin(value):
+        calls.append((label, value))
+        if value < threshold and not captures:
+            return None
+        return (threshold - value) / (10 * PS)
+
+    margin.reference = lambda: 250 * PS
+    return label, margin
+
+
+@pytest.mark.parametrize("predicted", ["A", "B"])
+@pytest.mark.parametrize("worse", ["A", "B"])
+def test_worst_case_finds_the_worse_case_whichever_is_predicted(worse, predicted):
+    print(f"worst case: case {worse} is worse and case {predicted} is predicted worst")
+    settings = characterise.load_settings()
+    thresholds = {label: 180.4 * PS if label == worse else 120.4 * PS for label in "AB"}
+    prior = {(True, label, 40 * PS): 180 * PS if label == predicted else 120 * PS for label in "AB"}
+    calls = []
+    cases = [straight_case(label, thresholds[label], calls) for label in "AB"]
+    search = characterise.Search(prior=prior)
+    bracket, label = characterise.worst_case(cases, lambda label: (True, label, 40 * PS), search, settings)
+    other = "B" if predicted == "A" else "A"
+    print(f"worst case: {len(calls)} runs, {search.searched} searched and {search.tried} tried")
+    assert (round(bracket.passing / PS), round(bracket.failing / PS), label) == (181, 180, worse)
+    assert search.tried == 1
+    if predicted == worse:
+        assert search.searched == 1
+        assert [value for name, value in calls if name == other] == [bracket.passing]
+    else:
+        assert search.searched == 2
+    assert calls[0][0] == predicted
+
+
+@pytest.mark.parametrize("order", ["AB", "BA"])
+def test_worst_case_searches_a_case_without_a_capture_at_the_worst_pass(order):
+    print(f"worst case: cases in the order {order}, B has no capture at A's pass and lies 30 ps higher")
+    settings = characterise.load_settings()
+    calls = []
+    thresholds = {"A": 150.4 * PS, "B": 180.4 * PS}
+    cases = [straight_case(label, thresholds[label], calls, captures=label == "A") for label in order]
+    search = characterise.Search(prior={(True, "A", 40 * PS): 150 * PS, (True, "B", 40 * PS): 100 * PS})
+    bracket, label = characterise.worst_case(cases, lambda label: (True, label, 40 * PS), search, settings)
+    assert (round(bracket.passing / PS), label) == (181, "B")
+    assert (search.searched, search.tried) == (2, 1)
+    assert set(search.known) == {(True, "A", 40 * PS), (True, "B", 40 * PS)}
+
+
+def test_start_of_moves_a_prior_by_the_mean_offset_found():
+    print("start: a sibling's crossings moved by the mean of 10 and 20 found above them")
+    prior = {(True, "a", 1): 100.0, (True, "b", 1): 120.0, (False, "a", 1): 200.0, (False, "b", 1): 210.0, (True, "a", 2): 300.0}
+    known = {(True, "a", 1): 125.0, (True, "b", 1): 130.0, (False, "b", 1): 230.0}
+    search = characterise.Search(known=known, prior=prior)
+    assert characterise.start_of(search, (True, "a", 2), 0.0) == (pytest.approx(315.0), True)
+
+    # Take the prior's worst as it is before any entry is found
+    assert characterise.start_of(characterise.Search(prior=prior), (False, "a", 1), 0.0) == (210.0, True)
+
+    # Fall back on this table's own points for an entry that the prior lacks
+    assert characterise.start_of(search, (True, "a", 3), 7.0) == characterise.predict(known, (True, "a", 3), 7.0)
+
+
+@pytest.mark.parametrize("fitted, used", [(0.49, 0.5), (0.51, 0.51), (2.99, 2.99), (3.01, 3.0)])
+def test_start_of_clamps_the_slope_of_a_scaled_prior(fitted, used):
+    print(f"start: a slope of {fitted} fitted between the corners is used as {used}")
+    prior = {(True, "a", 1): 100.0, (True, "a", 2): 200.0, (True, "a", 3): 300.0}
+    known = {(True, "a", 1): 100.0, (True, "a", 2): 100.0 + 100.0 * fitted}
+    search = characterise.Search(known=known, prior=prior, scaled=True)
+    mean = 100.0 + 50.0 * fitted
+    start, sure = characterise.start_of(search, (True, "a", 3), 0.0)
+    assert sure and start == pytest.approx(mean + used * 150.0)
+
+
+def test_start_of_fits_the_same_edge_first():
+    print("start: a scaled prior moves by the entry of the same edge, 10 for rising and 50 for falling")
+    prior = {(True, "a", 1): 100.0, (True, "a", 2): 150.0, (False, "a", 1): 100.0, (False, "a", 2): 170.0}
+    known = {(True, "a", 1): 110.0, (False, "a", 1): 150.0}
+    search = characterise.Search(known=known, prior=prior, scaled=True)
+    assert characterise.start_of(search, (True, "a", 2), 0.0) == (pytest.approx(160.0), True)
+    assert characterise.start_of(search, (False, "a", 2), 0.0) == (pytest.approx(220.0), True)
+
+    # Fit the other edge's entries while none of the same edge is found
+    known = {(False, "a", 1): 150.0, (False, "a", 2): 220.0}
+    search = characterise.Search(known=known, prior=prior, scaled=True)
+    assert characterise.start_of(search, (True, "a", 2), 0.0) == (pytest.approx(200.0), True)
+
+
+def test_start_of_scales_by_the_reference_delays_before_any_entry_is_found():
+    print("start: references of 300 ps here and 200 ps at the first corner scale a prior of 100 to 150")
+    prior = {(True, "a", 1): 100.0, (True, "b", 1): 80.0}
+    search = characterise.Search(prior=prior, scaled=True, references={(True, "a", 1): 300 * PS}, prior_references={(True, "a", 1): 200 * PS})
+    assert characterise.start_of(search, (True, "b", 1), 0.0) == (pytest.approx(150.0), True)
+    search = characterise.Search(prior=prior, scaled=True)
+    assert characterise.start_of(search, (True, "b", 1), 0.0) == (100.0, True)
+
+
+@pytest.mark.parametrize("first, second", [(100.0, 120.0), (120.0, 100.0)])
+def test_start_of_takes_the_worst_of_unequal_prior_cases_in_either_order(first, second):
+    print(f"start: prior cases of one entry at {first} and {second}, and neighbouring entries in either order")
+    prior = {(True, "a", 1): first, (True, "b", 1): second}
+    assert characterise.entries(prior) == {(True, 1): 120.0}
+    assert characterise.start_of(characterise.Search(prior=prior), (True, "a", 1), 0.0) == (120.0, True)
+
+    # Follow neighbouring entries that rise or fall
+    prior = {(True, "a", 1): first, (True, "a", 2): second, (True, "a", 3): 2 * second - first}
+    known = {(True, "a", 1): first + 5.0, (True, "a", 2): second + 5.0}
+    search = characterise.Search(known=known, prior=prior, scaled=True)
+    assert characterise.start_of(search, (True, "a", 3), 0.0) == (pytest.approx(2 * second - first + 5.0), True)
+
+
+def test_slope_of_prefers_the_same_entry_then_the_prior_then_the_nearest():
+    print("slope: another case of the same entry, the prior's entry, the nearest known point, the last slope")
+    search = characterise.Search(slope=-9.0, slopes={(True, "a", 1, 1): -1.0, (True, "a", 2, 2): -2.0}, prior_slopes={(True, "b", 1, 2): -3.0})
+    assert characterise.slope_of(search, (True, "b", 1, 1)) == -1.0
+    assert characterise.slope_of(search, (True, "b", 1, 2)) == -3.0
+    assert characterise.slope_of(search, (False, "b", 2, 2)) == -2.0
+    assert characterise.slope_of(characterise.Search(slope=-9.0), (True, "a", 1, 1)) == -9.0
+
+
+def outcome(cell, corner, table, transients, cpu, points=0):
+    # Count two side states an entry, as setup_D has
+    return characterise.Outcome(cell, corner, table, {}, transients, 1.0, {}, [], {}, points=points, cpu=cpu, cases=2 * points)
+
+
+def test_costs_give_transients_a_point_for_constraint_tables_and_the_totals():
+    print("costs: two cells, a constraint table with points and tables without")
+    costs = [
+        outcome("busk_sdff_1", "lay_tt_025C_1v80", "setup_D", 40, 2.0, points=8),
+        outcome("busk_sdff_1", "lay_tt_025C_1v80", "pins", 90, 3.0),
+        outcome("busk_sdff_1", "lay_ss_100C_1v60", "setup_D", 24, 1.0, points=8),
+        outcome("busk_clkdrv", "lay_tt_025C_1v80", "arcs", 25, 4.0),
+    ]
+    said = []
+    characterise.say_costs(costs, said.append)
+    for line in said:
+        print(line)
+    lines = {line.split(":")[1].strip(): line for line in said}
+    assert lines["busk_sdff_1 lay_tt_025C_1v80 setup_D"].startswith("cost: busk_sdff_1 lay_tt_025C_1v80 setup_D: 40 transients, 2.0 CPU-s, 5.0 transients a point over 8")
+    assert lines["busk_sdff_1 lay_ss_100C_1v60 setup_D"].startswith("cost: busk_sdff_1 lay_ss_100C_1v60 setup_D: 24 transients, 1.0 CPU-s, 3.0 transients a point over 8")
+    assert lines["busk_sdff_1 lay_tt_025C_1v80 pins"] == "cost: busk_sdff_1 lay_tt_025C_1v80 pins: 90 transients, 3.0 CPU-s"
+    assert lines["busk_clkdrv lay_tt_025C_1v80 arcs"] == "cost: busk_clkdrv lay_tt_025C_1v80 arcs: 25 transients, 4.0 CPU-s"
+    assert lines["busk_sdff_1"] == "cost: busk_sdff_1: 154 transients, 6 CPU-s over 2 corners"
+    assert lines["busk_clkdrv"] == "cost: busk_clkdrv: 25 transients, 4 CPU-s over 1 corners"
+    assert lines["constraint tables"].startswith("cost: constraint tables: 64 transients")
+    assert "4.0 transients a point over 16" in lines["constraint tables"]
+    assert said[-1] == "cost: all: 179 transients, 10 CPU-s"

@@ -245,3 +245,64 @@ def test_converge_uses_known_runs_without_simulating_them_again():
     assert (found.passing, found.failing, found.probes, calls) == (89.0, 88.0, 0, [])
     found = measure.converge(pushout(88.8, calls=calls), 89.0, 20.0, 1.0, 3000.0, known={89.0: -0.5})
     assert 89.0 not in calls and found.probes == len(calls) and found.failing < 88.8 <= found.passing
+
+
+def on_grid(value, resolution):
+    return abs(value / resolution - round(value / resolution)) < 1e-9
+
+
+@pytest.mark.parametrize("resolution, passing, failing", [(1.0, 89.0, 88.0), (0.5, 89.0, 88.5), (2.0, 90.0, 88.0)])
+@pytest.mark.parametrize("start", [60.0, 88.8, 130.0])
+def test_converge_probes_the_grid_and_ends_at_its_least_pass(start, resolution, passing, failing):
+    print(f"converge: a crossing at 88.8 from {start} on a grid of {resolution} ends at {passing} and {failing}")
+    calls = []
+    found = measure.converge(pushout(88.8, calls=calls), start, 20.0, resolution, 3000.0)
+    print(f"converge: probes {calls}")
+    assert all(on_grid(value, resolution) for value in calls)
+    assert (found.passing, found.failing) == (passing, failing)
+    assert found.failing <= found.crossing <= found.passing
+
+
+def test_converge_ends_at_the_least_passing_multiple_whatever_the_path():
+    print("converge: 300 push-out curves from a fixed seed, each from three starts, end at the same grid pass")
+    generator = random.Random(11)
+    for _ in range(300):
+        constraint = generator.uniform(-300.0, 900.0) + 0.5
+        gap = generator.uniform(5.0, 60.0)
+        ends = set()
+        for start in (constraint - generator.uniform(1.0, 200.0), constraint, constraint + generator.uniform(1.0, 200.0)):
+            found = measure.converge(pushout(constraint, gap), start, 20.0, 1.0, 3000.0)
+            ends.add((found.passing, found.failing))
+            assert found.failing <= found.crossing <= found.passing
+        assert ends == {(math.ceil(constraint), math.ceil(constraint) - 1)}
+
+
+@pytest.mark.parametrize("start", [60.0, 88.8, 130.0])
+def test_converge_gives_the_crossing_and_slope_of_a_straight_margin(start):
+    print(f"converge: a margin falling 0.05 a unit through zero at 88.8, from {start}")
+    found = measure.converge(lambda value: -0.05 * (value - 88.8), start, 20.0, 1.0, 3000.0)
+    assert (found.passing, found.failing) == (89.0, 88.0)
+    assert found.crossing == pytest.approx(88.8, abs=1e-9)
+    assert found.slope < 0 and found.slope == pytest.approx(-0.05, rel=1e-6)
+
+
+def test_converge_gives_the_middle_and_no_slope_without_finite_margins():
+    print("converge: a pass and fail margin only, so the crossing is the bracket's middle")
+    found = measure.converge(lambda value: -math.inf if value >= 88.8 else None, 60.0, 20.0, 1.0, 3000.0)
+    assert (found.passing, found.failing, found.crossing, found.slope) == (89.0, 88.0, 88.5, None)
+
+
+def test_converge_takes_a_known_value_off_the_grid_as_its_neighbour():
+    print("converge: known runs at 88.2 and 89.3 stand for 88 and 89, so no probe is needed")
+    calls = []
+    found = measure.converge(pushout(88.8, calls=calls), 88.8, 20.0, 1.0, 3000.0, known={88.2: 0.5, 89.3: -0.5})
+    assert (found.passing, found.failing, found.probes, calls) == (89.0, 88.0, 0, [])
+    calls = []
+    found = measure.converge(pushout(88.8, calls=calls), 88.8, 20.0, 1.0, 3000.0, known={89.3: -0.5})
+    assert 89.0 not in calls and 89.3 not in calls and all(on_grid(value, 1.0) for value in calls)
+    assert (found.passing, found.failing, found.probes) == (89.0, 88.0, len(calls))
+
+    # Runs at 87.6 and 89.6 stand for 88 and 90, so only 89 is left to probe
+    calls = []
+    found = measure.converge(pushout(88.8, calls=calls), 88.8, 20.0, 1.0, 3000.0, known={87.6: 0.5, 89.6: -0.5})
+    assert (found.passing, found.failing, calls) == (89.0, 88.0, [89.0])

@@ -27,7 +27,7 @@ module busk_sdff_1 (
         $setuphold(posedge CLK, negedge SI, 0.375, -0.203);
         $setuphold(posedge CLK, posedge SE, 0.424, -0.133);
         $setuphold(posedge CLK, negedge SE, 0.377, -0.229);
-        $width(posedge CLK, 0.153);
+        $width(posedge CLK, 0.152);
         $width(negedge CLK, 0.204);
     endspecify
 

@@ -21,12 +21,12 @@ module busk_sdff_2 (
     // Delays and limits from busk__tt_025C_1v80, at the slew nearest 0.04 ns and load 2 of each grid
     specify
         (posedge CLK => (Q +: D)) = (0.229, 0.183);
-        $setuphold(posedge CLK, posedge D, 0.233, -0.125);
-        $setuphold(posedge CLK, negedge D, 0.366, -0.201);
+        $setuphold(posedge CLK, posedge D, 0.233, -0.124);
+        $setuphold(posedge CLK, negedge D, 0.367, -0.201);
         $setuphold(posedge CLK, posedge SI, 0.236, -0.124);
-        $setuphold(posedge CLK, negedge SI, 0.374, -0.203);
-        $setuphold(posedge CLK, posedge SE, 0.423, -0.134);
-        $setuphold(posedge CLK, negedge SE, 0.376, -0.229);
+        $setuphold(posedge CLK, negedge SI, 0.375, -0.203);
+        $setuphold(posedge CLK, posedge SE, 0.424, -0.133);
+        $setuphold(posedge CLK, negedge SE, 0.377, -0.229);
         $width(posedge CLK, 0.162);
         $width(negedge CLK, 0.203);
     endspecify
