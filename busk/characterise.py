@@ -239,9 +239,10 @@ class Outcome:
 
 
 # Tables that a further drive of a flop kind takes from the kind's first
-# drive where the drive bench shows them equal: those of the input side,
-# which the output stage does not change
-SHAREABLE = ("pins", *(f"{check}_{pin}" for pin in benches.SDFF.inputs for check in ("setup", "hold")))
+# drive where the drive bench shows them equal. The pin table is not among
+# them: busk_sdff_2's clock pin energies lie 1.2 % from busk_sdff_1's at tt,
+# and up to 1.4 % at ss where the bench's one slew was within 1 %.
+SHAREABLE = tuple(f"{check}_{pin}" for pin in benches.SDFF.inputs for check in ("setup", "hold"))
 
 # Searched tables, whose searches start from a prior table's crossings
 SEARCHED = ("pulse", *(f"{check}_{pin}" for pin in benches.SDFF.inputs for check in ("setup", "hold")))
@@ -253,9 +254,9 @@ SIBLINGS = {"setup_SI": "setup_D", "hold_SI": "hold_D"}
 STATE_DECK = "bench_state.sp"
 
 # Tables whose transients clock their state in themselves
-PLAIN = ("leakage",)
+PLAIN = ("leakage", "pins")
 
-# Largest relative difference of a shared figure, as sign-off's rebuilt check allows
+# Largest relative difference of a shared entry, as sign-off's rebuilt check allows
 SHARE_TOLERANCE = 0.01
 
 # Least difference of a shared time that is always allowed
@@ -310,7 +311,8 @@ def _run_job(job: Job) -> Outcome:
         if job.first is not None and job.source and job.table in SHAREABLE:
             result = drive_bench(sessions, job, corner.vdd, brackets, search, lines)
         else:
-            result = run_table(session, job.kind, job.table, job.settings, corner.vdd, brackets, search=search, nets=job.nets, state=sessions[-1])
+            state = sessions[1] if len(sessions) > 1 else None
+            result = run_table(session, job.kind, job.table, job.settings, corner.vdd, brackets, search=search, nets=job.nets, state=state)
         count = sum(one.count for one in sessions)
     cpu = sum(one.cpu for one in sessions) + time.process_time() - own
     return Outcome(
@@ -339,7 +341,7 @@ def run_table(session, kind: str, table: str, settings, vdd: float, brackets=Non
     """
     if kind == "clkdrv":
         return DRIVER_TABLES[table](benches.DriverBench(session, benches.CLKDRV, vdd), settings)
-    bench = benches.FlopBench(session, benches.SDFF, vdd, settings.pushout, settings.limit, nets if state is not None and state is not session else (), state)
+    bench = benches.FlopBench(session, benches.SDFF, vdd, settings.pushout, settings.limit, nets if state is not None else (), state)
     check, _, pin = table.partition("_")
     search = Search() if search is None else search
     if check in ("setup", "hold"):
@@ -359,32 +361,13 @@ def drive_bench(sessions, job: Job, vdd: float, brackets: dict, search, lines: l
     tolerance is tightest: this drive must pass in every case at the first
     drive's pass moved up by the tolerance, and fail in one at its fail
     moved down by it, which bounds this drive's own entry to within the
-    tolerance on the search's grid. The pin table is run at the slew of the
-    pin capacitance, and every capacitance and energy there must lie within
-    the tolerance.
+    tolerance on the search's grid.
     """
     settings, first = job.settings, job.first
-    bench = benches.FlopBench(sessions[0], benches.SDFF, vdd, settings.pushout, settings.limit, job.nets if len(sessions) > 1 else (), sessions[-1])
+    state = sessions[1] if len(sessions) > 1 else None
+    bench = benches.FlopBench(sessions[0], benches.SDFF, vdd, settings.pushout, settings.limit, job.nets if state is not None else (), state)
     check, _, pin = job.table.partition("_")
     where = f"{job.cell} {job.corner} {job.table}"
-    if check == "pins":
-        slew = settings.slews[1]
-        here = pins_table(bench, dataclasses.replace(settings, slews=(slew,)))
-        worst = max(
-            (_relative(here[key][edge][quantity], first.result[key][edge][quantity]), f"{key[0]} {edge} {quantity}")
-            for key in here
-            for edge in ("rise", "fall")
-            for quantity in ("capacitance", "energy")
-        )
-        equal = worst[0] <= SHARE_TOLERANCE
-        lines.append(
-            f"{where}: at {slew / NS:g} ns the largest difference from {job.source} is {worst[0]:.2%} ({worst[1]}), "
-            + (f"within {SHARE_TOLERANCE:.0%}, so the table is taken" if equal else f"over {SHARE_TOLERANCE:.0%}, so the table is run here")
-        )
-        if equal:
-            return first.result
-        rest = pins_table(bench, dataclasses.replace(settings, slews=tuple(value for value in settings.slews if value != slew)))
-        return {**rest, **here}
 
     # Test the entry of least magnitude
     points = {key: value for key, value in first.brackets.items()}
@@ -420,15 +403,6 @@ def drive_bench(sessions, job: Job, vdd: float, brackets: dict, search, lines: l
         search.references.update(first.references)
         return dict(first.result)
     return constraint_table(bench, settings, check, pin, brackets, "secant", search)
-
-
-def _relative(value, reference) -> float:
-    """Difference of a figure from the first drive's, relative to the first drive's, as the rebuilt check reads it."""
-    if value == reference:
-        return 0.0
-    if reference == 0:
-        return math.inf
-    return abs(value - reference) / abs(reference)
 
 
 def _pushout_text(margins, pushout) -> str:

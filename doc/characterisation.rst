@@ -103,7 +103,9 @@ For each cell, ``build/char/CELL/xdut.spi`` includes the extracted netlist and
 connects every port of its ``.subckt`` line to the bench node of the same
 name. A port without a node, or a node without a port, stops the run. For each
 corner, ``build/char/CELL/CORNER/bench.sp`` is the deck with the corner's model
-files, temperature and supply, and it includes ``xdut.spi``.
+files, temperature and supply, and it includes ``xdut.spi``. A flop has a
+second deck beside it, ``bench_state.sp``, which also sets each internal net of
+the extracted netlist and Q at the start of a transient (see Starting states).
 
 Each table runs in one ngspice session in pipe mode, with one thread and a
 folder of its own (``build/char/CELL/CORNER/TABLE/``). The session loads the
@@ -113,6 +115,61 @@ and the load with ``alter`` before each transient. A fixed count of sessions
 line from ngspice, a waveform file that is missing or cannot be read, or more
 transients than a table may run, stops the table and the whole run. It is never
 read as a failing point of a search.
+
+Starting states
+---------------
+
+Each flop transient starts from the state that clocking it in leaves, and that
+state includes the nets that float while the clock holds them, such as the
+inner nodes of the clocked inverters and the mux stacks. Their charge depends
+on what the flop last did, and it moves setup, hold and the energies by up to
+3 % when a transient starts from a plain operating point instead.
+
+So each way of clocking a state in is simulated once, on ``bench.sp`` from its
+own operating point: the fast clock pulse and data edges that set the state,
+then 2 ns of rest. The level of every internal net and of Q at its end is kept,
+and every transient that starts from that state runs on ``bench_state.sp``,
+where ``alterparam`` and ``reset`` load those levels into the deck's ``.ic``
+line. The measured edges then start 50 ps after time zero, where before they
+followed the same clocking in inside each transient. Every transient checks
+that Q starts at the level that was set, and a history whose waveform lacks a
+net stops the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - State clocked in once
+     - Shared by
+   * - CLK to Q
+     - the falling state, then the rising state on the master; for the falling edge also the rising state, then the falling state on the master
+     - every slew and load of the state pair
+   * - setup and hold
+     - the state before the data edge (for hold, after the state that the edge returns to)
+     - every slew of the pin, edge and side state
+   * - pulse width
+     - the state before the pulse, with the master open or closed on the new data
+     - both slews of the data edge and level
+   * - pin capacitance and energy
+     - none: each transient clocks its state in, as before
+     -
+   * - leakage
+     - none: each state runs as before, 1 ms after it is clocked in
+     -
+
+The pin table gained nothing from set states, because its windows and not
+its 1.4 ns of clocking in take the time (104 against 97 CPU-s for busk_sdff_1
+at both corners). Running every slew of a state in one transient, after one
+clocking in, took a fifth of the transients and about a third less time, but
+moved the data pins' rise energy by up to 15 % and the clock pins' energies
+by far more, because the floating nets keep the charge of the slew before. So
+the pin table runs one transient for each pin, state, clock level and slew, as
+before. The leakage table already runs one transient for each state.
+
+The nets are read from the extracted subcircuit (``busk.characterise.internal_nets``),
+so the deck follows the layout. A netlist whose nets are not known, such as
+the kit flop of ``make kit-reference``, runs the older benches, which clock
+the state in inside every transient.
 
 Tables
 ------
@@ -175,24 +232,60 @@ growth under a third or over three times the 10 % counts as a pass or a fail
 with no slope, because far from the crossing the growth does not follow that
 curve (``busk.measure.pushout_margin``).
 
-The search (``busk.measure.converge``):
+Each entry of a setup, hold or pulse table is the worst of its cases: the side
+states of the other data pins for setup and hold, and the 12 data edges that
+change Q for the pulse width. The case predicted worst is searched first.
+Every other case is then run once at that case's pass, and a pass there shows
+that its own least pass lies no higher, so only a case that fails there is
+searched itself, from that run (``busk.characterise.worst_case``).
 
-1. starts from a prediction: a point of the same table already found, moved by
-   the steps seen between the levels of each factor in which it differs (edge,
-   side state or data edge, clock slew, data slew). A start whose steps are not
-   all known is only a guess, and its first step is 80 ps instead of 20 ps;
-2. takes its first step along the slope that the previous search ended with,
-   where the start's margin is finite, and otherwise steps outward with a
-   doubling step until it has seen a pass and a failure, taking secant steps
-   once two finite margins lie on one side;
-3. closes the bracket by secant steps on the two finite margins nearest zero,
-   aiming each just past the estimate so that the next probe can close it,
-   and bisects after three probes in a row that each leave more than half
-   of the bracket.
+The search (``busk.measure.converge``) probes only whole multiples of the 1 ps
+resolution, so it ends with the least passing multiple and the failure 1 ps
+below it, whatever path led there. It:
 
-It ends with a pass and a failure at most 1 ps apart, both simulated, and the
-Liberty value is the passing end. It stops with an error if it finds no pass
-and failure within plus or minus 3 ns.
+1. starts at the multiple just above the predicted crossing;
+2. steps towards the other side along the margin's slope at the nearest point
+   already found, where the start's margin is finite, or by secant steps once
+   two finite margins are known, and otherwise by a doubling step of 4 ps
+   (80 ps when the start is only a guess);
+3. closes the bracket at the multiples beside the estimated crossing, so that
+   one more probe can close it, and bisects after three probes in a row that
+   each leave more than half of the bracket.
+
+The prediction comes from a prior table where there is one, and otherwise from
+the steps seen between the levels of each factor in the table's own points
+(edge, side state, clock slew, data slew). The prior tables are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Prior table
+     - Prediction
+   * - any searched table at the second corner
+     - the same table at the first corner
+     - a straight line fitted to the entries of the same edge or level found so far (slope held between 0.5 and 3), an offset from one, and before any the ratio of the two corners' references
+   * - setup_SI and hold_SI at the first corner
+     - setup_D and hold_D, whose mux path is the same
+     - the prior's worst crossing moved by the mean difference so far
+   * - a further drive's table
+     - the first drive's table at the same corner
+     - as for a sibling pin
+
+A table waits for its prior table, so the tables of one cell run in up to three
+steps. The crossing of each search is read from the straight line between its
+final pass and failure, and each entry keeps its slope for the next. The
+reference capture, with the data edge 3 ns from the clock, does not depend on
+the data slew, so one reference serves both data slews of a case.
+
+Setup, hold and pulse transients take at most 20 ps per step, against 10 ps
+for every other table, because they decide only whether a capture passes. A
+run of every table at 20 ps moved CLK to Q energies by up to 1.1 % and the
+smallest clock energies by 7 aJ, while no setup, hold or pulse entry moved by
+more than the search's 1 ps, so only the searches take the longer step.
+
+A search stops with an error if it finds no pass and failure within plus or
+minus 3 ns.
 
 CLKB is modelled as an input with its own capacitance. In sign-off CLK and
 CLKB are declared a complementary pair, and every bench here drives them
@@ -202,33 +295,43 @@ Drives that share tables
 ------------------------
 
 Drives of one flop kind differ only in the output inverter, after the slave
-latch, so a further drive may take the first drive's setup, hold and pulse
-width tables. busk_sdff_2 takes busk_sdff_1's. Its tables wait for busk_sdff_1's
-table of the same name at the same corner, and then the drive bench
-(``busk.characterise.shared_table``) runs busk_sdff_2 at each point:
-
-1. one capture with the data edge 3 ns away in each side state (or data
-   edge, for the pulse width), which sets the 10 % push-out bound;
-2. a capture at busk_sdff_1's last passing value in every side state, which
-   must all pass;
-3. a capture at busk_sdff_1's last failing value, 1 ps below, starting with
-   busk_sdff_1's worst side state, until one fails.
-
-If every capture in step 2 passes and one in step 3 fails, busk_sdff_2's own
-search would end with the same pass and failure, so the value is the same to
-the search's 1 ps, and it is taken. Otherwise busk_sdff_2 is searched itself
-at that point, starting from the runs already made. Sign-off's arcs check
-still simulates each drive's own constraints. The bench prints one line for
-each point, for example::
+latch. A further drive therefore takes the first drive's setup and hold
+tables where a drive bench shows them equal at one entry of each table
+(``busk.characterise.drive_bench``), and runs its other tables itself. The
+tolerance is the one that sign-off's rebuilt check applies to Liberty, 1 %,
+with 0.5 ps allowed for any time. busk_sdff_2's setup and hold tables wait for
+busk_sdff_1's table of the same name at the same corner, and the bench runs
+the entry of least magnitude, where the tolerance is tightest. The tolerance
+is rounded down to whole 1 ps steps. busk_sdff_2 must pass in every side state
+at busk_sdff_1's pass moved up by it, and fail in one side state at
+busk_sdff_1's failure moved down by it. On the search's grid that bounds
+busk_sdff_2's own entry to within the tolerance of busk_sdff_1's. Otherwise
+busk_sdff_2 searches the table itself, starting from busk_sdff_1's crossings.
+The bench runs in every characterisation, so in CI, and prints one line for
+each table, for example::
 
    busk_sdff_2 lay_tt_025C_1v80 setup_D rising D, clock 0.04 ns, data 0.04 ns:
-   busk_sdff_1 passes at 232.8 ps and fails at 231.8 ps; here at 232.8 ps
-   CLK to Q +9.7% and at 231.8 ps no capture, so shared
+   busk_sdff_1 passes at 233 ps and fails at 232 ps; here at 235 ps CLK to Q
+   +9.0% and at 230 ps CLK to Q +10.9%, so within 2.33 ps and the table is taken
+
+In the ``make views`` run of 2026-12-21 that wrote the Liberty of this
+version, busk_sdff_2 took all twelve setup and hold tables. The largest
+difference from busk_sdff_2's own tables of the earlier version was 2.7 ps
+(0.94 %). Sign-off's arcs check still simulates each drive's own constraints
+at one grid point.
+
+busk_sdff_2 searches its pulse width table itself, from busk_sdff_1's
+crossings, because the output stage loads the slave latch: its high pulse at
+0.04 ns is about 9 ps wider than busk_sdff_1's. It also runs its own pin
+table. A bench of the pin table at the 0.04 ns slew found busk_sdff_2's clock
+energies 1.22 % from busk_sdff_1's at tt and 0.88 % at ss, and where the table
+was taken at ss, two clock energies at other slews lay 1.00 % and 1.37 % from
+busk_sdff_2's own.
 
 If busk_sdff_1 is not characterised in the same run, as with ``make liberty
-CELLS=busk_sdff_2``, busk_sdff_2 is searched itself at every point. Output
-loads scale with the drive: busk_sdff_2's delay tables run at 1, 4, 12, 40 and
-120 fF.
+CELLS=busk_sdff_2``, busk_sdff_2 characterises every table itself. Output loads
+scale with the drive: busk_sdff_2's delay tables run at 1, 4, 12, 40 and 120
+fF.
 
 Results
 -------
@@ -628,150 +731,230 @@ slice, the driver, the column or the benches change.
 Time
 ----
 
-Every table prints its transients and the seconds of its session when it
-ends, and the run ends with the sums per table, per cell and in all::
+Every table prints, when it ends, its transients, its CPU seconds (those of
+its ngspice processes, read when each ends, and of its worker) and its
+session time. The run ends with the cost of each cell, corner and table, the
+transients a point of each constraint table and their sums::
 
-   busk_sdff_1 lay_tt_025C_1v80 setup_D: 96 transients in 45.8 s
-   cost: busk_sdff_1 setup_D: 194 transients, 93 s over 2 corners
-   cost: busk_sdff_1: 2619 transients, 1311 s
-   cost: all: 4658 transients, 2416 s of one-thread sessions
+   busk_sdff_1 lay_tt_025C_1v80 setup_D: 84 transients, 16.0 CPU-s in 16.1 s
+   cost: busk_sdff_1 lay_tt_025C_1v80 setup_D: 84 transients, 16.0 CPU-s, 10.5 transients a point over 8 (5.2 a case over 16)
+   cost: busk_sdff_1: 2043 transients, 385 CPU-s over 2 corners
+   cost: constraint tables: 1506 transients, 13.4 transients a point over 112 (3.9 a case over 384)
+   cost: all: 3246 transients, 655 CPU-s
 
-The table gives both corners of each table in two CI runs on this machine's
-8 cores, with 8 workers: before the secant search and the drive bench (commit
-9bf913f, which had no busk_sdff_2) and after them (commit bbac814). The seconds
-are those of each session while the others ran beside it, so they add up to
-more than the core time. The transients are exact.
+A point is one entry of a setup, hold or pulse width table, and a case is one
+side state or data edge of an entry. ``make bench-characterise`` characterises
+every cell into ``build/bench-characterise/`` and prints only these lines. It
+fails only when characterisation fails.
 
-.. list-table:: Transients and session seconds of each table, both corners together
+This machine's speed changed by up to 1.4 times within an hour: commit
+007bbc1 took 1602, 2192 and 2242 CPU-s for the same transients in three runs
+on 2026-12-21. So the table pairs the ``make views`` run that wrote the
+Liberty of this version with a run of 007bbc1 started right after it, with 8
+workers each. The earlier version read CPU seconds the same way for that run
+and was otherwise unchanged.
+
+.. list-table:: Transients and CPU seconds of each table, both corners together
    :header-rows: 1
 
    * - Cell
      - Table
-     - Before: CI run of 9bf913f
-     - After: CI run of bbac814
+     - Before: commit 007bbc1
+     - After: this version
+     - After, transients a point
    * - busk_sdff_1
      - clock_to_q
-     - 200, 171 s
-     - 200, 168 s
+     - 200, 100 CPU-s
+     - 416, 93 CPU-s
+     - 
    * - busk_sdff_1
      - pins
-     - 320, 103 s
-     - 320, 109 s
+     - 320, 68 CPU-s
+     - 320, 73 CPU-s
+     - 
    * - busk_sdff_1
      - leakage
-     - 64, 10 s
-     - 64, 11 s
+     - 64, 7 CPU-s
+     - 64, 8 CPU-s
+     - 
    * - busk_sdff_1
      - pulse
-     - 669, 284 s
-     - 667, 315 s
+     - 667, 212 CPU-s
+     - 324, 64 CPU-s
+     - 40.5
    * - busk_sdff_1
      - setup_D
-     - 339, 161 s
-     - 194, 93 s
+     - 194, 57 CPU-s
+     - 145, 26 CPU-s
+     - 9.1
    * - busk_sdff_1
      - hold_D
-     - 346, 190 s
-     - 198, 111 s
+     - 198, 74 CPU-s
+     - 147, 24 CPU-s
+     - 9.2
    * - busk_sdff_1
      - setup_SI
-     - 338, 154 s
-     - 198, 94 s
+     - 198, 62 CPU-s
+     - 127, 18 CPU-s
+     - 7.9
    * - busk_sdff_1
      - hold_SI
-     - 348, 178 s
-     - 208, 117 s
+     - 208, 74 CPU-s
+     - 123, 19 CPU-s
+     - 7.7
    * - busk_sdff_1
      - setup_SE
-     - 432, 197 s
-     - 280, 132 s
+     - 280, 88 CPU-s
+     - 214, 33 CPU-s
+     - 13.4
    * - busk_sdff_1
      - hold_SE
-     - 430, 210 s
-     - 290, 161 s
+     - 290, 110 CPU-s
+     - 163, 27 CPU-s
+     - 10.2
    * - busk_sdff_1
      - all tables
-     - 3486, 1658 s
-     - 2619, 1311 s
+     - 2619, 852 CPU-s
+     - 2043, 385 CPU-s
+     - 
    * - busk_sdff_2
      - clock_to_q
-     - not built
-     - 200, 182 s
+     - 200, 128 CPU-s
+     - 416, 102 CPU-s
+     - 
    * - busk_sdff_2
      - pins
-     - not built
-     - 320, 97 s
+     - 320, 77 CPU-s
+     - 320, 71 CPU-s
+     - 
    * - busk_sdff_2
      - leakage
-     - not built
-     - 64, 10 s
+     - 64, 9 CPU-s
+     - 64, 8 CPU-s
+     - 
    * - busk_sdff_2
      - pulse
-     - not built
-     - 447, 220 s
+     - 447, 147 CPU-s
+     - 263, 43 CPU-s
+     - 32.9
    * - busk_sdff_2
      - setup_D
-     - not built
-     - 130, 71 s
+     - 130, 43 CPU-s
+     - 14, 4 CPU-s
+     - taken after its drive bench
    * - busk_sdff_2
      - hold_D
-     - not built
-     - 125, 77 s
+     - 125, 48 CPU-s
+     - 14, 3 CPU-s
+     - taken after its drive bench
    * - busk_sdff_2
      - setup_SI
-     - not built
-     - 125, 70 s
+     - 125, 44 CPU-s
+     - 14, 4 CPU-s
+     - taken after its drive bench
    * - busk_sdff_2
      - hold_SI
-     - not built
-     - 138, 91 s
+     - 138, 55 CPU-s
+     - 14, 4 CPU-s
+     - taken after its drive bench
    * - busk_sdff_2
      - setup_SE
-     - not built
-     - 224, 121 s
+     - 224, 80 CPU-s
+     - 14, 4 CPU-s
+     - taken after its drive bench
    * - busk_sdff_2
      - hold_SE
-     - not built
-     - 210, 131 s
+     - 210, 95 CPU-s
+     - 14, 4 CPU-s
+     - taken after its drive bench
    * - busk_sdff_2
      - all tables
-     - not built
-     - 1983, 1068 s
+     - 1983, 726 CPU-s
+     - 1147, 246 CPU-s
+     - 
    * - busk_clkdrv
      - pins
-     - 6, 2 s
-     - 6, 3 s
+     - 6, 2 CPU-s
+     - 6, 2 CPU-s
+     - 
    * - busk_clkdrv
      - arcs
-     - 50, 29 s
-     - 50, 34 s
+     - 50, 23 CPU-s
+     - 50, 22 CPU-s
+     - 
    * - busk_clkdrv
      - all tables
-     - 56, 31 s
-     - 56, 37 s
+     - 56, 25 CPU-s
+     - 56, 24 CPU-s
+     - 
 
-The secant search took 39 % fewer transients over busk_sdff_1's setup and hold
-tables (1368 against 2233). The pulse table is searched over 12 data edges
-whose widths differ by up to 50 ps between neighbours, so its starts are poor
-and it saves nothing. busk_sdff_2's constraint tables took busk_sdff_1's value
-at 39 of 104 points (37 %) and cost 952 transients against busk_sdff_1's 1368;
-at the other points busk_sdff_2 passes or fails 1 ps away from busk_sdff_1,
-because its stronger output stage loads the slave latch. The delay, pin and
-leakage tables, 584 transients a flop, are not shared.
+busk_sdff_1 took 0.45 times and busk_sdff_2 0.34 times the CPU seconds of
+the earlier version. The plan's Budgets section measured 1336 CPU-s for the
+earlier version's three cells, and the paired run took 1602 CPU-s, so on the
+plan's machine busk_sdff_1 would take about 321 CPU-s against the line of 330
+for a flop kind, and busk_sdff_2 about 205 against 250 for a further drive.
+The whole characterisation took 104 s on 8 cores in the CI run of commit
+429718f, against 330 s before. The figure is measured again in every CI run.
 
-Characterisation took 383 s on 8 cores in the CI run of bbac814 and 1154 s on
-2 cores in the CI run of 5e2651e (``taskset -c 0,1``), against 254 s and 605 s
-for busk_sdff_1 and the driver alone before. The 1154 s are about 2308 s of
-core time, which is over the plan's 18 minutes on 2 cores for the whole release,
-so ``release:budget:characterisation`` stays open. The README projects the
-whole first release from that run.
+Each lever was kept only where the Liberty of both cells at both corners
+stayed within 1 % or 0.5 ps of the run before it, by ``python -m busk.libdiff
+BEFORE.lib AFTER.lib``, which prints the largest deviation of each table and
+exits with status 1 when any entry lies beyond.
+
+.. list-table:: Levers and their largest deviation from the run before
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Lever
+     - Largest deviation
+     - Kept
+   * - grid search, worst case first, predictions from prior tables, one reference for both data slews, drive bench for setup and hold
+     - setup 2.4 ps (0.40 %), hold 2.1 ps (0.94 %), pulse 0.6 ps (0.22 %), all in busk_sdff_2's taken tables or within the search's 1 ps
+     - yes
+   * - drive bench for the pin table
+     - busk_sdff_2's clock energies at ss 1.00 % and 1.37 % (4 and 1 aJ)
+     - no
+   * - set states for CLK to Q, setup, hold and pulse width
+     - CLK to Q 0.05 ps, Q slew 0.13 ps (0.26 %), Q energy 0.96 %, setup, hold and pulse 1 ps (0.65 %)
+     - yes
+   * - set states for the pin table
+     - clock energies of 0 to 20 aJ by 1 to 2 aJ, and no time saved
+     - no
+   * - every slew of a pin table state in one transient
+     - data pin rise energy 15 %, clock energies further
+     - no
+   * - 20 ps largest step for setup, hold and pulse transients
+     - 1 ps (0.44 %), nothing else
+     - yes
+   * - 20 ps largest step for every table
+     - Q energy 1.11 %, clock energies 7 aJ
+     - no
+   * - settling allowance of CLK to Q cut from 1.5 ns and 40 ns/pF to 1.0 ns and 30 ns/pF
+     - rise energy 4.4 % at tt and 54 % at ss
+     - no
+
+Against the earlier version, every entry of the present Liberty lies within
+1 % or 0.5 ps. The largest deviations are 2.7 ps (0.73 %) in hold, 2.4 ps
+(0.39 %) in setup and 0.8 ps (0.51 %) in pulse width, 0.05 ps in CLK to Q,
+0.13 ps (0.26 %) in Q slew and 0.96 % in Q energy. Leakage, pin capacitance,
+pin energy and the driver are unchanged.
+
+The searches took 3.9 transients a case but 9.6 a setup or hold point and
+about 40 a pulse width point. Each setup or hold point runs one reference for
+each side state (shared by both data slews), half a state-setting run and one
+try of the other side state before the search's own probes, and a search
+needs at least two probes and usually three, so a point takes at least 5.5
+transients. A pulse width point has 12 data edges, each with its own
+reference and state. The line of five transients a point is therefore not met
+(``release:budget:search_per_point``).
 
 Model loading and the two searches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``benches/characterisation_cost.py`` checks the two choices that save most
-time, at one point of each table kind of busk_sdff_1 and busk_clkdrv at tt. It
-runs each table once with the corner's model files included directly, as
+``benches/characterisation_cost.py`` checks two choices of an earlier version,
+the direct model includes and the secant search, with the benches that clock
+their state in, and its figures below are from that version. At one point of
+each table kind of busk_sdff_1 and busk_clkdrv at tt, it runs each table once with the corner's model files included directly, as
 characterisation does, and once with the kit's ``.lib ... tt`` section, and
 every figure must be the same. It then runs the setup, hold and pulse point by
 the secant search and by the bisection from a 20 ps step that the secant

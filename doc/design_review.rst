@@ -162,7 +162,7 @@ release and showed five faults. The plan was fixed as the fourth column says.
      - Constraint searches are three quarters of characterisation. Secant steps at four transients a point leave about 175 s per flop, sharing saves nothing when the drive bench repeats the whole constraint grid, and ``.lib ... tt`` costs 7 to 10 s per session.
      - high
      - The drive bench runs the other drive only at the first drive's final pass and fail points. Each session includes the corner's model files directly. The characterisation line is set from the levers' measured result.
-     - ``benches/characterisation_cost.py`` ran one point of each table kind of busk_sdff_1 and busk_clkdrv at tt both ways on 2026-12-20 (commit 8b5c7c7): every figure was the same, and loading took 0.4 to 0.6 s against 7.1 to 9.5 s with ``.lib``. At its setup, hold and pulse point the secant search and the bisection ended within 1 ps, with 27 against 44, 27 against 41 and 195 against 270 transients. Over the whole library the secant search moved no constraint of busk_sdff_1 by more than 0.92 ps. The drive bench runs busk_sdff_2 at busk_sdff_1's pass and fail points only, and took 39 of 104 points in ``make views`` of 2026-12-20 (``doc/characterisation.rst``, ``tests/test_benches.py``).
+     - ``benches/characterisation_cost.py`` ran one point of each table kind of busk_sdff_1 and busk_clkdrv at tt both ways on 2026-12-20 (commit 8b5c7c7): every figure was the same, and loading took 0.4 to 0.6 s against 7.1 to 9.5 s with ``.lib``. At its setup, hold and pulse point the secant search and the bisection ended within 1 ps, with 27 against 44, 27 against 41 and 195 against 270 transients. Over the whole library the secant search moved no constraint of busk_sdff_1 by more than 0.92 ps. The drive bench first ran busk_sdff_2 at busk_sdff_1's pass and fail points only, and took 39 of 104 points in ``make views`` of 2026-12-20. It now decides each setup and hold table at one entry, and took all twelve tables at both corners in the ``make views`` run that wrote the present Liberty (finding 25, ``doc/characterisation.rst``, ``tests/test_benches.py``).
    * - 19
      - After sedff and the scan tests CI would take about 50 minutes on 2 cores, and the X4 drives and sdffr's recovery and removal add about 28 more.
      - medium
@@ -172,7 +172,52 @@ release and showed five faults. The plan was fixed as the fourth column says.
      - Two searches that each end with a pass and a fail 1 ps apart can put drives 0.3 ps apart 1.1 ps apart, and drives 1.9 ps apart 0.95 ps apart, so sharing is refused when safe and granted when the second drive fails its own setup.
      - medium
      - The other drive must pass at the shared pass point and fail at the shared fail point, which proves its value to the same 1 ps.
-     - ``busk.characterise.shared_table`` takes a point only where busk_sdff_2 passes at busk_sdff_1's pass in every side state and fails at its fail in one. ``tests/test_benches.py`` shares at equal thresholds, searches a drive 2 ps slower and one 2 ps faster, tries the side states in either order, and shares or searches a pulse width.
+     - The two-point test now decides whole tables at one entry each, with the tolerance of sign-off's rebuilt check (finding 25). ``busk.characterise.drive_bench`` takes busk_sdff_1's setup or hold table only where busk_sdff_2 passes in every side state at busk_sdff_1's pass moved up by the tolerance and fails in one at its failure moved down by it, which bounds busk_sdff_2's entry on the search's 1 ps grid. ``tests/test_benches.py`` takes a table within the tolerance and searches it one grid step past it in either direction, and tries every side state in either order.
+
+Faults found in the review of the changed plan
+----------------------------------------------
+
+After sdff X2 landed, the plan was changed to make Liberty a committed view
+renewed by provenance records, to raise CI's stop to 110 minutes, to route on
+a grid and to give the driver two rows. A fourth review worked the changed
+parts against the project's measured figures and found five faults. Two of
+the changes (findings 22 and 23) were withdrawn, and the rest were fixed as
+the fourth column says.
+
+.. list-table:: Faults found in the review of the changed plan
+   :header-rows: 1
+   :widths: 3 32 7 29 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 21
+     - CI's stop was raised past the specification's 60 minutes, while the change's own projection put sign-off alone at about 67 minutes on 2 cores.
+     - high
+     - ``.ci/run`` keeps its stop at 60 minutes. The lines are 60 minutes on 2 cores and 25 on 8, and on 2 cores CI closes the whole first release only if characterisation meets its line.
+     - ``.ci/run`` stops itself at 60 minutes (``LIMIT_MINUTES``). The README's CI section gives the clean-clone runs of this library on 8 cores and under ``taskset -c 0,1`` with the time of each step, and projects the whole first release from them (``release:budget:ci``).
+   * - 22
+     - A committed Liberty with a fixed sample in CI would stop CI from characterising the cells, and a wrong entry in ``lib/`` would be copied into ``build/lib/`` and compared with itself.
+     - high
+     - Withdrawn: the plan change is dropped.
+     - Nothing is built for it. CI characterises every cell in full on every landing (``make``), and sign-off's rebuilt check compares that run with the committed ``lib/``.
+   * - 23
+     - The fixed sample of finding 22 would have cost about 235 transients per flop and corner, 20 minutes on 2 cores against its 5.
+     - medium
+     - Withdrawn with finding 22.
+     - Nothing is built for it.
+   * - 24
+     - Two rows cannot hold a driver that meets its limits, and the energy budget left out the driver: the dense column needs 55 to 60 CLK fingers, about 77 sites against 42 in two rows.
+     - high
+     - The driver takes three to four rows of the column's width, each with its own taps, counted in the column's overhead. The energy budget includes the driver, about 39 fJ per bit, and the 30 fJ target stays, expected unmet.
+     - Not built yet: the driver is still one row of 30 sites. The driver bench's open rows (``busk:spec:clk_rise_slew_tt`` and the other ``busk:spec`` rows) and ``release:energy:busk_sdff_1`` hold the figures until the driver over several rows is built.
+   * - 25
+     - CLK to Q, pin capacitance and leakage took 288 CPU-s per flop at both corners, so eight flops would overrun the characterisation line even with free searches.
+     - medium
+     - The levers also cover the tables with no search: delay transients cut to the window their edges need with the state set by initial conditions, pins and leakage from as few transients as their states need, and a further drive simulating only the tables its output stage changes. Constraint searches at no more than five transients a point.
+     - CLK to Q, setup, hold and pulse width transients start from a state clocked in once and set by initial conditions, searches start from prior tables and try each other case once, the searches take a 20 ps largest step, and busk_sdff_2 takes its setup and hold tables after its drive bench (``doc/characterisation.rst``). Pins and leakage keep one transient for each state, because set states saved nothing there and one transient for every slew moved the pin energies by up to 15 %. ``make bench-characterise`` prints the transients and CPU seconds of every cell, corner and table. In the ``make views`` run of 2026-12-21 that wrote the present Liberty, busk_sdff_1 took 385 CPU-s and busk_sdff_2 246 at both corners, 0.45 and 0.34 times a run of the earlier version right after it, about 321 and 205 CPU-s on the plan's machine against its lines of 330 and 250. The searches took 3.9 transients a case but 9.6 a setup or hold point and about 40 a pulse width point, so that lever stays open (``release:budget:search_per_point``). ``python -m busk.libdiff`` compared the Liberty before and after each lever, and every entry of the present Liberty lies within 1 % or 0.5 ps of the earlier version's. ``tests/test_states.py``, ``tests/test_characterise.py``, ``tests/test_benches.py`` and ``tests/test_libdiff.py`` cover the starting states, the predictions, the case order, the drive bench and the comparison.
 
 Cases from a second review of the plan
 --------------------------------------

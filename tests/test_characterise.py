@@ -255,8 +255,9 @@ def test_jobs_scale_the_loads_by_the_drive_and_name_the_source():
     assert {table for table, job in jobs.items() if job.source == "busk_sdff_1"} == set(characterise.SHAREABLE + characterise.SEARCHED)
     assert all(job.nets == ("s1", "s2") for job in jobs.values())
 
-    # Check that a further drive searches its pulse table and never takes it
+    # Check that a further drive searches its pulse table and runs its pin table, taking neither
     assert "pulse" in characterise.SEARCHED and "pulse" not in characterise.SHAREABLE
+    assert "pins" not in characterise.SHAREABLE + characterise.SEARCHED and jobs["pins"].after is None
 
 
 @pytest.mark.parametrize("cell, source", [("busk_sdff_1", ""), ("busk_sdff_2", "busk_sdff_1")])

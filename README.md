@@ -151,7 +151,7 @@ make
 make check
 ```
 
-`make` creates the venv in `.venv` with `python3.11 -m venv`, installs `requirements.txt` and then busk itself (editable, without dependencies), builds every cell and column into `build/` with `.venv/bin/python -m busk --out build`, and then characterises every cell into `build/lib/` with `.venv/bin/python -m busk.characterise`. Characterisation runs `signoff extract` for each cell and stops, writing nothing, if the layout does not match its schematic. It took 330 s on 8 cores in the CI run of commit 5972d80, with both sdff drives. `make check` builds the routed block if it is not built (about 2 minutes on 8 cores), then runs the tests with `.venv/bin/pytest -q`, the per-slice LVS and then `signoff run signoff/busk.toml -v`, which prints every item with its figure, so the scan tests' and the capacitance benches' figures appear in the log. It fails if any of them fails, and it runs each step even after an earlier one failed.
+`make` creates the venv in `.venv` with `python3.11 -m venv`, installs `requirements.txt` and then busk itself (editable, without dependencies), builds every cell and column into `build/` with `.venv/bin/python -m busk --out build`, and then characterises every cell into `build/lib/` with `.venv/bin/python -m busk.characterise`. Characterisation runs `signoff extract` for each cell and stops, writing nothing, if the layout does not match its schematic. It took 104 s on 8 cores in the CI run of commit 429718f, with both sdff drives, against 330 s before its levers (`doc/characterisation.rst`). `make check` builds the routed block if it is not built (about 2 minutes on 8 cores), then runs the tests with `.venv/bin/pytest -q`, the per-slice LVS and then `signoff run signoff/busk.toml -v`, which prints every item with its figure, so the scan tests' and the capacitance benches' figures appear in the log. It fails if any of them fails, and it runs each step even after an earlier one failed.
 
 The venv is created again from scratch whenever `requirements.txt` or `pyproject.toml` changes. The build runs again whenever a file in `busk/` or `spec/` changes.
 
@@ -164,6 +164,7 @@ The venv is created again from scratch whenever `requirements.txt` or `pyproject
 | `make lvs` | Build, then run Magic's hierarchical extraction and netgen with property checking on every slice, one line per cell |
 | `make views` | Build and characterise, and copy the committed views into the repository |
 | `make bench-generate` | Build the whole library three times and print the median time of the library and of each cell |
+| `make bench-characterise` | Characterise every cell into `build/bench-characterise/` and print the transients and CPU seconds of each cell, corner and table, and the transients a constraint point |
 | `make kit-reference` | Measure busk_sdff_1, alone and in its column, beside the kit's sdfxtp_1 at both corners, and write the kit reference and the clock report |
 | `make clean` | Remove `build/` and `.venv` |
 
@@ -177,7 +178,7 @@ The last line that sign-off prints is its verdict. Only `SIGNOFF PASS` means tha
 |---|---|
 | `spec/template.toml` | Slice template: site, tracks, rails, wells, devices and spines |
 | `spec/library.toml` | Cells of the library |
-| `busk/` | The generator, a Python 3.11 package with the `busk` command, and the per-slice LVS (`busk.lvs`) and end cap originality check (`busk.original`) |
+| `busk/` | The generator, a Python 3.11 package with the `busk` command, the per-slice LVS (`busk.lvs`), the end cap originality check (`busk.original`) and the Liberty comparison `python -m busk.libdiff BEFORE.lib AFTER.lib`, which prints the largest deviation of each table and fails when an entry lies beyond 1 % or 0.5 ps |
 | `magic/`, `netgen/` | Magic extraction template and the netgen setup of the per-slice LVS |
 | `sticks/` | Stick diagrams, committed |
 | `cdl/`, `lef/`, `verilog/` | CDL, LEF and Verilog views, committed |
