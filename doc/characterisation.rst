@@ -122,8 +122,9 @@ Starting states
 Each flop transient starts from the state that clocking it in leaves, and that
 state includes the nets that float while the clock holds them, such as the
 inner nodes of the clocked inverters and the mux stacks. Their charge depends
-on what the flop last did, and it moves setup, hold and the energies by up to
-3 % when a transient starts from a plain operating point instead.
+on what the flop last did. A transient that started from a plain operating
+point, with only the four latch nets set, moved hold by up to 3.8 % and the
+energies by up to 2 % in a trial run.
 
 So each way of clocking a state in is simulated once, on ``bench.sp`` from its
 own operating point: the fast clock pulse and data edges that set the state,
@@ -142,7 +143,7 @@ net stops the table.
      - State clocked in once
      - Shared by
    * - CLK to Q
-     - the falling state, then the rising state on the master; for the falling edge also the rising state, then the falling state on the master
+     - for a rising Q, the falling state clocked in and the rising state on the open master; for a falling Q, the rising state clocked in after that and the falling state on the open master
      - every slew and load of the state pair
    * - setup and hold
      - the state before the data edge (for hold, after the state that the edge returns to)
@@ -158,8 +159,8 @@ net stops the table.
      -
 
 The pin table gained nothing from set states, because its windows and not
-its 1.4 ns of clocking in take the time (104 against 97 CPU-s for busk_sdff_1
-at both corners). Running every slew of a state in one transient, after one
+its 1.4 ns of clocking in take the time: in a pair of runs on 2026-12-21 it
+took 104 CPU-s for busk_sdff_1 at both corners against 97 CPU-s before. Running every slew of a state in one transient, after one
 clocking in, took a fifth of the transients and about a third less time, but
 moved the data pins' rise energy by up to 15 % and the clock pins' energies
 by far more, because the floating nets keep the charge of the slew before. So
@@ -272,8 +273,8 @@ the steps seen between the levels of each factor in the table's own points
      - the first drive's table at the same corner
      - as for a sibling pin
 
-A table waits for its prior table, so the tables of one cell run in up to three
-steps. The crossing of each search is read from the straight line between its
+A table waits for its prior table, so setup_SI at ss waits for setup_SI and
+setup_D at tt, and busk_sdff_2's tables wait for busk_sdff_1's as well. The crossing of each search is read from the straight line between its
 final pass and failure, and each entry keeps its slope for the next. The
 reference capture, with the data edge 3 ns from the clock, does not depend on
 the data slew, so one reference serves both data slews of a case.
@@ -888,13 +889,17 @@ and was otherwise unchanged.
      - 56, 24 CPU-s
      - 
 
-busk_sdff_1 took 0.45 times and busk_sdff_2 0.34 times the CPU seconds of
-the earlier version. The plan's Budgets section measured 1336 CPU-s for the
+The tables that run the same benches in both versions (pins, leakage and the
+driver's) took 183 CPU-s in the pair's new run against 186 CPU-s in its old
+one, so the two runs met the machine at about the same speed, although single
+tables differed by up to 19 %. busk_sdff_1 took 0.45 times and busk_sdff_2
+0.34 times the CPU seconds of the earlier version. The plan's Budgets section measured 1336 CPU-s for the
 earlier version's three cells, and the paired run took 1602 CPU-s, so on the
 plan's machine busk_sdff_1 would take about 321 CPU-s against the line of 330
 for a flop kind, and busk_sdff_2 about 205 against 250 for a further drive.
 The whole characterisation took 104 s on 8 cores in the CI run of commit
-429718f, against 330 s before. The figure is measured again in every CI run.
+429718f and 463 s on 2 cores in the CI run of commit 7f3a71f, against 330 s
+and 1044 s before. Every CI run prints these lines again.
 
 Each lever was kept only where the Liberty of both cells at both corners
 stayed within 1 % or 0.5 ps of the run before it, by ``python -m busk.libdiff

@@ -213,42 +213,40 @@ Generation is deterministic. `tests/test_rebuild.py` builds the library twice an
 
 CI runs `.ci/run` from a fresh clone. The script first installs `patch` from Debian's packages where it is missing, then checks that `python3.11`, `make`, `timeout`, `patch`, `setpriv` (from util-linux, which the read-only folder tests use to drop root's file permission override), Magic, Netgen, KLayout, ngspice, Icarus Verilog (`iverilog` and `vvp`), Yosys, OpenROAD and `signoff` are on the PATH, that `$PDK_ROOT/sky130A` exists and that `$FLOW_HOME` holds OpenROAD-flow-scripts' Makefile, and stops with one line that names whatever is missing. It then runs `make build/built` (venv and layout build), `make` (characterisation), `make block` (the routed block) and `make check`, prints `signoff/pending`, and prints the time of each step and the total. CI is stopped with an error if it runs past 60 minutes.
 
-A run of commit 8e1a773, with both sdff drives, both columns, the driver, the end cap, the scan tests and the clock capacitance benches, on a clean clone with an empty HOME, held to cores 0 and 1 of this 8-core machine with `taskset -c 0,1`, took the times below on 2026-12-21 with nothing else running. It passed, and sign-off ended `SIGNOFF OPEN busk (not signed off): 12 passed; open: spec; not applicable: lock, goals`, with pytest at 1083 passed and 1 expected failure (the listed miss `test_halves_joined_at_gate`). The CI run of commit 5972d80 on all 8 cores passed with the same verdict; it differs from 8e1a773 only in documents and in `make check` printing every sign-off item (`-v`). The 2-core run of commit 5e2651e, before the two benches, is given for comparison.
+A run of commit 7f3a71f, with both sdff drives, both columns, the driver, the end cap, the scan tests and the clock capacitance benches, on a clean clone with an empty HOME, held to cores 0 and 1 of this 8-core machine with `taskset -c 0,1`, took the times below on 2026-12-21 with nothing else running. It passed, and sign-off ended `SIGNOFF OPEN busk (not signed off): 12 passed; open: spec; not applicable: lock, goals`, with pytest at 1177 passed and 1 expected failure (the listed miss `test_halves_joined_at_gate`). The CI run of commit 429718f on all 8 cores passed with the same verdict; it differs from 7f3a71f in that busk_sdff_2 took busk_sdff_1's pin table at ss. The 2-core run of commit 8e1a773, before the characterisation levers, is given for comparison.
 
-| Step | 2 cores, 8e1a773 (s) | 8 cores, 5972d80 (s) | 2 cores, 5e2651e (s) | Plan's line for the whole first release, 2 / 8 cores |
+| Step | 2 cores, 7f3a71f (s) | 8 cores, 429718f (s) | 2 cores, 8e1a773 (s) | Plan's line for the whole first release, 2 / 8 cores |
 |---|---|---|---|---|
-| venv and build | 89 | 84 | 98 | 3 / 2 min |
-| characterisation | 1044 | 330 | 1154 | 19 / 6 min |
-| routed block | 112 | 99 | 107 | 2 / 1 min |
-| pytest | 179 | 184 | 146 | 3 / 2 min |
-| per-slice LVS | 6 | 5 | 5 | |
-| sign-off | 1517 | 858 | 1475 | 33 / 14 min |
-| total | 2948 | 1561 | 2986 | 60 / 25 min |
+| venv and build | 76 | 75 | 89 | 3 / 2 min |
+| characterisation | 463 | 104 | 1044 | 19 / 6 min |
+| routed block | 107 | 77 | 112 | 2 / 1 min |
+| pytest | 184 | 135 | 179 | 3 / 2 min |
+| per-slice LVS | 6 | 4 | 6 | |
+| sign-off | 1654 | 669 | 1517 | 33 / 14 min |
+| total | 2491 | 1064 | 2948 | 60 / 25 min |
 
-Sign-off runs its checks side by side, so their times overlap. On 2 cores they took: spec 1076 s, arcs 1042 s, logic 913 s, faults 439 s, drc 83 s, abutment 66 s, routed 43 s, and 13 s or less each for the rest. The logic check's time is mostly the two columns. Sign-off writes its own options (KLU, Gear, `reltol`, `trtol`) after `spice.options` in every deck, so an option that it sets cannot be changed there.
+Sign-off runs its checks side by side, so their times overlap. On 2 cores they took: spec 1174 s, arcs 1153 s, logic 1006 s, faults 479 s, routed 68 s, abutment 61 s, drc 40 s, and 13 s or less each for the rest. The logic check's time is mostly the two columns. Sign-off writes its own options (KLU, Gear, `reltol`, `trtol`) after `spice.options` in every deck, so an option that it sets cannot be changed there. Sign-off took 9 % longer than in the run of 8e1a773 with the same checks and benches, which points to a slower machine during this run: the same characterisation of commit 007bbc1 took between 1602 and 2242 CPU-s in three runs of the same day.
 
-The spec check holds the driver bench, the four scan test runs and the six clock capacitance runs. Run alone with `signoff run signoff/busk.toml --only spec` on the same clone, held to 2 cores with nothing else running, it took 213 s and 419 s of processor time. ngspice took 44.8 and 39.0 s for busk_sdff_1_col16 at tt and ss and 54.5 and 45.7 s for busk_sdff_2_col16, 184 s for the four, and the driver bench takes about 77 s (the plan's Budgets section). The fault `scan_stitch` adds a build of the patched copy and two scan runs to the faults check, which took 439 s against 384 s in the run of 5e2651e.
-
-Characterisation printed the same 4658 transients as in the run of 5e2651e, 0.224 s of the step per transient on 2 cores. The plan's Budgets section measured 668 s for the same step of commit 5e20980 on 2 cores, so the machine of this run was about 1.5 times slower, and every figure here should be read with that in mind.
+Characterisation printed 3246 transients and 874 CPU-s in the run of 7f3a71f (busk_sdff_1 477, busk_sdff_2 359, the driver 37), against 4658 transients in the run of 8e1a773. Its levers and their cost, measured in pairs against the earlier version, are in `doc/characterisation.rst` (Time): busk_sdff_1 takes 0.45 and busk_sdff_2 0.34 times the earlier CPU seconds, about 321 and 205 CPU-s on the plan's machine against its lines of 330 and 250. The spec check holds the driver bench, the four scan test runs and the six clock capacitance runs, as in the run of 8e1a773.
 
 ### Projection of the whole first release
 
-The first release has eight flop cells (sdff X1, X2 and X4; sedff X1, X2 and X4; edff X1; sdffr X1), the driver, the end cap, the tie slice, four columns with their scan tests at two corners, and every fault. The projection scales each step of the 2-core run of 8e1a773 by the work that the release adds. It is an estimate, not a run, and it is for the machine of that run.
+The first release has eight flop cells (sdff X1, X2 and X4; sedff X1, X2 and X4; edff X1; sdffr X1), the driver, the end cap, the tie slice, four columns with their scan tests at two corners, and every fault. The projection scales each step of the 2-core run of 7f3a71f by the work that the release adds. It is an estimate, not a run, and it is for the machine of that run.
 
 - Generation adds three searched kinds (sedff, edff, sdffr) of about 15 s each, so venv and build take about 150 s.
-- Characterisation scales with the transients. Counted as in the earlier projection (sedff and sdffr twice busk_sdff_1, edff 0.6 times, a further drive as busk_sdff_2's 1983, doubled for sedff), the release takes about 27,000 transients, 5.8 times this run: about 6050 s on 2 cores and 1900 s on 8.
-- Sign-off's 1517 s on 2 cores are about 3030 s of processor time: the spec check's measured 419 s, and logic about 1780 s, faults 600 s, arcs 130 s and 100 s for the rest, taken from the plan's one-at-a-time figures scaled by the 1.5 of this machine. That split is an assumption, because sign-off prints wall time only. For the release, the scan tests double to eight runs and a sedff run costs about 1.3 times an sdff run (four more cycles and 38 against 28 transistors a bit), about 420 s; the capacitance benches grow from three cells to nine, about 550 s with the driver bench; logic grows with the columns, about 3900 s; arcs with the flop cells, about 750 s; faults by the sedff D and SI fault, about 650 s; the rest about 200 s. That is about 6,600 s of processor time: about 3300 s on 2 cores and 900 s on 8.
+- Characterisation scales with the CPU seconds of each cell. Counted as in the earlier projection, sedff and sdffr cost twice busk_sdff_1 (more inputs and side states), edff 0.6 times, and a further drive busk_sdff_2's, doubled for sedff. That is 5.6 times busk_sdff_1, 6 times busk_sdff_2 and the driver once, 5.6 times this run: about 2580 s on 2 cores and 580 s on 8.
+- Sign-off scales as in the earlier projection from the run of 8e1a773, by this run's 9 % longer sign-off: about 3600 s on 2 cores and 700 s on 8. The scan tests double to eight runs, the capacitance benches grow from three cells to nine, logic grows with the columns, arcs with the flop cells and faults by the sedff D and SI fault.
 
-| Step | 2 cores, 8e1a773 (s) | whole first release, 2 cores (s) | whole first release, 8 cores (s) | Plan's line, 2 / 8 cores (s) |
+| Step | 2 cores, 7f3a71f (s) | whole first release, 2 cores (s) | whole first release, 8 cores (s) | Plan's line, 2 / 8 cores (s) |
 |---|---|---|---|---|
-| venv and build | 89 | 150 | 130 | 180 / 120 |
-| characterisation | 1044 | 6050 | 1900 | 1140 / 360 |
-| routed block | 112 | 150 | 120 | 120 / 60 |
-| pytest and per-slice LVS | 185 | 240 | 240 | 180 / 120 |
-| sign-off | 1517 | 3300 | 900 | 1980 / 840 |
-| total | 2948 | 9890, about 2.7 hours | 3290, about 55 minutes | 3600 / 1500 |
+| venv and build | 76 | 150 | 130 | 180 / 120 |
+| characterisation | 463 | 2580 | 580 | 1140 / 360 |
+| routed block | 107 | 150 | 120 | 120 / 60 |
+| pytest and per-slice LVS | 190 | 240 | 240 | 180 / 120 |
+| sign-off | 1654 | 3600 | 700 | 1980 / 840 |
+| total | 2491 | 6720, about 1.9 hours | 1770, about 30 minutes | 3600 / 1500 |
 
-The scan tests of all four columns at two corners fit the budget: about 420 s of processor time, 3.5 minutes on 2 cores inside sign-off's 33. The whole first release does not. Characterisation is its largest step, about 5.3 times its line on 2 cores, and sign-off is 1.7 times its line, mostly from the logic check of the columns. `release:budget:ci` and `release:budget:characterisation` hold the figures.
+The whole first release does not fit CI's 60 minutes on 2 cores. Sign-off is its largest step, 1.8 times its line, mostly from the logic check of the columns, and characterisation is 2.3 times its line, down from 5.3 times before its levers. `release:budget:ci` and `release:budget:characterisation` hold the figures.
 
 Caches are kept in a temporary folder, so the script works with an empty HOME. You can run it the way CI does:
 
