@@ -153,7 +153,7 @@ class FlopBench:
         return _Probe(session.transient(step, stop, settings, signals, largest=largest), self.vdd, self.flop)
 
     def begin(self, key, waves: dict, until: float) -> dict:
-        """Start the next transient from the state that waves leave at until, and return the waves' final levels.
+        """Start the next transient from the state that waves leave at until, and return waves that hold their final levels.
 
         The state is simulated the first time that key is asked for.
         """
@@ -167,11 +167,7 @@ class FlopBench:
         if changed:
             self.state_session.command([*changed, "reset"], what="setting the flop's state")
             self.state = dict(levels)
-        return {pin: wave.level for pin, wave in waves.items()}
-
-    def resume(self, levels: dict) -> dict:
-        """Waves that hold the levels that a state-setting run ended with."""
-        return {pin: Wave(level) for pin, level in levels.items()}
+        return {pin: Wave(wave.level) for pin, wave in waves.items()}
 
     def check_start(self, probe, level: bool):
         if abs(float(probe.output[0]) - self.level(level)) > 0.1 * self.vdd:
@@ -198,7 +194,7 @@ class FlopBench:
                 self.clock_edge(history, until + SETTLE, FAST_RAMP, False)
                 self.set_inputs(history, fall_state, until + SETTLE + 0.1 * NS)
                 until += SETTLE + 0.1 * NS + INPUT_SETTLE
-            waves = self.resume(self.begin(("clock to output", edge, str(rise_state), str(fall_state)), history, until))
+            waves = self.begin(("clock to output", edge, str(rise_state), str(fall_state)), history, until)
             self.clock_edge(waves, LEAD, duration, True)
             probe = self.run(waves, load, LEAD + window)
             self.check_start(probe, not rising)
@@ -248,7 +244,7 @@ class FlopBench:
         if not setup:
             self.set_inputs(waves, before, 0.8 * NS)
         if self.states:
-            waves = self.resume(self.begin((kind, pin, rising, str(side)), waves, 0.8 * NS + HISTORY))
+            waves = self.begin((kind, pin, rising, str(side)), waves, 0.8 * NS + HISTORY)
             reference = LEAD + max(0.5 * clock_ramp, (value if setup else -value) + 0.5 * data_ramp)
         else:
             reference = (0.9 if setup else 1.1) * NS + self.limit + data_ramp + 0.5 * clock_ramp
@@ -286,7 +282,7 @@ class FlopBench:
             self.set_inputs(waves, after, 0.5 * NS)
             start = 0.5 * NS + INPUT_SETTLE - 0.5 * duration
         if self.states:
-            waves = self.resume(self.begin(("pulse", high, str(before), str(after)), waves, start))
+            waves = self.begin(("pulse", high, str(before), str(after)), waves, start)
             start = LEAD
         if high:
             edge = start + 0.5 * duration
@@ -314,9 +310,6 @@ class FlopBench:
         if not clock:
             self.clock_edge(waves, 0.6 * NS, FAST_RAMP, False)
         rise = 1.4 * NS
-        if self.states:
-            waves = self.resume(self.begin(("input", pin, str(prepare), clock), waves, rise))
-            rise = LEAD
         waves[pin].edge(rise, duration, self.vdd)
         fall = rise + window
         waves[pin].edge(fall, duration, 0.0)
@@ -338,9 +331,6 @@ class FlopBench:
         waves = self.waves(state)
         self.clock_edge(waves, 0.2 * NS, FAST_RAMP, True)
         fall = 1.2 * NS
-        if self.states:
-            waves = self.resume(self.begin(("clock", str(state)), waves, fall))
-            fall = LEAD
         self.clock_edge(waves, fall, duration, False)
         rise = fall + window
         self.clock_edge(waves, rise, duration, True)

@@ -238,14 +238,17 @@ class Outcome:
     cases: int = 0
 
 
+# Setup and hold tables of a flop
+CONSTRAINT_TABLES = tuple(f"{check}_{pin}" for pin in benches.SDFF.inputs for check in ("setup", "hold"))
+
 # Tables that a further drive of a flop kind takes from the kind's first
 # drive where the drive bench shows them equal. The pin table is not among
 # them: busk_sdff_2's clock pin energies lie 1.2 % from busk_sdff_1's at tt,
 # and up to 1.4 % at ss where the bench's one slew was within 1 %.
-SHAREABLE = tuple(f"{check}_{pin}" for pin in benches.SDFF.inputs for check in ("setup", "hold"))
+SHAREABLE = CONSTRAINT_TABLES
 
 # Searched tables, whose searches start from a prior table's crossings
-SEARCHED = ("pulse", *(f"{check}_{pin}" for pin in benches.SDFF.inputs for check in ("setup", "hold")))
+SEARCHED = ("pulse", *CONSTRAINT_TABLES)
 
 # Tables of the first corner that start from a sibling pin's, whose mux path is the same
 SIBLINGS = {"setup_SI": "setup_D", "hold_SI": "hold_D"}
@@ -306,12 +309,13 @@ def _run_job(job: Job) -> Outcome:
         sessions = [session]
 
         # Run the transients that start from a set state on the deck that sets it
+        state = None
         if job.nets and job.table not in PLAIN:
-            sessions.append(stack.enter_context(Session(Path(job.deck).with_name(STATE_DECK), Path(job.folder) / "state", limit=TRANSIENT_LIMIT)))
+            state = stack.enter_context(Session(Path(job.deck).with_name(STATE_DECK), Path(job.folder) / "state", limit=TRANSIENT_LIMIT))
+            sessions.append(state)
         if job.first is not None and job.source and job.table in SHAREABLE:
-            result = drive_bench(sessions, job, corner.vdd, brackets, search, lines)
+            result = drive_bench(session, state, job, corner.vdd, brackets, search, lines)
         else:
-            state = sessions[1] if len(sessions) > 1 else None
             result = run_table(session, job.kind, job.table, job.settings, corner.vdd, brackets, search=search, nets=job.nets, state=state)
         count = sum(one.count for one in sessions)
     cpu = sum(one.cpu for one in sessions) + time.process_time() - own
@@ -341,9 +345,8 @@ def run_table(session, kind: str, table: str, settings, vdd: float, brackets=Non
     """
     if kind == "clkdrv":
         return DRIVER_TABLES[table](benches.DriverBench(session, benches.CLKDRV, vdd), settings)
-    bench = benches.FlopBench(session, benches.SDFF, vdd, settings.pushout, settings.limit, nets if state is not None else (), state)
+    bench = benches.FlopBench(session, benches.SDFF, vdd, settings.pushout, settings.limit, nets, state)
     check, _, pin = table.partition("_")
-    search = Search() if search is None else search
     if check in ("setup", "hold"):
         return constraint_table(bench, settings, check, pin, brackets, method, search)
     if check == "pulse":
@@ -354,7 +357,7 @@ def run_table(session, kind: str, table: str, settings, vdd: float, brackets=Non
 # Drive bench: a further drive's table against the first drive's at one point
 
 
-def drive_bench(sessions, job: Job, vdd: float, brackets: dict, search, lines: list) -> dict:
+def drive_bench(session, state, job: Job, vdd: float, brackets: dict, search, lines: list) -> dict:
     """Take the first drive's table where this drive equals it at one point, else run the table itself.
 
     A constraint table is tested at its entry of least magnitude, where the
@@ -364,13 +367,12 @@ def drive_bench(sessions, job: Job, vdd: float, brackets: dict, search, lines: l
     tolerance on the search's grid.
     """
     settings, first = job.settings, job.first
-    state = sessions[1] if len(sessions) > 1 else None
-    bench = benches.FlopBench(sessions[0], benches.SDFF, vdd, settings.pushout, settings.limit, job.nets if state is not None else (), state)
+    bench = benches.FlopBench(session, benches.SDFF, vdd, settings.pushout, settings.limit, job.nets, state)
     check, _, pin = job.table.partition("_")
     where = f"{job.cell} {job.corner} {job.table}"
 
     # Test the entry of least magnitude
-    points = {key: value for key, value in first.brackets.items()}
+    points = first.brackets
     key = min(points, key=lambda point: (abs(points[point][0]), point))
     passing, failing, label = points[key]
     rising, clock_slew, data_slew = key
@@ -829,7 +831,7 @@ def table_names(cell: str) -> list:
         return list(DRIVER_TABLES)
     if kind == "endcap":
         return []
-    return [*FLOP_TABLES, *(f"{check}_{pin}" for pin in benches.SDFF.inputs for check in ("setup", "hold"))]
+    return [*FLOP_TABLES, *CONSTRAINT_TABLES]
 
 
 def characterise(cells, settings: Settings, build: Path, out: Path, pdk_root: str, say=_say, tables=None) -> list:

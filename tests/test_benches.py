@@ -224,7 +224,7 @@ def run_drive_bench(monkeypatch, bench, first):
     job = characterise.Job("busk_sdff_2", "sdff", "lay_tt_025C_1v80", table, "", "", settings(), "busk_sdff_1", ("busk_sdff_1", first.corner, table), (), first)
     search = characterise.Search(prior=first.crossings, prior_slopes=first.slopes, prior_references=first.references)
     brackets, lines = {}, []
-    result = characterise.drive_bench([None], job, VDD, brackets, search, lines)
+    result = characterise.drive_bench(None, None, job, VDD, brackets, search, lines)
     for line in lines:
         print(line)
     return result, brackets, search, lines

@@ -92,8 +92,8 @@ def test_begin_simulates_each_history_once_and_sends_only_changed_levels():
     print("begin: two ways of clocking in, each simulated once, with only the changed levels sent")
     bench, plain, state = state_bench([HIGH, LOW_MASTER])
     waves = bench.waves({"D": True, "SI": False, "SE": False})
-    levels = bench.begin("first", waves, 1 * NS)
-    assert levels == {"D": VDD, "SI": 0.0, "SE": 0.0, "CLK": 0.0, "CLKB": VDD}
+    held = bench.begin("first", waves, 1 * NS)
+    assert {pin: wave.points for pin, wave in held.items()} == {pin: [(0.0, level)] for pin, level in {"D": VDD, "SI": 0.0, "SE": 0.0, "CLK": 0.0, "CLKB": VDD}.items()}
     assert state.commands == [["alterparam busk_ic_s1=1.8", "alterparam busk_ic_master=1.8", "alterparam busk_ic_q=1.8", "reset"]]
 
     # Check that the history ran on the plain deck, at the full step, with the nets' columns
