@@ -18,6 +18,9 @@ MEASURE = re.compile(
     r"(?:when\s+[^=\s]+\s*=\s*\S.*|trig\s+\S.*\starg\s+\S.*|param\s*=\s*'[^']+')",
     re.IGNORECASE,
 )
+CLAUSE = re.compile(r"\b(?:when|trig|targ)\b", re.IGNORECASE)
+EDGE = re.compile(r"\b(?:rise|fall|cross)\s*=\s*(\S+)", re.IGNORECASE)
+FIRST_HELD_EDGE = 2
 
 
 class BenchError(Exception):
@@ -55,6 +58,26 @@ def printed_figures(deck):
     if not names:
         raise BenchError(f"{Path(deck).name} prints no figure")
     return names
+
+
+def early_edges(deck):
+    """Measures that read a crossing before a full period of held data."""
+    text = re.sub(r"\n\+", " ", read_text(deck))
+    early = []
+    for line in map(str.strip, text.splitlines()):
+        if not line.lower().startswith(".meas"):
+            continue
+        name = line.split()[2].lower()
+        for clause in CLAUSE.split(line)[1:]:
+            counts = EDGE.findall(clause)
+            if not counts:
+                early.append(name)
+                continue
+            if not all(count.isdigit() for count in counts):
+                raise BenchError(f"{Path(deck).name}: unreadable edge count: {line}")
+            if min(map(int, counts)) < FIRST_HELD_EDGE:
+                early.append(name)
+    return sorted(set(early))
 
 
 def bench_rows(config):
@@ -118,6 +141,11 @@ def test_deck_prints_every_edge():
         assert name in printed
 
 
+def test_deck_reads_second_period():
+    print(f"edges: every crossing of {DECK} after a held period")
+    assert early_edges(REPOSITORY / DECK) == []
+
+
 # Slews against a grid
 
 
@@ -174,6 +202,27 @@ def test_printed_figures():
         "rise_skew",
     ]
     assert unprinted(CASES / "agree.toml", CASES / "figures.sp") == []
+
+
+def test_early_edges():
+    print("edges: first, second and later crossings")
+    assert early_edges(CASES / "figures.sp") == ["s_clk_rise", "t_clk_rise", "t_clkb_fall"]
+    assert early_edges(CASES / "second_period.sp") == []
+    assert early_edges(CASES / "no_count.sp") == ["s_clk_rise"]
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("last_edge.sp", "last_edge.sp: unreadable edge count: .meas tran t_clk_rise when "),
+        ("absent.sp", "absent.sp: No such file or directory"),
+    ],
+)
+def test_edges_refused(name, message):
+    print(f"edges: {name}")
+    with pytest.raises(BenchError) as error:
+        early_edges(CASES / name)
+    assert str(error.value).startswith(message)
 
 
 def test_unprinted_figure():
