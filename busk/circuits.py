@@ -17,13 +17,16 @@ OUT_PFET_WIDTH = 1.0
 
 # Clock driver stages: fingers, nfet width, pfet width. The clkb_pre and
 # CLKB nfets are wider than the CLK nfets to line CLKB's edges up with CLK,
-# which lags by the pass gate. The pass gate's gates are split between VGND
-# and VPWR, so its two widths must leave 1.075 um between the diffusions.
+# which lags by the pass gate. CLK's rise follows ckb through the pass
+# gate's nfets alone, while CLKB's fall waits for clkb_pre to rise, so the
+# CLK pull-ups are narrowed to 0.88 um to meet CLKB's fall. The pass gate's
+# gates are split between VGND and VPWR, so its two widths must leave
+# 1.075 um between the diffusions.
 DRIVER_INPUT = (2, 0.65, 1.0)
 DRIVER_CLKB_PRE = (2, 0.65, 1.0)
 DRIVER_CLKB = (5, 0.65, 1.0)
 DRIVER_PASS = (4, 0.42, 0.6)
-DRIVER_CLK = (6, 0.5, 1.0)
+DRIVER_CLK = (6, 0.5, 0.88)
 
 # Data path widths of the sdff. The mux pull-ups and both latch inverters
 # are widened for setup and CLK to Q; the clocked devices stay at the

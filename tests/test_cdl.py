@@ -58,7 +58,7 @@ def test_clkdrv_subckt():
     assert "Mmn_clk_pass0 clk_pre VPWR ckb VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15" in devices
     assert "Mmp_clk_pass3 clk_pre VGND ckb VPWR sky130_fd_pr__pfet_01v8_hvt W=0.6 L=0.15" in devices
     assert "Mmn_clkb_pre1 clkb_pre ckb VGND VGND sky130_fd_pr__nfet_01v8 W=0.65 L=0.15" in devices
-    assert "Mmp_clk5 CLK clk_pre VPWR VPWR sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15" in devices
+    assert "Mmp_clk5 CLK clk_pre VPWR VPWR sky130_fd_pr__pfet_01v8_hvt W=0.88 L=0.15" in devices
 
 
 def test_header_and_no_global():

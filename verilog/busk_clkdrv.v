@@ -17,8 +17,8 @@ module busk_clkdrv (
 
     // Delays and limits from busk__tt_025C_1v80, at the slew nearest 0.04 ns and load 2 of each grid
     specify
-        (CK => CLK) = (0.159, 0.256);
-        (CK => CLKB) = (0.263, 0.209);
+        (CK => CLK) = (0.161, 0.251);
+        (CK => CLKB) = (0.260, 0.208);
     endspecify
 
 endmodule
