@@ -315,8 +315,8 @@ each table, for example::
    busk_sdff_1 passes at 233 ps and fails at 232 ps; here at 235 ps CLK to Q
    +9.0% and at 230 ps CLK to Q +10.9%, so within 2.33 ps and the table is taken
 
-In the ``make views`` run of 2026-12-21 that wrote the Liberty of this
-version, busk_sdff_2 took all twelve setup and hold tables. The largest
+In the ``make views`` run of 2026-12-21 that wrote the Liberty of commit
+7f3a71f, busk_sdff_2 took all twelve setup and hold tables. The largest
 difference from busk_sdff_2's own tables of the earlier version was 2.7 ps
 (0.94 %). Sign-off's arcs check still simulates each drive's own constraints
 at one grid point.
@@ -342,6 +342,8 @@ The figures below are read from ``lib/`` as written by
 the slice and the driver were sized (commit 8164aa8). They are taken at the
 grid point nearest the plan's 50 ps and 5 fF (0.04 ns slew and 6 fF load,
 with setup and hold at 0.04 ns on both pins, and the driver at 50 fF).
+The driver's rows are from the ``make views`` run of 2026-12-21 that wrote the
+Liberty of commit e7257ff, after its CLK pull-ups were narrowed to 0.88 um.
 
 .. list-table::
    :header-rows: 1
@@ -377,11 +379,11 @@ with setup and hold at 0.04 ns on both pins, and the driver at 50 fF).
      - 14.8 pW
      - 37.5 pW
    * - CK to CLK, rise / fall, 50 fF
-     - 200 / 295 ps
-     - 311 / 455 ps
+     - 207 / 289 ps
+     - 320 / 445 ps
    * - CK to CLKB, rise / fall, 50 fF
-     - 308 / 235 ps
-     - 440 / 357 ps
+     - 306 / 234 ps
+     - 437 / 355 ps
    * - capacitance of CK
      - 7.19 fF
      - 7.09 fF
@@ -751,7 +753,7 @@ fails only when characterisation fails.
 This machine's speed changed by up to 1.4 times within an hour: commit
 007bbc1 took 1602, 2192 and 2242 CPU-s for the same transients in three runs
 on 2026-12-21. So the table pairs the ``make views`` run that wrote the
-Liberty of this version with a run of 007bbc1 started right after it, with 8
+Liberty of commit 7f3a71f with a run of 007bbc1 started right after it, with 8
 workers each. The earlier version read CPU seconds the same way for that run
 and was otherwise unchanged.
 
@@ -938,8 +940,8 @@ exits with status 1 when any entry lies beyond.
      - rise energy 4.4 % at tt and 54 % at ss
      - no
 
-Against the earlier version, every entry of the present Liberty lies within
-1 % or 0.5 ps. The largest deviations are 2.7 ps (0.73 %) in hold, 2.4 ps
+Against the earlier version, every entry of the Liberty of commit 7f3a71f
+lies within 1 % or 0.5 ps. The largest deviations are 2.7 ps (0.73 %) in hold, 2.4 ps
 (0.39 %) in setup and 0.8 ps (0.51 %) in pulse width, 0.05 ps in CLK to Q,
 0.13 ps (0.26 %) in Q slew and 0.96 % in Q energy. Leakage, pin capacitance,
 pin energy and the driver are unchanged.

@@ -63,12 +63,12 @@ under ``release`` are the project's own list of parts that are not built yet.
      - The kit's CLK to Q is 211 ps, 64 ps of it to its internal clock. A 16-bit column with a 2 to 3 finger driver gave 295 to 341 ps from CK, and 16 fingers still gave 225 ps.
      - medium
      - Kit figures are comparisons only. The slice's setup plus CLK to Q is compared with the kit flop's, and the driver's latency, slew and skew have their own limits.
-     - ``make kit-reference`` runs busk_sdff_1 and sdfxtp_1 in the same benches at 50 ps slews and 5 fF (``doc/kit_reference.rst``, run of 2026-12-20 on commit 335c211). At tt the slice's CLK to Q is 252 and 185 ps against the kit's 323 and 324 ps, and setup plus CLK to Q is 485 and 557 ps against 456 and 529 ps, which leaves ``release:timing:busk_sdff_1`` open. Behind the driver in the extracted column, CK to Q of bit 15 is 540 and 455 ps. The driver's latency, slew and skew are in the driver bench (``busk:spec`` rows).
+     - ``make kit-reference`` runs busk_sdff_1 and sdfxtp_1 in the same benches at 50 ps slews and 5 fF (``doc/kit_reference.rst``, run of 2026-12-21 on commit e7257ff). At tt the slice's CLK to Q is 252 and 185 ps against the kit's 323 and 324 ps, and setup plus CLK to Q is 485 and 557 ps against 456 and 529 ps, which leaves ``release:timing:busk_sdff_1`` open. Behind the driver in the extracted column, CK to Q of bit 15 is 547 and 474 ps. The driver's latency, slew and skew are in the driver bench (``busk:spec`` rows).
    * - 10
      - The plan's 22 fJ reference came from the kit's plain SPICE netlist. Extracted from the kit's layout the same cell takes 48.9 fJ, and the plan's own per-bit load is already 20.3 fJ.
      - low
      - Extracted cells are compared with extracted cells in the same bench (kit sdfxtp_1 about 49 fJ at tt).
-     - ``make kit-reference`` runs both extracted cells in the same benches, and the kit's sdfxtp_1 takes 48.6 fJ per cycle at tt with data held (``doc/clock_report.rst``, run of 2026-12-20 on commit 335c211). ``tests/test_kit_reference.py`` reruns that point in CI and fails if it moves by more than 2 %.
+     - ``make kit-reference`` runs both extracted cells in the same benches, and the kit's sdfxtp_1 takes 48.6 fJ per cycle at tt with data held (``doc/clock_report.rst``, run of 2026-12-21 on commit e7257ff). ``tests/test_kit_reference.py`` reruns that point in CI and fails if it moves by more than 2 %.
 
 Faults found in the changed plan
 --------------------------------
@@ -101,12 +101,12 @@ schematic netlists. The table gives the five faults it showed.
      - With 40 fF on each output, CLK rises in 115 ps at tt (limit 80) and 160 ps at ss (limit 150), and the falling-edge skew at ss is 56 to 65 ps (limit 40), because CLK's fall passes through the 2 x 0.42 um transmission gate.
      - high
      - The limits stay. The driver is sized to meet them with the extracted column as its load, and its bench also runs at sf and fs.
-     - The driver is sized within the column's 30 sites. ``benches/clkdrv.sp`` with the extracted 16-bit column meets both rise skew rows and the fall skew row at ss, and misses the fall skew at tt (32.4 ps against 25 ps, signoff sim of the clkdrv bench on the build of commit 99fe914) and six slew rows (``busk:spec:clk_rise_slew_tt`` and the other ``busk:spec`` rows). ``benches/clkdrv_corners.py`` runs the same bench at sf and fs against the typical limits, and misses 9 of 12 rows there (``release:benches:clkdrv_corners``). A driver of 18 input, 11 and 16 CLKB, 16 pass gate and 27 CLK output fingers met every row at tt and ss on the extracted column, but it is 115 sites wide and fails LU.2 and LU.3 with its one tap, so the slews wait for a wide row cell that can hold tap columns, a driver over more than one row, or a lighter clock load.
+     - The driver is sized within the column's 30 sites. ``benches/clkdrv.sp`` reads the extracted 16-bit column in the second CK period, after a period with the data held. It meets both rise skew rows (9.1 to 15.2 ps at tt, 9.8 to 19.2 ps at ss) and the fall skew row at ss, and misses the fall skew at tt (39.4 ps against 25 ps, signoff sim of the clkdrv bench on the build of commit e7257ff) and six slew rows (``busk:spec:clk_rise_slew_tt`` and the other ``busk:spec`` rows). ``benches/clkdrv_corners.py`` runs the same bench at sf and fs against the typical limits, and misses 9 of 12 rows there (``release:benches:clkdrv_corners``). A driver of 18 input, 11 and 16 CLKB, 16 pass gate and 27 CLK output fingers met every row at tt and ss on the extracted column, but it is 115 sites wide and fails LU.2 and LU.3 with its one tap, so the slews wait for a wide row cell that can hold tap columns, a driver over more than one row, or a lighter clock load.
    * - 14
      - An ideal clock source takes most of its charge back on the falling edge, so its net energy per cycle is 0.49 fJ on the kit flop's 1.33 fF pin where CV^2 is 4.3 fJ, while busk pays its clock load through the driver's VPWR. A target of 0.6 times the kit figure also makes the kit a pass mark.
      - medium
      - Each clock source is counted as VDD times the charge it delivers on rising edges, for both cells. Every target is an absolute figure from a hand budget (at most 30 fJ per bit at tt).
-     - ``make kit-reference`` writes ``doc/clock_report.rst`` by this definition, for busk's extracted column behind its driver and for the kit flop alike (``busk.clock_report``). ``tests/test_clock_report.py`` checks on made-up waveforms that a source's charge is counted only in its own high half-cycles, that VPWR is counted less leakage, and that a missing or garbled output fails. In the run of 2026-12-20 on commit 335c211 the column takes 44.4 fJ per bit at tt with data held, against the kit flop's 48.6 fJ, and misses the 30 fJ target (``release:energy:busk_sdff_1``). The run also checks busk's ideal-pair energy against (C_CLK + C_CLKB) VDD^2 from its pin capacitances and found a ratio of 1.000 at both corners.
+     - ``make kit-reference`` writes ``doc/clock_report.rst`` by this definition, for busk's extracted column behind its driver and for the kit flop alike (``busk.clock_report``). ``tests/test_clock_report.py`` checks on made-up waveforms that a source's charge is counted only in its own high half-cycles, that VPWR is counted less leakage, and that a missing or garbled output fails. In the run of 2026-12-21 on commit e7257ff the column takes 44.2 fJ per bit at tt with data held, against the kit flop's 48.6 fJ, and misses the 30 fJ target (``release:energy:busk_sdff_1``). The run also checks busk's ideal-pair energy against (C_CLK + C_CLKB) VDD^2 from its pin capacitances and found a ratio of 1.000 at both corners.
    * - 15
      - About 745 runs per flop cell and corner for eight flop cells at two corners is 35 to 72 min on 2 cores against 20 min, before skewed setup and hold runs.
      - high
@@ -217,7 +217,7 @@ the fourth column says.
      - CLK to Q, pin capacitance and leakage took 288 CPU-s per flop at both corners, so eight flops would overrun the characterisation line even with free searches.
      - medium
      - The levers also cover the tables with no search: delay transients cut to the window their edges need with the state set by initial conditions, pins and leakage from as few transients as their states need, and a further drive simulating only the tables its output stage changes. Constraint searches at no more than five transients a point.
-     - CLK to Q, setup, hold and pulse width transients start from a state clocked in once and set by initial conditions, searches start from prior tables and try each other case once, the searches take a 20 ps largest step, and busk_sdff_2 takes its setup and hold tables after its drive bench (``doc/characterisation.rst``). Pins and leakage keep one transient for each state, because set states saved nothing there and one transient for every slew moved the pin energies by up to 15 %. ``make bench-characterise`` prints the transients and CPU seconds of every cell, corner and table. In the ``make views`` run of 2026-12-21 that wrote the present Liberty, busk_sdff_1 took 385 CPU-s and busk_sdff_2 246 at both corners, 0.45 and 0.34 times a run of the earlier version right after it, about 321 and 205 CPU-s on the plan's machine against its lines of 330 and 250. The searches took 3.9 transients a case but 9.6 a setup or hold point and about 40 a pulse width point, so that lever stays open (``release:budget:search_per_point``). ``python -m busk.libdiff`` compared the Liberty before and after each lever, and every entry of the present Liberty lies within 1 % or 0.5 ps of the earlier version's. ``tests/test_states.py``, ``tests/test_characterise.py``, ``tests/test_benches.py`` and ``tests/test_libdiff.py`` cover the starting states, the predictions, the case order, the drive bench and the comparison.
+     - CLK to Q, setup, hold and pulse width transients start from a state clocked in once and set by initial conditions, searches start from prior tables and try each other case once, the searches take a 20 ps largest step, and busk_sdff_2 takes its setup and hold tables after its drive bench (``doc/characterisation.rst``). Pins and leakage keep one transient for each state, because set states saved nothing there and one transient for every slew moved the pin energies by up to 15 %. ``make bench-characterise`` prints the transients and CPU seconds of every cell, corner and table. In the ``make views`` run of 2026-12-21 that wrote the Liberty of commit 7f3a71f, busk_sdff_1 took 385 CPU-s and busk_sdff_2 246 at both corners, 0.45 and 0.34 times a run of the earlier version right after it, about 321 and 205 CPU-s on the plan's machine against its lines of 330 and 250. The searches took 3.9 transients a case but 9.6 a setup or hold point and about 40 a pulse width point, so that lever stays open (``release:budget:search_per_point``). ``python -m busk.libdiff`` compared the Liberty before and after each lever, and every entry of that Liberty lies within 1 % or 0.5 ps of the earlier version's. ``tests/test_states.py``, ``tests/test_characterise.py``, ``tests/test_benches.py`` and ``tests/test_libdiff.py`` cover the starting states, the predictions, the case order, the drive bench and the comparison.
 
 Cases from a second review of the plan
 --------------------------------------
@@ -235,11 +235,11 @@ rule given here when it is built. The driver bench and the clock energy are buil
      - Pending row
    * - With CLK and CLKB driven by bench sources, the clock energy per bit leaves out the clock load, the driver and the spines, so a column can miss the 0.6 target that the bench reports as met.
      - Clock energy per bit is the VPWR energy of the extracted column, driver included, plus the energy of the CK source, divided by 16. The kit flop's figure counts the energy of its clock source too.
-     - built in ``make kit-reference``; 44.4 fJ per bit at tt against 30 fJ
+     - built in ``make kit-reference``; 44.2 fJ per bit at tt against 30 fJ
      - ``release:energy:busk_sdff_1``
    * - The driver's skew limit covers only CLK rise against CLKB fall. The two branches differ, so the other edge can overlap master and slave gates even when the first one is matched.
      - The same skew limits apply to CLK fall against CLKB rise. Both edges are measured with the driver loaded by the extracted 16-bit column.
-     - built in ``benches/clkdrv.sp``; met at ss (-38.4 to -5.5 ps), not met at tt (32.4 ps)
+     - built in ``benches/clkdrv.sp``; met at ss (-28.0 to 6.2 ps), not met at tt (39.4 ps)
      - ``busk:spec:fall_skew_tt``
    * - Liberty setup and hold assume that CLK and CLKB switch together, while the driver may skew them by up to its limit. Timing analysis sees only CLK, so the extra margin is never checked.
      - Setup and hold are simulated at the driver's skew limit in both directions, and the worst increase at each corner is published as a required clock uncertainty.

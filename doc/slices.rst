@@ -290,12 +290,14 @@ gates are split between the rails, the pass gate's two widths must leave
    * - clk
      - 6
      - 0.5
-     - 1.0
+     - 0.88
 
 The stages are sized to balance the two branches on the extracted column
 within the width of busk_sdff_1. The clkb_pre and CLKB nfets are wider than
 the CLK nfets, so that CLKB's edges line up with those of CLK, which lag by
-the pass gate. The total gate width is 27.9 um.
+the pass gate. The CLK pull-ups are narrower than those of CLKB, because
+CLK's rise follows ckb through the pass gate's nfets alone, while CLKB's fall
+waits for clkb_pre to rise. The total gate width is 27.2 um.
 
 The cell has 38 transistors in 19 gate columns and 30 sites (13.80 um). The
 four pass-gate columns are split, and poly bars join the fingers of each of

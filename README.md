@@ -48,17 +48,17 @@ The output folder is created and a probe file is written into it and removed bef
 
 ### Clock driver bench
 
-Sign-off runs `benches/clkdrv.sp` at both corners over the CK slews of the Liberty grid. The bench drives the CK port of an extracted `busk_sdff_1_col16`, so the driver carries the spines of all 16 slices. The driver is sized within the column's 30 sites. It meets both skew rows at ss, the rise skew at tt and the CLKB fall slews, and misses the other slews and the fall skew at tt, which stay open in `signoff/pending`. A driver that met every row was 115 sites wide (see `signoff/pending`). The figures are the worst over the CK slews in `signoff run signoff/busk.toml` of 2026-12-20 on commit 8164aa8.
+Sign-off runs `benches/clkdrv.sp` at both corners over the CK slews of the Liberty grid. The bench drives the CK port of an extracted `busk_sdff_1_col16`, so the driver carries the spines of all 16 slices. It clocks CK for two periods with the data held and reads every figure on the second rising and falling edges, because on the first rising edge every bit changes state and that load slows CLK. The driver is sized within the column's 30 sites. It meets both rise skew rows, the fall skew at ss and the CLKB fall slews, and misses the other slews and the fall skew at tt, which stay open in `signoff/pending`. A driver that met every row was 115 sites wide (see `signoff/pending`). The figures are the worst over the CK slews in `signoff sim signoff/busk.toml clkdrv` at both corners on the build of commit e7257ff. The same deck on an extracted `busk_sdff_2_col16` gives rise skews of 9.2 to 15.3 ps at tt and 9.9 to 19.4 ps at ss.
 
 | Figure | Limit tt / ss | tt | ss |
 |---|---|---|---|
-| CLK rise slew, 20 to 80 % | 80 / 150 ps | 193.9 ps | 254.9 ps |
-| CLK fall slew | 80 / 150 ps | 131.5 ps | 166.6 ps |
-| CLKB rise slew | 80 / 150 ps | 174.6 ps | 242.8 ps |
-| CLKB fall slew | 80 / 150 ps | 69.5 ps | 105.5 ps |
-| skew, CLKB fall to CLK rise | within 25 / 40 ps | 10.4 to 16.8 ps | 14.9 to 24.7 ps |
-| skew, CLKB rise to CLK fall | within 25 / 40 ps | -3.3 to 32.4 ps | -38.4 to -5.5 ps |
-| CK to CLK, rise / fall, CK slew 0.01 ns | | 220.5 / 303.2 ps | |
+| CLK rise slew, 20 to 80 % | 80 / 150 ps | 197.3 ps | 265.4 ps |
+| CLK fall slew | 80 / 150 ps | 131.6 ps | 165.2 ps |
+| CLKB rise slew | 80 / 150 ps | 173.8 ps | 242.5 ps |
+| CLKB fall slew | 80 / 150 ps | 72.5 ps | 107.9 ps |
+| skew, CLKB fall to CLK rise | within 25 / 40 ps | 9.1 to 15.2 ps | 9.8 to 19.2 ps |
+| skew, CLKB rise to CLK fall | within 25 / 40 ps | 2.9 to 39.4 ps | -28.0 to 6.2 ps |
+| CK to CLK, rise / fall, CK slew 0.01 ns | | 224.9 / 295.4 ps | 348.4 / 463.8 ps |
 
 ## Routed block
 
@@ -68,16 +68,16 @@ Sign-off runs `benches/clkdrv.sp` at both corners over the CK slews of the Liber
 
 The end caps have no logic, so synthesis would remove them. `block/column.tcl` adds them as physical cells and places the column before the taps are inserted, so the taps go around it. Clock tree synthesis must not touch CLK and CLKB, because it would buffer CLK and leave CLKB. The flow gives CTS only the net CK, which has the driver as its one sink, so no tree is built, and CLK and CLKB are marked dont-touch for the resizer. After the flow, `make block` reads the final database and stops unless CLK and CLKB each join the driver's output to slice pins and nothing else. It then writes `build/block/report.md`, with the routed skew between CLK and CLKB at the slices from OpenSTA with the typical Liberty and the parasitics extracted by the flow.
 
-The figures below are from `make block` of 2026-12-20 with bits 4 to 7 at X2, on this machine with `NUM_CORES=3` while other jobs shared it. The 8-core times are from the earlier run with eight `busk_sdff_1`, and the 2-core times from the CI run of commit d5d12ce, on the earlier layouts, restricted to two cores with `taskset -c 0,1` and `NUM_CORES=2`. Neither was measured again. All are within the plan's 5 minutes for the block. The routed skews differ from those of the earlier run (-17.3 and -31.0 ps at bit4) because the driver has been sized and characterised again since. The same run with eight `busk_sdff_1` on commit 9bf913f gave 40.7 and 8.6 ps and 1.782 ns of slack, and busk_sdff_2 presents the same CLK and CLKB pin capacitance as busk_sdff_1 (4.34 and 4.28 fF in the typical Liberty). Utilisation counts every cell but fill, taps included, over the core. Of the 32 kit logic cells, 20 are the buffers that the flow puts on the block's ports.
+The figures below are from `make block` of 2026-12-21 on the build of commit e7257ff, with bits 4 to 7 at X2. The stage times are from runs on earlier layouts: the 3-core column from `make block` of 2026-12-20 with bits 4 to 7 at X2, while other jobs shared the machine, the 8-core column from the run with eight `busk_sdff_1`, and the 2-core column from the CI run of commit d5d12ce, restricted to two cores with `taskset -c 0,1` and `NUM_CORES=2`. All are within the plan's 5 minutes for the block. The routed skews come from OpenSTA on the driver's Liberty arcs with the routed loads, and they are larger than those of the driver bench, which simulates the extracted column itself. busk_sdff_2 presents the same CLK and CLKB pin capacitance as busk_sdff_1 (4.34 and 4.28 fF in the typical Liberty). Utilisation counts every cell but fill, taps included, over the core. Of the 32 kit logic cells, 20 are the buffers that the flow puts on the block's ports.
 
 | figure | value |
 |---|---|
 | die | 56.12 x 54.40 um |
 | core | 45.08 x 43.52 um at (5.52, 5.44) |
 | utilisation (cells and taps over the core) | 37.1 % |
-| worst setup slack at the SDC period | 1.741 ns |
-| routed skew, CLKB fall less CLK rise, worst | 40.9 ps at bit0 |
-| routed skew, CLKB rise less CLK fall, worst | 8.8 ps at bit0 |
+| worst setup slack at the SDC period | 1.749 ns |
+| routed skew, CLKB fall less CLK rise, worst | 34.9 ps at bit0 |
+| routed skew, CLKB rise less CLK fall, worst | 11.9 ps at bit0 |
 
 | cells | count |
 |---|---|
@@ -85,7 +85,7 @@ The figures below are from `make block` of 2026-12-20 with bits 4 to 7 at X2, on
 | busk_endcap | 2 |
 | busk_sdff_1 | 4 |
 | busk_sdff_2 | 4 |
-| kit fill | 208 |
+| kit fill | 209 |
 | kit logic | 32 |
 | kit taps | 23 |
 
