@@ -44,13 +44,15 @@ def read_toml(path):
         raise BenchError(f"{Path(path).name}: {error}") from None
 
 
-def printed_figures(deck):
+def measures(deck):
     # Join continued lines, so a trig and its targ are read together
     text = re.sub(r"\n\+", " ", read_text(deck))
+    return [line for line in map(str.strip, text.splitlines()) if line.lower().startswith(".meas")]
+
+
+def printed_figures(deck):
     names = []
-    for line in map(str.strip, text.splitlines()):
-        if not line.lower().startswith(".meas"):
-            continue
+    for line in measures(deck):
         match = MEASURE.fullmatch(line)
         if not match:
             raise BenchError(f"{Path(deck).name}: unreadable measure: {line}")
@@ -62,12 +64,12 @@ def printed_figures(deck):
 
 def early_edges(deck):
     """Measures that read a crossing before a full period of held data."""
-    text = re.sub(r"\n\+", " ", read_text(deck))
     early = []
-    for line in map(str.strip, text.splitlines()):
-        if not line.lower().startswith(".meas"):
-            continue
-        name = line.split()[2].lower()
+    for line in measures(deck):
+        words = line.split()
+        if len(words) < 4:
+            raise BenchError(f"{Path(deck).name}: unreadable measure: {line}")
+        name = words[2].lower()
         for clause in CLAUSE.split(line)[1:]:
             counts = EDGE.findall(clause)
             if not counts:
@@ -211,38 +213,27 @@ def test_early_edges():
     assert early_edges(CASES / "no_count.sp") == ["s_clk_rise"]
 
 
-@pytest.mark.parametrize(
-    "name, message",
-    [
-        ("last_edge.sp", "last_edge.sp: unreadable edge count: .meas tran t_clk_rise when "),
-        ("absent.sp", "absent.sp: No such file or directory"),
-    ],
-)
-def test_edges_refused(name, message):
-    print(f"edges: {name}")
-    with pytest.raises(BenchError) as error:
-        early_edges(CASES / name)
-    assert str(error.value).startswith(message)
-
-
 def test_unprinted_figure():
     print("figures: a row whose figure is never printed")
     assert unprinted(CASES / "unprinted.toml", CASES / "figures.sp") == ["clk_slew_tt"]
 
 
 @pytest.mark.parametrize(
-    "name, message",
+    "reader, name, message",
     [
-        ("misspelt_kind.sp", "misspelt_kind.sp: unreadable measure: .meas tran rise_skew pram="),
-        ("open_quote.sp", "open_quote.sp: unreadable measure: .meas tran rise_skew param='("),
-        ("no_target.sp", "no_target.sp: unreadable measure: .meas tran s_clk_rise trig "),
-        ("bad_name.sp", "bad_name.sp: unreadable measure: .meas tran 2skew "),
-        ("silent.sp", "silent.sp prints no figure"),
-        ("absent.sp", "absent.sp: No such file or directory"),
+        (printed_figures, "misspelt_kind.sp", "misspelt_kind.sp: unreadable measure: .meas tran rise_skew pram="),
+        (printed_figures, "open_quote.sp", "open_quote.sp: unreadable measure: .meas tran rise_skew param='("),
+        (printed_figures, "no_target.sp", "no_target.sp: unreadable measure: .meas tran s_clk_rise trig "),
+        (printed_figures, "bad_name.sp", "bad_name.sp: unreadable measure: .meas tran 2skew "),
+        (printed_figures, "silent.sp", "silent.sp prints no figure"),
+        (printed_figures, "absent.sp", "absent.sp: No such file or directory"),
+        (early_edges, "last_edge.sp", "last_edge.sp: unreadable edge count: .meas tran t_clk_rise when "),
+        (early_edges, "bare_measure.sp", "bare_measure.sp: unreadable measure: .meas tran t_clk_rise"),
+        (early_edges, "absent.sp", "absent.sp: No such file or directory"),
     ],
 )
-def test_deck_refused(name, message):
-    print(f"figures: {name}")
+def test_deck_refused(reader, name, message):
+    print(f"{reader.__name__}: {name}")
     with pytest.raises(BenchError) as error:
-        printed_figures(CASES / name)
+        reader(CASES / name)
     assert str(error.value).startswith(message)

@@ -1,0 +1,3 @@
+* Clock driver measure with no condition
+.meas tran t_clk_rise
+.end
