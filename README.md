@@ -48,7 +48,7 @@ The output folder is created and a probe file is written into it and removed bef
 
 ### Clock driver bench
 
-Sign-off runs `benches/clkdrv.sp` at both corners over the CK slews of the Liberty grid. The bench drives the CK port of an extracted `busk_sdff_1_col16`, so the driver carries the spines of all 16 slices. It clocks CK for two periods with the data held and reads every figure on the second rising and falling edges, because on the first rising edge every bit changes state and that load slows CLK. The driver is sized within the column's 30 sites. It meets both rise skew rows, the fall skew at ss and the CLKB fall slews, and misses the other slews and the fall skew at tt, which stay open in `signoff/pending`. A driver that met every row was 115 sites wide (see `signoff/pending`). The figures are the worst over the CK slews in `signoff sim signoff/busk.toml clkdrv` at both corners on the build of commit e7257ff. The same deck on an extracted `busk_sdff_2_col16` gives rise skews of 9.2 to 15.3 ps at tt and 9.9 to 19.4 ps at ss.
+Sign-off runs `benches/clkdrv.sp` at both corners over the CK slews of the Liberty grid. The bench drives the CK port of an extracted `busk_sdff_1_col16`, so the driver carries the spines of all 16 slices. It clocks CK for two periods with the data held and reads every figure on the second rising and falling edges, because on the first rising edge every bit changes state and that load slows CLK. The driver is sized within the column's 30 sites. It meets both rise skew rows, the fall skew at ss and the CLKB fall slews, and misses the other slews and the fall skew at tt, which stay open in `signoff/pending`. A driver that met every row was 115 sites wide (see `signoff/pending`). The figures are the worst over the CK slews in `signoff sim signoff/busk.toml clkdrv` at both corners on the build of commit e7257ff. Run by hand on the same build with `busk_sdff_2_col16` in its instance line, the deck gives rise skews of 9.2 to 15.3 ps at tt and 9.9 to 19.4 ps at ss, and fall skews of -27.9 to 6.3 ps at ss.
 
 | Figure | Limit tt / ss | tt | ss |
 |---|---|---|---|
