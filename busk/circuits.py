@@ -19,7 +19,7 @@ OUT_PFET_WIDTH = 1.0
 # CLKB nfets are wider than the CLK nfets to line CLKB's edges up with CLK,
 # which lags by the pass gate. CLK's rise follows ckb through the pass
 # gate's nfets alone, while CLKB's fall waits for clkb_pre to rise, so the
-# CLK pull-ups are narrowed to 0.88 um to meet CLKB's fall. The pass gate's
+# CLK pull-ups are narrower than CLKB's to meet CLKB's fall. The pass gate's
 # gates are split between VGND and VPWR, so its two widths must leave
 # 1.075 um between the diffusions.
 DRIVER_INPUT = (2, 0.65, 1.0)

@@ -45,18 +45,22 @@ def read_toml(path):
 
 
 def measures(deck):
+    """Each measure of a deck as its name and its whole line."""
     # Join continued lines, so a trig and its targ are read together
     text = re.sub(r"\n\+", " ", read_text(deck))
-    return [line for line in map(str.strip, text.splitlines()) if line.lower().startswith(".meas")]
-
-
-def printed_figures(deck):
-    names = []
-    for line in measures(deck):
+    found = []
+    for line in map(str.strip, text.splitlines()):
+        if not line.lower().startswith(".meas"):
+            continue
         match = MEASURE.fullmatch(line)
         if not match:
             raise BenchError(f"{Path(deck).name}: unreadable measure: {line}")
-        names.append(match["name"].lower())
+        found.append((match["name"].lower(), line))
+    return found
+
+
+def printed_figures(deck):
+    names = [name for name, _ in measures(deck)]
     if not names:
         raise BenchError(f"{Path(deck).name} prints no figure")
     return names
@@ -65,11 +69,7 @@ def printed_figures(deck):
 def early_edges(deck):
     """Measures that read a crossing before a full period of held data."""
     early = []
-    for line in measures(deck):
-        words = line.split()
-        if len(words) < 4:
-            raise BenchError(f"{Path(deck).name}: unreadable measure: {line}")
-        name = words[2].lower()
+    for name, line in measures(deck):
         for clause in CLAUSE.split(line)[1:]:
             counts = EDGE.findall(clause)
             if not counts:
